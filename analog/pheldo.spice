@@ -1,0 +1,34 @@
+* PHELDO analog top
+.subckt pheldo vin gnd dvdd vref iref vout bias_en hold strobe equalize cmp vin_ok
++ code5 code4 code3 code2 code1 code0
+
+* bias and supply monitor
+xbias vin gnd iref bias_en_hv i_tail i_dac i_mon bias
+xmon vin gnd vref i_mon vin_ok_hv vin_monitor
+
+* regulator
+xcore vin gnd vref fb out diode i_tail i_dac code5 code4 code3 code2 code1 code0 ea_core
+xsw vin gnd vref vout fb out gate hold_hv hold_hv_b diode equalize_hv equalize_hv_b cal_switches
+xpass vin gnd gate vout pass_stage
+
+* calibration comparator, amplifier output against the diode node
+xcmp vin gnd strobe_hv out diode decision_hv comparator
+
+* into the vin domain
+* hold enters inverted, so that the shifter's state with dvdd absent is hold asserted
+xinvp hold_n hold dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinvn hold_n hold gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+xupb vin dvdd gnd bias_en bias_en_hv bias_en_hv_b level_up
+xuph vin dvdd gnd hold_n hold_hv_b hold_hv level_up
+xups vin dvdd gnd strobe strobe_hv strobe_hv_b level_up
+xupe vin dvdd gnd equalize equalize_hv equalize_hv_b level_up
+
+* back to dvdd
+xdnc dvdd gnd decision_hv cmp level_down
+xdnv dvdd gnd vin_ok_hv vin_ok level_down
+
+* wire loads
+xcw1 vref gnd cparasitic c=50f
+xcw2 hold_hv gnd cparasitic c=20f
+xcw3 hold_hv_b gnd cparasitic c=20f
+.ends pheldo

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, and again by a second reading of the plan and the specification.
+Each finding below was worked by hand from the plan's numbers. The table gives the failing case, its severity, the fix
+that the design carries, and the bench and figure that cover it. Rows R1 to R6 come from the first review and rows S1
+and S2 from the second. Cases of the second reading that did not hold are listed after the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - PSRR at 100 kHz and 1 mA. With direct Miller compensation and a loop near 1 MHz only the loop gain rejects
+       VIN ripple, about 20 dB against the 25 dB of the specification.
+     - serious
+     - The loop bandwidth is set from PSRR: gm1/(2 pi Cc) near 2.9 MHz at tt with Cc of 5.4 pF.
+     - psrr bench, psrr_db at tt, slow and fast (row psrr); stability bench prints ugf_hz
+   * - R2
+     - Phase margin at 0.1 mA and 105 C once R1 is fixed. The light-load output pole sits near the loop's
+       unity-gain frequency.
+     - moderate
+     - An rppd nulling resistor of about 8 kohm in series with the Miller capacitor adds a left-half-plane zero.
+     - stability bench, pm_deg at 0.1, 1 and 10 mA and -40, 27 and 105 C at each corner (row phase_margin)
+   * - R3
+     - Trim DAC gate line at the slow corner. With 0.3 uA to charge a gate line shared by 95 units, bits 4 and 3 were
+       decided on units far from their final current.
+     - serious
+     - The DAC diode is 32 units wide and carries 1.9 uA, and the logic holds six settle cycles (3 us) before the
+       search.
+     - calibration bench, dac_settle_pct at every corner, and error_mv (row output_error_trimmed)
+   * - R4
+     - Trim range at the lowest allowed LSB falls below the 11 mV range target.
+     - moderate
+     - The LSB window is 0.36 to 0.6 mV with a range of at least 11 mV each way.
+     - offset bench, lsb_mv, range_low_mv and range_high_mv at every corner
+   * - R5
+     - EN high while VIN ramps, or before DVDD. The search ran with the amplifier and comparator unpowered and the code
+       ended at 0 or 63.
+     - serious
+     - vin_monitor gives vin_ok (trip 2.25 to 2.45 V, with hysteresis). The logic starts on the level of EN and the
+       synchronised vin_ok, returns to holding when vin_ok falls, and the level shifters resolve to hold asserted and
+       bias off without DVDD.
+     - startup_en_high bench at every corner (rows startup_en_high_error and startup_en_high_ready); logic bench
+       reset case with EN high from time zero (row logic_reset)
+   * - R6
+     - An hv device sees up to 3.6 V across two terminals at the fast corner, above the 3.3 V nominal of the models.
+     - moderate
+     - The sg13_hv devices are 3.3 V thick-oxide devices with a drain breakdown of at least 5.3 V, and no node is
+       driven above VIN.
+     - typical and startup_en_high benches print max_hv_volts; stated in the datasheet
+   * - S1
+     - A code found at one temperature over-corrects at another. The input pair's threshold offset is constant in mV,
+       while one LSB grows by about 1.3 times from -40 to 105 C. A 3-sigma die of 9 mV, trimmed cold and used hot,
+       gains about 2.7 mV of error. No bench calibrated and measured at different temperatures.
+     - serious
+     - The input pair is 100 um2 a device, which cuts the offset sigma before trim to about 1.3 mV, so the part
+       of the correction that drifts stays near 1 mV.
+     - temperature_drift bench: code found at -40 C and used at 105 C, and the reverse, 20 seeds at tt, slow and
+       fast (rows trim_cold_to_hot and trim_hot_to_cold)
+   * - S2
+     - The open-loop amplifier output, left near a rail by one trial, has not crossed back before the next strobe.
+       With tau near 0.6 us and 0.75 us to the strobe, a die that balances just above code 16 clears bit 4 and ends
+       at 15.
+     - serious
+     - The logic asserts equalize in the first half cycle of every trial, and a small transmission gate in
+       cal_switches shorts the amplifier output to the diode node, so every trial starts from balance and moves
+       the right way.
+     - calibration_code16 bench, a planted offset that puts the balance just above code 16 (row search_code16)
