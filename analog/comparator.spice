@@ -1,5 +1,3 @@
-* strongarm comparator with output sr latch
-
 .subckt comparator vin gnd strobe_hv inp inn decision_hv
 
 * strobe inverter

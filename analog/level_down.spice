@@ -1,5 +1,3 @@
-* level shifter from vin to dvdd
-
 .subckt level_down dvdd gnd in_hv out
 
 * input inverter

@@ -1,5 +1,3 @@
-* level shifter from dvdd to vin
-
 .subckt level_up vin dvdd gnd in out_hv out_hv_b
 
 * input inverter
@@ -15,7 +13,7 @@ xmp1 node_a node_b vin vin sg13_hv_pmos w=0.5u l=1u ng=1
 xmp2 node_b node_a vin vin sg13_hv_pmos w=0.5u l=1u ng=1
 
 * default state
-* the gated pull-up sets node_b high whenever dvdd is absent. with dvdd present its gate sits at dvdd and the diode above it leaves only tens of nanoamperes against the pull-down while in is high.
+* with dvdd absent the gated pull-up holds node_b high, and the two capacitors tip the latch the same way while vin is still below a threshold. with dvdd present the diode above the pull-up limits its current to tens of nanoamperes while in is high.
 xmw1 weak weak vin vin sg13_hv_pmos w=0.3u l=10u ng=1
 xmw2 node_b dvdd weak vin sg13_hv_pmos w=0.3u l=10u ng=1
 xmd node_a node_b gnd gnd sg13_hv_nmos w=0.5u l=2u ng=1

@@ -8,7 +8,7 @@ vstep step 0 pwl(0 0 10u 0 12u 9.9m 30u 9.9m 32u 0 50u 0)
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 klu
 tran 10n 50u 0 50n
 meas tran vbefore avg v(vout) from=8u to=10u
 meas tran vmin min v(vout) from=10u to=30u

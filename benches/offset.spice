@@ -4,7 +4,7 @@ PHELDO offset and trim range, closed loop at 1 mA with the code from the bench
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 klu
 
 op
 let mid = (v(vout) - v(vref))*1000

@@ -10,8 +10,9 @@ viload iload_ctl 0 1m
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 klu
 save vin vout vref dvdd done code5 code4 code3 code2 code1 code0
+save xdut.gate xdut.out xdut.diode xdut.fb xdut.hold_hv xdut.hold_hv_b xdut.strobe_hv xdut.equalize_hv xdut.decision_hv xdut.vin_ok_hv xdut.bias_en_hv xdut.xcmp.o1 xdut.xcmp.o2 xdut.xcmp.tail xdut.xups.node_a xdut.xups.node_b xdut.xuph.node_a xdut.xuph.node_b
 tran 5n 40u 0 50n
 
 meas tran vout_final avg v(vout) from=38u to=40u
@@ -28,4 +29,5 @@ echo "error_mv = $&error_mv"
 echo "t_ready_us = $&t_ready_us"
 .endc
 .include $ROOT/benches/include/read_code.spice
+.include $ROOT/benches/include/max_hv.spice
 .end

@@ -4,7 +4,7 @@ PHELDO trim held across temperature, found at one end of the range and used at t
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 klu
 
 * cold search, then the code frozen and the output read hot
 option temp=-40

@@ -13,9 +13,13 @@ viload iload_ctl 0 pwl(0 1m 35u 1m 36u 0.1m 45u 0.1m 47u 10m 55u 10m 57u 0.1m 65
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
-save vin vout vref dvdd done code5 code4 code3 code2 code1 code0 i(vvin) i(vdvdd) i(vload)
+option method=gear reltol=1e-4 klu
+save vin vout vref dvdd done strobe xdut.out xdut.diode xdut.gate code5 code4 code3 code2 code1 code0 i(vvin) i(vdvdd) i(vload)
+save xdut.fb xdut.hold_hv xdut.hold_hv_b xdut.strobe_hv xdut.equalize_hv xdut.decision_hv xdut.vin_ok_hv xdut.bias_en_hv xdut.xcmp.o1 xdut.xcmp.o2 xdut.xcmp.tail xdut.xups.node_a xdut.xups.node_b xdut.xuph.node_a xdut.xuph.node_b
 tran 5n 65u 0 50n
+
+* waveforms for the datasheet's plots, in the run's own folder
+wrdata typical_waves.txt v(vin) v(vout) v(xdut.gate) v(xdut.out) v(xdut.diode) v(strobe) v(done) i(vload)
 
 * error at 1 mA
 meas tran vout_final avg v(vout) from=33u to=35u
@@ -45,4 +49,5 @@ echo "iq_ua = $&iq_ua"
 echo "undershoot_mv = $&undershoot_mv"
 .endc
 .include $ROOT/benches/include/read_code.spice
+.include $ROOT/benches/include/max_hv.spice
 .end

@@ -38,7 +38,7 @@ xdown dvdd 0 decision_hv cmp level_down
 .control
 set num_threads=1
 save strobe_hv decision_hv inp inn i(vsup) i(vsense) vin xdut.x1 xdut.x2 xdut.o1 xdut.o2 xdut.tail
-+ xdut.strobe_b xdut.set_b xdut.reset_b
++ xdut.strobe_b xdut.set_b xdut.reset_b xdut.hold_b
 let half = vddv/2
 set half = "$&half"
 
@@ -69,7 +69,8 @@ repeat 11
   alterparam vdiff=$mid
   reset
   tran 0.5n 920n
-  meas tran decision find v(decision_hv) at=900n
+  let last = length(v(decision_hv)) - 1
+  let decision = v(decision_hv)[last]
   if decision > $half
     set high = $mid
   else
@@ -92,7 +93,8 @@ repeat 11
   alterparam vdiff=$mid
   reset
   tran 0.5n 920n
-  meas tran decision find v(decision_hv) at=900n
+  let last = length(v(decision_hv)) - 1
+  let decision = v(decision_hv)[last]
   if decision > $half
     set high = $mid
   else
@@ -135,6 +137,7 @@ let top = max(max(v(vin), v(inp)), max(v(inn), v(strobe_hv)))
 let top = max(top, max(v(decision_hv), v(xdut.tail)))
 let top = max(top, max(max(v(xdut.x1), v(xdut.x2)), max(v(xdut.o1), v(xdut.o2))))
 let top = max(top, max(v(xdut.strobe_b), max(v(xdut.set_b), v(xdut.reset_b))))
+let top = max(top, v(xdut.hold_b))
 let max_hv_volts = vecmax(top)
 
 echo "offset_mv = $offset_mv"

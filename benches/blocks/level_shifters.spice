@@ -60,12 +60,18 @@ let up_low = abs(iup_low) + abs(iupd_low)
 let up_iq_na = 1e9*max(up_high, up_low)
 let down_iq_na = 1e9*max(abs(idn_high), abs(idn_low))
 
+* settled levels
+meas tran up_high_v find v(out_hv) at=2.9u
+meas tran up_low_v find v(out_hv) at=4.9u
+meas tran down_high_v find v(out) at=2.9u
+meas tran down_low_v find v(out) at=4.9u
+
 * default state with dvdd absent
 meas tran default_out_hv_v find v(out_def) at=10u
 meas tran default_out_hv_b_v find v(out_def_b) at=10u
 meas tran default_out_hv_peak_v max v(out_def)
 let droop = v(vin_def) - v(out_def_b)
-meas tran default_out_hv_b_droop_v max droop
+meas tran default_out_hv_b_droop_v max droop from=4u
 
 * device voltage, an upper bound over every probed node
 let top = max(max(v(vin_up), v(vin_def)), max(v(out_hv), v(out_hv_b)))

@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+"""Draws the typical run's main curves from the typical bench's typical_waves.txt into a PNG."""
+
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+COLUMNS = ["vin", "vout", "gate", "out", "diode", "strobe", "done", "iload"]
+
+
+def read_waves(path):
+    """wrdata writes a time column before every vector; keep one time column and the vectors."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(COLUMNS):
+        raise ValueError(f"{path}: {data.shape[1]} columns, expected {2 * len(COLUMNS)}")
+    waves = {name: data[:, 2 * index + 1] for index, name in enumerate(COLUMNS)}
+    waves["time_us"] = data[:, 0] * 1e6
+    return waves
+
+
+def plot(waves, target):
+    time = waves["time_us"]
+    figure, axes = plt.subplots(4, 1, figsize=(8, 8), sharex=True)
+    axes[0].plot(time, waves["vin"], label="VIN")
+    axes[0].plot(time, waves["gate"], label="pass gate")
+    axes[0].plot(time, waves["out"], label="amplifier output")
+    axes[0].plot(time, waves["diode"], label="diode node")
+    axes[0].set_ylabel("V")
+    axes[1].plot(time, waves["strobe"], label="strobe")
+    axes[1].plot(time, waves["done"], label="done")
+    axes[1].set_ylabel("V")
+    axes[2].plot(time, waves["vout"], label="VOUT")
+    axes[2].set_ylim(1.05, 1.3)
+    axes[2].set_ylabel("V")
+    axes[3].plot(time, waves["iload"] * 1e3, label="load")
+    axes[3].set_ylabel("mA")
+    axes[3].set_xlabel("time (us)")
+    for axis in axes:
+        axis.legend(loc="upper left", fontsize=8)
+        axis.grid(alpha=0.3)
+    figure.suptitle("Typical run at tt (schematic)")
+    figure.tight_layout()
+    figure.savefig(target, dpi=60)
+
+
+if __name__ == "__main__":
+    source, target = map(pathlib.Path, sys.argv[1:3])
+    plot(read_waves(source), target)
