@@ -6,7 +6,7 @@ BLOCK_BENCHES := bias vin_monitor comparator level_shifters logic_smoke
 
 include mk/logic.mk
 
-.PHONY: all generated typical corners mc blocks test signoff pytest clean
+.PHONY: all generated typical plots corners mc blocks test signoff pytest clean
 
 all: logic generated
 
@@ -19,6 +19,10 @@ build/generated/trim_dac.spice: tools/gen_trim_dac.py
 
 typical: all
 	signoff sim $(CONFIG) typical --corner tt
+
+# datasheet curves from the typical run at tt (needs matplotlib)
+plots: typical
+	python3 tools/plot_typical.py build/signoff/pheldo.sim.typical/spec/typical/tt/typical_waves.txt doc/img
 
 corners: all
 	@for corner in $(CORNERS); do \

@@ -44,4 +44,26 @@ Slow start of the monitor
 
 Slow whole-circuit runs
    The first calibration runs took about 80 s of CPU each, because the transient's largest step defaulted to its
-   5 ns print step. An explicit largest step of 50 ns halved the time points.
+   5 ns print step. An explicit largest step of 50 ns halved the time points. Later, a calibration run at tt still
+   took about 104 s on a single core, and its log showed that ngspice had lowered trtol from 7 to 1 for the whole
+   circuit because of the logic's XSPICE devices. With `set xtrtol=7` in the decks that carry the logic, the same
+   sample took 60 s with 3736 accepted time points instead of 6682, and printed the same error and code, with the
+   DAC settling within 0.001%.
+
+Slow corner run time
+   At the slow corner a whole-circuit run took about seven times as long as at tt with ngspice's default sparse
+   solver. The KLU solver is now selected in every transient deck (`option klu`), and in the whole run of this
+   build the slow calibration samples took about as long as those at tt. The cause inside the default solver was
+   not looked into.
+
+Temperature drift bench searched at 27 C
+   The first temperature_drift bench set the temperature with `option temp`, then stepped the code with
+   `alterparam` and `reset` for each trial. A reset reloads the circuit with the deck's own temperature, so both
+   searches ran at 27 C and only the final reads were at -40 and 105 C. The code now goes onto the pin sources with
+   `alter`, no trial resets the circuit, and the log shows each op at its intended temperature. At tt the worst
+   cold-to-hot error over the 20 seeds went from 1.16 mV to 1.53 mV with the fix.
+
+Gmin stepping in every operating point
+   Each op of the loop benches took about 730 iterations of gmin stepping from a zero start, about 1.8 s. Node sets
+   on the loop's main nodes, released after the first iterations, bring an op to about 30 iterations with the same
+   figures to within 1 uV.

@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Draws the typical run's main curves from the typical bench's typical_waves.txt into a PNG."""
+"""Draws the typical run's main curves from the typical bench's typical_waves.txt into two PNGs.
+
+Usage: plot_typical.py WAVES_TXT FOLDER; writes FOLDER/typical_tt.png (the whole run) and
+FOLDER/search_tt.png (the amplifier output against the diode node through the search).
+"""
 
 import pathlib
 import sys
@@ -48,6 +52,33 @@ def plot(waves, target):
     figure.savefig(target, dpi=60)
 
 
+def plot_search(waves, target):
+    """The search: from the first strobe less 3 us to done plus 1 us."""
+    time = waves["time_us"]
+    strobe_high = time[waves["strobe"] > 0.6]
+    done_high = time[waves["done"] > 0.6]
+    if len(strobe_high) == 0 or len(done_high) == 0:
+        raise ValueError("no strobe or no done in the run")
+    window = (time > strobe_high[0] - 3.0) & (time < done_high[0] + 1.0)
+    figure, axes = plt.subplots(2, 1, figsize=(8, 5), sharex=True)
+    axes[0].plot(time[window], waves["out"][window], label="amplifier output")
+    axes[0].plot(time[window], waves["diode"][window], label="diode node")
+    axes[0].plot(time[window], waves["gate"][window], label="pass gate")
+    axes[0].set_ylabel("V")
+    axes[1].plot(time[window], waves["strobe"][window], label="strobe")
+    axes[1].plot(time[window], waves["done"][window], label="done")
+    axes[1].set_ylabel("V")
+    axes[1].set_xlabel("time (us)")
+    for axis in axes:
+        axis.legend(loc="upper left", fontsize=8)
+        axis.grid(alpha=0.3)
+    figure.suptitle("Offset search in the typical run at tt (schematic)")
+    figure.tight_layout()
+    figure.savefig(target, dpi=60)
+
+
 if __name__ == "__main__":
-    source, target = map(pathlib.Path, sys.argv[1:3])
-    plot(read_waves(source), target)
+    source, folder = map(pathlib.Path, sys.argv[1:3])
+    waves = read_waves(source)
+    plot(waves, folder / "typical_tt.png")
+    plot_search(waves, folder / "search_tt.png")

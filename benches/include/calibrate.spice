@@ -9,17 +9,21 @@ viload iload_ctl 0 1m
 .control
 set num_threads=1
 option method=gear reltol=1e-4 klu
-save vout vref dvdd done strobe code5 code4 code3 code2 code1 code0 @n.xdut.xcore.xdac.xuh0.nsg13_hv_nmos[ids]
-tran 5n 22u 0 50n
 
-meas tran vout_end avg v(vout) from=20u to=22u
-meas tran vref_end avg v(vref) from=20u to=22u
+* ngspice lowers trtol to 1 for the whole circuit once the logic's XSPICE devices are in it, which doubles the
+* time points; the default of 7 is kept, and the figures of a calibration run did not move with it
+set xtrtol=7
+save vout vref dvdd done strobe code5 code4 code3 code2 code1 code0 @n.xdut.xcore.xdac.xuh0.nsg13_hv_nmos[ids]
+tran 5n 18u 0 50n
+
+meas tran vout_end avg v(vout) from=17u to=18u
+meas tran vref_end avg v(vref) from=17u to=18u
 let error_mv = (vout_end - vref_end)*1000
 
 * one half-scale unit at the bit-4 strobe against its value at the end
 meas tran t_strobe4 when v(strobe)=0.5 rise=2
 meas tran unit_strobe4 find @n.xdut.xcore.xdac.xuh0.nsg13_hv_nmos[ids] at=t_strobe4
-meas tran unit_end avg @n.xdut.xcore.xdac.xuh0.nsg13_hv_nmos[ids] from=20u to=22u
+meas tran unit_end avg @n.xdut.xcore.xdac.xuh0.nsg13_hv_nmos[ids] from=17u to=18u
 let dac_settle_pct = 100*unit_strobe4/unit_end
 echo "error_mv = $&error_mv"
 echo "dac_settle_pct = $&dac_settle_pct"

@@ -41,3 +41,8 @@ xb3 c3 c3d dvdd 0 sg13g2_buf_1
 xb2 c2 c2d dvdd 0 sg13g2_buf_1
 xb1 c1 c1d dvdd 0 sg13g2_buf_1
 xb0 c0 c0d dvdd 0 sg13g2_buf_1
+
+* starting guess of the loop, released after the first iterations: without it every op took about 700
+* iterations of gmin stepping
+.nodeset v(vout)=1.2 v(fb)=1.2 v(diode)={vdd-1.25} v(out)={vdd-1.25} v(gate)={vdd-0.83}
+.nodeset v(i_tail)=0.71 v(i_dac)=0.63 v(i_mon)=0.79 v(iref)=1.0

@@ -35,7 +35,37 @@ wire loads), at the corner given. Nothing has been drawn yet, so no figure comes
 Python model does not exist yet. The corners are tt (3.3 V, 27 C), slow (ss, 2.5 V, -40 C, passives wcs) and fast
 (ff, 3.6 V, 105 C, passives bcs).
 
-RESULTS_TABLE
+| Row of the specification | Limit | Figure | Bench, corners | Source |
+|---|---|---|---|---|
+| Output error after calibration, 1 mA (output_error_trimmed) | within ±4 mV | RES_TRIM | calibration, 20 seeds at tt, slow and fast | schematic |
+| Same, stretch goal (output_error_trimmed_stretch) | within ±1.5 mV | met, same runs | calibration | schematic |
+| Output error before trim (output_error_untrimmed) | reported | RES_UNTRIM | offset, 20 seeds at tt, slow and fast | schematic |
+| Whole regulator at tt (regulation_typical) | within ±4 mV | RES_REGTT | typical, tt | schematic |
+| Whole regulator at every corner (regulation) | within ±4 mV | RES_REG | typical, tt, slow and fast | schematic |
+| Ready from enable (ready_time) | at most 20 us | RES_READY | typical, tt, slow and fast | schematic |
+| Phase margin, 0.1 to 10 mA (phase_margin) | at least 45 deg | RES_PM | stability, 0.1, 1 and 10 mA at -40, 27 and 105 C, each corner | schematic |
+| Undershoot, 0.1 to 10 mA in 2 us (undershoot) | at most 150 mV | RES_UNDER | load_step, tt, slow and fast | schematic |
+| PSRR at 100 kHz, 1 mA (psrr) | at least 25 dB | RES_PSRR | psrr, tt, slow and fast | schematic |
+| PSRR, stretch goal (psrr_stretch) | at least 35 dB | missed, same runs | psrr | schematic |
+| Quiescent current at tt (quiescent_current) | at most 120 uA | RES_IQ | typical, tt | schematic |
+| Model against transistors (model_agreement) | within 1 mV | not built | none | none |
+| Core area (core_area) | reported | not drawn | none | none |
+| Logic bench failures (logic_bench) | 0 | RES_LOGIC | logic, Icarus | logic simulation |
+| Unknown outputs after reset (logic_reset) | 0 | RES_RESET | logic, Icarus | logic simulation |
+| Logic routed, slack at slow and fast (logic_routed, logic_slack_slow, logic_slack_fast) | 0 violations, no negative slack | not run | none | none |
+
+The project adds rows of its own for start-up with EN high before DVDD, for the trim held across temperature and
+for the search near code 16.
+
+| Project row | Limit | Figure | Bench, corners | Source |
+|---|---|---|---|---|
+| startup_en_high_error | within ±4 mV | RES_SUERR | startup_en_high, tt, slow and fast | schematic |
+| startup_en_high_ready | at most 20 us from the end of the VIN ramp | RES_SUREADY | startup_en_high, tt, slow and fast | schematic |
+| trim_cold_to_hot | within ±4 mV | RES_C2H | temperature_drift, 20 seeds at tt, slow and fast | schematic |
+| trim_hot_to_cold | within ±4 mV | RES_H2C | temperature_drift, 20 seeds at tt, slow and fast | schematic |
+| search_code16 | code 16 | RES_CODE16 | calibration_code16, tt | schematic |
+
+Every figure is the worst over the runs named, from RESULTS_RUN. Rows not built or not met stand in signoff/pending.
 
 ## Use
 
@@ -93,6 +123,33 @@ and the pass gate and ties the pass gate to VIN, so the amplifier runs open loop
 sinks 32 units from the diode side's degeneration node and the code's units from the output side's, so a higher code
 lowers the output and raises VOUT in regulation.
 
+## Typical run
+
+![Typical run at tt](doc/img/typical_tt.png)
+
+![Offset search at tt](doc/img/search_tt.png)
+
+The plots are drawn by tools/plot_typical.py (`make plots`) from the waveforms of the typical bench at tt on the
+schematic. VIN ramps from 3 to 13 us. Until the search ends the pass gate is held at VIN and VOUT stays at 0 V,
+and the load sink carries no current while VOUT is near 0 V. Before EN the bias is off and the amplifier output and
+the diode node follow VIN at about 2.9 V. EN rises at 15 us, and the diode node settles at 2.08 V. The first strobe
+comes at 21.5 us, after the six settle cycles. Every trial starts with the output equalized to the diode node and
+then moves away from it by the trial's weight, and each of the six decisions follows the side on which the output
+ends. The code ends at 31 and done rises at 26.75 us, 11.75 us after EN.
+
+When hold is released the pass gate falls to about 2.47 V and VOUT reaches 1.2 V within about 0.7 us. While VOUT
+rises the feedback input sits below VREF and the diode node kicks up to 2.80 V for about 0.5 us before
+it returns to 2.08 V. In regulation the pass gate sits at 2.67 V at 0.1 mA and 1.96 V at 10 mA. The step from
+1 mA to 0.1 mA overshoots to 1.226 V, and the 10 mA to 0.1 mA step with its 2 us edge overshoots to 1.2815 V
+(81 mV), for which the specification has no row. The undershoot of the 0.1 to 10 mA step is the row above.
+
+Both benches of the whole circuit print max_hv_volts, the difference between the highest and the lowest voltage
+reached by any of the VIN-domain nodes that they save over the whole run. It is a bound on the voltage across two
+terminals of one hv device, and is pessimistic because the two extremes need not fall on one device or at one time.
+At tt it is 3.58 V. Static levels stay within the rails. The extremes are edge kicks: the level_up internal nodes
+dip to -0.19 V and the comparator's regeneration nodes to -0.12 V at the strobe edges, and the comparator's tail
+and decision node reach 3.39 V against 3.3 V of VIN. The duration of these kicks has not been measured.
+
 ## Verification
 
 The benches are plain ngspice decks under benches/, with shared fixtures in benches/include/. `signoff` supplies the
@@ -111,7 +168,24 @@ models, corners and mismatch seeds and judges the printed figures against the sp
 | temperature_drift | the same loop: search at -40 C, code frozen, output at 105 C, and the reverse | cold_code, hot_code, cold_to_hot_mv, hot_to_cold_mv |
 | logic | Icarus bench of pheldo_ctrl around a reference model of the sequence | failures, unknown_outputs |
 
-CPU_TABLE
+CPU time on this machine (8 cores), measured with `/usr/bin/time` around `signoff sim signoff/pheldo.toml BENCH
+--corner tt`. Where the row has a mismatch set, the 20 seeds ran eight at a time and the figure is the CPU time
+divided by 20, which is somewhat above a run on an idle machine (a calibration sample alone took 60 s).
+
+| Bench | Runs in CI | CPU a run at tt | Target |
+|---|---|---|---|
+| typical | 3 | 82 s | 120 s |
+| calibration | 60 | 73 s (60 s alone) | 40 s, missed |
+| startup_en_high | 3 | 65 s | 60 s, missed |
+| calibration_code16 | 2 (one under the planted fault) | 51 s | none given |
+| offset | 60 | 4.0 s | 5 s |
+| stability | 27 | 2.4 s | 5 s |
+| load_step | 3 | 7.2 s | 40 s |
+| psrr | 3 | 2.7 s | 5 s |
+| temperature_drift | 60 | 16 s | none given |
+| logic | 1 | 1.7 s | 10 s |
+
+CPU_WHOLE
 
 The project's own tests (`make pytest`) check the Tian loop-gain measurement on loops of known gain, and
 `make logic-test` runs the logic bench.
