@@ -27,6 +27,15 @@ def read_waves(path):
     return waves
 
 
+def finish(figure, axes, title, target):
+    for axis in axes:
+        axis.legend(loc="upper left", fontsize=8)
+        axis.grid(alpha=0.3)
+    figure.suptitle(title)
+    figure.tight_layout()
+    figure.savefig(target, dpi=60)
+
+
 def plot(waves, target):
     time = waves["time_us"]
     figure, axes = plt.subplots(4, 1, figsize=(8, 8), sharex=True)
@@ -44,12 +53,7 @@ def plot(waves, target):
     axes[3].plot(time, waves["iload"] * 1e3, label="load")
     axes[3].set_ylabel("mA")
     axes[3].set_xlabel("time (us)")
-    for axis in axes:
-        axis.legend(loc="upper left", fontsize=8)
-        axis.grid(alpha=0.3)
-    figure.suptitle("Typical run at tt (schematic)")
-    figure.tight_layout()
-    figure.savefig(target, dpi=60)
+    finish(figure, axes, "Typical run at tt (schematic)", target)
 
 
 def plot_search(waves, target):
@@ -69,15 +73,12 @@ def plot_search(waves, target):
     axes[1].plot(time[window], waves["done"][window], label="done")
     axes[1].set_ylabel("V")
     axes[1].set_xlabel("time (us)")
-    for axis in axes:
-        axis.legend(loc="upper left", fontsize=8)
-        axis.grid(alpha=0.3)
-    figure.suptitle("Offset search in the typical run at tt (schematic)")
-    figure.tight_layout()
-    figure.savefig(target, dpi=60)
+    finish(figure, axes, "Offset search in the typical run at tt (schematic)", target)
 
 
 if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: plot_typical.py WAVES_TXT FOLDER")
     source, folder = map(pathlib.Path, sys.argv[1:3])
     waves = read_waves(source)
     plot(waves, folder / "typical_tt.png")

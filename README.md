@@ -37,21 +37,21 @@ Python model does not exist yet. The corners are tt (3.3 V, 27 C), slow (ss, 2.5
 
 | Row of the specification | Limit | Figure | Bench, corners | Source |
 |---|---|---|---|---|
-| Output error after calibration, 1 mA (output_error_trimmed) | within ±4 mV | RES_TRIM | calibration, 20 seeds at tt, slow and fast | schematic |
-| Same, stretch goal (output_error_trimmed_stretch) | within ±1.5 mV | met, same runs | calibration | schematic |
-| Output error before trim (output_error_untrimmed) | reported | RES_UNTRIM | offset, 20 seeds at tt, slow and fast | schematic |
-| Whole regulator at tt (regulation_typical) | within ±4 mV | RES_REGTT | typical, tt | schematic |
-| Whole regulator at every corner (regulation) | within ±4 mV | RES_REG | typical, tt, slow and fast | schematic |
-| Ready from enable (ready_time) | at most 20 us | RES_READY | typical, tt, slow and fast | schematic |
-| Phase margin, 0.1 to 10 mA (phase_margin) | at least 45 deg | RES_PM | stability, 0.1, 1 and 10 mA at -40, 27 and 105 C, each corner | schematic |
-| Undershoot, 0.1 to 10 mA in 2 us (undershoot) | at most 150 mV | RES_UNDER | load_step, tt, slow and fast | schematic |
-| PSRR at 100 kHz, 1 mA (psrr) | at least 25 dB | RES_PSRR | psrr, tt, slow and fast | schematic |
-| PSRR, stretch goal (psrr_stretch) | at least 35 dB | missed, same runs | psrr | schematic |
-| Quiescent current at tt (quiescent_current) | at most 120 uA | RES_IQ | typical, tt | schematic |
+| Output error after calibration, 1 mA (output_error_trimmed) | within ±4 mV | 1.14 mV at slow (0.22 to 1.14 mV over 60 runs) | calibration, 20 seeds at tt, slow and fast | schematic |
+| Same, stretch goal (output_error_trimmed_stretch) | within ±1.5 mV | met, 1.14 mV | calibration | schematic |
+| Output error before trim (output_error_untrimmed) | reported | -3.96 to 3.61 mV over 60 runs | offset, 20 seeds at tt, slow and fast | schematic |
+| Whole regulator at tt (regulation_typical) | within ±4 mV | 0.35 mV | typical, tt | schematic |
+| Whole regulator at every corner (regulation) | within ±4 mV | 1.10 mV at slow | typical, tt, slow and fast | schematic |
+| Ready from enable (ready_time) | at most 20 us | 12.50 us at slow | typical, tt, slow and fast | schematic |
+| Phase margin, 0.1 to 10 mA (phase_margin) | at least 45 deg | 60.6 deg at fast, 0.1 mA, 105 C | stability, 0.1, 1 and 10 mA at -40, 27 and 105 C, each corner | schematic |
+| Undershoot, 0.1 to 10 mA in 2 us (undershoot) | at most 150 mV | 88.4 mV at fast | load_step, tt, slow and fast | schematic |
+| PSRR at 100 kHz, 1 mA (psrr) | at least 25 dB | 27.8 dB at slow | psrr, tt, slow and fast | schematic |
+| PSRR, stretch goal (psrr_stretch) | at least 35 dB | missed, 27.8 dB | psrr | schematic |
+| Quiescent current at tt (quiescent_current) | at most 120 uA | 51.5 uA | typical, tt | schematic |
 | Model against transistors (model_agreement) | within 1 mV | not built | none | none |
 | Core area (core_area) | reported | not drawn | none | none |
-| Logic bench failures (logic_bench) | 0 | RES_LOGIC | logic, Icarus | logic simulation |
-| Unknown outputs after reset (logic_reset) | 0 | RES_RESET | logic, Icarus | logic simulation |
+| Logic bench failures (logic_bench) | 0 | 0 | logic, Icarus | logic simulation |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | logic, Icarus | logic simulation |
 | Logic routed, slack at slow and fast (logic_routed, logic_slack_slow, logic_slack_fast) | 0 violations, no negative slack | not run | none | none |
 
 The project adds rows of its own for start-up with EN high before DVDD, for the trim held across temperature and
@@ -59,13 +59,14 @@ for the search near code 16.
 
 | Project row | Limit | Figure | Bench, corners | Source |
 |---|---|---|---|---|
-| startup_en_high_error | within ±4 mV | RES_SUERR | startup_en_high, tt, slow and fast | schematic |
-| startup_en_high_ready | at most 20 us from the end of the VIN ramp | RES_SUREADY | startup_en_high, tt, slow and fast | schematic |
-| trim_cold_to_hot | within ±4 mV | RES_C2H | temperature_drift, 20 seeds at tt, slow and fast | schematic |
-| trim_hot_to_cold | within ±4 mV | RES_H2C | temperature_drift, 20 seeds at tt, slow and fast | schematic |
-| search_code16 | code 16 | RES_CODE16 | calibration_code16, tt | schematic |
+| startup_en_high_error | within ±4 mV | 1.10 mV at slow | startup_en_high, tt, slow and fast | schematic |
+| startup_en_high_ready | at most 20 us from the end of the VIN ramp | 10.50 us at slow | startup_en_high, tt, slow and fast | schematic |
+| trim_cold_to_hot | within ±4 mV | 1.83 mV at slow | temperature_drift, 20 seeds at tt, slow and fast | schematic |
+| trim_hot_to_cold | within ±4 mV | 1.30 mV at slow | temperature_drift, 20 seeds at tt, slow and fast | schematic |
+| search_code16 | code 16 | 16 | calibration_code16, tt | schematic |
 
-Every figure is the worst over the runs named, from RESULTS_RUN. Rows not built or not met stand in signoff/pending.
+Every figure is the worst over the runs named, from the CI run of `signoff run signoff/pheldo.toml` on a clean
+clone on 2026-12-25, whose verdict was SIGNOFF OPEN. Rows not built or not met stand in signoff/pending.
 
 ## Use
 
@@ -129,18 +130,19 @@ lowers the output and raises VOUT in regulation.
 
 ![Offset search at tt](doc/img/search_tt.png)
 
-The plots are drawn by tools/plot_typical.py (`make plots`) from the waveforms of the typical bench at tt on the
-schematic. VIN ramps from 3 to 13 us. Until the search ends the pass gate is held at VIN and VOUT stays at 0 V,
-and the load sink carries no current while VOUT is near 0 V. Before EN the bias is off and the amplifier output and
-the diode node follow VIN at about 2.9 V. EN rises at 15 us, and the diode node settles at 2.08 V. The first strobe
-comes at 21.5 us, after the six settle cycles. Every trial starts with the output equalized to the diode node and
-then moves away from it by the trial's weight, and each of the six decisions follows the side on which the output
-ends. The code ends at 31 and done rises at 26.75 us, 11.75 us after EN.
+The plots are drawn by tools/plot_typical.py (`make plots`) from the waveforms of a `make typical` run at tt on
+the schematic, and the figures below are read from the same run. VIN ramps from 3 to 13 us. Until the search ends
+the pass gate is held at VIN and VOUT stays at 0 V, and the load sink carries no current while VOUT is near 0 V.
+Before EN the bias is off and the amplifier output and the diode node follow VIN at about 2.9 V. EN rises at 15 us,
+and the diode node settles at 2.08 V. The first strobe comes at 21.5 us, after the six settle cycles. Every trial
+starts with the output equalized to the diode node. In the first trial (code 32) the output settles just below the
+diode node and bit 5 is cleared. In the five trials after it the output rises well above the diode node and each
+bit is kept, so the code ends at 31, next to the balance. Done rises at 26.75 us, 11.75 us after EN.
 
 When hold is released the pass gate falls to about 2.47 V and VOUT reaches 1.2 V within about 0.7 us. While VOUT
 rises the feedback input sits below VREF and the diode node kicks up to 2.80 V for about 0.5 us before
 it returns to 2.08 V. In regulation the pass gate sits at 2.67 V at 0.1 mA and 1.96 V at 10 mA. The step from
-1 mA to 0.1 mA overshoots to 1.226 V, and the 10 mA to 0.1 mA step with its 2 us edge overshoots to 1.2815 V
+1 mA to 0.1 mA overshoots to 1.226 V, and the 10 mA to 0.1 mA step with its 2 us edge overshoots to 1.281 V
 (81 mV), for which the specification has no row. The undershoot of the 0.1 to 10 mA step is the row above.
 
 Both benches of the whole circuit print max_hv_volts, the difference between the highest and the lowest voltage
@@ -185,7 +187,9 @@ divided by 20, which is somewhat above a run on an idle machine (a calibration s
 | temperature_drift | 60 | 16 s | none given |
 | logic | 1 | 1.7 s | 10 s |
 
-CPU_WHOLE
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 14 min 11 s of wall time and
+100 CPU minutes, against the plan's estimate of about 130 CPU minutes and under 20 minutes. Of the wall time, the
+specification's rows took 789 s and the planted fault 50 s.
 
 The project's own tests (`make pytest`) check the Tian loop-gain measurement on loops of known gain, and
 `make logic-test` runs the logic bench.
