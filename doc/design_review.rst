@@ -33,7 +33,8 @@ and S2 from the second. Cases of the second reading that did not hold are listed
      - serious
      - The DAC diode is 32 units wide and carries 1.9 uA, and the logic holds six settle cycles (3 us) before the
        search.
-     - calibration bench, dac_settle_pct at every corner, and error_mv (row output_error_trimmed)
+     - calibration bench, dac_settle_pct at every corner over 20 seeds (row dac_settle), and error_mv (row
+       output_error_trimmed)
    * - R4
      - Trim range at the lowest allowed LSB falls below the 11 mV range target.
      - moderate

@@ -54,11 +54,12 @@ Python model does not exist yet. The corners are tt (3.3 V, 27 C), slow (ss, 2.5
 | Unknown outputs after reset (logic_reset) | 0 | 0 | logic, Icarus | logic simulation |
 | Logic routed, slack at slow and fast (logic_routed, logic_slack_slow, logic_slack_fast) | 0 violations, no negative slack | not run | none | none |
 
-The project adds rows of its own for start-up with EN high before DVDD, for the trim held across temperature and
-for the search near code 16.
+The project adds rows of its own for start-up with EN high before DVDD, for the settling of the trim DAC, for the
+trim held across temperature and for the search near code 16.
 
 | Project row | Limit | Figure | Bench, corners | Source |
 |---|---|---|---|---|
+| dac_settle | within 1% | 99.98 to 100.04% over 60 runs | calibration, 20 seeds at tt, slow and fast | schematic |
 | startup_en_high_error | within ±4 mV | 1.10 mV at slow | startup_en_high, tt, slow and fast | schematic |
 | startup_en_high_ready | at most 20 us from the end of the VIN ramp | 10.50 us at slow | startup_en_high, tt, slow and fast | schematic |
 | trim_cold_to_hot | within ±4 mV | 1.83 mV at slow | temperature_drift, 20 seeds at tt, slow and fast | schematic |
@@ -188,8 +189,14 @@ divided by 20, which is somewhat above a run on an idle machine (a calibration s
 | logic | 1 | 1.7 s | 10 s |
 
 The whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 14 min 11 s of wall time and
-100 CPU minutes, against the plan's estimate of about 130 CPU minutes and under 20 minutes. Of the wall time, the
+100 CPU minutes, against the estimate of about 130 CPU minutes and under 20 minutes in PHELDO architecture,
+section Benches and corners. The CPU targets of the table come from the same section. Of the wall time, the
 specification's rows took 789 s and the planted fault 50 s.
+
+Calibration takes longer than the budget of 10.5 us from EN in PHELDO architecture, section Budgets. In the
+typical run done rises 11.75 us after EN. The budget counts one synchroniser delay, but vin_monitor is powered from
+the bias that EN turns on, so the monitor's start (about 0.6 us) and a second synchroniser delay on vin_ok fall in
+series before the six settle cycles. The specification's ready time of 20 us is met, with 12.50 us at slow.
 
 The project's own tests (`make pytest`) check the Tian loop-gain measurement on loops of known gain, and
 `make logic-test` runs the logic bench.
