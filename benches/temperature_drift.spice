@@ -29,18 +29,10 @@ foreach side -40 105
   while $bit >= 1
     let next = $code + $bit
     set trial = "$&next"
-    let pin = floor($trial/32)*$high
-    alter vc5 dc = $&pin
-    let pin = (floor($trial/16) - 2*floor($trial/32))*$high
-    alter vc4 dc = $&pin
-    let pin = (floor($trial/8) - 2*floor($trial/16))*$high
-    alter vc3 dc = $&pin
-    let pin = (floor($trial/4) - 2*floor($trial/8))*$high
-    alter vc2 dc = $&pin
-    let pin = (floor($trial/2) - 2*floor($trial/4))*$high
-    alter vc1 dc = $&pin
-    let pin = ($trial - 2*floor($trial/2))*$high
-    alter vc0 dc = $&pin
+    foreach index 5 4 3 2 1 0
+      let pin = (floor($trial/2^$index) - 2*floor($trial/2^($index + 1)))*$high
+      alter vc$index dc = $&pin
+    end
     op
     if v(out) >= v(diode)
       set code = $trial
@@ -50,18 +42,10 @@ foreach side -40 105
   end
 
   * found code on the pins, loop closed, output read at the other end
-  let pin = floor($code/32)*$high
-  alter vc5 dc = $&pin
-  let pin = (floor($code/16) - 2*floor($code/32))*$high
-  alter vc4 dc = $&pin
-  let pin = (floor($code/8) - 2*floor($code/16))*$high
-  alter vc3 dc = $&pin
-  let pin = (floor($code/4) - 2*floor($code/8))*$high
-  alter vc2 dc = $&pin
-  let pin = (floor($code/2) - 2*floor($code/4))*$high
-  alter vc1 dc = $&pin
-  let pin = ($code - 2*floor($code/2))*$high
-  alter vc0 dc = $&pin
+  foreach index 5 4 3 2 1 0
+    let pin = (floor($code/2^$index) - 2*floor($code/2^($index + 1)))*$high
+    alter vc$index dc = $&pin
+  end
   alter vhold dc = 0
   alter vholdb dc = $supply
   option temp=$other

@@ -14,12 +14,7 @@ viload iload_ctl 0 pwl(0 1m 35u 1m 36u 0.1m 45u 0.1m 47u 10m 55u 10m 57u 0.1m 65
 .control
 set num_threads=1
 option method=gear reltol=1e-4 klu
-
-* ngspice lowers trtol to 1 for the whole circuit once the logic's XSPICE devices are in it, which doubles the
-* time points; the default of 7 is kept, and the figures of a calibration run did not move with it
-set xtrtol=7
 save vin vout vref dvdd done strobe xdut.out xdut.diode xdut.gate code5 code4 code3 code2 code1 code0 i(vvin) i(vdvdd) i(vload)
-save xdut.fb xdut.hold_hv xdut.hold_hv_b xdut.strobe_hv xdut.equalize_hv xdut.decision_hv xdut.vin_ok_hv xdut.bias_en_hv xdut.xcmp.o1 xdut.xcmp.o2 xdut.xcmp.tail xdut.xups.node_a xdut.xups.node_b xdut.xuph.node_a xdut.xuph.node_b
 tran 5n 65u 0 50n
 
 * waveforms for the datasheet's plots, in the run's own folder

@@ -9,10 +9,6 @@ viload iload_ctl 0 1m
 .control
 set num_threads=1
 option method=gear reltol=1e-4 klu
-
-* ngspice lowers trtol to 1 for the whole circuit once the logic's XSPICE devices are in it, which doubles the
-* time points; the default of 7 is kept, and the figures of a calibration run did not move with it
-set xtrtol=7
 save vout vref dvdd done strobe code5 code4 code3 code2 code1 code0 @n.xdut.xcore.xdac.xuh0.nsg13_hv_nmos[ids]
 tran 5n 18u 0 50n
 

@@ -44,3 +44,9 @@ xbuf_code0 code0 a_code0 dvdd gnd sg13g2_buf_1
 xbuf_done done a_done dvdd gnd sg13g2_buf_1
 
 .ends logic
+
+* ngspice lowers trtol to 1 for the whole circuit once XSPICE devices are in it, which doubles the time points;
+* the default of 7 is kept, and the figures of a calibration run did not move with it
+.control
+set xtrtol=7
+.endc
