@@ -2,9 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, and again by a second reading of the plan and the specification.
-Each finding below was worked by hand from the plan's numbers. The table gives the failing case, its severity, the fix
+Each finding below was worked from the plan's numbers, before any simulation. The table gives the failing case, its severity, the fix
 that the design carries, and the bench and figure that cover it. Rows R1 to R6 come from the first review and rows S1
-and S2 from the second. Cases of the second reading that did not hold are listed after the table.
+and S2 from the second. Both cases of the second reading held.
 
 .. list-table::
    :header-rows: 1
@@ -54,14 +54,16 @@ and S2 from the second. Cases of the second reading that did not hold are listed
      - moderate
      - The sg13_hv devices are 3.3 V thick-oxide devices with a drain breakdown of at least 5.3 V, and no node is
        driven above VIN.
-     - typical and startup_en_high benches print max_hv_volts; stated in the datasheet
+     - typical and startup_en_high benches print max_hv_volts; to be stated in the datasheet, which is not written
+       yet (signoff/pending)
    * - S1
      - A code found at one temperature over-corrects at another. The input pair's threshold offset is constant in mV,
        while one LSB grows by about 1.3 times from -40 to 105 C. A 3-sigma die of 9 mV, trimmed cold and used hot,
        gains about 2.7 mV of error. No bench calibrated and measured at different temperatures.
      - serious
-     - The input pair is 100 um2 a device, which cuts the offset sigma before trim to about 1.3 mV, so the part
-       of the correction that drifts stays near 1 mV.
+     - The input pair is 100 um2 a device, which cuts the offset sigma before trim to 1.7 mV (offset bench, 20
+       seeds at tt, schematic). In the CI run the worst error with the code moved across temperature is 1.83 mV
+       at slow (schematic).
      - temperature_drift bench: code found at -40 C and used at 105 C, and the reverse, 20 seeds at tt, slow and
        fast (rows trim_cold_to_hot and trim_hot_to_cold)
    * - S2

@@ -111,7 +111,8 @@ equalize, for the switch that starts every trial of the search from balance (doc
 
 With EN low, or before RST_N is released, the logic holds the regulator idle: the bias is off, hold is asserted, the
 pass gate is tied to VIN and the code is at mid-scale (100000). While EN is high the logic turns the bias on, which
-also powers vin_monitor. Once the synchronised vin_ok is high (VIN above about 2.3 V) the logic holds for six clock
+also powers vin_monitor. Once the synchronised vin_ok is high (VIN above 2.30 V on a slow ramp in the vin_monitor block bench at tt,
+schematic) the logic holds for six clock
 cycles while the bias and the DAC gate line settle, with the amplifier output shorted to the diode node. The search
 then takes two clock cycles a bit from the MSB down. In the first cycle the bit is set and equalize shorts the
 amplifier output to the diode node for the high half of the clock. In the low half of the second cycle the
@@ -149,9 +150,10 @@ it returns to 2.08 V. In regulation the pass gate sits at 2.67 V at 0.1 mA and 1
 Both benches of the whole circuit print max_hv_volts, the difference between the highest and the lowest voltage
 reached by any of the VIN-domain nodes that they save over the whole run. It is a bound on the voltage across two
 terminals of one hv device, and is pessimistic because the two extremes need not fall on one device or at one time.
-At tt it is 3.58 V. Static levels stay within the rails. The extremes are edge kicks: the level_up internal nodes
-dip to -0.19 V and the comparator's regeneration nodes to -0.12 V at the strobe edges, and the comparator's tail
-and decision node reach 3.39 V against 3.3 V of VIN. The duration of these kicks has not been measured.
+At tt it is 3.58 V. Static levels stay within the rails. The extremes are edge kicks, read from the same deck
+with the minimum and maximum of each node printed: the level_up internal nodes dip to -0.18 V and the comparator's
+regeneration nodes to -0.12 V at the strobe edges, and the comparator's tail and decision node reach 3.38 V and
+3.39 V against 3.3 V of VIN. The duration of these kicks has not been measured.
 
 ## Verification
 
@@ -196,7 +198,7 @@ specification's rows took 818 s and the planted fault 56 s.
 Calibration takes longer than the budget of 10.5 us from EN in PHELDO architecture, section Budgets. In the
 typical run done rises 11.75 us after EN. The budget counts one synchroniser delay, but vin_monitor is powered from
 the bias that EN turns on, so the monitor's start (about 0.6 us) and a second synchroniser delay on vin_ok fall in
-series before the six settle cycles. The specification's ready time of 20 us is met, with 12.50 us at slow.
+series before the six settle cycles. The specification's ready time of 20 us is met, with 12.50 us at slow in the CI run (schematic).
 
 The project's own tests (`make pytest`) check the Tian loop-gain measurement on loops of known gain, and
 `make logic-test` runs the logic bench.
