@@ -190,10 +190,10 @@ divided by 20, which is somewhat above a run on an idle machine (a calibration s
 | temperature_drift | 60 | 16 s | none given |
 | logic | 1 | 1.7 s | 10 s |
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 14 min 38 s of wall time and
-103 CPU minutes, against the estimate of about 130 CPU minutes and under 20 minutes in PHELDO architecture,
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, beside a copy of the locked files, 8 cores) took
+13 min 22 s of wall time and 94 CPU minutes, against the estimate of about 130 CPU minutes and under 20 minutes in PHELDO architecture,
 section Benches and corners. The CPU targets of the table come from the same section. Of the wall time, the
-specification's rows took 818 s and the planted fault 56 s.
+specification's rows took 749 s and the planted fault 49 s.
 
 Calibration takes longer than the budget of 10.5 us from EN in PHELDO architecture, section Budgets. In the
 typical run done rises 11.75 us after EN. The budget counts one synchroniser delay, but vin_monitor is powered from
