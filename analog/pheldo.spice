@@ -7,7 +7,7 @@ xbias vin gnd iref bias_en_hv i_tail i_dac i_mon bias
 xmon vin gnd vref i_mon vin_ok_hv vin_monitor
 
 * regulator
-xcore vin gnd vref fb out diode i_tail i_dac code5 code4 code3 code2 code1 code0 ea_core
+xcore vin gnd vref fb out diode i_tail i_dac hold code5 code4 code3 code2 code1 code0 ea_core
 xsw vin gnd vref vout fb out gate hold_hv hold_hv_b diode equalize_hv equalize_hv_b cal_switches
 xpass vin gnd gate vout pass_stage
 

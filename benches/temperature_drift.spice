@@ -24,6 +24,7 @@ foreach side -40 105
   option temp=$side
   alter vhold dc = $supply
   alter vholdb dc = 0
+  alter vcentre dc = $high
   set code = 0
   set bit = 32
   while $bit >= 1
@@ -48,6 +49,7 @@ foreach side -40 105
   end
   alter vhold dc = 0
   alter vholdb dc = $supply
+  alter vcentre dc = 0
   option temp=$other
   op
   let error = (v(vout) - v(vref))*1000
