@@ -15,9 +15,15 @@ xr4 vin src_out gnd rppd w=0.5u l=38u
 xm3 diode diode src_diode vin sg13_hv_pmos w=40u l=1u ng=4
 xm4 out diode src_out vin sg13_hv_pmos w=40u l=1u ng=4
 
-* wire loads
-xc1 out gnd cparasitic c=30f
-xc2 diode gnd cparasitic c=20f
-xc3 tail gnd cparasitic c=10f
-xc4 i_tail gnd cparasitic c=10f
+* dummies at the ends of the drawn rows
+xdq0 gnd gnd gnd gnd sg13_hv_nmos w=10u l=5u ng=1
+xdq1 gnd gnd gnd gnd sg13_hv_nmos w=10u l=5u ng=1
+xdq2 gnd gnd gnd gnd sg13_hv_nmos w=10u l=5u ng=1
+xdq3 gnd gnd gnd gnd sg13_hv_nmos w=10u l=5u ng=1
+xdt0 gnd gnd gnd gnd sg13_hv_nmos w=8u l=1u ng=1
+xdt1 gnd gnd gnd gnd sg13_hv_nmos w=8u l=1u ng=1
+xdp0 vin vin vin vin sg13_hv_pmos w=10u l=1u ng=1
+xdp1 vin vin vin vin sg13_hv_pmos w=10u l=1u ng=1
+xdr0 vin vin gnd rppd w=0.5u l=19u
+xdr1 vin vin gnd rppd w=0.5u l=19u
 .ends error_amp

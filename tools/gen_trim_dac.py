@@ -7,7 +7,7 @@ import sys
 UNIT = "w=1u l=6u ng=1"
 SWITCH = "w=1u l=0.13u ng=1"
 BITS = 6
-DUMMIES = 8
+DUMMIES = 50
 
 
 def unit(name, drain, switch_gate):
@@ -41,16 +41,12 @@ def netlist():
               f"xuc2 mc1 i_dac sc1 gnd sg13_hv_nmos {UNIT}",
               f"xsc1 sc1 centre gnd gnd sg13_lv_nmos {SWITCH}"]
 
-    lines += ["", "* dummies at the array edges"]
+    lines += ["", "* dummies, the ring around the array"]
     for index in range(DUMMIES):
         lines += [f"xdu{index} gnd gnd gnd gnd sg13_hv_nmos {UNIT}",
                   f"xds{index} gnd gnd gnd gnd sg13_lv_nmos {SWITCH}"]
 
-    lines += ["", "* wire loads",
-              "xcw1 i_dac gnd cparasitic c=150f",
-              "xcw2 half gnd cparasitic c=60f",
-              "xcw3 coded gnd cparasitic c=60f",
-              ".ends trim_dac"]
+    lines.append(".ends trim_dac")
     return "\n".join(lines) + "\n"
 
 

@@ -1,5 +1,4 @@
 * closed-loop fixture of bias, ea_core, cal_switches and pass_stage, code from the bench
-.include $ROOT/analog/ea_core.spice
 
 * supplies and references behind their source impedances
 vin vin 0 {vdd}

@@ -1,6 +1,5 @@
 * whole-circuit fixture: pheldo with its logic, references, clock and load
 * a deck adds vin_src, dvdd_src, rst_src, en_src, skip_src and the load current iload_ctl (1 V a A)
-.include $ROOT/analog/ea_core.spice
 .include $ROOT/analog/pheldo.spice
 .include $ROOT/benches/include/logic.spice
 
