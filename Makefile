@@ -4,9 +4,12 @@ SYSTEM_BENCHES := typical calibration startup_en_high calibration_code16
 LOOP_BENCHES := offset stability load_step psrr temperature_drift
 BLOCK_BENCHES := bias vin_monitor comparator level_shifters logic_smoke
 
+PYTHON_EXE ?= python3
+MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
 include mk/logic.mk
 
-.PHONY: all generated typical plots corners mc blocks test signoff pytest clean
+.PHONY: all generated typical plots corners mc blocks layout layout-image test signoff signoff-core pytest clean
 
 all: logic generated
 
@@ -16,6 +19,21 @@ generated: build/generated/trim_dac.spice
 build/generated/trim_dac.spice: tools/gen_trim_dac.py
 	@mkdir -p $(@D)
 	python3 tools/gen_trim_dac.py $@
+
+# the drawn core: Magic writes the GDS, EXTBlock is added over the rppd bodies
+build/gds/ea_core.gds: layout/ea_core.tcl layout/add_extblock.py
+	@mkdir -p $(@D)
+	@rm -f build/gds/ea_core.raw.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ea_core.tcl </dev/null > build/gds/magic.log 2>&1
+	$(PYTHON_EXE) layout/add_extblock.py build/gds/ea_core.raw.gds $@
+
+layout: build/gds/ea_core.gds
+	signoff run signoff/ea_core.toml --only drc,lvs,pex
+	signoff extract signoff/ea_core.toml ea_core
+	$(PYTHON_EXE) tools/layout_rules.py build/gds/ea_core.gds
+
+layout-image: build/gds/ea_core.gds
+	$(PYTHON_EXE) layout/render.py build/gds/ea_core.gds doc/img/ea_core_layout.png
 
 typical: all
 	signoff sim $(CONFIG) typical --corner tt
@@ -51,8 +69,11 @@ pytest:
 signoff: all
 	signoff run $(CONFIG)
 
-# the command that CI runs
-test: all pytest logic-test signoff
+signoff-core: layout
+	signoff run signoff/ea_core.toml
+
+# the command that CI runs; the layout comes first, since every loop bench simulates the extracted core
+test: all layout pytest logic-test signoff signoff-core
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
