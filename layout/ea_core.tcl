@@ -1,9 +1,7 @@
-# ea_core layout from the kit's device generators
-# run from the project root: magic -dnull -noconsole -rcfile <kit magicrc> layout/ea_core.tcl
-# writes build/gds/ea_core.raw.gds, which layout/add_extblock.py completes
+# ea_core from the kit's device generators, run by make layout from the project root
+# Magic writes the rppd bodies without EXTBlock, so layout/add_extblock.py completes the GDS written here.
 
 drc off
-snap internal
 load ea_core
 
 proc um {value} { return [format %.3fum $value] }
@@ -13,7 +11,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# a via is a 0.29 um square; in a stack the metals between vias get pads wide enough for the minimum area
+# a via is a 0.29 um square, and in a stack the metals between vias get pads large enough for the minimum area rule
 proc via {layers x y} {
     set metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
     if {[llength $layers] > 1} {
@@ -220,7 +218,6 @@ for {set ac 0} {$ac < 13} {incr ac} {
 set pairs [lsort $pairs]
 set targets {b1 1 b2 2 b3 4 b4 8 b5 16 h 16 d 16}
 foreach {group count} $targets {set used($group) 0}
-set first 1
 foreach pair $pairs {
     lassign $pair distance ar ac
     set partner_c [expr {12 - $ac}]
@@ -258,7 +255,7 @@ for {set r 0} {$r < $rows} {incr r} {
     set yu [expr {$ry + 6.4}]
     set ys [expr {$yu - 0.19}]
     set active_row [expr {$r > 0 && $r < $rows - 1}]
-    set needed {}
+    array unset reach
 
     for {set c 0} {$c < $columns} {incr c} {
         set xu [expr {$array_x + $c * $slot_width + 0.4}]
@@ -289,7 +286,7 @@ for {set r 0} {$r < $rows} {incr r} {
         set track_y [expr {$ry + 0.3 + 0.5 * [lsearch $m3_tracks $net]}]
         rect metal2 [expr {$xu + 0.05}] $track_y [expr {$xu + 0.25}] [expr {$yu + 0.4}]
         via via2 [expr {$xu + 0.15}] $track_y
-        if {$net ne "mc1"} {lappend needed $net}
+        if {$net ne "mc1"} {set reach($net) [expr {$xu + 0.5}]}
 
         # switch gate down to its metal4 track
         if {$unit ne "c1"} {
@@ -297,7 +294,7 @@ for {set r 0} {$r < $rows} {incr r} {
             set track_y [expr {$ry + 2.3 + 0.5 * [lsearch $m4_tracks $net]}]
             rect metal2 [expr {$xs + 0.305}] $track_y [expr {$xs + 0.505}] [expr {$ys + 0.2}]
             via {via2 via3} [expr {$xs + 0.405}] $track_y
-            lappend needed m4_$net
+            set reach(m4_$net) [expr {$xs + 0.75}]
         } else {
             # the stacked unit's source rises on metal3 to the mc1 segment of the row above
             set x_source [expr {$xu + 6.53}]
@@ -308,13 +305,13 @@ for {set r 0} {$r < $rows} {incr r} {
         }
     }
 
-    # tracks, gate line and tie of the row
-    foreach net [lsort -unique $needed] {
-        if {[string match m4_* $net]} {
-            set net [string range $net 3 end]
-            bus metal4 $net [expr {$ry + 2.3 + 0.5 * [lsearch $m4_tracks $net]}] [expr {$array_right - 0.4}]
+    # tracks up to their last unit, gate line and tie of the row
+    foreach key [array names reach] {
+        if {[string match m4_* $key]} {
+            set net [string range $key 3 end]
+            bus metal4 $net [expr {$ry + 2.3 + 0.5 * [lsearch $m4_tracks $net]}] $reach($key)
         } else {
-            bus metal3 $net [expr {$ry + 0.3 + 0.5 * [lsearch $m3_tracks $net]}] [expr {$array_right - 0.4}]
+            bus metal3 $key [expr {$ry + 0.3 + 0.5 * [lsearch $m3_tracks $key]}] $reach($key)
         }
     }
     if {$active_row} {
