@@ -4,9 +4,12 @@
 * 10 mA at 2.5 V, ss, -40 C with 1.4 V of gate drive
 xmp vout gate vin vin sg13_hv_pmos w=600u l=0.5u ng=60
 
-* Miller capacitor, about 5.4 pF, and its nulling resistor, about 8 kohm
-xrz gate zc gnd rppd w=1u l=30u
-xcc zc vout cap_cmim w=60u l=60u
+* miller capacitor, about 5 pF, and its nulling resistor, about 9.4 kohm
+* the 0.6 pF across the resistor shorts it again above about 28 MHz, where at 10 mA the loop gain
+* would otherwise flatten out and leave only 8 dB of gain margin
+xrz gate zc gnd rppd w=1u l=36u
+xcc zc vout cap_cmim w=58u l=58u
+xcp gate zc cap_cmim w=20u l=20u
 
 * wire loads
 xcw1 gate gnd cparasitic c=100f

@@ -6,20 +6,25 @@ ven en_src 0 pwl(0 0 3u 0 3.005u {dvdd})
 vskip skip_src 0 0
 viload iload_ctl 0 1m
 
+* replica of one DAC unit on the core's gate line, since the extracted core renames its devices
+xunit_probe unit_drain xdut.i_dac 0 0 sg13_hv_nmos w=1u l=6u ng=1
+vunit_probe unit_bias unit_drain 0
+vunit_bias unit_bias 0 2
+
 .control
 set num_threads=1
 option method=gear reltol=1e-4 klu
-save vout vref dvdd done strobe code5 code4 code3 code2 code1 code0 @n.xdut.xcore.xdac.xuh0.nsg13_hv_nmos[ids]
+save vout vref dvdd done strobe code5 code4 code3 code2 code1 code0 i(vunit_probe)
 tran 5n 18u 0 50n
 
 meas tran vout_end avg v(vout) from=17u to=18u
 meas tran vref_end avg v(vref) from=17u to=18u
 let error_mv = (vout_end - vref_end)*1000
 
-* one half-scale unit at the bit-4 strobe against its value at the end
+* the replica unit at the bit-4 strobe against its value at the end
 meas tran t_strobe4 when v(strobe)=0.5 rise=2
-meas tran unit_strobe4 find @n.xdut.xcore.xdac.xuh0.nsg13_hv_nmos[ids] at=t_strobe4
-meas tran unit_end avg @n.xdut.xcore.xdac.xuh0.nsg13_hv_nmos[ids] from=17u to=18u
+meas tran unit_strobe4 find i(vunit_probe) at=t_strobe4
+meas tran unit_end avg i(vunit_probe) from=17u to=18u
 let dac_settle_pct = 100*unit_strobe4/unit_end
 echo "error_mv = $&error_mv"
 echo "dac_settle_pct = $&dac_settle_pct"
