@@ -1,8 +1,10 @@
 import math
+import shutil
+import subprocess
 
 from scipy.optimize import brentq
 
-from conftest import figures
+from conftest import ROOT, figures
 
 
 def two_pole(gain, f1, f2):
@@ -45,3 +47,34 @@ def test_known_gain_margin(run_deck):
     assert code == 0
     assert abs(found["gain_margin_db"] + 20 * math.log10(magnitude(f180))) < 0.5
     assert abs(found["pm_deg"] - (180 - phase(ugf))) < 1
+
+
+def two_sided_misses(found):
+    """Differences from the two-sided case: 10 mS into 1 kohm (2 kohm on each side), poles at 100 kHz and 2 MHz."""
+    gain = 10e-3 * 1e3
+    magnitude = lambda f: gain / math.hypot(1, f / 100e3) / math.hypot(1, f / 2e6)
+    ugf = brentq(lambda f: magnitude(f) - 1, 1e3, 1e8)
+    margin = 180 - math.degrees(math.atan(ugf / 100e3)) - math.degrees(math.atan(ugf / 2e6))
+    expected = {"gain_db": (20 * math.log10(gain), 0.05), "ugf_hz": (ugf, 0.01 * ugf), "pm_deg": (margin, 0.5)}
+    misses = []
+    for name, (value, tolerance) in expected.items():
+        if name not in found or abs(found[name] - value) > tolerance:
+            misses.append(name)
+    return misses
+
+
+def test_two_sided_loop(run_deck):
+    code, output = run_deck("tian_two_sided.spice")
+    assert code == 0
+    assert two_sided_misses(figures(output)) == []
+
+
+def test_two_sided_loop_catches_swapped_cross_term(run_deck, tmp_path):
+    copy = tmp_path / "copy"
+    (copy / "benches" / "include").mkdir(parents=True)
+    shutil.copy(ROOT / "benches" / "include" / "tian.spice", copy / "benches" / "include")
+    patch = ROOT / "tests" / "cases" / "tian_swapped_cross_term.patch"
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
+    found = figures(run_deck("tian_two_sided.spice", root=copy)[1])
+    # the swapped term reads a gain of 12 for 10
+    assert "gain_db" in two_sided_misses(found)
