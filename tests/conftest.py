@@ -9,13 +9,13 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 @pytest.fixture
 def run_deck(tmp_path):
-    """Runs a deck from tests/cases in batch ngspice with $ROOT set to root; returns (exit code, output)."""
+    """Runs a deck from tests/cases in batch ngspice with $ROOT set to root, after edit; returns (exit code, output)."""
 
-    def run(name, root=ROOT):
+    def run(name, root=ROOT, edit=lambda text: text):
         if shutil.which("ngspice") is None:
             pytest.fail("ngspice is not installed")
         deck = tmp_path / name
-        deck.write_text((ROOT / "tests" / "cases" / name).read_text().replace("$ROOT", str(root)))
+        deck.write_text(edit((ROOT / "tests" / "cases" / name).read_text()).replace("$ROOT", str(root)))
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
         return result.returncode, result.stdout + result.stderr
 
