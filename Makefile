@@ -6,7 +6,7 @@ BLOCK_BENCHES := bias vin_monitor comparator level_shifters logic_smoke
 
 include mk/logic.mk
 
-.PHONY: all generated typical plots corners mc blocks test signoff pytest clean
+.PHONY: all generated typical plots corners mc blocks crossings test signoff pytest clean
 
 all: logic generated
 
@@ -44,6 +44,10 @@ blocks: all
 	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
+
+# every block, whole-circuit and loop bench once at the crossings of the specification's ranges, outside CI
+crossings: all
+	python3 tools/crossings.py
 
 pytest:
 	python3 -m pytest -q tests
