@@ -17,16 +17,17 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
-# name, transistors, passives, VIN, temperature, DVDD, description
+# name, transistors, passives, VIN, temperature, DVDD
 CROSSINGS = [
-    ("slow_hot", "ss", "wcs", 2.5, 105, 1.08, "slow process at 105 C and 2.5 V"),
-    ("fast_cold", "ff", "bcs", 3.6, -40, 1.32, "fast process at -40 C and 3.6 V"),
-    ("fast_hot_low", "ff", "bcs", 2.5, 105, 1.08, "fast process at 105 C and 2.5 V"),
-    ("slow_fast_passives", "ss", "bcs", 2.5, -40, 1.08, "ss transistors with bcs passives at 2.5 V and -40 C"),
-    ("fast_slow_passives", "ff", "wcs", 3.6, 105, 1.32, "ff transistors with wcs passives at 3.6 V and 105 C"),
+    ("slow_hot", "ss", "wcs", 2.5, 105, 1.08),
+    ("fast_cold", "ff", "bcs", 3.6, -40, 1.32),
+    ("fast_hot_low", "ff", "bcs", 2.5, 105, 1.08),
+    ("slow_fast_passives", "ss", "bcs", 2.5, -40, 1.08),
+    ("fast_slow_passives", "ff", "wcs", 3.6, 105, 1.32),
 ]
 
-# signoff sim takes no single sample: --samples is 0, which leaves the mismatch rows unjudged, or at least 2
+# signoff sim takes no single sample: --samples is 0, which leaves the mismatch rows unjudged, or at least 2.
+# it is given only to benches with a mismatch row, since it adds seeded runs to every other bench too
 SAMPLES = 2
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
@@ -79,7 +80,7 @@ def bench_rows(rows, bench):
 
 def write_config(path, base):
     lines = [f'include = "{base}"', ""]
-    for name, process, passives, vdd, temp, dvdd, _ in CROSSINGS:
+    for name, process, passives, vdd, temp, dvdd in CROSSINGS:
         lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}",
                   f'res = "{passives}"', f'cap = "{passives}"', f'hbt = "{passives}"',
                   f"params = {{ dvdd = {dvdd} }}", ""]
@@ -87,9 +88,10 @@ def write_config(path, base):
     path.write_text("\n".join(lines))
 
 
-def run(config, bench, crossing, out, minutes):
-    command = ["signoff", "sim", str(config), bench, "--corner", crossing, "-j", "1", "--samples", str(SAMPLES),
-               "--out", str(out)]
+def run(config, bench, crossing, out, minutes, samples):
+    command = ["signoff", "sim", str(config), bench, "--corner", crossing, "-j", "1", "--out", str(out)]
+    if samples:
+        command += ["--samples", str(samples)]
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60 * minutes)
     except subprocess.TimeoutExpired:
@@ -220,7 +222,7 @@ def format_range(pair):
     return f"{least:.4g} to {greatest:.4g}"
 
 
-def render(records, skipped, command, design, started, wall, cpu):
+def render(records, skipped, command, design, started, wall, cpu, jobs=3):
     misses = [(bench, crossing, reason) for bench, crossing, _, found in records for reason in found]
     out = ["Crossings", "=========", "",
            "The CI corners pair slow transistors with slow passives, 2.5 V and -40 C, and fast transistors with fast",
@@ -231,12 +233,12 @@ def render(records, skipped, command, design, started, wall, cpu):
            "1.32 V with VIN at 3.6 V,",
            "as at the CI corners.", "",
            f"The figures below come from the run of ``{command}`` on commit {design}, started on {started}. It took "
-           f"{wall / 60:.1f} minutes of wall time and {cpu / 60:.1f} CPU minutes, with three benches at a time.", ""]
+           f"{wall / 60:.1f} minutes of wall time and {cpu / 60:.1f} CPU minutes, with {jobs} benches at a time.", ""]
 
     out += [".. list-table::", "   :header-rows: 1", "",
             "   * - Crossing", "     - Transistors", "     - Passives", "     - VIN", "     - DVDD",
             "     - Temperature"]
-    for name, process, passives, vdd, temp, dvdd, _ in CROSSINGS:
+    for name, process, passives, vdd, temp, dvdd in CROSSINGS:
         out += [f"   * - {name}", f"     - {process}", f"     - {passives}", f"     - {vdd} V", f"     - {dvdd} V",
                 f"     - {temp} C"]
     out.append("")
@@ -293,7 +295,7 @@ def main():
         (chosen if kind else skipped).append(bench if kind else (bench["name"], reason))
     listed = {bench.get("deck") for bench in config["benches"]}
     for deck in sorted((ROOT / "benches" / "blocks").glob("*.spice")):
-        if str(deck.relative_to(ROOT)) not in listed:
+        if str(deck.relative_to(ROOT)) not in listed and (not arguments.bench or deck.stem in arguments.bench):
             chosen.append({"name": deck.stem, "deck": str(deck.relative_to(ROOT)), "unlisted": True})
 
     started = datetime.datetime.now().strftime("%Y-%m-%d %H:%M")
@@ -307,8 +309,11 @@ def main():
                     future = concurrent.futures.Future()
                     future.set_result({"code": None, "output": "the deck has no [[bench]] in the configuration"})
                 else:
-                    minutes = bench.get("minutes", 10) * SAMPLES + 5
-                    future = pool.submit(run, crossing_config, bench["name"], crossing, folder, minutes)
+                    seeded = any(row.get("samples") for row in config["rows"]
+                                 if row["figure"].split(".")[0] == bench["name"])
+                    minutes = bench.get("minutes", 10) * (SAMPLES if seeded else 1) + 5
+                    future = pool.submit(run, crossing_config, bench["name"], crossing, folder, minutes,
+                                         SAMPLES if seeded else None)
                 jobs[(bench["name"], crossing)] = (future, folder)
 
     records = []
@@ -324,7 +329,8 @@ def main():
     wall = time.monotonic() - clock
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage.ru_utime + usage.ru_stime
-    (ROOT / arguments.doc).write_text(render(records, skipped, command, design, started, wall, cpu))
+    (ROOT / arguments.doc).write_text(render(records, skipped, command, design, started, wall, cpu,
+                                                      arguments.jobs))
     missed = sum(len(found) for *_, found in records)
     print(f"crossings: {len(records)} runs, {missed} misses, {wall / 60:.1f} min wall, {cpu / 60:.1f} CPU min; "
           f"see {arguments.doc}")
