@@ -123,3 +123,4 @@ def test_misses_are_listed_in_the_doc():
     assert "The run has one miss:" in text
     assert "- psrr at fast_hot_low: psrr 23.104 dB (at least 25) at fast_hot_low" in text
     assert "     - MISSED" in text
+    assert "Stretch rows, which gate nothing, were missed by psrr at fast_hot_low." in text

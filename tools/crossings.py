@@ -193,7 +193,7 @@ def collect(out, bench, crossing, result, judged, typical_only):
         shown.add(name)
         limit = f"{row['name']} ({row['source']})"
         if row in typical_only:
-            value = format_range(ranges.get(name))
+            value = f"{format_range(ranges.get(name))} {row.get('unit', '')}".strip()
             lines.append({"figure": name, "value": value, "limit": limit,
                           "result": "not judged, the row holds at tt alone"})
             continue
@@ -251,6 +251,10 @@ def render(records, skipped, command, design, started, wall, cpu, jobs=3):
     else:
         out.append("The run missed no row, and every bench ran.")
     out.append("")
+    stretch = sorted({f"{bench} at {crossing}" for bench, crossing, lines, _ in records for line in lines
+                      if line["result"] == "missed, stretch row"})
+    if stretch:
+        out += ["Stretch rows, which gate nothing, were missed by " + ", ".join(stretch) + ".", ""]
     if skipped:
         out.append("Not run: " + "; ".join(f"{bench} ({reason})" for bench, reason in skipped) + ".")
         out.append("")
