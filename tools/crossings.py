@@ -249,7 +249,7 @@ def render(records, skipped, command, design, started, wall, cpu, jobs=3):
         out.append("")
         out += [f"- {bench} at {crossing}: {reason}" for bench, crossing, reason in misses]
     else:
-        out.append("The run missed no row, and every bench ran.")
+        out.append("No binding row was missed, and every bench ran.")
     out.append("")
     stretch = sorted({f"{bench} at {crossing}" for bench, crossing, lines, _ in records for line in lines
                       if line["result"] == "missed, stretch row"})
