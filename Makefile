@@ -9,7 +9,7 @@ MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 include mk/logic.mk
 
-.PHONY: all generated typical plots corners mc blocks layout layout-image test signoff signoff-core pytest clean
+.PHONY: all generated typical plots corners mc blocks crossings layout layout-image test signoff signoff-core pytest clean
 
 all: logic generated
 
@@ -62,6 +62,10 @@ blocks: all
 	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
+
+# every block, whole-circuit and loop bench once at the crossings of the specification's ranges, outside CI
+crossings: all
+	python3 tools/crossings.py
 
 pytest:
 	python3 -m pytest -q tests
