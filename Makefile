@@ -31,6 +31,7 @@ layout: build/gds/ea_core.gds
 	signoff run signoff/ea_core.toml --only drc,lvs,pex
 	signoff extract signoff/ea_core.toml ea_core
 	$(PYTHON_EXE) tools/layout_rules.py build/gds/ea_core.gds
+	python3 tools/gen_max_hv.py build/generated/max_hv.spice --drawn ea_core=build/extracted/ea_core.spice
 
 layout-image: build/gds/ea_core.gds
 	$(PYTHON_EXE) layout/render.py build/gds/ea_core.gds doc/img/ea_core_layout.png
@@ -64,7 +65,7 @@ blocks: all
 	done
 
 # every block, whole-circuit and loop bench once at the crossings of the specification's ranges, outside CI
-crossings: all
+crossings: all layout
 	python3 tools/crossings.py
 
 pytest:

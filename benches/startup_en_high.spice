@@ -28,5 +28,5 @@ echo "error_mv = $&error_mv"
 echo "t_ready_us = $&t_ready_us"
 .endc
 .include $ROOT/benches/include/read_code.spice
-.include $ROOT/benches/include/max_hv.spice
+.include $ROOT/build/generated/max_hv.spice
 .end

@@ -48,5 +48,5 @@ echo "iq_ua = $&iq_ua"
 echo "undershoot_mv = $&undershoot_mv"
 .endc
 .include $ROOT/benches/include/read_code.spice
-.include $ROOT/benches/include/max_hv.spice
+.include $ROOT/build/generated/max_hv.spice
 .end

@@ -81,8 +81,17 @@ def test_missing_netlist_fails(tmp_path):
     assert result.returncode != 0
 
 
-def test_committed_measure_is_current(tmp_path):
-    output = tmp_path / "max_hv.spice"
-    subprocess.run([sys.executable, str(TOOL), str(output)], cwd=ROOT, check=True)
-    committed = (ROOT / "benches" / "include" / "max_hv.spice").read_text()
-    assert output.read_text() == committed, "run tools/gen_max_hv.py after a change to the netlists"
+def test_drawn_cell_replaces_its_schematic(tmp_path):
+    deck = (ROOT / "tests" / "cases" / CASE).read_text()
+    drawn = ROOT / "tests" / "cases" / "max_hv_drawn_pair.spice"
+    assert generate(tmp_path, deck, "--drawn", f"pair={drawn}").returncode == 0
+    text = (tmp_path / "benches" / "include" / "max_hv.spice").read_text()
+    assert "xtop.xpair.inner_net" in text
+    assert "of the 3 sg13_hv devices" in text
+
+
+def test_drawn_file_without_the_cell_fails(tmp_path):
+    deck = (ROOT / "tests" / "cases" / CASE).read_text()
+    drawn = ROOT / "tests" / "cases" / "max_hv_drawn_pair.spice"
+    assert generate(tmp_path, deck, "--drawn", f"cell={drawn}").returncode != 0
+    assert generate(tmp_path / "absent", deck, "--drawn", f"pair={tmp_path / 'absent.spice'}").returncode != 0

@@ -161,11 +161,19 @@ def main():
     parser.add_argument("--deck", default="benches/include/system.spice", help="the file with the top instance")
     parser.add_argument("--instance", default="xdut")
     parser.add_argument("--netlists", nargs="*", help="files with subcircuits (default: analog/*.spice)")
+    parser.add_argument("--drawn", action="append", default=[], metavar="CELL=PATH",
+                        help="a cell simulated from its extracted netlist, which replaces its schematic")
     arguments = parser.parse_args()
 
     netlists = arguments.netlists if arguments.netlists is not None else sorted(glob.glob("analog/*.spice"))
     try:
         subcircuits = read_subcircuits(netlists + [arguments.deck])
+        for drawn in arguments.drawn:
+            cell, _, path = drawn.partition("=")
+            extracted = read_subcircuits([path])
+            if cell not in extracted:
+                raise NetlistError(f"{path}: no subcircuit {cell}")
+            subcircuits[cell] = extracted[cell]
         top = find_instance(arguments.deck, arguments.instance)
         text = measure(hv_devices(subcircuits, top), f"{arguments.instance} of {arguments.deck}")
     except (OSError, NetlistError) as error:
