@@ -75,3 +75,58 @@ and S2 from the second. Both cases of the second reading held.
        cal_switches shorts the amplifier output to the diode node, so every trial starts from balance and moves
        the right way.
      - calibration_code16 bench, a planted offset that puts the balance just above code 16 (row search_code16)
+
+Review of the first landing
+---------------------------
+
+The first whole circuit was read again block by block and run at the crossings of the specification's ranges. Each
+finding below was shown by a run, and each row names the repair and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L2
+     - PSRR at 100 kHz and 1 mA was 27.8 dB at slow and 25.9 dB at the crossing of ss, 105 C and 2.5 V, under the
+       plan's 28 dB, because only the loop gain at 100 kHz rejects VIN.
+     - serious
+     - Three changes were tried (doc/failures.rst, Supply rejection against phase margin). The design carries a
+       5.05 pF Miller capacitor with a 9.4 kohm nulling resistor bypassed by 0.6 pF, which gives 28.4 dB or more at
+       every corner with at least 55.2 degrees of phase margin and 12.3 dB of gain margin (extracted core). The
+       crossings of ss, 105 C, 2.5 V and of ff with wcs passives stay under 28 dB and are listed as open.
+     - psrr row at tt, slow and fast; psrr and stability in the crossings table; signoff/pending
+   * - L3
+     - The error after trim was +0.22 to +1.14 mV over 60 runs, always positive, because the search keeps the last
+       code above the balance and the systematic term adds on the same side.
+     - moderate
+     - While hold is asserted, 1.5 DAC units (one unit and two in series) sink from the output side of the load, so
+       the code found is about 1.5 LSB lower than the balance. This centres the residual and cancels the
+       systematic term of about 2 LSB at tt. A current on the fixed side, present in calibration and in
+       regulation alike, would only be trimmed away with the rest of the offset. The DAC's bias line carries 1.4 uA
+       instead of 1.9 uA, so the LSB is 0.40 to 0.46 mV with at least ±12.1 mV of range against an offset sigma of
+       1.6 to 1.8 mV (offset bench, 20 seeds at each corner, schematic). The code-16 case is now planted with 14
+       extra units on the output side.
+     - output_error_trimmed and its stretch row; offset bench (lsb_mv, range_low_mv, range_high_mv); core bench
+       (row trim_step); search_code16
+   * - L7
+     - The Tian probe was tested only on loops that sense high-impedance nodes, so a swapped cross-term sign passed
+       all four tests.
+     - moderate
+     - A test loop with 10 mS into 2 kohm on both sides of the break and poles at 100 kHz and 2 MHz has a known gain
+       of 20 dB, a UGF of 905.7 kHz and 71.9 degrees of margin, checked within 0.05 dB, 1% and 0.5 degrees. The same
+       case fails with a patch that swaps the cross term (it reads 21.6 dB).
+     - tests/test_tian.py (two-sided loop and its swapped-term case)
+   * - L8
+     - max_hv_volts left out the comparator's internal nodes, the level shifters, vin_monitor and the compensation
+       node, so it was not a bound.
+     - moderate
+     - The figure reads every terminal pair of every hv device at each time point, typed out by
+       tools/gen_max_hv.py from the netlists, with the extracted core in place of its schematic. The compensation
+       node touches no hv device. It reads 3.62 V at tt (typical, extracted core) and up to 3.94 V at ff, 3.6 V and
+       -40 C in the crossings run (schematic core), across the comparator's latch between decision_hv and mid1.
+     - typical and startup_en_high print max_hv_volts; tests/test_max_hv.py; crossings table

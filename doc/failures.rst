@@ -70,3 +70,31 @@ Gmin stepping in every operating point
    Each op of the loop benches (offset at tt, seed 1) took about 730 iterations of gmin stepping from a zero start, about 1.8 s. Node sets
    on the loop's main nodes, released after the first iterations, bring an op to about 30 iterations with the same
    figures to within 1 uV.
+
+Supply rejection against phase margin
+   The first compensation (5.4 pF Miller capacitor, 7.8 kohm nulling resistor) gave 27.8 dB of PSRR at 100 kHz at
+   slow and 25.9 dB at the crossing of ss, 105 C and 2.5 V, under the plan's 28 dB, with 60.2 degrees of phase
+   margin at 0.1 mA. Three changes were tried, each with the psrr bench and the stability bench at 0.1, 1 and 10 mA
+   and -40, 27 and 105 C, at the three corners and the five crossings (`signoff sim` on the schematic with the
+   crossing corners added to a scratch configuration).
+
+   1. Current-buffer return. The Miller capacitor was returned into the source of the output-side load transistor
+      (src_out) instead of the pass gate. That node is not low impedance: the load transistor runs at 14 uA with
+      0.15 mS, so src_out sits near 5 kohm, and above the output pole the 100 pF load turns the returned current into
+      a resistive shunt rather than a capacitive one. The loop crossed near 37 MHz with negative phase margin at every
+      load, for 5.4, 11 and 18 pF. A true common-gate buffer would need well under 150 ohm at 10 mA, so the
+      return was dropped.
+   2. A smaller Miller capacitor (3.75 pF). PSRR rose to 28.8 dB at the worst crossing, but the phase margin at 0.1 mA
+      and 105 C fell to 47.8 degrees, because the light-load output pole (about gm of the pass device over 100 pF,
+      near 2.7 MHz at tt) sits just above the crossover. A 30 uA bleed at the output brought it back only to 51.9
+      degrees.
+   3. A smaller capacitor with a larger nulling resistor, bypassed by a small capacitor. A larger resistor alone
+      restores the light-load margin but flattens the loop gain at 10 mA, where the gain margin fell to 4.8 dB. A
+      0.6 pF capacitor across the resistor shorts it again above about 28 MHz and raises the gain margin to 12 dB.
+
+   The design now carries the third change, sized on the extracted core with the 100 pF load at every corner:
+   5.05 pF, 9.4 kohm and 0.6 pF. PSRR is 28.9, 28.4 and 29.0 dB at tt, slow and fast, the lowest phase margin is
+   55.2 degrees (0.1 mA, 105 C) and the lowest gain margin 12.3 dB (10 mA, -40 C). At the crossings of ss, 105 C and
+   2.5 V and of ff with wcs passives at 3.6 V and 105 C it is 26.6 and 27.3 dB, above the specification's 25 dB but
+   under the plan's 28 dB, and these two stay open in signoff/pending. The spread comes mostly from the capacitor
+   corner (±10% on the Miller capacitor) against the transistor corner of the input pair's transconductance.

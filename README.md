@@ -93,8 +93,8 @@ stands in signoff/pending, which lists every figure not yet met and every part n
 | bias | analog/bias.spice | vin gnd iref bias_en_hv i_tail i_dac i_mon |
 | vin_monitor | analog/vin_monitor.spice | vin gnd vref i_mon vin_ok_hv |
 | error_amp | analog/error_amp.spice | vin gnd ref fb out diode src_out src_diode i_tail |
-| trim_dac | analog/trim_dac.spice (typed out by tools/gen_trim_dac.py) | gnd i_dac half coded code5 code4 code3 code2 code1 code0 |
-| ea_core | analog/ea_core.spice | vin gnd ref fb out diode i_tail i_dac code5 code4 code3 code2 code1 code0 |
+| trim_dac | analog/trim_dac.spice (typed out by tools/gen_trim_dac.py) | gnd i_dac half coded centre code5 code4 code3 code2 code1 code0 |
+| ea_core | analog/ea_core.spice, drawn by layout/ea_core.tcl | vin gnd ref fb out diode i_tail i_dac centre code5 code4 code3 code2 code1 code0 |
 | pass_stage | analog/pass_stage.spice | vin gnd gate vout |
 | cal_switches | analog/cal_switches.spice | vin gnd vref vout fb out gate hold_hv hold_hv_b diode equalize_hv equalize_hv_b |
 | comparator | analog/comparator.spice | vin gnd strobe_hv inp inn decision_hv |
@@ -103,9 +103,11 @@ stands in signoff/pending, which lists every figure not yet met and every part n
 | pheldo | analog/pheldo.spice | vin gnd dvdd vref iref vout bias_en hold strobe equalize cmp vin_ok code5 code4 code3 code2 code1 code0 |
 | pheldo_ctrl | rtl/pheldo_ctrl.sv | clk rst_n en skip cmp vin_ok, bias_en hold strobe equalize code[5:0] done |
 
-Three ports differ from the plan. pass_stage has a gnd port, because the nulling resistor's rppd body and the wire
+Four ports differ from the plan. pass_stage has a gnd port, because the nulling resistor's rppd body and the wire
 loads need the substrate. cal_switches has diode, equalize_hv and equalize_hv_b, and pheldo and pheldo_ctrl have
 equalize, for the switch that starts every trial of the search from balance (doc/design_review.rst, case S2).
+trim_dac and ea_core have centre, which pheldo drives from hold, for the units that centre the search's residual
+(doc/design_review.rst, case L3).
 
 ## Operation
 
@@ -125,6 +127,14 @@ During hold, cal_switches ties the feedback input to VREF, opens the transmissio
 and the pass gate and ties the pass gate to VIN, so the amplifier runs open loop with both inputs at VREF. The DAC
 sinks 32 units from the diode side's degeneration node and the code's units from the output side's, so a higher code
 lowers the output and raises VOUT in regulation.
+
+The search ends on the highest code that leaves the output at or above the diode node, so on its own it would leave
+a residual of 0 to 1 LSB on one side, and the systematic term (the pass gate at 1 mA sits about 0.4 V below the diode
+node, divided by the amplifier's gain) adds about 2 LSB on the same side. While hold is asserted the DAC therefore
+sinks 1.5 more units from the output side (one unit and a pair in series, switched by centre). The code found is
+about 1.5 LSB lower than the balance, and once hold is released these units turn off, which leaves the residual
+centred on zero. The error after trim is -0.45 to +0.54 mV over the 60 runs of the calibration bench (20 seeds at
+tt, slow and fast, `signoff sim`, extracted core), against +0.22 to +1.14 mV before.
 
 ## Typical run
 
