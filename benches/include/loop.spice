@@ -24,7 +24,8 @@ vprobe vout vsense dc 0 ac 0
 iprobe 0 vout dc 0 ac 0
 
 * 100 pF on-chip load and a current sink that cannot pull below ground
-xcl vout 0 cap_cmim w=258u l=258u
+.include $ROOT/benches/include/load.spice
+xcl vout 0 load_capacitor
 bload vout 0 i={iload}*tanh(max(v(vout), 0)/0.1)
 
 * code pins through the kit's buffers on dvdd

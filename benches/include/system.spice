@@ -28,6 +28,7 @@ xlogic dvdd 0 clk rst_n en skip cmp vin_ok bias_en hold strobe equalize
 xcw_done done 0 cparasitic c=10f
 
 * 100 pF on-chip load and a current sink through an ammeter
-xcl vout 0 cap_cmim w=258u l=258u
+.include $ROOT/benches/include/load.spice
+xcl vout 0 load_capacitor
 vload vout vout_load 0
 bload vout_load 0 i=v(iload_ctl)*tanh(max(v(vout_load), 0)/0.1)
