@@ -12,7 +12,7 @@ viload iload_ctl 0 1m
 set num_threads=1
 option method=gear reltol=1e-4 klu
 save vin vout vref dvdd done code5 code4 code3 code2 code1 code0
-tran 5n 40u 0 50n
+tran 5n 40u 0 50n uic
 
 meas tran vout_final avg v(vout) from=38u to=40u
 meas tran vref_final avg v(vref) from=38u to=40u

@@ -15,7 +15,7 @@ viload iload_ctl 0 pwl(0 1m 35u 1m 36u 0.1m 45u 0.1m 47u 10m 55u 10m 57u 0.1m 65
 set num_threads=1
 option method=gear reltol=1e-4 klu
 save vin vout vref dvdd done strobe xdut.out xdut.diode xdut.gate code5 code4 code3 code2 code1 code0 i(vvin) i(vdvdd) i(vload)
-tran 5n 65u 0 50n
+tran 5n 65u 0 50n uic
 
 * waveforms for the datasheet's plots, in the run's own folder
 wrdata typical_waves.txt v(vin) v(vout) v(xdut.gate) v(xdut.out) v(xdut.diode) v(strobe) v(done) i(vload)

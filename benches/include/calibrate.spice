@@ -1,6 +1,6 @@
 * calibration from enable with VIN up early and steady, 1 mA load
 vvin vin_src 0 pwl(0 0 1u {vdd})
-vdvdd dvdd_src 0 {dvdd}
+vdvdd dvdd_src 0 pwl(0 0 0.2u {dvdd})
 vrst rst_src 0 pwl(0 0 0.5u 0 0.505u {dvdd})
 ven en_src 0 pwl(0 0 3u 0 3.005u {dvdd})
 vskip skip_src 0 0
@@ -10,7 +10,7 @@ viload iload_ctl 0 1m
 set num_threads=1
 option method=gear reltol=1e-4 klu
 save vout vref dvdd done strobe code5 code4 code3 code2 code1 code0 @n.xdut.xcore.xdac.xuh0.nsg13_hv_nmos[ids]
-tran 5n 18u 0 50n
+tran 5n 18u 0 50n uic
 
 meas tran vout_end avg v(vout) from=17u to=18u
 meas tran vref_end avg v(vref) from=17u to=18u

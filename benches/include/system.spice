@@ -5,6 +5,8 @@
 .include $ROOT/benches/include/logic.spice
 
 * supplies behind their source resistance
+* every deck starts its supplies at 0 V and runs its transient with uic from the all-zero state. an operating
+* point with VIN at 0 V leaves nodes held only by off devices, which are singular at -40 C
 rvin vin_src vin 0.5
 rdvdd dvdd_src dvdd 0.5
 
@@ -28,7 +30,9 @@ xlogic dvdd 0 clk rst_n en skip cmp vin_ok bias_en hold strobe equalize
 xcw_done done 0 cparasitic c=10f
 
 * 100 pF on-chip load and a current sink through an ammeter
+* the sink folds back below 0.1 V and turns smoothly into a source below ground, because a kink at 0 V stops
+* the operating point whenever VOUT starts at 0 V
 .include $ROOT/benches/include/load.spice
 xcl vout 0 load_capacitor
 vload vout vout_load 0
-bload vout_load 0 i=v(iload_ctl)*tanh(max(v(vout_load), 0)/0.1)
+bload vout_load 0 i=v(iload_ctl)*tanh(v(vout_load)/0.1)
