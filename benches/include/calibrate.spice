@@ -2,24 +2,24 @@
 vvin vin_src 0 pwl(0 0 1u {vdd})
 vdvdd dvdd_src 0 pwl(0 0 0.2u {dvdd})
 vrst rst_src 0 pwl(0 0 0.5u 0 0.505u {dvdd})
-ven en_src 0 pwl(0 0 3u 0 3.005u {dvdd})
+ven en_src 0 pwl(0 0 1.5u 0 1.505u {dvdd})
 vskip skip_src 0 0
 viload iload_ctl 0 1m
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4 klu
-save vout vref dvdd done strobe code5 code4 code3 code2 code1 code0 @n.xdut.xcore.xdac.xuh0.nsg13_hv_nmos[ids]
-tran 5n 18u 0 50n uic
+save vout vref dvdd strobe code5 code4 code3 code2 code1 code0 @n.xdut.xcore.xdac.xuh0.nsg13_hv_nmos[ids]
+tran 5n 15.5u 0 50n uic
 
-meas tran vout_end avg v(vout) from=17u to=18u
-meas tran vref_end avg v(vref) from=17u to=18u
+meas tran vout_end avg v(vout) from=14.5u to=15.5u
+meas tran vref_end avg v(vref) from=14.5u to=15.5u
 let error_mv = (vout_end - vref_end)*1000
 
 * one half-scale unit at the bit-4 strobe against its value at the end
 meas tran t_strobe4 when v(strobe)=0.5 rise=2
 meas tran unit_strobe4 find @n.xdut.xcore.xdac.xuh0.nsg13_hv_nmos[ids] at=t_strobe4
-meas tran unit_end avg @n.xdut.xcore.xdac.xuh0.nsg13_hv_nmos[ids] from=17u to=18u
+meas tran unit_end avg @n.xdut.xcore.xdac.xuh0.nsg13_hv_nmos[ids] from=14.5u to=15.5u
 let dac_settle_pct = 100*unit_strobe4/unit_end
 echo "error_mv = $&error_mv"
 echo "dac_settle_pct = $&dac_settle_pct"
