@@ -19,9 +19,19 @@ xcmp vin gnd strobe_hv out diode decision_hv comparator
 xinvp hold_n hold dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
 xinvn hold_n hold gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
 xupb vin dvdd gnd bias_en bias_en_hv bias_en_hv_b level_up
-xuph vin dvdd gnd hold_n hold_hv_b hold_hv level_up
+xuph vin dvdd gnd hold_n logic_hold_hv_b logic_hold_hv level_up
 xups vin dvdd gnd strobe strobe_hv strobe_hv_b level_up
 xupe vin dvdd gnd equalize equalize_hv equalize_hv_b level_up
+
+* hold from the logic or from a low vin
+* a falling vin_ok_hv holds the pass gate at once, because the loop loses its headroom near the monitor's
+* trip and the logic, behind its synchroniser, asserts hold only two to three clock cycles later
+xholdp1 hold_hv logic_hold_hv_b vin vin sg13_hv_pmos w=2u l=0.45u ng=1
+xholdp2 hold_hv vin_ok_hv vin vin sg13_hv_pmos w=2u l=0.45u ng=1
+xholdn1 hold_hv logic_hold_hv_b hold_stack gnd sg13_hv_nmos w=2u l=0.45u ng=1
+xholdn2 hold_stack vin_ok_hv gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
+xholdbp hold_hv_b hold_hv vin vin sg13_hv_pmos w=2u l=0.45u ng=1
+xholdbn hold_hv_b hold_hv gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 
 * back to dvdd
 xdnc dvdd gnd decision_hv cmp level_down
@@ -31,4 +41,5 @@ xdnv dvdd gnd vin_ok_hv vin_ok level_down
 xcw1 vref gnd cparasitic c=50f
 xcw2 hold_hv gnd cparasitic c=20f
 xcw3 hold_hv_b gnd cparasitic c=20f
+xcw4 vin_ok_hv gnd cparasitic c=10f
 .ends pheldo
