@@ -1,6 +1,6 @@
 CONFIG := signoff/pheldo.toml
 CORNERS := tt slow fast
-SYSTEM_BENCHES := typical calibration startup_en_high calibration_code16
+SYSTEM_BENCHES := typical calibration startup_en_high calibration_code16 brownout
 LOOP_BENCHES := offset stability load_step psrr temperature_drift
 BLOCK_BENCHES := bias vin_monitor comparator level_shifters logic_smoke
 
