@@ -26,12 +26,17 @@ xupe vin dvdd gnd equalize equalize_hv equalize_hv_b level_up
 * hold from the logic or from a low vin
 * a falling vin_ok_hv holds the pass gate at once, because the loop loses its headroom near the monitor's
 * trip and the logic, behind its synchroniser, asserts hold only two to three clock cycles later
-xholdp1 hold_hv logic_hold_hv_b vin vin sg13_hv_pmos w=2u l=0.45u ng=1
-xholdp2 hold_hv vin_ok_hv vin vin sg13_hv_pmos w=2u l=0.45u ng=1
-xholdn1 hold_hv logic_hold_hv_b hold_stack gnd sg13_hv_nmos w=2u l=0.45u ng=1
-xholdn2 hold_stack vin_ok_hv gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
-xholdbp hold_hv_b hold_hv vin vin sg13_hv_pmos w=2u l=0.45u ng=1
-xholdbn hold_hv_b hold_hv gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+xlowp vin_low_hv vin_ok_hv vin vin sg13_hv_pmos w=1u l=0.45u ng=1
+xlown vin_low_hv vin_ok_hv gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
+xholdbp1 hold_b_stack logic_hold_hv vin vin sg13_hv_pmos w=4u l=0.45u ng=1
+xholdbp2 hold_hv_b vin_low_hv hold_b_stack vin sg13_hv_pmos w=4u l=0.45u ng=1
+xholdbn1 hold_hv_b logic_hold_hv gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+xholdbn2 hold_hv_b vin_low_hv gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+
+* hold_hv follows hold_hv_b, so that on release the pull-up lets go before the transmission gate's pmos
+* closes. in the other order the pull-up drives the amplifier output towards VIN through that pmos
+xholdp hold_hv hold_hv_b vin vin sg13_hv_pmos w=2u l=0.45u ng=1
+xholdn hold_hv hold_hv_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 
 * back to dvdd
 xdnc dvdd gnd decision_hv cmp level_down
