@@ -19,9 +19,24 @@ xcmp vin gnd strobe_hv out diode decision_hv comparator
 xinvp hold_n hold dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1
 xinvn hold_n hold gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
 xupb vin dvdd gnd bias_en bias_en_hv bias_en_hv_b level_up
-xuph vin dvdd gnd hold_n hold_hv_b hold_hv level_up
+xuph vin dvdd gnd hold_n logic_hold_hv_b logic_hold_hv level_up
 xups vin dvdd gnd strobe strobe_hv strobe_hv_b level_up
 xupe vin dvdd gnd equalize equalize_hv equalize_hv_b level_up
+
+* hold from the logic or from a low vin
+* a falling vin_ok_hv holds the pass gate at once, because the loop loses its headroom near the monitor's
+* trip and the logic, behind its synchroniser, asserts hold only two to three clock cycles later
+xlowp vin_low_hv vin_ok_hv vin vin sg13_hv_pmos w=1u l=0.45u ng=1
+xlown vin_low_hv vin_ok_hv gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
+xholdbp1 hold_b_stack logic_hold_hv vin vin sg13_hv_pmos w=4u l=0.45u ng=1
+xholdbp2 hold_hv_b vin_low_hv hold_b_stack vin sg13_hv_pmos w=4u l=0.45u ng=1
+xholdbn1 hold_hv_b logic_hold_hv gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+xholdbn2 hold_hv_b vin_low_hv gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+
+* hold_hv follows hold_hv_b, so that on release the pull-up lets go before the transmission gate's pmos
+* closes. in the other order the pull-up drives the amplifier output towards VIN through that pmos
+xholdp hold_hv hold_hv_b vin vin sg13_hv_pmos w=2u l=0.45u ng=1
+xholdn hold_hv hold_hv_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 
 * back to dvdd
 xdnc dvdd gnd decision_hv cmp level_down
@@ -31,4 +46,5 @@ xdnv dvdd gnd vin_ok_hv vin_ok level_down
 xcw1 vref gnd cparasitic c=50f
 xcw2 hold_hv gnd cparasitic c=20f
 xcw3 hold_hv_b gnd cparasitic c=20f
+xcw4 vin_ok_hv gnd cparasitic c=10f
 .ends pheldo

@@ -1,8 +1,8 @@
 * calibration from enable with VIN up early and steady, 1 mA load
 vvin vin_src 0 pwl(0 0 1u {vdd})
-vdvdd dvdd_src 0 {dvdd}
+vdvdd dvdd_src 0 pwl(0 0 0.2u {dvdd})
 vrst rst_src 0 pwl(0 0 0.5u 0 0.505u {dvdd})
-ven en_src 0 pwl(0 0 3u 0 3.005u {dvdd})
+ven en_src 0 pwl(0 0 1.5u 0 1.505u {dvdd})
 vskip skip_src 0 0
 viload iload_ctl 0 1m
 
@@ -14,17 +14,17 @@ vunit_bias unit_bias 0 2
 .control
 set num_threads=1
 option method=gear reltol=1e-4 klu
-save vout vref dvdd done strobe code5 code4 code3 code2 code1 code0 i(vunit_probe)
-tran 5n 18u 0 50n
+save vout vref dvdd strobe code5 code4 code3 code2 code1 code0 i(vunit_probe)
+tran 5n 15.5u 0 50n uic
 
-meas tran vout_end avg v(vout) from=17u to=18u
-meas tran vref_end avg v(vref) from=17u to=18u
+meas tran vout_end avg v(vout) from=14.5u to=15.5u
+meas tran vref_end avg v(vref) from=14.5u to=15.5u
 let error_mv = (vout_end - vref_end)*1000
 
 * the replica unit at the bit-4 strobe against its value at the end
 meas tran t_strobe4 when v(strobe)=0.5 rise=2
 meas tran unit_strobe4 find i(vunit_probe) at=t_strobe4
-meas tran unit_end avg i(vunit_probe) from=17u to=18u
+meas tran unit_end avg i(vunit_probe) from=14.5u to=15.5u
 let dac_settle_pct = 100*unit_strobe4/unit_end
 echo "error_mv = $&error_mv"
 echo "dac_settle_pct = $&dac_settle_pct"
