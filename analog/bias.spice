@@ -16,7 +16,8 @@ xp_release pgate bias_en_hv vin vin sg13_hv_pmos w=1u l=0.45u ng=1
 * pmos mirror, 0.5 uA per 2u finger
 xp_diode pgate pgate vin vin sg13_hv_pmos w=20u l=8u ng=10
 xp_tail i_tail pgate vin vin sg13_hv_pmos w=20u l=8u ng=10
-xp_dac i_dac pgate vin vin sg13_hv_pmos w=5.9u l=8u ng=4
+* dac line at about 1.4 uA, 45 nA a unit, for an lsb near 0.42 mV at tt
+xp_dac i_dac pgate vin vin sg13_hv_pmos w=5.8u l=8u ng=4
 xp_mon i_mon pgate vin vin sg13_hv_pmos w=2u l=8u ng=1
 xcw_pgate pgate gnd cparasitic c=50f
 
