@@ -91,6 +91,15 @@ finding below was shown by a run, and each row names the repair and the run that
      - Severity
      - Fix
      - Covered by
+   * - L1
+     - The operating point of the calibration bench at slow (seed 7) converged only through ngspice's transient
+       fallback, with singular matrices at a level shifter's internal node and the comparator's latch while VIN
+       was 0 V. Every whole-circuit deck also needed gmin stepping because the load sink had a kink at 0 V.
+     - moderate
+     - Every whole-circuit deck starts with all supplies at 0 V and runs its transient with uic from the all-zero
+       state, so no operating point is solved. The load sink is smooth at 0 V.
+     - no whole-circuit log holds "Transient op", gmin or source stepping (calibration at slow, seeds 1 to 8, and
+       every whole-circuit bench at each corner); the whole `signoff run` prints no fallback note
    * - L2
      - PSRR at 100 kHz and 1 mA was 27.8 dB at slow and 25.9 dB at the crossing of ss, 105 C and 2.5 V, under the
        plan's 28 dB, because only the loop gain at 100 kHz rejects VIN.
@@ -113,6 +122,30 @@ finding below was shown by a run, and each row names the repair and the run that
        extra units on the output side.
      - output_error_trimmed and its stretch row; offset bench (lsb_mv, range_low_mv, range_high_mv); core bench
        (row trim_step); search_code16
+   * - L4
+     - VIN falling from 2.5 V to 2.0 V within 1 us at 1 mA, ss and -40 C: the loop lost its headroom below the
+       monitor's trip and VOUT reached 1.357 V for about 0.8 us before the synchronised vin_ok held the pass gate.
+     - serious
+     - In pheldo, the inverted vin_ok_hv and the level-shifted hold meet in a VIN-domain NOR that drives
+       hold_hv_b, and hold_hv is an inverter after it, so the pass gate is held within a few gate delays of the
+       trip. Deriving hold_hv from hold_hv_b makes the pull-up let go before the transmission gate's PMOS closes.
+       The peak is now 1.2002 V at slow and the error after the new calibration 0.23 mV.
+     - brownout bench at tt, slow and fast (rows brownout_peak and brownout_error); crossings table
+   * - L5
+     - The whole CI run cost 120 CPU minutes, half of it the calibration transient at 60 s a run, over its 40 s
+       target, with startup_en_high at 65 s against 60 s.
+     - moderate
+     - Enable and release come earlier and the runs end sooner after done. With reltol=1e-4 ngspice's step floor
+       for small charges was ten times tighter than its default, and chgtol=1e-13 restores it, which cut the
+       calibration's time points by 43%. The codes are unchanged on the seeds compared and the errors moved by at
+       most 0.01 mV.
+     - README CPU table from the clean-clone CI run
+   * - L6
+     - The 100 pF load followed the capacitor corner, about 90 pF at fast and 110 pF at slow.
+     - moderate
+     - The load's side is scaled by the kit's capacitance per area (cap_carea), which gives 99.86 to 99.92 pF at
+       every corner.
+     - load bench (AC at 1 MHz) at tt, slow and fast; stability and load_step rows at every corner
    * - L7
      - The Tian probe was tested only on loops that sense high-impedance nodes, so a swapped cross-term sign passed
        all four tests.

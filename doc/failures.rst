@@ -98,3 +98,33 @@ Supply rejection against phase margin
    2.5 V and of ff with wcs passives at 3.6 V and 105 C it is 26.6 and 27.3 dB, above the specification's 25 dB but
    under the plan's 28 dB, and these two stay open in signoff/pending. The spread comes mostly from the capacitor
    corner (±10% on the Miller capacitor) against the transistor corner of the input pair's transconductance.
+
+Operating point by transient fallback
+   At slow, seed 7 of the calibration bench, the operating point failed with singular matrices at an internal node
+   of the equalize level shifter and at the comparator's latch, held only by off devices while VIN was 0 V, and
+   ngspice fell back to a transient operating point. The load sink, tanh(max(v, 0)/0.1), also had a kink at 0 V that
+   made every whole-circuit deck fail its direct solve. The decks now start from zero supplies with uic, and the
+   sink is tanh(v/0.1).
+
+Output rise during a brownout
+   With VIN falling from 2.5 V to 2.0 V in 1 us at ss and -40 C, the monitor tripped near 2.11 V, but the pass gate
+   was released to the loop until the synchronised vin_ok reached the logic. Below the trip the loop had no
+   headroom, the gate fell with VIN and VOUT rose to 1.357 V (brownout bench at slow). vin_ok_hv now asserts hold in
+   the VIN domain directly.
+
+Kick at the release of hold
+   The first version of the VIN-domain hold took hold_hv from a NAND and hold_hv_b from an inverter after it. At
+   release hold_hv fell about 1 ns before hold_hv_b rose, so the pass-gate pull-up fought the transmission gate's
+   PMOS. The amplifier output was kicked to 3.25 V and the comparator's o1 to 3.43 V at tt (typical bench). hold_hv
+   is now the inverter after hold_hv_b.
+
+Step floor for small charges
+   With reltol=1e-4 ngspice also tightens its step floor for small charges tenfold, so every active clock edge of
+   the search took about 100 time points. `option chgtol=1e-13` puts the product back at the default 1e-17 C and
+   cut the calibration's time points from about 3700 to 2050 with the same codes.
+
+Device probes on the extracted core
+   The calibration bench read a DAC unit's current and the code-16 bench planted its offset on an input device by
+   instance name, and the extracted core renames its devices, so both benches failed once the core was drawn. The
+   DAC line is now read by a replica unit in the bench on the pheldo net i_dac, and the code-16 offset is planted
+   by 14 extra units that sink from the core's src_out net.
