@@ -80,7 +80,16 @@ Two commands on a fresh machine, from the project's root:
 
 `make corners` runs the whole-circuit and loop benches at tt, slow and fast, `make mc` runs the calibration, offset
 and temperature_drift benches over the 20 fixed mismatch seeds at each corner, and `make blocks` runs the block
-benches.
+benches. `make layout` draws, checks and extracts the core (see Layout). Every loop and whole-circuit bench
+simulates the extracted core, so `make layout` must run before any of them.
+
+`make crossings` runs every block bench and every whole-circuit and loop bench once, outside CI, at five crossings
+of the specification's ranges that the CI corners leave out: ss at 105 C and 2.5 V, ff at -40 C and 3.6 V, ff at
+105 C and 2.5 V, ss with bcs passives at -40 C and 2.5 V, and ff with wcs passives at 105 C and 3.6 V.
+tools/crossings.py writes a configuration with these corners into build/crossings and runs `signoff sim` on it,
+three benches at a time. It writes doc/crossings.rst with each figure, the row that judges it and signoff's
+verdict, lists every miss, including a bench that fails to run, and exits non-zero when anything is missed. The
+benches with a mismatch row run two fixed seeds there, because `signoff sim` takes no single seed.
 
 The project needs the `signoff` command, which judges every row of the specification from the project's benches.
 Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
@@ -157,13 +166,12 @@ it returns to 2.08 V. In regulation the pass gate sits at 2.67 V at 0.1 mA and 1
 1 mA to 0.1 mA overshoots to 1.226 V, and the 10 mA to 0.1 mA step with its 2 us edge overshoots to 1.281 V
 (81 mV), for which the specification has no row. The undershoot of the 0.1 to 10 mA step is the row above.
 
-Both benches of the whole circuit print max_hv_volts, the difference between the highest and the lowest voltage
-reached by any of the VIN-domain nodes that they save over the whole run. It is a bound on the voltage across two
-terminals of one hv device, and is pessimistic because the two extremes need not fall on one device or at one time.
-At tt it is 3.58 V. Static levels stay within the rails. The extremes are edge kicks, read from the same deck
-with the minimum and maximum of each node printed: the level_up internal nodes dip to -0.18 V and the comparator's
-regeneration nodes to -0.12 V at the strobe edges, and the comparator's tail and decision node reach 3.38 V and
-3.39 V against 3.3 V of VIN. The duration of these kicks has not been measured.
+Both the typical and the startup_en_high bench print max_hv_volts, the largest voltage between two terminals of
+any sg13_hv device in pheldo, read terminal pair by terminal pair at every time point. tools/gen_max_hv.py types out
+the measure at `make layout` from the netlists, with the extracted core in place of its schematic, into
+build/generated/max_hv.spice, and it stops on a device, node or cell that it cannot place. A deck that misses a
+node prints an error instead of the figure. The largest values are edge kicks across the comparator's latch
+transistor between decision_hv and mid1 at the strobe. Their duration has not been measured.
 
 ## Verification
 
@@ -175,13 +183,16 @@ models, corners and mismatch seeds and judges the printed figures against the sp
 | typical | pheldo with its logic: VIN ramp, EN, calibration, 1 mA, 0.1 mA, 0.1 to 10 mA step in 2 us, back | error_mv, t_ready_us, iq_ua, undershoot_mv, code |
 | calibration | pheldo with its logic: VIN steady, EN, calibration, 1 mA | error_mv, code, dac_settle_pct |
 | startup_en_high | pheldo with its logic: EN high before DVDD and through a 10 us VIN ramp | error_mv, t_ready_us, code |
-| calibration_code16 | the calibration bench with -8.2 mV on one input device | error_mv, code, dac_settle_pct |
+| calibration_code16 | the calibration bench with 14 more units sinking from the core's src_out, which puts the balance near 16.4 | error_mv, code, dac_settle_pct |
+| brownout | pheldo with its logic: calibration at 1 mA, VIN falls to 2.0 V within 1 us, stays 3 us and comes back, second calibration | vout_peak_v, error_mv, recal_us, code |
 | offset | bias, ea_core, cal_switches and pass_stage in closed loop at 1 mA, code from the bench | untrimmed_mv, lsb_mv, range_low_mv, range_high_mv |
 | stability | the same loop, Tian loop-gain probe at the output, {iload} | pm_deg, ugf_hz, gain_margin_db |
 | load_step | the same loop, 0.1 to 10 mA in 2 us and back | undershoot_mv, overshoot_mv |
 | psrr | the same loop, AC on VIN at 1 mA | psrr_db |
 | temperature_drift | the same loop: search at -40 C, code frozen, output at 105 C, and the reverse | cold_code, hot_code, cold_to_hot_mv, hot_to_cold_mv |
 | logic | Icarus bench of pheldo_ctrl around a reference model of the sequence | failures, unknown_outputs |
+| load | the 100 pF load alone, AC at 1 MHz | load_pf |
+| core (signoff/ea_core.toml) | ea_core alone as a unity-gain follower, codes 31 and 33 | lsb_mv |
 
 CPU time on this machine (8 cores), measured with `/usr/bin/time` around `signoff sim signoff/pheldo.toml BENCH
 --corner tt`. Where the row has a mismatch set, the 20 seeds ran eight at a time and the figure is the CPU time
