@@ -192,7 +192,7 @@ models, corners and mismatch seeds and judges the printed figures against the sp
 | temperature_drift | the same loop: search at -40 C, code frozen, output at 105 C, and the reverse | cold_code, hot_code, cold_to_hot_mv, hot_to_cold_mv |
 | logic | Icarus bench of pheldo_ctrl around a reference model of the sequence | failures, unknown_outputs |
 | load | the 100 pF load alone, AC at 1 MHz | load_pf |
-| core (signoff/ea_core.toml) | ea_core alone as a unity-gain follower, codes 31 and 33 | lsb_mv |
+| core (signoff/ea_core.toml) | ea_core alone as a unity-gain follower, output at codes 0 and 63 | lsb_mv |
 
 CPU time on this machine (8 cores), measured with `/usr/bin/time` around `signoff sim signoff/pheldo.toml BENCH
 --corner tt`. Where the row has a mismatch set, the 20 seeds ran eight at a time and the figure is the CPU time
