@@ -173,6 +173,27 @@ build/generated/max_hv.spice, and it stops on a device, node or cell that it can
 node prints an error instead of the figure. The largest values are edge kicks across the comparator's latch
 transistor between decision_hv and mid1 at the strobe. Their duration has not been measured.
 
+## Layout
+
+![ea_core layout](doc/img/ea_core_layout.png)
+
+The core (error_amp with trim_dac) is drawn as one cell by layout/ea_core.tcl, which places the kit's Magic
+generator devices and wires them on Metal1 to Metal5. The DAC is an array of 13 by 10 units inside a ring of 50
+dummies, each unit its own device with its lv switch, and every group sits in pairs mirrored through the centre,
+with the stacked centring pair in the centre column. Below it the input pair is a common-centroid quad with
+dummies at the row ends, the load PMOS pair is interdigitated in one well with dummies, the two rppd degeneration
+resistors are each two segments in series placed A B B A with dummies, and the tail mirror sits beside the input
+row. Signals reach a spine of Metal5 lines on the left, where the ports are labelled.
+
+`make layout` runs Magic in batch to write the GDS, adds the EXTBlock layer over the rppd bodies with
+layout/add_extblock.py (Magic leaves it out), and runs signoff's DRC, LVS and extraction checks on
+signoff/ea_core.toml. It then writes build/extracted/ea_core.spice, the capacitance-only netlist that every loop
+and whole-circuit bench simulates, and measures two of the kit's rules with tools/layout_rules.py: LU.b (every
+part of an N+ area outside a well within 20 um of a substrate tie) and the wide-line spacing of Metal1 to Metal5
+and TopMetal2. The core has its own configuration, signoff/ea_core.toml, with the trim step of the core alone,
+its area and a planted layout fault (a DAC unit's drain strapped to the diode side of the load), which LVS catches.
+The image is drawn by layout/render.py (`make layout-image`).
+
 ## Verification
 
 The benches are plain ngspice decks under benches/, with shared fixtures in benches/include/. `signoff` supplies the
