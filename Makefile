@@ -74,7 +74,7 @@ pytest:
 signoff: all
 	signoff run $(CONFIG)
 
-signoff-core: layout
+signoff-core: build/gds/ea_core.gds
 	signoff run signoff/ea_core.toml
 
 # the command that CI runs; the layout comes first, since every loop bench simulates the extracted core
