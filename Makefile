@@ -1,8 +1,8 @@
 CONFIG := signoff/pheldo.toml
 CORNERS := tt slow fast
-SYSTEM_BENCHES := typical calibration startup_en_high calibration_code16 brownout
+SYSTEM_BENCHES := typical calibration startup_en_high calibration_code16 brownout brownout_short
 LOOP_BENCHES := offset stability load_step psrr temperature_drift
-BLOCK_BENCHES := bias vin_monitor comparator level_shifters logic_smoke
+BLOCK_BENCHES := bias vin_monitor comparator level_shifters logic_smoke load core
 
 PYTHON_EXE ?= python3
 MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -135,10 +135,10 @@ finding below was shown by a run, and each row names the repair and the run that
      - The whole CI run cost 120 CPU minutes, half of it the calibration transient at 60 s a run, over its 40 s
        target, with startup_en_high at 65 s against 60 s.
      - moderate
-     - Enable and release come earlier and the runs end sooner after done. With reltol=1e-4 ngspice's step floor
-       for small charges was ten times tighter than its default, and chgtol=1e-13 restores it, which cut the
-       calibration's time points by 43%. The codes are unchanged on the seeds compared and the errors moved by at
-       most 0.01 mV.
+     - Enable and release come earlier and the runs end sooner after done, and the calibration saves fewer
+       nodes. A looser step floor for small charges (chgtol) was tried and taken out again, because it stopped a
+       fast supply dip at slow (doc/failures.rst). The codes are unchanged on the seeds compared and the errors
+       moved by at most 0.01 mV.
      - README CPU table from the clean-clone CI run
    * - L6
      - The 100 pF load followed the capacitor corner, about 90 pF at fast and 110 pF at slow.

@@ -120,8 +120,12 @@ Kick at the release of hold
 
 Step floor for small charges
    With reltol=1e-4 ngspice also tightens its step floor for small charges tenfold, so every active clock edge of
-   the search took about 100 time points. `option chgtol=1e-13` puts the product back at the default 1e-17 C and
-   cut the calibration's time points from about 3700 to 2050 with the same codes.
+   the search took about 100 time points. `option chgtol=1e-13` put the product back at the default 1e-17 C and
+   cut the calibration's time points from about 3700 to 2050 with the same codes (24 s a run at tt instead of
+   38 s). It was taken out again because a supply dip that falls to 2.0 V in 1 us and rises at once, run at slow
+   with the dip at four clock phases, stopped ngspice with 'timestep too small' in two of them while vin_monitor's
+   decision node crossed its threshold. With the default chgtol the same runs complete. The calibration's run time
+   now comes from the shorter idle and tail alone.
 
 Device probes on the extracted core
    The calibration bench read a DAC unit's current and the code-16 bench planted its offset on an input device by

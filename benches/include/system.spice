@@ -36,9 +36,3 @@ xcl vout 0 load_capacitor
 vload vout vout_load 0
 bload vout_load 0 i=v(iload_ctl)*tanh(v(vout_load)/0.1)
 
-* reltol=1e-4, which the error figures need, also makes the step control's floor for small charges ten times
-* tighter than ngspice's default. chgtol=1e-13 puts that floor back at the default (reltol times chgtol is 1e-17 C),
-* so only the logic, level shifter and switch nodes below 0.1 pC see a looser step control
-.control
-option chgtol=1e-13
-.endc
