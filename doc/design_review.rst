@@ -163,3 +163,75 @@ finding below was shown by a run, and each row names the repair and the run that
        node touches no hv device. It reads 3.62 V at tt (typical, extracted core) and up to 3.94 V at ff, 3.6 V and
        -40 C in the crossings run (schematic core), across the comparator's latch between decision_hv and mid1.
      - typical and startup_en_high print max_hv_volts; tests/test_max_hv.py; crossings table
+
+Review of the changed plan
+--------------------------
+
+The compensation, the VIN-domain brownout hold and the centring units changed the plan. One reviewer who had no
+part in the design got only the specification and the changed plan, worked cases through it by hand and with
+decks of its own (its own device sizes, not the project's netlists), and reported the findings below. The last
+column says what the design's own runs show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Response
+     - Covered by
+   * - C1
+     - A dip that falls and rises at once (3.6 V to 2.0 V and back, 1 us each way) gives a monitor low pulse of
+       about 0.4 us, shorter than a clock period, so whether the logic sees it and calibrates again depends on the
+       clock phase, and between the monitor's release and the logic's hold the loop runs with VIN still rising.
+     - serious
+     - A short brownout bench was added at every corner. Its peak is 1.273 V at tt and 1.289 V at fast, at the
+       end of VIN's rise, under the 1.32 V limit, and the error afterwards is at most 0.25 mV. In twelve runs of the
+       same dip (tt, slow and fast, moved by a quarter clock period each, `signoff sim` of a scratch copy of the
+       bench) the synchronised vin_ok fell every time, and the peak and error were those above. The latch that the reviewer
+       proposes (set by the monitor, cleared by the logic) is not built and stands in signoff/pending.
+     - brownout_short bench (rows brownout_short_peak and brownout_short_error); signoff/pending
+   * - C2
+     - With DVDD lost while regulating, a cross-coupled level shifter keeps its last state, so hold stays released
+       and the code switches open, an error of about 32 LSB.
+     - moderate
+     - Not built. A DVDD-present detector in the VIN domain belongs with the power-down state, and both stand in
+       signoff/pending.
+     - signoff/pending
+   * - C3
+     - The loop does not cross at gm1/(2 pi Cc): above the nulling zero the Miller branch is resistive, and at 10 mA
+       the crossover lies between 4.5 and 18 MHz with the loop gain near 0 dB over a decade.
+     - moderate
+     - The stability bench prints the measured crossover and gain margin, and a project row now holds the gain
+       margin at 10 dB or more at every load and temperature of the phase-margin row. The lowest is 12.3 dB (10 mA,
+       -40 C, extracted core).
+     - stability bench (rows phase_margin and gain_margin)
+   * - C4
+     - Phase margin at 0.1 mA and 105 C with bcs passives and 1 to 2 pF on the diode node may fall under 55 degrees.
+     - moderate
+     - The extracted core carries the drawn diode-node capacitance. Its lowest phase margin over the three corners
+       and the five crossings, at 0.1, 1 and 10 mA and -40, 27 and 105 C, is 55.2 degrees (ss with bcs passives,
+       0.1 mA, 105 C).
+     - stability at every corner; crossings table
+   * - C5
+     - PSRR falls to about 27.4 dB at ss and 105 C because gm1 falls with temperature at constant tail current.
+     - minor
+     - Confirmed: 26.6 dB at that crossing (extracted core). Listed as open against the plan's 28 dB, with the
+       specification's 25 dB met.
+     - crossings table; signoff/pending
+   * - C6
+     - With the centring units the search reaches balances from 1.5 to 64.5 units, so at an LSB of 0.30 mV the low
+       side of the range is only about 9 mV.
+     - moderate
+     - The measured LSB is 0.38 to 0.45 mV over the three corners, and the range is at least 11.7 mV on the high
+       side (slow) against 6 sigma plus the systematic term of about 11.1 mV at the widest sigma (fast).
+     - offset bench at every corner over 20 seeds (lsb_mv, range_low_mv, range_high_mv); core bench (row
+       trim_step)
+   * - C7
+     - The shift is a fixed number of LSB while the systematic term is a voltage, so the centring drifts over
+       corners.
+     - minor
+     - Over the 60 runs of the calibration bench the error after trim is -0.45 to +0.54 mV, inside the plan's
+       ±0.75 mV.
+     - calibration bench (rows output_error_trimmed and its stretch row)
