@@ -53,7 +53,7 @@ def plot(waves, target):
     axes[3].plot(time, waves["iload"] * 1e3, label="load")
     axes[3].set_ylabel("mA")
     axes[3].set_xlabel("time (us)")
-    finish(figure, axes, "Typical run at tt (schematic)", target)
+    finish(figure, axes, "Typical run at tt (extracted core)", target)
 
 
 def plot_search(waves, target):
@@ -73,7 +73,7 @@ def plot_search(waves, target):
     axes[1].plot(time[window], waves["done"][window], label="done")
     axes[1].set_ylabel("V")
     axes[1].set_xlabel("time (us)")
-    finish(figure, axes, "Offset search in the typical run at tt (schematic)", target)
+    finish(figure, axes, "Offset search in the typical run at tt (extracted core)", target)
 
 
 if __name__ == "__main__":

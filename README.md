@@ -151,20 +151,21 @@ tt, slow and fast, `signoff sim`, extracted core), against +0.22 to +1.14 mV bef
 
 ![Offset search at tt](doc/img/search_tt.png)
 
-The plots are drawn by tools/plot_typical.py (`make plots`) from the waveforms of a `make typical` run at tt on
-the schematic, and the figures below are read from the same run. VIN ramps from 3 to 13 us. Until the search ends
-the pass gate is held at VIN and VOUT stays at 0 V, and the load sink carries no current while VOUT is near 0 V.
-Before EN the bias is off and the amplifier output and the diode node follow VIN at about 2.9 V. EN rises at 15 us,
-and the diode node settles at 2.08 V. The first strobe comes at 21.5 us, after the six settle cycles. Every trial
-starts with the output equalized to the diode node. In the first trial (code 32) the output settles just below the
-diode node and bit 5 is cleared. In the five trials after it the output rises well above the diode node and each
-bit is kept, so the code ends at 31, next to the balance. Done rises at 26.75 us, 11.75 us after EN.
+The plots are drawn by tools/plot_typical.py (`make plots`) from the waveforms of a `make typical` run at tt, with
+the core extracted from its layout and the other blocks from their schematics, and the figures below are read
+from the same run. VIN ramps from 3 to 13 us. Until the search ends the pass gate is held at VIN and VOUT stays at
+0 V, and the load sink carries no current while VOUT is near 0 V. Before EN the bias is off and the amplifier output
+and the diode node follow VIN at about 2.9 V. EN rises at 15 us, and the diode node settles at 2.09 V. The first
+strobe comes at 21.5 us, after the six settle cycles. Every trial starts with the output equalized to the diode
+node. In the first trial (code 32) the output settles just below the diode node and bit 5 is cleared. In the next
+four trials the output rises above the diode node and each bit is kept, and in the last trial (code 31) it stays
+below, so the code ends at 30. Done rises at 26.75 us, 11.75 us after EN.
 
-When hold is released the pass gate falls to about 2.47 V and VOUT reaches 1.2 V within about 0.7 us. While VOUT
-rises the feedback input sits below VREF and the diode node kicks up to 2.80 V for about 0.5 us before
-it returns to 2.08 V. In regulation the pass gate sits at 2.67 V at 0.1 mA and 1.96 V at 10 mA. The step from
-1 mA to 0.1 mA overshoots to 1.226 V, and the 10 mA to 0.1 mA step with its 2 us edge overshoots to 1.281 V
-(81 mV), for which the specification has no row. The undershoot of the 0.1 to 10 mA step is the row above.
+When hold is released the pass gate falls to about 2.41 V and VOUT is within 1% of 1.2 V about 0.6 us after done.
+While VOUT rises the feedback input sits below VREF and the diode node kicks up to 2.77 V before it returns to
+2.09 V. In regulation the pass gate sits at 2.47 V at 1 mA, 2.67 V at 0.1 mA and 1.96 V at 10 mA. The step from 1
+mA to 0.1 mA overshoots to 1.225 V, and the 10 mA to 0.1 mA step with its 2 us edge overshoots to 1.279 V (79 mV),
+for which the specification has no row. The undershoot of the 0.1 to 10 mA step is the row above.
 
 Both the typical and the startup_en_high bench print max_hv_volts, the largest voltage between two terminals of
 any sg13_hv device in pheldo, read terminal pair by terminal pair at every time point. tools/gen_max_hv.py types out
