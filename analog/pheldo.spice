@@ -26,8 +26,15 @@ xupe vin dvdd gnd equalize equalize_hv equalize_hv_b level_up
 * hold from the logic or from a low vin
 * a falling vin_ok_hv holds the pass gate at once, because the loop loses its headroom near the monitor's
 * trip and the logic, behind its synchroniser, asserts hold only two to three clock cycles later
-xlowp vin_low_hv vin_ok_hv vin vin sg13_hv_pmos w=1u l=0.45u ng=1
-xlown vin_low_hv vin_ok_hv gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
+* the release is slow (about 1.5 to 4 us through the long pull-down into 1.35 pF), so that on a short dip the
+* logic's own hold arrives before the monitor lets go and the loop never runs while VIN is still rising
+xlowp vin_low_rc vin_ok_hv vin vin sg13_hv_pmos w=1u l=0.45u ng=1
+xlown vin_low_rc vin_ok_hv gnd gnd sg13_hv_nmos w=0.3u l=60u ng=1
+xlowc vin_low_rc gnd cap_cmim w=30u l=30u
+xlowbp vin_low_n vin_low_rc vin vin sg13_hv_pmos w=1u l=0.45u ng=1
+xlowbn vin_low_n vin_low_rc gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
+xlowop vin_low_hv vin_low_n vin vin sg13_hv_pmos w=1u l=0.45u ng=1
+xlowon vin_low_hv vin_low_n gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
 xholdbp1 hold_b_stack logic_hold_hv vin vin sg13_hv_pmos w=4u l=0.45u ng=1
 xholdbp2 hold_hv_b vin_low_hv hold_b_stack vin sg13_hv_pmos w=4u l=0.45u ng=1
 xholdbn1 hold_hv_b logic_hold_hv gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1

@@ -4,11 +4,12 @@ Crossings
 The CI corners pair slow transistors with slow passives, 2.5 V and -40 C, and fast transistors with fast
 passives, 3.6 V and 105 C. The crossings below take the other combinations that the specification's
 ranges allow. Each block bench and each whole-circuit and loop bench is run once at each crossing with
-signoff sim, on the schematic (transistors with estimated wire loads). A row with a mismatch set is run
+signoff sim, with the core (ea_core) extracted from its layout and every other block from its
+schematic with estimated wire loads. A row with a mismatch set is run
 on 2 fixed seeds, the fewest that signoff sim judges. DVDD is 1.08 V with VIN at 2.5 V and 1.32 V with VIN at 3.6 V,
 as at the CI corners.
 
-The figures below come from the run of ``make crossings`` on commit fdc9d39, started on 2026-12-25 17:40. It took 9.2 minutes of wall time and 25.9 CPU minutes, with 3 benches at a time.
+The figures below come from the run of ``make crossings`` on commit 4b1a947, started on 2026-12-25 18:33. It took 14.2 minutes of wall time and 43.1 CPU minutes, with 3 benches at a time.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +54,7 @@ The figures below come from the run of ``make crossings`` on commit fdc9d39, sta
 Misses
 ------
 
-The run missed no row, and every bench ran.
+No binding row was missed, and every bench ran.
 
 Stretch rows, which gate nothing, were missed by psrr at fast_cold, psrr at fast_hot_low, psrr at fast_slow_passives, psrr at slow_fast_passives, psrr at slow_hot.
 
@@ -79,811 +80,991 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - typical
      - slow_hot
      - error_mv
-     - 0.277 mV
+     - 0.296 mV
      - at least -4, at most 4, regulation (specification)
      - met
    * - typical
      - slow_hot
      - t_ready_us
-     - 12.5 us
+     - 12.46 us
      - at most 20, ready_time (specification)
      - met
    * - typical
      - slow_hot
      - error_mv
-     - 0.277 mV
+     - 0.296 mV
      - regulation_typical (specification)
      - not judged, the row holds at tt alone
    * - typical
      - slow_hot
      - iq_ua
-     - 48.97 uA
+     - 48.9 uA
      - quiescent_current (specification)
      - not judged, the row holds at tt alone
    * - typical
      - slow_hot
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.675e-05, i_vin -0.000149, i_dvdd -2.582e-09, i_load 0.0001, vout_light 1.201, vout_min 1.102, undershoot_mv 98.66, code 30, max_hv_volts 2.782
+     - vout_final 1.2, vref_final 1.2, t_done 2.675e-05, i_vin -0.0001489, i_dvdd -2.577e-09, i_load 0.0001, vout_light 1.201, vout_min 1.101, undershoot_mv 100.4, code 30, max_hv_volts 2.778
      - no row
      - reported
    * - typical
      - fast_cold
      - error_mv
-     - -0.01 mV
+     - 0.004 mV
      - at least -4, at most 4, regulation (specification)
      - met
    * - typical
      - fast_cold
      - t_ready_us
-     - 12.27 us
+     - 12.25 us
      - at most 20, ready_time (specification)
      - met
    * - typical
      - fast_cold
      - error_mv
-     - -0.01 mV
+     - 0.004 mV
      - regulation_typical (specification)
      - not judged, the row holds at tt alone
    * - typical
      - fast_cold
      - iq_ua
-     - 50.91 uA
+     - 50.84 uA
      - quiescent_current (specification)
      - not judged, the row holds at tt alone
    * - typical
      - fast_cold
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.675e-05, i_vin -0.0001509, i_dvdd -5.211e-09, i_load 0.0001, vout_light 1.2, vout_min 1.144, undershoot_mv 56.29, code 30, max_hv_volts 3.935
+     - vout_final 1.2, vref_final 1.2, t_done 2.675e-05, i_vin -0.0001508, i_dvdd -5.152e-09, i_load 0.0001, vout_light 1.2, vout_min 1.142, undershoot_mv 58.7, code 30, max_hv_volts 3.934
      - no row
      - reported
    * - typical
      - fast_hot_low
      - error_mv
-     - 0.119 mV
+     - 0.143 mV
      - at least -4, at most 4, regulation (specification)
      - met
    * - typical
      - fast_hot_low
      - t_ready_us
-     - 12.27 us
+     - 12.26 us
      - at most 20, ready_time (specification)
      - met
    * - typical
      - fast_hot_low
      - error_mv
-     - 0.119 mV
+     - 0.143 mV
      - regulation_typical (specification)
      - not judged, the row holds at tt alone
    * - typical
      - fast_hot_low
      - iq_ua
-     - 50.29 uA
+     - 50.21 uA
      - quiescent_current (specification)
      - not judged, the row holds at tt alone
    * - typical
      - fast_hot_low
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.675e-05, i_vin -0.0001502, i_dvdd -1.123e-07, i_load 0.0001, vout_light 1.201, vout_min 1.111, undershoot_mv 90.27, code 29, max_hv_volts 2.734
+     - vout_final 1.2, vref_final 1.2, t_done 2.675e-05, i_vin -0.0001501, i_dvdd -1.122e-07, i_load 0.0001, vout_light 1.201, vout_min 1.108, undershoot_mv 93.26, code 29, max_hv_volts 2.734
      - no row
      - reported
    * - typical
      - slow_fast_passives
      - error_mv
-     - 0.041 mV
+     - 0.058 mV
      - at least -4, at most 4, regulation (specification)
      - met
    * - typical
      - slow_fast_passives
      - t_ready_us
-     - 12.35 us
+     - 12.32 us
      - at most 20, ready_time (specification)
      - met
    * - typical
      - slow_fast_passives
      - error_mv
-     - 0.041 mV
+     - 0.058 mV
      - regulation_typical (specification)
      - not judged, the row holds at tt alone
    * - typical
      - slow_fast_passives
      - iq_ua
-     - 47.78 uA
+     - 47.71 uA
      - quiescent_current (specification)
      - not judged, the row holds at tt alone
    * - typical
      - slow_fast_passives
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.675e-05, i_vin -0.0001478, i_dvdd -1.04e-10, i_load 0.0001, vout_light 1.2, vout_min 1.138, undershoot_mv 62.26, code 30, max_hv_volts 2.836
+     - vout_final 1.2, vref_final 1.2, t_done 2.675e-05, i_vin -0.0001477, i_dvdd -1.025e-10, i_load 0.0001, vout_light 1.2, vout_min 1.136, undershoot_mv 64.39, code 30, max_hv_volts 2.996
      - no row
      - reported
    * - typical
      - fast_slow_passives
      - error_mv
-     - 0.157 mV
+     - 0.181 mV
      - at least -4, at most 4, regulation (specification)
      - met
    * - typical
      - fast_slow_passives
      - t_ready_us
-     - 12.39 us
+     - 12.4 us
      - at most 20, ready_time (specification)
      - met
    * - typical
      - fast_slow_passives
      - error_mv
-     - 0.157 mV
+     - 0.181 mV
      - regulation_typical (specification)
      - not judged, the row holds at tt alone
    * - typical
      - fast_slow_passives
      - iq_ua
-     - 51.9 uA
+     - 51.82 uA
      - quiescent_current (specification)
      - not judged, the row holds at tt alone
    * - typical
      - fast_slow_passives
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.675e-05, i_vin -0.0001518, i_dvdd -1.401e-07, i_load 0.0001, vout_light 1.204, vout_min 1.112, undershoot_mv 92.36, code 29, max_hv_volts 3.842
+     - vout_final 1.2, vref_final 1.2, t_done 2.675e-05, i_vin -0.0001517, i_dvdd -1.399e-07, i_load 0.0001, vout_light 1.204, vout_min 1.109, undershoot_mv 95.59, code 29, max_hv_volts 3.842
      - no row
      - reported
    * - calibration
      - slow_hot
      - error_mv
-     - 0.08 to 0.367 mV
+     - -0.029 to 0.051 mV
      - at least -4, at most 4, output_error_trimmed (specification)
      - met
    * - calibration
      - slow_hot
      - error_mv
-     - 0.08 to 0.367 mV
+     - -0.029 to 0.051 mV
      - at least -1.5, at most 1.5, output_error_trimmed_stretch (specification)
      - met, stretch row
    * - calibration
      - slow_hot
      - dac_settle_pct
-     - 99.99 to 100.1 %
+     - 100.1 to 100.2 %
      - at least 99, at most 101, dac_settle (project)
      - met
    * - calibration
      - slow_hot
      - others
-     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 1.05e-05 to 1.05e-05, unit_strobe4 4.718e-08 to 4.974e-08, unit_end 4.716e-08 to 4.975e-08, code 30 to 33
+     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 9.001e-06 to 9.001e-06, unit_strobe4 4.638e-08 to 4.758e-08, unit_end 4.632e-08 to 4.749e-08, code 25 to 29
      - no row
      - reported
    * - calibration
      - fast_cold
      - error_mv
-     - -0.251 to -0.076 mV
+     - -0.038 to 0.05 mV
      - at least -4, at most 4, output_error_trimmed (specification)
      - met
    * - calibration
      - fast_cold
      - error_mv
-     - -0.251 to -0.076 mV
+     - -0.038 to 0.05 mV
      - at least -1.5, at most 1.5, output_error_trimmed_stretch (specification)
      - met, stretch row
    * - calibration
      - fast_cold
      - dac_settle_pct
-     - 99.98 to 100 %
+     - 100.2 to 100.3 %
      - at least 99, at most 101, dac_settle (project)
      - met
    * - calibration
      - fast_cold
      - others
-     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 1.05e-05 to 1.05e-05, unit_strobe4 5.105e-08 to 5.475e-08, unit_end 5.104e-08 to 5.476e-08, code 29 to 33
+     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 9.001e-06 to 9.001e-06, unit_strobe4 4.869e-08 to 5.047e-08, unit_end 4.861e-08 to 5.033e-08, code 25 to 30
      - no row
      - reported
    * - calibration
      - fast_hot_low
      - error_mv
-     - -0.018 to 0.466 mV
+     - 0.03 to 0.254 mV
      - at least -4, at most 4, output_error_trimmed (specification)
      - met
    * - calibration
      - fast_hot_low
      - error_mv
-     - -0.018 to 0.466 mV
+     - 0.03 to 0.254 mV
      - at least -1.5, at most 1.5, output_error_trimmed_stretch (specification)
      - met, stretch row
    * - calibration
      - fast_hot_low
      - dac_settle_pct
-     - 99.99 to 100 %
+     - 100.1 to 100.1 %
      - at least 99, at most 101, dac_settle (project)
      - met
    * - calibration
      - fast_hot_low
      - others
-     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 1.05e-05, unit_strobe4 4.752e-08 to 5.022e-08, unit_end 4.752e-08 to 5.023e-08, code 29 to 33
+     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 9.001e-06 to 9.001e-06, unit_strobe4 4.663e-08 to 4.786e-08, unit_end 4.659e-08 to 4.779e-08, code 24 to 29
      - no row
      - reported
    * - calibration
      - slow_fast_passives
      - error_mv
-     - -0.234 to -0.013 mV
+     - -0.025 to 0.1 mV
      - at least -4, at most 4, output_error_trimmed (specification)
      - met
    * - calibration
      - slow_fast_passives
      - error_mv
-     - -0.234 to -0.013 mV
+     - -0.025 to 0.1 mV
      - at least -1.5, at most 1.5, output_error_trimmed_stretch (specification)
      - met, stretch row
    * - calibration
      - slow_fast_passives
      - dac_settle_pct
-     - 99.99 to 100 %
+     - 100.1 to 100.1 %
      - at least 99, at most 101, dac_settle (project)
      - met
    * - calibration
      - slow_fast_passives
      - others
-     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 1.05e-05, unit_strobe4 4.828e-08 to 5.169e-08, unit_end 4.826e-08 to 5.17e-08, code 29 to 33
+     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 9.001e-06 to 9.001e-06, unit_strobe4 4.701e-08 to 4.865e-08, unit_end 4.697e-08 to 4.859e-08, code 25 to 30
      - no row
      - reported
    * - calibration
      - fast_slow_passives
      - error_mv
-     - -0.016 to 0.167 mV
+     - 0.029 to 0.339 mV
      - at least -4, at most 4, output_error_trimmed (specification)
      - met
    * - calibration
      - fast_slow_passives
      - error_mv
-     - -0.016 to 0.167 mV
+     - 0.029 to 0.339 mV
      - at least -1.5, at most 1.5, output_error_trimmed_stretch (specification)
      - met, stretch row
    * - calibration
      - fast_slow_passives
      - dac_settle_pct
-     - 99.97 to 100 %
+     - 100.2 to 100.2 %
      - at least 99, at most 101, dac_settle (project)
      - met
    * - calibration
      - fast_slow_passives
      - others
-     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 1.05e-05 to 1.05e-05, unit_strobe4 4.936e-08 to 5.213e-08, unit_end 4.935e-08 to 5.214e-08, code 29 to 32
+     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 9e-06 to 9.001e-06, unit_strobe4 4.784e-08 to 4.908e-08, unit_end 4.776e-08 to 4.899e-08, code 24 to 29
      - no row
      - reported
    * - startup_en_high
      - slow_hot
      - error_mv
-     - 0.277 mV
+     - 0.297 mV
      - at least -4, at most 4, startup_en_high_error (project)
      - met
    * - startup_en_high
      - slow_hot
      - t_ready_us
-     - 10.5 us
+     - 10.45 us
      - at most 20, startup_en_high_ready (project)
      - met
    * - startup_en_high
      - slow_hot
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.375e-05, code 30, max_hv_volts 2.782
+     - vout_final 1.2, vref_final 1.2, t_done 2.275e-05, code 30, max_hv_volts 2.779
      - no row
      - reported
    * - startup_en_high
      - fast_cold
      - error_mv
-     - -0.011 mV
+     - 0.004 mV
      - at least -4, at most 4, startup_en_high_error (project)
      - met
    * - startup_en_high
      - fast_cold
      - t_ready_us
-     - 7.276 us
+     - 7.255 us
      - at most 20, startup_en_high_ready (project)
      - met
    * - startup_en_high
      - fast_cold
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.075e-05, code 30, max_hv_volts 3.935
+     - vout_final 1.2, vref_final 1.2, t_done 1.975e-05, code 30, max_hv_volts 3.931
      - no row
      - reported
    * - startup_en_high
      - fast_hot_low
      - error_mv
-     - 0.119 mV
+     - 0.143 mV
      - at least -4, at most 4, startup_en_high_error (project)
      - met
    * - startup_en_high
      - fast_hot_low
      - t_ready_us
-     - 10.29 us
+     - 10.27 us
      - at most 20, startup_en_high_ready (project)
      - met
    * - startup_en_high
      - fast_hot_low
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.375e-05, code 29, max_hv_volts 2.734
+     - vout_final 1.2, vref_final 1.2, t_done 2.275e-05, code 29, max_hv_volts 2.734
      - no row
      - reported
    * - startup_en_high
      - slow_fast_passives
      - error_mv
-     - 0.041 mV
+     - 0.059 mV
      - at least -4, at most 4, startup_en_high_error (project)
      - met
    * - startup_en_high
      - slow_fast_passives
      - t_ready_us
-     - 10.32 us
+     - 10.31 us
      - at most 20, startup_en_high_ready (project)
      - met
    * - startup_en_high
      - slow_fast_passives
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.375e-05, code 30, max_hv_volts 2.837
+     - vout_final 1.2, vref_final 1.2, t_done 2.275e-05, code 30, max_hv_volts 2.996
      - no row
      - reported
    * - startup_en_high
      - fast_slow_passives
      - error_mv
-     - 0.157 mV
+     - 0.181 mV
      - at least -4, at most 4, startup_en_high_error (project)
      - met
    * - startup_en_high
      - fast_slow_passives
      - t_ready_us
-     - 7.392 us
+     - 7.377 us
      - at most 20, startup_en_high_ready (project)
      - met
    * - startup_en_high
      - fast_slow_passives
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.075e-05, code 29, max_hv_volts 3.842
+     - vout_final 1.2, vref_final 1.2, t_done 1.975e-05, code 29, max_hv_volts 3.842
      - no row
      - reported
    * - calibration_code16
      - slow_hot
      - code
-     - 13
+     - 16
      - search_code16 (project)
      - not judged, the row holds at tt alone
    * - calibration_code16
      - slow_hot
      - others
-     - vout_end 1.2, vref_end 1.2, t_strobe4 1.05e-05, unit_strobe4 4.726e-08, unit_end 4.724e-08, error_mv 0.391, dac_settle_pct 100
+     - vout_end 1.2, vref_end 1.2, t_strobe4 9.001e-06, unit_strobe4 4.673e-08, unit_end 4.667e-08, error_mv 0.299, dac_settle_pct 100.1
      - no row
      - reported
    * - calibration_code16
      - fast_cold
      - code
-     - 9
+     - 16
      - search_code16 (project)
      - not judged, the row holds at tt alone
    * - calibration_code16
      - fast_cold
      - others
-     - vout_end 1.2, vref_end 1.2, t_strobe4 1.05e-05, unit_strobe4 5.113e-08, unit_end 5.112e-08, error_mv -0.014, dac_settle_pct 100
+     - vout_end 1.2, vref_end 1.2, t_strobe4 9e-06, unit_strobe4 4.929e-08, unit_end 4.921e-08, error_mv 0.011, dac_settle_pct 100.2
      - no row
      - reported
    * - calibration_code16
      - fast_hot_low
      - code
-     - 10
+     - 15
      - search_code16 (project)
      - not judged, the row holds at tt alone
    * - calibration_code16
      - fast_hot_low
      - others
-     - vout_end 1.2, vref_end 1.2, t_strobe4 1.05e-05, unit_strobe4 4.762e-08, unit_end 4.762e-08, error_mv 0.328, dac_settle_pct 100
+     - vout_end 1.2, vref_end 1.2, t_strobe4 9.001e-06, unit_strobe4 4.699e-08, unit_end 4.695e-08, error_mv 0.291, dac_settle_pct 100.1
      - no row
      - reported
    * - calibration_code16
      - slow_fast_passives
      - code
-     - 9
+     - 16
      - search_code16 (project)
      - not judged, the row holds at tt alone
    * - calibration_code16
      - slow_fast_passives
      - others
-     - vout_end 1.2, vref_end 1.2, t_strobe4 1.05e-05, unit_strobe4 4.835e-08, unit_end 4.834e-08, error_mv -0.03, dac_settle_pct 100
+     - vout_end 1.2, vref_end 1.2, t_strobe4 9e-06, unit_strobe4 4.757e-08, unit_end 4.753e-08, error_mv 0.067, dac_settle_pct 100.1
      - no row
      - reported
    * - calibration_code16
      - fast_slow_passives
      - code
-     - 11
+     - 15
      - search_code16 (project)
      - not judged, the row holds at tt alone
    * - calibration_code16
      - fast_slow_passives
      - others
-     - vout_end 1.2, vref_end 1.2, t_strobe4 1.05e-05, unit_strobe4 4.946e-08, unit_end 4.946e-08, error_mv 0.137, dac_settle_pct 100
+     - vout_end 1.2, vref_end 1.2, t_strobe4 9e-06, unit_strobe4 4.82e-08, unit_end 4.813e-08, error_mv 0.33, dac_settle_pct 100.1
+     - no row
+     - reported
+   * - brownout
+     - slow_hot
+     - vout_peak_v
+     - 1.2 V
+     - at most 1.32, brownout_peak (project)
+     - met
+   * - brownout
+     - slow_hot
+     - error_mv
+     - 0.287 mV
+     - at least -4, at most 4, brownout_error (project)
+     - met
+   * - brownout
+     - slow_hot
+     - others
+     - t_redone 2.975e-05, vout_end 1.2, vref_end 1.2, recal_us 9.751, code 30
+     - no row
+     - reported
+   * - brownout
+     - fast_cold
+     - vout_peak_v
+     - 1.2 V
+     - at most 1.32, brownout_peak (project)
+     - met
+   * - brownout
+     - fast_cold
+     - error_mv
+     - 0.005 mV
+     - at least -4, at most 4, brownout_error (project)
+     - met
+   * - brownout
+     - fast_cold
+     - others
+     - t_redone 2.925e-05, vout_end 1.2, vref_end 1.2, recal_us 9.25, code 30
+     - no row
+     - reported
+   * - brownout
+     - fast_hot_low
+     - vout_peak_v
+     - 1.2 V
+     - at most 1.32, brownout_peak (project)
+     - met
+   * - brownout
+     - fast_hot_low
+     - error_mv
+     - 0.144 mV
+     - at least -4, at most 4, brownout_error (project)
+     - met
+   * - brownout
+     - fast_hot_low
+     - others
+     - t_redone 2.975e-05, vout_end 1.2, vref_end 1.2, recal_us 9.751, code 29
+     - no row
+     - reported
+   * - brownout
+     - slow_fast_passives
+     - vout_peak_v
+     - 1.2 V
+     - at most 1.32, brownout_peak (project)
+     - met
+   * - brownout
+     - slow_fast_passives
+     - error_mv
+     - 0.06 mV
+     - at least -4, at most 4, brownout_error (project)
+     - met
+   * - brownout
+     - slow_fast_passives
+     - others
+     - t_redone 2.975e-05, vout_end 1.2, vref_end 1.2, recal_us 9.75, code 30
+     - no row
+     - reported
+   * - brownout
+     - fast_slow_passives
+     - vout_peak_v
+     - 1.2 V
+     - at most 1.32, brownout_peak (project)
+     - met
+   * - brownout
+     - fast_slow_passives
+     - error_mv
+     - 0.181 mV
+     - at least -4, at most 4, brownout_error (project)
+     - met
+   * - brownout
+     - fast_slow_passives
+     - others
+     - t_redone 2.925e-05, vout_end 1.2, vref_end 1.2, recal_us 9.252, code 29
+     - no row
+     - reported
+   * - brownout_short
+     - slow_hot
+     - vout_peak_v
+     - 1.2 V
+     - at most 1.32, brownout_short_peak (project)
+     - met
+   * - brownout_short
+     - slow_hot
+     - error_mv
+     - 0.297 mV
+     - at least -4, at most 4, brownout_short_error (project)
+     - met
+   * - brownout_short
+     - slow_hot
+     - others
+     - vout_end 1.2, vref_end 1.2, code 30
+     - no row
+     - reported
+   * - brownout_short
+     - fast_cold
+     - vout_peak_v
+     - 1.272 V
+     - at most 1.32, brownout_short_peak (project)
+     - met
+   * - brownout_short
+     - fast_cold
+     - error_mv
+     - 0.004 mV
+     - at least -4, at most 4, brownout_short_error (project)
+     - met
+   * - brownout_short
+     - fast_cold
+     - others
+     - vout_end 1.2, vref_end 1.2, code 30
+     - no row
+     - reported
+   * - brownout_short
+     - fast_hot_low
+     - vout_peak_v
+     - 1.2 V
+     - at most 1.32, brownout_short_peak (project)
+     - met
+   * - brownout_short
+     - fast_hot_low
+     - error_mv
+     - 0.143 mV
+     - at least -4, at most 4, brownout_short_error (project)
+     - met
+   * - brownout_short
+     - fast_hot_low
+     - others
+     - vout_end 1.2, vref_end 1.2, code 29
+     - no row
+     - reported
+   * - brownout_short
+     - slow_fast_passives
+     - vout_peak_v
+     - 1.2 V
+     - at most 1.32, brownout_short_peak (project)
+     - met
+   * - brownout_short
+     - slow_fast_passives
+     - error_mv
+     - 0.059 mV
+     - at least -4, at most 4, brownout_short_error (project)
+     - met
+   * - brownout_short
+     - slow_fast_passives
+     - others
+     - vout_end 1.2, vref_end 1.2, code 30
+     - no row
+     - reported
+   * - brownout_short
+     - fast_slow_passives
+     - vout_peak_v
+     - 1.308 V
+     - at most 1.32, brownout_short_peak (project)
+     - met
+   * - brownout_short
+     - fast_slow_passives
+     - error_mv
+     - 0.181 mV
+     - at least -4, at most 4, brownout_short_error (project)
+     - met
+   * - brownout_short
+     - fast_slow_passives
+     - others
+     - vout_end 1.2, vref_end 1.2, code 29
      - no row
      - reported
    * - offset
      - slow_hot
      - untrimmed_mv
-     - 0.01306 to 3.304 mV
+     - -0.8005 to -0.795 mV
      - no limit, output_error_untrimmed (specification)
      - reported
    * - offset
      - slow_hot
      - others
-     - range_low_mv -15.44 to -15.06, range_high_mv 14.52 to 14.76, lsb_mv 0.4695 to 0.4793
+     - range_low_mv -15.44 to -14.96, range_high_mv 14.36 to 14.87, lsb_mv 0.4654 to 0.481
      - no row
      - reported
    * - offset
      - fast_cold
      - untrimmed_mv
-     - -0.7589 to 2.5 mV
+     - -1.029 to -0.8964 mV
      - no limit, output_error_untrimmed (specification)
      - reported
    * - offset
      - fast_cold
      - others
-     - range_low_mv -12.65 to -12.16, range_high_mv 11.7 to 12.03, lsb_mv 0.3787 to 0.3918
+     - range_low_mv -12.77 to -12.23, range_high_mv 11.7 to 12.27, lsb_mv 0.3798 to 0.3974
      - no row
      - reported
    * - offset
      - fast_hot_low
      - untrimmed_mv
-     - 0.0962 to 3.478 mV
+     - -0.5985 to -0.5425 mV
      - no limit, output_error_untrimmed (specification)
      - reported
    * - offset
      - fast_hot_low
      - others
-     - range_low_mv -13.62 to -13.27, range_high_mv 12.82 to 13.03, lsb_mv 0.414 to 0.423
+     - range_low_mv -13.65 to -13.23, range_high_mv 12.66 to 13.13, lsb_mv 0.411 to 0.4251
      - no row
      - reported
    * - offset
      - slow_fast_passives
      - untrimmed_mv
-     - -0.6755 to 2.595 mV
+     - -0.9561 to -0.8784 mV
      - no limit, output_error_untrimmed (specification)
      - reported
    * - offset
      - slow_fast_passives
      - others
-     - range_low_mv -12.79 to -12.32, range_high_mv 11.87 to 12.17, lsb_mv 0.384 to 0.3961
+     - range_low_mv -12.88 to -12.37, range_high_mv 11.84 to 12.4, lsb_mv 0.3843 to 0.4013
      - no row
      - reported
    * - offset
      - fast_slow_passives
      - untrimmed_mv
-     - 0.2868 to 3.562 mV
+     - -0.4758 to -0.4196 mV
      - no limit, output_error_untrimmed (specification)
      - reported
    * - offset
      - fast_slow_passives
      - others
-     - range_low_mv -14.78 to -14.38, range_high_mv 13.87 to 14.11, lsb_mv 0.4484 to 0.4586
+     - range_low_mv -14.81 to -14.35, range_high_mv 13.71 to 14.21, lsb_mv 0.4453 to 0.4607
      - no row
      - reported
    * - stability
      - slow_hot
      - pm_deg
-     - 65.42 to 126.3 deg
+     - 64.34 to 116 deg
      - at least 45, phase_margin (specification)
      - met
    * - stability
      - slow_hot
      - others
-     - ugf_hz 1.704e+06 to 4.387e+06, phase_ugf -114.6 to -53.69, gain_margin_db 8.863 to 30.08
+     - ugf_hz 1.958e+06 to 8.341e+06, phase_ugf -115.7 to -63.99, gain_margin_db 12.84 to 52.93
      - no row
      - reported
    * - stability
      - fast_cold
      - pm_deg
-     - 60.48 to 119.9 deg
+     - 55.54 to 111 deg
      - at least 45, phase_margin (specification)
      - met
    * - stability
      - fast_cold
      - others
-     - ugf_hz 2.106e+06 to 5.117e+06, phase_ugf -119.5 to -60.09, gain_margin_db 8.354 to 30.07
+     - ugf_hz 2.162e+06 to 8.66e+06, phase_ugf -124.5 to -69.02, gain_margin_db 12.42 to 55.51
      - no row
      - reported
    * - stability
      - fast_hot_low
      - pm_deg
-     - 60.23 to 118.7 deg
+     - 55.22 to 110.2 deg
      - at least 45, phase_margin (specification)
      - met
    * - stability
      - fast_hot_low
      - others
-     - ugf_hz 2.093e+06 to 4.837e+06, phase_ugf -119.8 to -61.25, gain_margin_db 8.325 to 29.46
+     - ugf_hz 2.151e+06 to 7.818e+06, phase_ugf -124.8 to -69.83, gain_margin_db 12.33 to 55.68
      - no row
      - reported
    * - stability
      - slow_fast_passives
      - pm_deg
-     - 60.2 to 116.4 deg
+     - 55.19 to 111 deg
      - at least 45, phase_margin (specification)
      - met
    * - stability
      - slow_fast_passives
      - others
-     - ugf_hz 2.001e+06 to 4.137e+06, phase_ugf -119.8 to -63.58, gain_margin_db 9.514 to 29.94
+     - ugf_hz 2.059e+06 to 5.986e+06, phase_ugf -124.8 to -68.98, gain_margin_db 12.7 to 55.26
      - no row
      - reported
    * - stability
      - fast_slow_passives
      - pm_deg
-     - 67.63 to 126.9 deg
+     - 64.69 to 111.7 deg
      - at least 45, phase_margin (specification)
      - met
    * - stability
      - fast_slow_passives
      - others
-     - ugf_hz 1.62e+06 to 7.949e+06, phase_ugf -112.4 to -53.05, gain_margin_db 7.756 to 30.47
+     - ugf_hz 1.839e+06 to 1.146e+07, phase_ugf -115.3 to -68.33, gain_margin_db 12.56 to 53.76
      - no row
      - reported
    * - load_step
      - slow_hot
      - undershoot_mv
-     - 97.78 mV
+     - 99.8 mV
      - at most 150, undershoot (specification)
      - met
    * - load_step
      - slow_hot
      - others
-     - vbefore 1.202, vmin 1.104, vmax 1.311, vafter 1.202, overshoot_mv 109.2
+     - vbefore 1.202, vmin 1.102, vmax 1.31, vafter 1.202, overshoot_mv 107.8
      - no row
      - reported
    * - load_step
      - fast_cold
      - undershoot_mv
-     - 55.33 mV
+     - 58.32 mV
      - at most 150, undershoot (specification)
      - met
    * - load_step
      - fast_cold
      - others
-     - vbefore 1.201, vmin 1.146, vmax 1.261, vafter 1.201, overshoot_mv 60.28
+     - vbefore 1.201, vmin 1.143, vmax 1.261, vafter 1.201, overshoot_mv 59.35
      - no row
      - reported
    * - load_step
      - fast_hot_low
      - undershoot_mv
-     - 89.2 mV
+     - 92.75 mV
      - at most 150, undershoot (specification)
      - met
    * - load_step
      - fast_hot_low
      - others
-     - vbefore 1.203, vmin 1.114, vmax 1.297, vafter 1.203, overshoot_mv 94.07
+     - vbefore 1.203, vmin 1.11, vmax 1.294, vafter 1.203, overshoot_mv 91.45
      - no row
      - reported
    * - load_step
      - slow_fast_passives
      - undershoot_mv
-     - 61.64 mV
+     - 63.98 mV
      - at most 150, undershoot (specification)
      - met
    * - load_step
      - slow_fast_passives
      - others
-     - vbefore 1.201, vmin 1.14, vmax 1.268, vafter 1.201, overshoot_mv 67.03
+     - vbefore 1.201, vmin 1.137, vmax 1.267, vafter 1.201, overshoot_mv 65.91
      - no row
      - reported
    * - load_step
      - fast_slow_passives
      - undershoot_mv
-     - 92.26 mV
+     - 95.14 mV
      - at most 150, undershoot (specification)
      - met
    * - load_step
      - fast_slow_passives
      - others
-     - vbefore 1.206, vmin 1.114, vmax 1.309, vafter 1.206, overshoot_mv 103.4
+     - vbefore 1.206, vmin 1.111, vmax 1.308, vafter 1.206, overshoot_mv 102.4
      - no row
      - reported
    * - psrr
      - slow_hot
      - psrr_db
-     - 25.92 dB
+     - 26.57 dB
      - at least 25, psrr (specification)
      - met
    * - psrr
      - slow_hot
      - psrr_db
-     - 25.92 dB
+     - 26.57 dB
      - at least 35, psrr_stretch (specification)
      - missed, stretch row
    * - psrr
      - slow_hot
      - others
-     - psrr_1k_db 62.71, psrr_1meg_db 7.582
+     - psrr_1k_db 62.96, psrr_1meg_db 8.314
      - no row
      - reported
    * - psrr
      - fast_cold
      - psrr_db
-     - 30.28 dB
+     - 30.94 dB
      - at least 25, psrr (specification)
      - met
    * - psrr
      - fast_cold
      - psrr_db
-     - 30.28 dB
+     - 30.94 dB
      - at least 35, psrr_stretch (specification)
      - missed, stretch row
    * - psrr
      - fast_cold
      - others
-     - psrr_1k_db 67.87, psrr_1meg_db 10.99
+     - psrr_1k_db 68.26, psrr_1meg_db 11.66
      - no row
      - reported
    * - psrr
      - fast_hot_low
      - psrr_db
-     - 28.21 dB
+     - 28.87 dB
      - at least 25, psrr (specification)
      - met
    * - psrr
      - fast_hot_low
      - psrr_db
-     - 28.21 dB
+     - 28.87 dB
      - at least 35, psrr_stretch (specification)
      - missed, stretch row
    * - psrr
      - fast_hot_low
      - others
-     - psrr_1k_db 64.8, psrr_1meg_db 9.103
+     - psrr_1k_db 65.04, psrr_1meg_db 9.729
      - no row
      - reported
    * - psrr
      - slow_fast_passives
      - psrr_db
-     - 29.45 dB
+     - 30.11 dB
      - at least 25, psrr (specification)
      - met
    * - psrr
      - slow_fast_passives
      - psrr_db
-     - 29.45 dB
+     - 30.11 dB
      - at least 35, psrr_stretch (specification)
      - missed, stretch row
    * - psrr
      - slow_fast_passives
      - others
-     - psrr_1k_db 65.88, psrr_1meg_db 10.24
+     - psrr_1k_db 66.09, psrr_1meg_db 10.89
      - no row
      - reported
    * - psrr
      - fast_slow_passives
      - psrr_db
-     - 26.7 dB
+     - 27.34 dB
      - at least 25, psrr (specification)
      - met
    * - psrr
      - fast_slow_passives
      - psrr_db
-     - 26.7 dB
+     - 27.34 dB
      - at least 35, psrr_stretch (specification)
      - missed, stretch row
    * - psrr
      - fast_slow_passives
      - others
-     - psrr_1k_db 64.55, psrr_1meg_db 8.228
+     - psrr_1k_db 64.96, psrr_1meg_db 8.968
      - no row
      - reported
    * - temperature_drift
      - slow_hot
      - cold_to_hot_mv
-     - 0.3422 to 0.9176 mV
+     - 0.1302 to 0.5998 mV
      - at least -4, at most 4, trim_cold_to_hot (project)
      - met
    * - temperature_drift
      - slow_hot
      - hot_to_cold_mv
-     - -0.01262 to 0.1874 mV
+     - -0.005133 to 0.1771 mV
      - at least -4, at most 4, trim_hot_to_cold (project)
      - met
    * - temperature_drift
      - slow_hot
      - others
-     - cold_code 26 to 34, hot_code 26 to 33
+     - cold_code 34 to 35, hot_code 34
      - no row
      - reported
    * - temperature_drift
      - fast_cold
      - cold_to_hot_mv
-     - 0.6934 to 0.8509 mV
+     - 0.1661 to 0.652 mV
      - at least -4, at most 4, trim_cold_to_hot (project)
      - met
    * - temperature_drift
      - fast_cold
      - hot_to_cold_mv
-     - -0.7589 to -0.3589 mV
+     - -0.2671 to -0.1432 mV
      - at least -4, at most 4, trim_hot_to_cold (project)
      - met
    * - temperature_drift
      - fast_cold
      - others
-     - cold_code 26 to 34, hot_code 25 to 32
+     - cold_code 34 to 35, hot_code 34
      - no row
      - reported
    * - temperature_drift
      - fast_hot_low
      - cold_to_hot_mv
-     - 0.8701 to 1.323 mV
+     - 0.6439 to 0.6911 mV
      - at least -4, at most 4, trim_cold_to_hot (project)
      - met
    * - temperature_drift
      - fast_hot_low
      - hot_to_cold_mv
-     - -0.4527 to -0.2422 mV
+     - -0.1639 to -0.04016 mV
      - at least -4, at most 4, trim_hot_to_cold (project)
      - met
    * - temperature_drift
      - fast_hot_low
      - others
-     - cold_code 26 to 35, hot_code 24 to 33
+     - cold_code 35, hot_code 34
      - no row
      - reported
    * - temperature_drift
      - slow_fast_passives
      - cold_to_hot_mv
-     - 0.2855 to 0.5839 mV
+     - -0.2035 to 0.3599 mV
      - at least -4, at most 4, trim_cold_to_hot (project)
      - met
    * - temperature_drift
      - slow_fast_passives
      - hot_to_cold_mv
-     - -0.2927 to -0.2786 mV
+     - -0.1854 to 0.2829 mV
      - at least -4, at most 4, trim_hot_to_cold (project)
      - met
    * - temperature_drift
      - slow_fast_passives
      - others
-     - cold_code 26 to 34, hot_code 25 to 33
+     - cold_code 34 to 35, hot_code 34 to 35
      - no row
      - reported
    * - temperature_drift
      - fast_slow_passives
      - cold_to_hot_mv
-     - 0.7361 to 1.154 mV
+     - 0.4679 to 0.8613 mV
      - at least -4, at most 4, trim_cold_to_hot (project)
      - met
    * - temperature_drift
      - fast_slow_passives
      - hot_to_cold_mv
-     - -0.5827 to -0.3644 mV
+     - -0.1511 to 0.07501 mV
      - at least -4, at most 4, trim_hot_to_cold (project)
      - met
    * - temperature_drift
      - fast_slow_passives
      - others
-     - cold_code 26 to 34, hot_code 25 to 32
+     - cold_code 34 to 35, hot_code 34
      - no row
      - reported
    * - bias
      - slow_hot
      - others
-     - off_before 3.328e-11, off_after 4.321e-10, own_off_before 4.721e-12, own_off_after -3.827e-10, tail_on 4.916e-06, dac_on 1.465e-06, mon_on 4.917e-07, own_on 4.91e-06, iref_on 5.145e-06, tail_low 4.893e-06, iref_low 5.126e-06, t_enter 1.393e-06, i_tail_ua 4.916, i_dac_ua 1.465, i_mon_ua 0.4917, iq_ua 4.91, iref_ua 5.145, t_settle_us 0.3934, off_na 0.4321, iq_off_ua 0.0003827, tail_vin_pct_per_v 2.393, ratio_vin_pct_per_v 0.4605
+     - off_before 3.316e-11, off_after 4.32e-10, own_off_before 4.721e-12, own_off_after -3.827e-10, tail_on 4.916e-06, dac_on 1.441e-06, mon_on 4.917e-07, own_on 4.91e-06, iref_on 5.145e-06, tail_low 4.893e-06, iref_low 5.126e-06, t_enter 1.393e-06, i_tail_ua 4.916, i_dac_ua 1.441, i_mon_ua 0.4917, iq_ua 4.91, iref_ua 5.145, t_settle_us 0.3927, off_na 0.432, iq_off_ua 0.0003827, tail_vin_pct_per_v 2.393, ratio_vin_pct_per_v 0.4605
      - no row
      - reported
    * - bias
      - fast_cold
      - others
-     - off_before 2.608e-11, off_after 2.027e-10, own_off_before 1.639e-14, own_off_after -1.806e-10, tail_on 5.056e-06, dac_on 1.524e-06, mon_on 5.056e-07, own_on 5.043e-06, iref_on 5.263e-06, tail_low 5.032e-06, iref_low 5.243e-06, t_enter 1.318e-06, i_tail_ua 5.056, i_dac_ua 1.524, i_mon_ua 0.5056, iq_ua 5.043, iref_ua 5.263, t_settle_us 0.318, off_na 0.2027, iq_off_ua 0.0001806, tail_vin_pct_per_v 2.389, ratio_vin_pct_per_v 0.4977
+     - off_before 2.597e-11, off_after 2.026e-10, own_off_before 1.636e-14, own_off_after -1.806e-10, tail_on 5.056e-06, dac_on 1.5e-06, mon_on 5.056e-07, own_on 5.043e-06, iref_on 5.263e-06, tail_low 5.032e-06, iref_low 5.243e-06, t_enter 1.317e-06, i_tail_ua 5.056, i_dac_ua 1.5, i_mon_ua 0.5056, iq_ua 5.043, iref_ua 5.263, t_settle_us 0.3174, off_na 0.2026, iq_off_ua 0.0001806, tail_vin_pct_per_v 2.389, ratio_vin_pct_per_v 0.4977
      - no row
      - reported
    * - bias
      - fast_hot_low
      - others
-     - off_before 1.046e-10, off_after 3.788e-10, own_off_before 9.534e-11, own_off_after -2.006e-10, tail_on 4.934e-06, dac_on 1.47e-06, mon_on 4.934e-07, own_on 4.926e-06, iref_on 5.157e-06, tail_low 4.91e-06, iref_low 5.137e-06, t_enter 1.378e-06, i_tail_ua 4.934, i_dac_ua 1.47, i_mon_ua 0.4934, iq_ua 4.926, iref_ua 5.157, t_settle_us 0.3779, off_na 0.3788, iq_off_ua 0.0002006, tail_vin_pct_per_v 2.362, ratio_vin_pct_per_v 0.434
+     - off_before 1.043e-10, off_after 3.785e-10, own_off_before 9.534e-11, own_off_after -2.006e-10, tail_on 4.934e-06, dac_on 1.447e-06, mon_on 4.934e-07, own_on 4.926e-06, iref_on 5.157e-06, tail_low 4.91e-06, iref_low 5.137e-06, t_enter 1.377e-06, i_tail_ua 4.934, i_dac_ua 1.447, i_mon_ua 0.4934, iq_ua 4.926, iref_ua 5.157, t_settle_us 0.3772, off_na 0.3785, iq_off_ua 0.0002006, tail_vin_pct_per_v 2.362, ratio_vin_pct_per_v 0.434
      - no row
      - reported
    * - bias
      - slow_fast_passives
      - others
-     - off_before 7.022e-15, off_after 1.966e-10, own_off_before 2.716e-15, own_off_after -1.876e-10, tail_on 4.909e-06, dac_on 1.479e-06, mon_on 4.909e-07, own_on 4.905e-06, iref_on 5.142e-06, tail_low 4.885e-06, iref_low 5.122e-06, t_enter 1.333e-06, i_tail_ua 4.909, i_dac_ua 1.479, i_mon_ua 0.4909, iq_ua 4.905, iref_ua 5.142, t_settle_us 0.3332, off_na 0.1966, iq_off_ua 0.0001876, tail_vin_pct_per_v 2.493, ratio_vin_pct_per_v 0.5579
+     - off_before 7.022e-15, off_after 1.966e-10, own_off_before 2.613e-15, own_off_after -1.876e-10, tail_on 4.909e-06, dac_on 1.456e-06, mon_on 4.909e-07, own_on 4.905e-06, iref_on 5.142e-06, tail_low 4.885e-06, iref_low 5.122e-06, t_enter 1.333e-06, i_tail_ua 4.909, i_dac_ua 1.456, i_mon_ua 0.4909, iq_ua 4.905, iref_ua 5.142, t_settle_us 0.3328, off_na 0.1966, iq_off_ua 0.0001876, tail_vin_pct_per_v 2.493, ratio_vin_pct_per_v 0.5579
      - no row
      - reported
    * - bias
      - fast_slow_passives
      - others
-     - off_before 4.028e-10, off_after 6.187e-10, own_off_before 1.527e-10, own_off_after -1.629e-10, tail_on 5.058e-06, dac_on 1.508e-06, mon_on 5.058e-07, own_on 5.044e-06, iref_on 5.266e-06, tail_low 5.035e-06, iref_low 5.247e-06, t_enter 1.378e-06, i_tail_ua 5.058, i_dac_ua 1.508, i_mon_ua 0.5058, iq_ua 5.044, iref_ua 5.266, t_settle_us 0.3785, off_na 0.6187, iq_off_ua 0.0001629, tail_vin_pct_per_v 2.296, ratio_vin_pct_per_v 0.4078
+     - off_before 4.012e-10, off_after 6.177e-10, own_off_before 1.527e-10, own_off_after -1.631e-10, tail_on 5.058e-06, dac_on 1.483e-06, mon_on 5.058e-07, own_on 5.044e-06, iref_on 5.266e-06, tail_low 5.035e-06, iref_low 5.247e-06, t_enter 1.378e-06, i_tail_ua 5.058, i_dac_ua 1.483, i_mon_ua 0.5058, iq_ua 5.044, iref_ua 5.266, t_settle_us 0.3777, off_na 0.6177, iq_off_ua 0.0001631, tail_vin_pct_per_v 2.296, ratio_vin_pct_per_v 0.4078
      - no row
      - reported
    * - vin_monitor
@@ -976,6 +1157,36 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - up_rise 5.089e-10, up_fall 1.919e-09, dn_rise -5.758e-10, dn_fall 2.425e-09, iup_high -7.088e-08, iupd_high -8.153e-09, iup_low -4.678e-10, iupd_low -1.831e-09, idn_high -8.264e-11, idn_low -1.529e-10, up_high_v 3.6, up_low_v 1.96e-07, down_high_v 1.32, down_low_v 2.621e-07, default_out_hv_v 1.437e-06, default_out_hv_b_v 3.6, default_out_hv_peak_v 0.01702, default_out_hv_b_droop_v 5.676e-05, up_delay_ns 1.919, down_delay_ns 2.425, up_iq_na 79.03, down_iq_na 0.1529, max_hv_volts 3.624
      - no row
      - reported
+   * - core
+     - slow_hot
+     - others
+     - lsb_mv 0.4712
+     - no row
+     - reported
+   * - core
+     - fast_cold
+     - others
+     - lsb_mv 0.3871
+     - no row
+     - reported
+   * - core
+     - fast_hot_low
+     - others
+     - lsb_mv 0.4163
+     - no row
+     - reported
+   * - core
+     - slow_fast_passives
+     - others
+     - lsb_mv 0.3909
+     - no row
+     - reported
+   * - core
+     - fast_slow_passives
+     - others
+     - lsb_mv 0.4514
+     - no row
+     - reported
    * - logic_smoke
      - slow_hot
      - others
@@ -1004,5 +1215,35 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - fast_slow_passives
      - others
      - code 43, done 1
+     - no row
+     - reported
+   * - load
+     - slow_hot
+     - others
+     - load_pf 99.91
+     - no row
+     - reported
+   * - load
+     - fast_cold
+     - others
+     - load_pf 99.87
+     - no row
+     - reported
+   * - load
+     - fast_hot_low
+     - others
+     - load_pf 99.92
+     - no row
+     - reported
+   * - load
+     - slow_fast_passives
+     - others
+     - load_pf 99.87
+     - no row
+     - reported
+   * - load
+     - fast_slow_passives
+     - others
+     - load_pf 99.91
      - no row
      - reported

@@ -186,12 +186,14 @@ column says what the design's own runs show.
        about 0.4 us, shorter than a clock period, so whether the logic sees it and calibrates again depends on the
        clock phase, and between the monitor's release and the logic's hold the loop runs with VIN still rising.
      - serious
-     - A short brownout bench was added at every corner. Its peak is 1.273 V at tt and 1.289 V at fast, at the
-       end of VIN's rise, under the 1.32 V limit, and the error afterwards is at most 0.25 mV. In twelve runs of the
-       same dip (tt, slow and fast, moved by a quarter clock period each, `signoff sim` of a scratch copy of the
-       bench) the synchronised vin_ok fell every time, and the peak and error were those above. The latch that the reviewer
-       proposes (set by the monitor, cleared by the logic) is not built and stands in signoff/pending.
-     - brownout_short bench (rows brownout_short_peak and brownout_short_error); signoff/pending
+     - A short brownout bench was added at every corner. With the hold released as soon as the monitor
+       recovered, its peak was 1.273 V at tt, 1.289 V at fast and 1.308 V at the crossing of ff with wcs passives,
+       at the end of VIN's rise. The monitor's hold now lets go only 1.5 to 4 us after vin_ok_hv returns (a long
+       pull-down into 1.35 pF), so the logic's own hold is always there first, and the peak is 1.2053 V or less at
+       tt, slow, fast and that crossing, with the dip moved by a quarter clock period each (`signoff sim` of the
+       bench and of a scratch copy with the dip moved). If the logic misses a short pulse, the regulator resumes
+       with the code it holds, which is still valid. The latch that the reviewer proposes was therefore not built.
+     - brownout_short bench at every corner (rows brownout_short_peak and brownout_short_error); crossings table
    * - C2
      - With DVDD lost while regulating, a cross-coupled level shifter keeps its last state, so hold stays released
        and the code switches open, an error of about 32 LSB.

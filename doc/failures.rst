@@ -132,3 +132,11 @@ Device probes on the extracted core
    instance name, and the extracted core renames its devices, so both benches failed once the core was drawn. The
    DAC line is now read by a replica unit in the bench on the pheldo net i_dac, and the code-16 offset is planted
    by 14 extra units that sink from the core's src_out net.
+
+Line transient after a short brownout
+   A dip that falls to 2.0 V in 1 us and rises again at once (short brownout bench) let the monitor release the
+   VIN-domain hold while VIN was still rising at 1.6 V/us, and before the logic's synchronised hold arrived. The
+   loop could not follow, and VOUT rose to 1.289 V at fast and 1.308 V with ff transistors and wcs passives at
+   3.6 V and 105 C (make crossings), 12 mV under the 1.32 V limit. The inverter that turns vin_ok_hv into the
+   hold now pulls down through a 60 um long device into 1.35 pF, so the hold lets go 1.5 to 4 us after the
+   monitor recovers, and the peak is 1.205 V.
