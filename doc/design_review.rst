@@ -188,10 +188,10 @@ column says what the design's own runs show.
      - serious
      - A short brownout bench was added at every corner. With the hold released as soon as the monitor
        recovered, its peak was 1.273 V at tt, 1.289 V at fast and 1.308 V at the crossing of ff with wcs passives,
-       at the end of VIN's rise. The monitor's hold now lets go only 1.5 to 4 us after vin_ok_hv returns (a long
-       pull-down into 1.35 pF), so the logic's own hold is always there first, and the peak is 1.2053 V or less at
-       tt, slow, fast and that crossing, with the dip moved by a quarter clock period each (`signoff sim` of the
-       bench and of a scratch copy with the dip moved). If the logic misses a short pulse, the regulator resumes
+       at the end of VIN's rise. The monitor's hold now lets go only 0.95 to 5.7 us after vin_ok_hv returns (a long
+       pull-down into 1.35 pF, measured at the corners and at four crossings), so the logic's own hold is there
+       first, and the peak is 1.207 V or less at tt, slow, fast and the crossings (`signoff sim` of the bench and
+       of a scratch copy that prints the release delay). If the logic misses a short pulse, the regulator resumes
        with the code it holds, which is still valid. The latch that the reviewer proposes was therefore not built.
      - brownout_short bench at every corner (rows brownout_short_peak and brownout_short_error); crossings table
    * - C2

@@ -138,5 +138,5 @@ Line transient after a short brownout
    VIN-domain hold while VIN was still rising at 1.6 V/us, and before the logic's synchronised hold arrived. The
    loop could not follow, and VOUT rose to 1.289 V at fast and 1.308 V with ff transistors and wcs passives at
    3.6 V and 105 C (make crossings), 12 mV under the 1.32 V limit. The inverter that turns vin_ok_hv into the
-   hold now pulls down through a 60 um long device into 1.35 pF, so the hold lets go 1.5 to 4 us after the
-   monitor recovers, and the peak is 1.205 V.
+   hold now pulls down through a 120 um long device into 1.35 pF, so the hold lets go 0.95 us (ff, -40 C, 3.6 V) to
+   5.7 us (ss, 105 C, 2.5 V) after the monitor recovers, and the peak is at most 1.207 V.
