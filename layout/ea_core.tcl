@@ -122,13 +122,17 @@ proc device_row {y_base devices buses gate_buses tie_kind tie_net} {
 # input pair and tail, lower row: dummy B A dummy, then dummy xmd xmt dummy
 set y 0.0
 set pitch_in 6.18
-set x [expr {$left + 1.0}]
-set row {}
-foreach {name nets} {dq2 {gnd gnd gnd} m2b {out tail ref} m1b {diode tail fb} dq3 {gnd gnd gnd}} {
-    lassign $nets drain source gate
-    lappend row [list $name sg13_hv_nmos 10.0 5.0 1 $x [list $drain $source] [list $gate]]
-    set x [expr {$x + $pitch_in}]
+proc input_row {x pitch devices} {
+    set row {}
+    foreach {name nets} $devices {
+        lassign $nets drain source gate
+        lappend row [list $name sg13_hv_nmos 10.0 5.0 1 $x [list $drain $source] [list $gate]]
+        set x [expr {$x + $pitch}]
+    }
+    return [list $row $x]
 }
+lassign [input_row [expr {$left + 1.0}] $pitch_in \
+    {dq2 {gnd gnd gnd} m2b {out tail ref} m1b {diode tail fb} dq3 {gnd gnd gnd}}] row x
 set x [expr {$x + 2.0}]
 lappend row [list dt0 sg13_hv_nmos 8.0 1.0 1 $x {gnd gnd} {gnd}]
 set x [expr {$x + 2.18}]
@@ -140,13 +144,8 @@ lappend row [list dt1 sg13_hv_nmos 8.0 1.0 1 $x {gnd gnd} {gnd}]
 lassign [device_row $y $row {tail diode out gnd i_tail} {fb ref gnd i_tail} p gnd] ay0 top x_end y
 
 # input pair, upper row: dummy A B dummy
-set x [expr {$left + 1.0}]
-set row {}
-foreach {name nets} {dq0 {gnd gnd gnd} m1a {diode tail fb} m2a {out tail ref} dq1 {gnd gnd gnd}} {
-    lassign $nets drain source gate
-    lappend row [list $name sg13_hv_nmos 10.0 5.0 1 $x [list $drain $source] [list $gate]]
-    set x [expr {$x + $pitch_in}]
-}
+lassign [input_row [expr {$left + 1.0}] $pitch_in \
+    {dq0 {gnd gnd gnd} m1a {diode tail fb} m2a {out tail ref} dq1 {gnd gnd gnd}}] row x
 lassign [device_row $y $row {tail diode out gnd} {fb ref gnd} p gnd] ay0 top x_end y
 
 # load row: dummy A B B A A B B A dummy, in one well
