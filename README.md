@@ -129,7 +129,10 @@ then takes two clock cycles a bit from the MSB down. In the first cycle the bit 
 amplifier output to the diode node for the high half of the clock. In the low half of the second cycle the
 comparator is strobed, and at the next rising edge the bit is kept if the output is above the diode node. The logic
 then releases hold, asserts done and keeps the code on its pins for as long as EN and vin_ok stay high. If vin_ok
-falls the logic returns to holding and calibrates again once it is back. With SKIP high the search is skipped and
+falls the logic returns to holding and calibrates again once it is back. Because the loop has no headroom near the
+monitor's trip, pheldo does not wait for the logic: a falling vin_ok_hv asserts hold in the VIN domain at once,
+through a NOR with the level-shifted hold, and lets go of it only 1 to 6 us after vin_ok_hv returns, by which time
+the logic's own hold has taken over. With SKIP high the search is skipped and
 the code stays at mid-scale.
 
 During hold, cal_switches ties the feedback input to VREF, opens the transmission gate between the amplifier output
