@@ -132,7 +132,8 @@ then releases hold, asserts done and keeps the code on its pins for as long as E
 falls the logic returns to holding and calibrates again once it is back. Because the loop has no headroom near the
 monitor's trip, pheldo does not wait for the logic: a falling vin_ok_hv asserts hold in the VIN domain at once,
 through a NOR with the level-shifted hold, and lets go of it only 1 to 6 us after vin_ok_hv returns, by which time
-the logic's own hold has taken over. With SKIP high the search is skipped and
+the logic has taken over the hold if its synchroniser saw vin_ok fall. Otherwise the loop resumes with the code
+it had. With SKIP high the search is skipped and
 the code stays at mid-scale.
 
 During hold, cal_switches ties the feedback input to VREF, opens the transmission gate between the amplifier output
