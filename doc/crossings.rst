@@ -9,7 +9,7 @@ schematic with estimated wire loads. A row with a mismatch set is run
 on 2 fixed seeds, the fewest that signoff sim judges. DVDD is 1.08 V with VIN at 2.5 V and 1.32 V with VIN at 3.6 V,
 as at the CI corners.
 
-The figures below come from the run of ``make crossings`` on commit 4b1a947, started on 2026-12-25 18:33. It took 14.2 minutes of wall time and 43.1 CPU minutes, with 3 benches at a time.
+The figures below come from the run of ``make crossings`` on commit dee7833, started on 2026-12-25 19:07. It took 15.1 minutes of wall time and 45.8 CPU minutes, with 3 benches at a time.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - typical
      - slow_hot
      - t_ready_us
-     - 12.46 us
+     - 12.48 us
      - at most 20, ready_time (specification)
      - met
    * - typical
@@ -104,7 +104,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - typical
      - slow_hot
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.675e-05, i_vin -0.0001489, i_dvdd -2.577e-09, i_load 0.0001, vout_light 1.201, vout_min 1.101, undershoot_mv 100.4, code 30, max_hv_volts 2.778
+     - vout_final 1.2, vref_final 1.2, t_done 2.675e-05, i_vin -0.0001489, i_dvdd -2.577e-09, i_load 0.0001, vout_light 1.201, vout_min 1.101, undershoot_mv 100.4, code 30, max_hv_volts 2.781
      - no row
      - reported
    * - typical
@@ -116,7 +116,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - typical
      - fast_cold
      - t_ready_us
-     - 12.25 us
+     - 12.26 us
      - at most 20, ready_time (specification)
      - met
    * - typical
@@ -206,7 +206,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - typical
      - fast_slow_passives
      - t_ready_us
-     - 12.4 us
+     - 12.37 us
      - at most 20, ready_time (specification)
      - met
    * - typical
@@ -224,7 +224,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - typical
      - fast_slow_passives
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.675e-05, i_vin -0.0001517, i_dvdd -1.399e-07, i_load 0.0001, vout_light 1.204, vout_min 1.109, undershoot_mv 95.59, code 29, max_hv_volts 3.842
+     - vout_final 1.2, vref_final 1.2, t_done 2.675e-05, i_vin -0.0001517, i_dvdd -1.399e-07, i_load 0.0001, vout_light 1.204, vout_min 1.109, undershoot_mv 95.54, code 29, max_hv_volts 3.842
      - no row
      - reported
    * - calibration
@@ -248,7 +248,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - calibration
      - slow_hot
      - others
-     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 9.001e-06 to 9.001e-06, unit_strobe4 4.638e-08 to 4.758e-08, unit_end 4.632e-08 to 4.749e-08, code 25 to 29
+     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 9e-06 to 9.001e-06, unit_strobe4 4.472e-08 to 4.604e-08, unit_end 4.463e-08 to 4.598e-08, code 25 to 29
      - no row
      - reported
    * - calibration
@@ -266,13 +266,13 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - calibration
      - fast_cold
      - dac_settle_pct
-     - 100.2 to 100.3 %
+     - 100.2 to 100.2 %
      - at least 99, at most 101, dac_settle (project)
      - met
    * - calibration
      - fast_cold
      - others
-     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 9.001e-06 to 9.001e-06, unit_strobe4 4.869e-08 to 5.047e-08, unit_end 4.861e-08 to 5.033e-08, code 25 to 30
+     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 9.001e-06 to 9.002e-06, unit_strobe4 4.642e-08 to 4.836e-08, unit_end 4.631e-08 to 4.825e-08, code 25 to 30
      - no row
      - reported
    * - calibration
@@ -296,7 +296,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - calibration
      - fast_hot_low
      - others
-     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 9.001e-06 to 9.001e-06, unit_strobe4 4.663e-08 to 4.786e-08, unit_end 4.659e-08 to 4.779e-08, code 24 to 29
+     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 9.001e-06 to 9.001e-06, unit_strobe4 4.49e-08 to 4.629e-08, unit_end 4.484e-08 to 4.624e-08, code 24 to 29
      - no row
      - reported
    * - calibration
@@ -320,19 +320,19 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - calibration
      - slow_fast_passives
      - others
-     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 9.001e-06 to 9.001e-06, unit_strobe4 4.701e-08 to 4.865e-08, unit_end 4.697e-08 to 4.859e-08, code 25 to 30
+     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 9.001e-06 to 9.001e-06, unit_strobe4 4.486e-08 to 4.667e-08, unit_end 4.48e-08 to 4.663e-08, code 25 to 30
      - no row
      - reported
    * - calibration
      - fast_slow_passives
      - error_mv
-     - 0.029 to 0.339 mV
+     - 0.028 to 0.339 mV
      - at least -4, at most 4, output_error_trimmed (specification)
      - met
    * - calibration
      - fast_slow_passives
      - error_mv
-     - 0.029 to 0.339 mV
+     - 0.028 to 0.339 mV
      - at least -1.5, at most 1.5, output_error_trimmed_stretch (specification)
      - met, stretch row
    * - calibration
@@ -344,7 +344,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - calibration
      - fast_slow_passives
      - others
-     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 9e-06 to 9.001e-06, unit_strobe4 4.784e-08 to 4.908e-08, unit_end 4.776e-08 to 4.899e-08, code 24 to 29
+     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 9e-06 to 9.001e-06, unit_strobe4 4.606e-08 to 4.748e-08, unit_end 4.597e-08 to 4.74e-08, code 24 to 29
      - no row
      - reported
    * - startup_en_high
@@ -362,7 +362,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - startup_en_high
      - slow_hot
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.275e-05, code 30, max_hv_volts 2.779
+     - vout_final 1.2, vref_final 1.2, t_done 2.275e-05, code 30, max_hv_volts 2.78
      - no row
      - reported
    * - startup_en_high
@@ -374,7 +374,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - startup_en_high
      - fast_cold
      - t_ready_us
-     - 7.255 us
+     - 7.256 us
      - at most 20, startup_en_high_ready (project)
      - met
    * - startup_en_high
@@ -410,7 +410,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - startup_en_high
      - slow_fast_passives
      - t_ready_us
-     - 10.31 us
+     - 10.33 us
      - at most 20, startup_en_high_ready (project)
      - met
    * - startup_en_high
@@ -428,7 +428,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - startup_en_high
      - fast_slow_passives
      - t_ready_us
-     - 7.377 us
+     - 7.401 us
      - at most 20, startup_en_high_ready (project)
      - met
    * - startup_en_high
@@ -446,7 +446,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - calibration_code16
      - slow_hot
      - others
-     - vout_end 1.2, vref_end 1.2, t_strobe4 9.001e-06, unit_strobe4 4.673e-08, unit_end 4.667e-08, error_mv 0.299, dac_settle_pct 100.1
+     - vout_end 1.2, vref_end 1.2, t_strobe4 9.002e-06, unit_strobe4 4.673e-08, unit_end 4.667e-08, error_mv 0.299, dac_settle_pct 100.1
      - no row
      - reported
    * - calibration_code16
@@ -458,7 +458,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - calibration_code16
      - fast_cold
      - others
-     - vout_end 1.2, vref_end 1.2, t_strobe4 9e-06, unit_strobe4 4.929e-08, unit_end 4.921e-08, error_mv 0.011, dac_settle_pct 100.2
+     - vout_end 1.2, vref_end 1.2, t_strobe4 9.001e-06, unit_strobe4 4.929e-08, unit_end 4.921e-08, error_mv 0.011, dac_settle_pct 100.2
      - no row
      - reported
    * - calibration_code16
@@ -482,7 +482,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - calibration_code16
      - slow_fast_passives
      - others
-     - vout_end 1.2, vref_end 1.2, t_strobe4 9e-06, unit_strobe4 4.757e-08, unit_end 4.753e-08, error_mv 0.067, dac_settle_pct 100.1
+     - vout_end 1.2, vref_end 1.2, t_strobe4 9.001e-06, unit_strobe4 4.757e-08, unit_end 4.753e-08, error_mv 0.067, dac_settle_pct 100.1
      - no row
      - reported
    * - calibration_code16
@@ -566,7 +566,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - brownout
      - slow_fast_passives
      - others
-     - t_redone 2.975e-05, vout_end 1.2, vref_end 1.2, recal_us 9.75, code 30
+     - t_redone 2.975e-05, vout_end 1.2, vref_end 1.2, recal_us 9.751, code 30
      - no row
      - reported
    * - brownout
@@ -608,7 +608,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - brownout_short
      - fast_cold
      - vout_peak_v
-     - 1.272 V
+     - 1.203 V
      - at most 1.32, brownout_short_peak (project)
      - met
    * - brownout_short
@@ -662,7 +662,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - brownout_short
      - fast_slow_passives
      - vout_peak_v
-     - 1.308 V
+     - 1.2 V
      - at most 1.32, brownout_short_peak (project)
      - met
    * - brownout_short
@@ -745,8 +745,14 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - met
    * - stability
      - slow_hot
+     - gain_margin_db
+     - 12.84 to 52.93 dB
+     - at least 10, gain_margin (project)
+     - met
+   * - stability
+     - slow_hot
      - others
-     - ugf_hz 1.958e+06 to 8.341e+06, phase_ugf -115.7 to -63.99, gain_margin_db 12.84 to 52.93
+     - ugf_hz 1.958e+06 to 8.341e+06, phase_ugf -115.7 to -63.99
      - no row
      - reported
    * - stability
@@ -757,8 +763,14 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - met
    * - stability
      - fast_cold
+     - gain_margin_db
+     - 12.42 to 55.51 dB
+     - at least 10, gain_margin (project)
+     - met
+   * - stability
+     - fast_cold
      - others
-     - ugf_hz 2.162e+06 to 8.66e+06, phase_ugf -124.5 to -69.02, gain_margin_db 12.42 to 55.51
+     - ugf_hz 2.162e+06 to 8.66e+06, phase_ugf -124.5 to -69.02
      - no row
      - reported
    * - stability
@@ -769,8 +781,14 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - met
    * - stability
      - fast_hot_low
+     - gain_margin_db
+     - 12.33 to 55.68 dB
+     - at least 10, gain_margin (project)
+     - met
+   * - stability
+     - fast_hot_low
      - others
-     - ugf_hz 2.151e+06 to 7.818e+06, phase_ugf -124.8 to -69.83, gain_margin_db 12.33 to 55.68
+     - ugf_hz 2.151e+06 to 7.818e+06, phase_ugf -124.8 to -69.83
      - no row
      - reported
    * - stability
@@ -781,8 +799,14 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - met
    * - stability
      - slow_fast_passives
+     - gain_margin_db
+     - 12.7 to 55.26 dB
+     - at least 10, gain_margin (project)
+     - met
+   * - stability
+     - slow_fast_passives
      - others
-     - ugf_hz 2.059e+06 to 5.986e+06, phase_ugf -124.8 to -68.98, gain_margin_db 12.7 to 55.26
+     - ugf_hz 2.059e+06 to 5.986e+06, phase_ugf -124.8 to -68.98
      - no row
      - reported
    * - stability
@@ -793,8 +817,14 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - met
    * - stability
      - fast_slow_passives
+     - gain_margin_db
+     - 12.56 to 53.76 dB
+     - at least 10, gain_margin (project)
+     - met
+   * - stability
+     - fast_slow_passives
      - others
-     - ugf_hz 1.839e+06 to 1.146e+07, phase_ugf -115.3 to -68.33, gain_margin_db 12.56 to 53.76
+     - ugf_hz 1.839e+06 to 1.146e+07, phase_ugf -115.3 to -68.33
      - no row
      - reported
    * - load_step

@@ -160,8 +160,8 @@ finding below was shown by a run, and each row names the repair and the run that
      - moderate
      - The figure reads every terminal pair of every hv device at each time point, typed out by
        tools/gen_max_hv.py from the netlists, with the extracted core in place of its schematic. The compensation
-       node touches no hv device. It reads 3.62 V at tt (typical, extracted core) and up to 3.94 V at ff, 3.6 V and
-       -40 C in the crossings run (schematic core), across the comparator's latch between decision_hv and mid1.
+       node touches no hv device. It reads 3.62 V at tt (typical, extracted core) and up to 3.93 V at ff, 3.6 V and
+       -40 C in the crossings run (extracted core), across the comparator's latch between decision_hv and mid1.
      - typical and startup_en_high print max_hv_volts; tests/test_max_hv.py; crossings table
 
 Review of the changed plan
