@@ -30,44 +30,56 @@ ngspice's d_cosim on Icarus Verilog.
 
 ## Results
 
-Each figure is from a `signoff sim` or `signoff run` of the named bench on the schematic (transistors with estimated
-wire loads), at the corner given. Nothing has been drawn yet, so no figure comes from an extracted layout, and the
-Python model does not exist yet. The corners are tt (3.3 V, 27 C), slow (ss, 2.5 V, -40 C, passives wcs) and fast
-(ff, 3.6 V, 105 C, passives bcs).
+Each figure is from the CI run of `signoff run` on a clean clone on 2026-12-25 (commit b9928bd), whose verdicts were
+SIGNOFF OPEN for signoff/pheldo.toml and SIGNOFF PASS for signoff/ea_core.toml. The core (ea_core, the error
+amplifier with its trim DAC) is simulated from its extracted layout in every bench, with capacitance only, and the
+other blocks from their schematics with estimated wire loads. In the tables this source reads "extracted core".
+The Python model does not exist yet. The corners are tt (3.3 V, 27 C), slow (ss, 2.5 V, -40 C, passives wcs) and
+fast (ff, 3.6 V, 105 C, passives bcs). Each figure is the worst over the runs named.
 
 | Row of the specification | Limit | Figure | Bench, corners | Source |
 |---|---|---|---|---|
-| Output error after calibration, 1 mA (output_error_trimmed) | within ±4 mV | 1.14 mV at slow (0.22 to 1.14 mV over 60 runs) | calibration, 20 seeds at tt, slow and fast | schematic |
-| Same, stretch goal (output_error_trimmed_stretch) | within ±1.5 mV | met, 1.14 mV | calibration | schematic |
-| Output error before trim (output_error_untrimmed) | reported | -3.96 to 3.61 mV over 60 runs | offset, 20 seeds at tt, slow and fast | schematic |
-| Whole regulator at tt (regulation_typical) | within ±4 mV | 0.35 mV | typical, tt | schematic |
-| Whole regulator at every corner (regulation) | within ±4 mV | 1.10 mV at slow | typical, tt, slow and fast | schematic |
-| Ready from enable (ready_time) | at most 20 us | 12.50 us at slow | typical, tt, slow and fast | schematic |
-| Phase margin, 0.1 to 10 mA (phase_margin) | at least 45 deg | 60.6 deg at fast, 0.1 mA, 105 C | stability, 0.1, 1 and 10 mA at -40, 27 and 105 C, each corner | schematic |
-| Undershoot, 0.1 to 10 mA in 2 us (undershoot) | at most 150 mV | 88.4 mV at fast | load_step, tt, slow and fast | schematic |
-| PSRR at 100 kHz, 1 mA (psrr) | at least 25 dB | 27.8 dB at slow | psrr, tt, slow and fast | schematic |
-| PSRR, stretch goal (psrr_stretch) | at least 35 dB | missed, 27.8 dB | psrr | schematic |
-| Quiescent current at tt (quiescent_current) | at most 120 uA | 51.5 uA | typical, tt | schematic |
+| Output error after calibration, 1 mA (output_error_trimmed) | within ±4 mV | 0.525 mV at slow (-0.255 to 0.525 mV over 60 runs) | calibration, 20 seeds at tt, slow and fast | extracted core |
+| Same, stretch goal (output_error_trimmed_stretch) | within ±1.5 mV | met, 0.525 mV | calibration | extracted core |
+| Output error before trim (output_error_untrimmed) | reported | -1.50 to 4.74 mV over 60 runs | offset, 20 seeds at tt, slow and fast | extracted core |
+| Whole regulator at tt (regulation_typical) | within ±4 mV | 0.011 mV | typical, tt | extracted core |
+| Whole regulator at every corner (regulation) | within ±4 mV | 0.244 mV at slow | typical, tt, slow and fast | extracted core |
+| Ready from enable (ready_time) | at most 20 us | 12.47 us at slow | typical, tt, slow and fast | extracted core |
+| Phase margin, 0.1 to 10 mA (phase_margin) | at least 45 deg | 55.5 deg at fast, 0.1 mA, 105 C | stability, 0.1, 1 and 10 mA at -40, 27 and 105 C, each corner | extracted core |
+| Undershoot, 0.1 to 10 mA in 2 us (undershoot) | at most 150 mV | 91.5 mV at fast | load_step, tt, slow and fast | extracted core |
+| PSRR at 100 kHz, 1 mA (psrr) | at least 25 dB | 28.4 dB at slow | psrr, tt, slow and fast | extracted core |
+| PSRR, stretch goal (psrr_stretch) | at least 35 dB | missed, 28.4 dB | psrr | extracted core |
+| Quiescent current at tt (quiescent_current) | at most 120 uA | 50.1 uA | typical, tt | extracted core |
 | Model against transistors (model_agreement) | within 1 mV | not built | none | none |
-| Core area (core_area) | reported | not drawn | none | none |
+| Core area (core_area) | reported | 23,371 um2 (plan's budget 30,000 um2) | Magic layout, bounding box | layout |
 | Logic bench failures (logic_bench) | 0 | 0 | logic, Icarus | logic simulation |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | logic, Icarus | logic simulation |
 | Logic routed, slack at slow and fast (logic_routed, logic_slack_slow, logic_slack_fast) | 0 violations, no negative slack | not run | none | none |
 
 The project adds rows of its own for start-up with EN high before DVDD, for the settling of the trim DAC, for the
-trim held across temperature and for the search near code 16.
+gain margin, for two supply dips, for the trim held across temperature and for the search near code 16. The core's
+own configuration adds the trim step of the core alone and its area.
 
 | Project row | Limit | Figure | Bench, corners | Source |
 |---|---|---|---|---|
-| dac_settle | within 1% | 99.98 to 100.04% over 60 runs | calibration, 20 seeds at tt, slow and fast | schematic |
-| startup_en_high_error | within ±4 mV | 1.10 mV at slow | startup_en_high, tt, slow and fast | schematic |
-| startup_en_high_ready | at most 20 us from the end of the VIN ramp | 10.50 us at slow | startup_en_high, tt, slow and fast | schematic |
-| trim_cold_to_hot | within ±4 mV | 1.83 mV at slow | temperature_drift, 20 seeds at tt, slow and fast | schematic |
-| trim_hot_to_cold | within ±4 mV | 1.30 mV at slow | temperature_drift, 20 seeds at tt, slow and fast | schematic |
-| search_code16 | code 16 | 16 | calibration_code16, tt | schematic |
+| dac_settle | within 1% | 99.94 to 100.20% over 60 runs | calibration, 20 seeds at tt, slow and fast | extracted core |
+| startup_en_high_error | within ±4 mV | 0.245 mV at slow | startup_en_high, tt, slow and fast | extracted core |
+| startup_en_high_ready | at most 20 us from the end of the VIN ramp | 10.46 us at slow | startup_en_high, tt, slow and fast | extracted core |
+| gain_margin | at least 10 dB | 12.4 dB at fast, 10 mA, -40 C | stability, as phase_margin | extracted core |
+| brownout_peak | at most 1.32 V | 1.2002 V at slow | brownout, tt, slow and fast | extracted core |
+| brownout_error | within ±4 mV | 0.240 mV at slow | brownout, tt, slow and fast | extracted core |
+| brownout_short_peak | at most 1.32 V | 1.207 V at fast | brownout_short, tt, slow and fast | extracted core |
+| brownout_short_error | within ±4 mV | 0.245 mV at slow | brownout_short, tt, slow and fast | extracted core |
+| trim_cold_to_hot | within ±4 mV | 0.73 mV at fast | temperature_drift, 20 seeds at tt, slow and fast | extracted core |
+| trim_hot_to_cold | within ±4 mV | -0.96 mV at fast | temperature_drift, 20 seeds at tt, slow and fast | extracted core |
+| search_code16 | code 16 | 16 | calibration_code16, tt | extracted core |
+| trim_step (signoff/ea_core.toml) | 0.3 to 0.45 mV | 0.404 to 0.435 mV | core, tt, slow and fast | extracted core |
+| core_area (signoff/ea_core.toml) | at most 30,000 um2 | 23,371 um2 | Magic layout | layout |
 
-Every figure is the worst over the runs named, from the CI run of `signoff run signoff/pheldo.toml` on a clean
-clone on 2026-12-25, whose verdict was SIGNOFF OPEN. Rows not built or not met stand in signoff/pending.
+The core in signoff/ea_core.toml has zero DRC errors in the kit's KLayout deck and matches its schematic in LVS.
+The planted faults no_equalize (pheldo) and dac_bit0_drain_side (ea_core) were both caught. Rows not built or not
+met, and budgets of the plan still missed, stand in signoff/pending. Figures at the crossings of the
+specification's ranges are in doc/crossings.rst.
 
 ## Use
 
@@ -221,31 +233,38 @@ models, corners and mismatch seeds and judges the printed figures against the sp
 | core (signoff/ea_core.toml) | ea_core alone as a unity-gain follower, output at codes 0 and 63 | lsb_mv |
 
 CPU time on this machine (8 cores), measured with `/usr/bin/time` around `signoff sim signoff/pheldo.toml BENCH
---corner tt`. Where the row has a mismatch set, the 20 seeds ran eight at a time and the figure is the CPU time
-divided by 20, which is somewhat above a run on an idle machine (a calibration sample alone took 60 s).
+--corner tt -j 1` on an otherwise idle machine, signoff's own start included. Benches with a mismatch row ran two
+seeds and the figure is half of the time, and the stability figure is the time of its nine load and temperature
+points divided by nine.
 
 | Bench | Runs in CI | CPU a run at tt | Target |
 |---|---|---|---|
-| typical | 3 | 82 s | 120 s |
-| calibration | 60 | 73 s (60 s alone) | 40 s, missed |
-| startup_en_high | 3 | 65 s | 60 s, missed |
+| typical | 3 | 71 s | 120 s |
+| calibration | 60 | 44 s | 40 s, missed (signoff/pending) |
+| startup_en_high | 3 | 50 s | 60 s |
 | calibration_code16 | 2 (one under the planted fault) | 51 s | none given |
-| offset | 60 | 4.0 s | 5 s |
-| stability | 27 | 2.4 s | 5 s |
-| load_step | 3 | 7.2 s | 40 s |
-| psrr | 3 | 2.7 s | 5 s |
-| temperature_drift | 60 | 16 s | none given |
-| logic | 1 | 1.7 s | 10 s |
+| brownout | 3 | 89 s | none given |
+| brownout_short | 3 | 55 s | none given |
+| offset | 60 | 3.9 s | 5 s |
+| stability | 27 | 1.9 s | 5 s |
+| load_step | 3 | 8.0 s | 40 s |
+| psrr | 3 | 3.6 s | 5 s |
+| temperature_drift | 60 | 7.7 s | none given |
+| logic | 1 | 1.4 s | 10 s |
+| core (signoff/ea_core.toml) | 3 | 4.9 s | none given |
 
 The whole CI run (`.ci/run` on a clean clone with an empty HOME, beside a copy of the locked files, 8 cores) took
-13 min 22 s of wall time and 94 CPU minutes, against the estimate of about 130 CPU minutes and under 20 minutes in PHELDO architecture,
-section Benches and corners. The CPU targets of the table come from the same section. Of the wall time, the
-specification's rows took 749 s and the planted fault 49 s.
+11 min 16 s of wall time and 75 CPU minutes, under the 30 minutes that CI aims at on this machine and the 180 CPU
+minutes that a 2-core machine allows. Of the wall time, the specification's rows took 585 s and the planted fault
+46 s. `make layout`, the core's own configuration and the project's tests took under a minute together. The
+calibration bench takes 44 CPU minutes of the run, 60 runs at about 44 s.
 
 Calibration takes longer than the budget of 10.5 us from EN in PHELDO architecture, section Budgets. In the
 typical run done rises 11.75 us after EN. The budget counts one synchroniser delay, but vin_monitor is powered from
 the bias that EN turns on, so the monitor's start (about 0.6 us) and a second synchroniser delay on vin_ok fall in
-series before the six settle cycles. The specification's ready time of 20 us is met, with 12.50 us at slow in the CI run (schematic).
+series before the six settle cycles. The specification's ready time of 20 us is met, with 12.47 us at slow in the CI run (extracted core).
 
-The project's own tests (`make pytest`) check the Tian loop-gain measurement on loops of known gain, and
-`make logic-test` runs the logic bench.
+The project's own tests (`make pytest`) check the Tian loop-gain measurement on loops of known gain (one of them
+with 2 kohm on both sides of the break, which a swapped cross term fails), the max_hv generator and measure, the
+collector of the crossings run, and the LU.b and wide-line spacing script on small drawn cases. `make logic-test`
+runs the logic bench.
