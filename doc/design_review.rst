@@ -19,19 +19,21 @@ and S2 from the second. Both cases of the second reading held.
      - PSRR at 100 kHz and 1 mA. With direct Miller compensation and a loop near 1 MHz only the loop gain rejects
        VIN ripple, about 20 dB against the 25 dB of the specification.
      - serious
-     - The loop bandwidth is set from PSRR: gm1/(2 pi Cc) near 2.9 MHz at tt with Cc of 5.4 pF.
+     - The loop bandwidth is set from PSRR: gm1/(2 pi Cc) near 2.9 MHz at tt with Cc of 5.4 pF (5.05 pF since
+       case L2).
      - psrr bench, psrr_db at tt, slow and fast (row psrr); stability bench prints ugf_hz
    * - R2
      - Phase margin at 0.1 mA and 105 C once R1 is fixed. The light-load output pole sits near the loop's
        unity-gain frequency.
      - moderate
-     - An rppd nulling resistor of about 8 kohm in series with the Miller capacitor adds a left-half-plane zero.
+     - An rppd nulling resistor of about 8 kohm in series with the Miller capacitor adds a left-half-plane zero
+       (9.4 kohm, bypassed by 0.6 pF, since case L2).
      - stability bench, pm_deg at 0.1, 1 and 10 mA and -40, 27 and 105 C at each corner (row phase_margin)
    * - R3
      - Trim DAC gate line at the slow corner. With 0.3 uA to charge a gate line shared by 95 units, bits 4 and 3 were
        decided on units far from their final current.
      - serious
-     - The DAC diode is 32 units wide and carries 1.9 uA, and the logic holds six settle cycles (3 us) before the
+     - The DAC diode is 32 units wide and carries 1.9 uA (1.4 uA since case L3), and the logic holds six settle cycles (3 us) before the
        search.
      - calibration bench, dac_settle_pct at every corner over 20 seeds (row dac_settle), and error_mv (row
        output_error_trimmed)
@@ -117,9 +119,10 @@ finding below was shown by a run, and each row names the repair and the run that
        the code found is about 1.5 LSB lower than the balance. This centres the residual and cancels the
        systematic term of about 2 LSB at tt. A current on the fixed side, present in calibration and in
        regulation alike, would only be trimmed away with the rest of the offset. The DAC's bias line carries 1.4 uA
-       instead of 1.9 uA, so the LSB is 0.40 to 0.46 mV with at least ±12.1 mV of range against an offset sigma of
-       1.6 to 1.8 mV (offset bench, 20 seeds at each corner, schematic). The code-16 case is now planted with 14
-       extra units on the output side.
+       instead of 1.9 uA, so the LSB is 0.38 to 0.45 mV, with at least 11.7 mV of range on either side against an
+       offset sigma of 1.6 to 1.7 mV (offset bench, 20 seeds at slow and fast, extracted core). The code-16 case is
+       now planted with 14 extra units on the output side. In the CI run the error after trim is -0.26 to +0.53 mV
+       over the 60 runs (extracted core).
      - output_error_trimmed and its stretch row; offset bench (lsb_mv, range_low_mv, range_high_mv); core bench
        (row trim_step); search_code16
    * - L4

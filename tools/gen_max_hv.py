@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out benches/include/max_hv.spice: the largest voltage across two terminals of any sg13_hv device."""
+"""Types out the max_hv measure (build/generated/max_hv.spice at make layout): the largest voltage across two terminals of any sg13_hv device."""
 
 import argparse
 import glob
@@ -157,7 +157,7 @@ def measure(devices, source):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("output", nargs="?", default="benches/include/max_hv.spice")
+    parser.add_argument("output", nargs="?", default="build/generated/max_hv.spice")
     parser.add_argument("--deck", default="benches/include/system.spice", help="the file with the top instance")
     parser.add_argument("--instance", default="xdut")
     parser.add_argument("--netlists", nargs="*", help="files with subcircuits (default: analog/*.spice)")
