@@ -88,7 +88,7 @@ Two commands on a fresh machine, from the project's root:
 | Command | What it does |
 |---|---|
 | `make typical` | builds the logic image and runs the typical bench at tt: VIN ramp, enable, calibration, 1 mA, 0.1 mA, a 0.1 to 10 mA step and back |
-| `.ci/run` | installs what the tests need and runs `make test`: the project's own tests, then `signoff run signoff/pheldo.toml`, then prints signoff/pending |
+| `.ci/run` | installs what the tests need and runs `make test`: `make layout`, the project's own tests and the logic bench, then `signoff run` on signoff/pheldo.toml and on signoff/ea_core.toml, then prints signoff/pending |
 
 `make corners` runs the whole-circuit and loop benches at tt, slow and fast, `make mc` runs the calibration, offset
 and temperature_drift benches over the 20 fixed mismatch seeds at each corner, and `make blocks` runs the block
