@@ -124,8 +124,10 @@ Step floor for small charges
    cut the calibration's time points from about 3700 to 2050 with the same codes (24 s a run at tt instead of
    38 s). It was taken out again because a supply dip that falls to 2.0 V in 1 us and rises at once, run at slow
    with the dip at four clock phases, stopped ngspice with 'timestep too small' in two of them while vin_monitor's
-   decision node crossed its threshold. With the default chgtol the same runs complete. The calibration's run time
-   now comes from the shorter idle and tail alone.
+   decision node crossed its threshold. With the default chgtol the same runs complete. A looser abstol (1e-11 A) or vntol
+   (10 uV), each tried on two seeds at tt, left the run time and the figures unchanged. The calibration's run time
+   now comes from the shorter idle and tail alone, 44 s a run at tt against the plan's 40 s, and stays open in
+   signoff/pending.
 
 Device probes on the extracted core
    The calibration bench read a DAC unit's current and the code-16 bench planted its offset on an input device by
