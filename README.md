@@ -187,8 +187,10 @@ Both the typical and the startup_en_high bench print max_hv_volts, the largest v
 any sg13_hv device in pheldo, read terminal pair by terminal pair at every time point. tools/gen_max_hv.py types out
 the measure at `make layout` from the netlists, with the extracted core in place of its schematic, into
 build/generated/max_hv.spice, and it stops on a device, node or cell that it cannot place. A deck that misses a
-node prints an error instead of the figure. The largest values are edge kicks across the comparator's latch
-transistor between decision_hv and mid1 at the strobe. Their duration has not been measured.
+node prints an error instead of the figure. It reads 3.62 V in the typical run at tt and up to 3.93 V at ff, 3.6 V
+and -40 C in the crossings run (extracted core), against a drain breakdown of at least 5.3 V. The largest values
+are edge kicks across the comparator's latch transistor between decision_hv and mid1 at the strobe. Their duration
+has not been measured.
 
 ## Layout
 
