@@ -5,13 +5,15 @@ import sys
 
 import klayout.lay as lay
 
-LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 
 def render(gds, png, width=900, height=900):
+    if "PDK_ROOT" not in os.environ:
+        sys.exit("render.py: PDK_ROOT must name the folder of the process kits")
+    properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     view = lay.LayoutView()
     view.load_layout(gds, True)
-    view.load_layer_props(LAYER_PROPERTIES)
+    view.load_layer_props(properties)
     view.max_hier()
     view.zoom_fit()
     view.save_image(png, width, height)
