@@ -27,37 +27,46 @@ build/gds/ea_core.gds: layout/ea_core.tcl layout/add_extblock.py
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ea_core.tcl </dev/null > build/gds/magic.log 2>&1
 	$(PYTHON_EXE) layout/add_extblock.py build/gds/ea_core.raw.gds $@
 
-layout: build/gds/ea_core.gds
-	signoff run signoff/ea_core.toml --only drc,lvs,pex
+build/extracted/ea_core.spice: build/gds/ea_core.gds
 	signoff extract signoff/ea_core.toml ea_core
+
+# the hv bound of the whole-circuit decks, typed out with the extracted core in place of its schematic
+build/generated/max_hv.spice: tools/gen_max_hv.py $(wildcard analog/*.spice) benches/include/system.spice build/extracted/ea_core.spice
+	@mkdir -p $(@D)
+	python3 tools/gen_max_hv.py $@ --drawn ea_core=build/extracted/ea_core.spice
+
+# what every bench of the regulator needs: the logic image and the drawn core
+SIMULATED := all build/generated/max_hv.spice
+
+layout: build/generated/max_hv.spice
+	signoff run signoff/ea_core.toml --only drc,lvs,pex
 	$(PYTHON_EXE) tools/layout_rules.py build/gds/ea_core.gds
-	python3 tools/gen_max_hv.py build/generated/max_hv.spice --drawn ea_core=build/extracted/ea_core.spice
 
 layout-image: build/gds/ea_core.gds
 	$(PYTHON_EXE) layout/render.py build/gds/ea_core.gds doc/img/ea_core_layout.png
 
-typical: all
+typical: $(SIMULATED)
 	signoff sim $(CONFIG) typical --corner tt
 
 # datasheet curves from the typical run at tt (needs matplotlib)
 plots: typical
 	python3 tools/plot_typical.py build/signoff/pheldo.sim.typical/spec/typical/tt/typical_waves.txt doc/img
 
-corners: all
+corners: $(SIMULATED)
 	@for corner in $(CORNERS); do \
 	  for bench in $(SYSTEM_BENCHES) $(LOOP_BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
 
-mc: all
+mc: $(SIMULATED)
 	@for corner in $(CORNERS); do \
 	  for bench in calibration offset temperature_drift; do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 20 || exit 1; \
 	  done; \
 	done
 
-blocks: all
+blocks: $(SIMULATED)
 	@for corner in $(CORNERS); do \
 	  for bench in $(BLOCK_BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
@@ -65,13 +74,13 @@ blocks: all
 	done
 
 # every block, whole-circuit and loop bench once at the crossings of the specification's ranges, outside CI
-crossings: all layout
+crossings: $(SIMULATED)
 	python3 tools/crossings.py
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff: all
+signoff: $(SIMULATED)
 	signoff run $(CONFIG)
 
 signoff-core: build/gds/ea_core.gds
