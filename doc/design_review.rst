@@ -127,12 +127,14 @@ finding below was shown by a run, and each row names the repair and the run that
        (row trim_step); search_code16
    * - L4
      - VIN falling from 2.5 V to 2.0 V within 1 us at 1 mA, ss and -40 C: the loop lost its headroom below the
-       monitor's trip and VOUT reached 1.357 V for about 0.8 us before the synchronised vin_ok held the pass gate.
+       monitor's trip and VOUT reached 1.357 V for about 0.8 us before the synchronised vin_ok held the pass gate
+       (brownout bench at slow, schematic core).
      - serious
      - In pheldo, the inverted vin_ok_hv and the level-shifted hold meet in a VIN-domain NOR that drives
        hold_hv_b, and hold_hv is an inverter after it, so the pass gate is held within a few gate delays of the
        trip. Deriving hold_hv from hold_hv_b makes the pull-up let go before the transmission gate's PMOS closes.
-       The peak is now 1.2002 V at slow and the error after the new calibration 0.23 mV.
+       In the CI run the peak is 1.2002 V at slow and the error after the new calibration 0.24 mV (brownout
+       bench, extracted core).
      - brownout bench at tt, slow and fast (rows brownout_peak and brownout_error); crossings table
    * - L5
      - The whole CI run cost 120 CPU minutes, half of it the calibration transient at 60 s a run, over its 40 s
@@ -147,7 +149,7 @@ finding below was shown by a run, and each row names the repair and the run that
      - The 100 pF load followed the capacitor corner, about 90 pF at fast and 110 pF at slow.
      - moderate
      - The load's side is scaled by the kit's capacitance per area (cap_carea), which gives 99.86 to 99.92 pF at
-       every corner.
+       every corner (load bench, `signoff sim` at tt, slow and fast).
      - load bench (AC at 1 MHz) at tt, slow and fast; stability and load_step rows at every corner
    * - L7
      - The Tian probe was tested only on loops that sense high-impedance nodes, so a swapped cross-term sign passed

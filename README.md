@@ -93,7 +93,8 @@ Two commands on a fresh machine, from the project's root:
 `make corners` runs the whole-circuit and loop benches at tt, slow and fast, `make mc` runs the calibration, offset
 and temperature_drift benches over the 20 fixed mismatch seeds at each corner, and `make blocks` runs the block
 benches. `make layout` draws, checks and extracts the core (see Layout). Every loop and whole-circuit bench
-simulates the extracted core, so `make layout` must run before any of them.
+simulates the extracted core, and each of these targets draws and extracts it first when it is missing or older
+than its script.
 
 `make crossings` runs every block bench and every whole-circuit and loop bench once, outside CI, at five crossings
 of the specification's ranges that the CI corners leave out: ss at 105 C and 2.5 V, ff at -40 C and 3.6 V, ff at
@@ -158,8 +159,8 @@ a residual of 0 to 1 LSB on one side, and the systematic term (the pass gate at 
 node, divided by the amplifier's gain) adds about 2 LSB on the same side. While hold is asserted the DAC therefore
 sinks 1.5 more units from the output side (one unit and a pair in series, switched by centre). The code found is
 about 1.5 LSB lower than the balance, and once hold is released these units turn off, which leaves the residual
-centred on zero. The error after trim is -0.45 to +0.54 mV over the 60 runs of the calibration bench (20 seeds at
-tt, slow and fast, `signoff sim`, extracted core), against +0.22 to +1.14 mV before.
+centred on zero. The error after trim is -0.26 to +0.53 mV over the 60 runs of the calibration bench in the CI run
+(20 seeds at tt, slow and fast, extracted core), against +0.22 to +1.14 mV before.
 
 ## Typical run
 
