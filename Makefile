@@ -1,7 +1,7 @@
 CONFIG := signoff/pheldo.toml
 CORNERS := tt slow fast
 SYSTEM_BENCHES := typical calibration startup_en_high calibration_code16 brownout brownout_short
-LOOP_BENCHES := offset stability load_step psrr temperature_drift
+LOOP_BENCHES := offset stability load_step psrr temperature_drift noise
 BLOCK_BENCHES := bias vin_monitor comparator level_shifters logic_smoke load core
 
 PYTHON_EXE ?= python3

@@ -124,3 +124,12 @@ def test_misses_are_listed_in_the_doc():
     assert "- psrr at fast_hot_low: psrr 23.104 dB (at least 25) at fast_hot_low" in text
     assert "     - MISSED" in text
     assert "Stretch rows, which gate nothing, were missed by psrr at fast_hot_low." in text
+
+
+def test_figures_of_a_post_script(tmp_path):
+    run = tmp_path / "spec" / "noise" / "slow_hot"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("noise_uvrms = 91.5\n")
+    (run / "post.log").write_text("silent rppd: xcore.x5\nrppd_silent = 1\n")
+    assert crossings.figure_ranges(tmp_path / "spec" / "noise") == {"noise_uvrms": (91.5, 91.5),
+                                                                      "rppd_silent": (1.0, 1.0)}

@@ -150,10 +150,12 @@ def failed_points(output, bench):
 
 
 def figure_ranges(folder):
-    """Each figure printed in the runs of one bench at one crossing, as (least, greatest)."""
-    logs = sorted(folder.glob("*/run.log"))
-    if not logs:
+    """Each figure printed in the runs of one bench at one crossing, as (least, greatest), with those of the bench's
+    post script."""
+    runs = sorted(folder.glob("*/run.log"))
+    if not runs:
         raise CollectError("no run.log")
+    logs = runs + sorted(folder.glob("*/post.log"))
     ranges = {}
     for log in logs:
         for name, value in parse_figures(log.read_text(errors="replace")).items():

@@ -231,6 +231,7 @@ models, corners and mismatch seeds and judges the printed figures against the sp
 | load_step | the same loop, 0.1 to 10 mA in 2 us and back | undershoot_mv, overshoot_mv |
 | psrr | the same loop, AC on VIN at 1 mA | psrr_db |
 | temperature_drift | the same loop: search at -40 C, code frozen, output at 105 C, and the reverse | cold_code, hot_code, cold_to_hot_mv, hot_to_cold_mv |
+| noise | the same loop, .noise at 1 mA from 10 Hz to 100 MHz (an estimate), device shares read by tools/noise_check.py | noise_uvrms, reference_uvrms, rppd_count, rppd_shorted, rppd_silent, negative_noise |
 | logic | Icarus bench of pheldo_ctrl around a reference model of the sequence | failures, unknown_outputs |
 | load | the 100 pF load alone, AC at 1 MHz | load_pf |
 | core (signoff/ea_core.toml) | ea_core alone as a unity-gain follower, output at codes 0 and 63 | lsb_mv |
@@ -253,6 +254,7 @@ points divided by nine.
 | load_step | 3 | 8.0 s | 40 s |
 | psrr | 3 | 3.6 s | 5 s |
 | temperature_drift | 60 | 7.7 s | none given |
+| noise | 3 | 4.1 s | 5 s |
 | logic | 1 | 1.4 s | 10 s |
 | core (signoff/ea_core.toml) | 3 | 4.9 s | none given |
 
@@ -267,7 +269,18 @@ typical run done rises 11.75 us after EN. The budget counts one synchroniser del
 the bias that EN turns on, so the monitor's start (about 0.6 us) and a second synchroniser delay on vin_ok fall in
 series before the six settle cycles. The specification's ready time of 20 us is met, with 12.47 us at slow in the CI run (extracted core).
 
+The output noise of the noise bench is an estimate. ngspice has no periodic noise analysis, and the clocked parts
+are idle in the loop, so the figure is the small-signal noise of the regulating loop alone. It includes the thermal
+noise of the bench's 10 kohm reference impedance, which is also printed on its own (reference_uvrms). The band runs
+to 100 MHz because the output noise peaks near 10 MHz, just above the loop's unity-gain frequency. After each run
+tools/noise_check.py flattens the netlist of the run folder, finds every rppd in it and counts those that add
+nothing to the output noise (rppd_silent) and the devices with a negative or nan source at any frequency
+(negative_noise). An rppd with both ends on one net, such as the core's dummies, is counted apart (rppd_shorted).
+It also writes noise_contributors.txt, every device's share of the output noise, into the run folder. The shares are
+summed from each device's own sources, because ngspice's integrated total of a compiled (OSDI) device does not
+match the sum of its sources.
+
 The project's own tests (`make pytest`) check the Tian loop-gain measurement on loops of known gain (one of them
 with 2 kohm on both sides of the break, which a swapped cross term fails), the max_hv generator and measure, the
-collector of the crossings run, and the LU.b and wide-line spacing script on small drawn cases. `make logic-test`
-runs the logic bench.
+noise check on a small deck of known thermal noise, the collector of the crossings run, and the LU.b and wide-line
+spacing script on small drawn cases. `make logic-test` runs the logic bench.
