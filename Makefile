@@ -9,7 +9,7 @@ MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 include mk/logic.mk
 
-.PHONY: all generated typical plots corners mc blocks crossings layout layout-image test signoff signoff-core pytest clean
+.PHONY: all generated typical plots datasheet-plots corners mc blocks crossings layout layout-image test signoff signoff-core pytest clean
 
 all: logic generated
 
@@ -51,6 +51,16 @@ typical: $(SIMULATED)
 # datasheet curves from the typical run at tt (needs matplotlib)
 plots: typical
 	python3 tools/plot_typical.py build/signoff/pheldo.sim.typical/spec/typical/tt/typical_waves.txt doc/img
+
+# datasheet curves at tt, PSRR also at slow and fast; the output error comes from the values of a signoff run
+ERROR_VALUES ?= build/signoff/pheldo/spec/values.csv
+
+datasheet-plots: $(SIMULATED)
+	signoff sim $(CONFIG) plot_loop_gain --corner tt --at iload=1e-4,1e-2 --out build/datasheet/loop_gain
+	signoff sim $(CONFIG) plot_psrr --corner tt,slow,fast --out build/datasheet/psrr
+	signoff sim $(CONFIG) plot_load_step --corner tt --out build/datasheet/load_step
+	python3 tools/plot_datasheet.py --loop-gain build/datasheet/loop_gain --psrr build/datasheet/psrr \
+	  --load-step build/datasheet/load_step --errors $(ERROR_VALUES) --out doc/img
 
 corners: $(SIMULATED)
 	@for corner in $(CORNERS); do \

@@ -1,0 +1,3 @@
+* ea_core, extracted by Magic
+.subckt ea_core vin gnd
+.ends ea_core

@@ -104,6 +104,15 @@ three benches at a time. It writes doc/crossings.rst with each figure, the row t
 verdict, lists every miss, including a bench that fails to run, and exits non-zero when anything is missed. The
 benches with a mismatch row run two fixed seeds there, because `signoff sim` takes no single seed.
 
+`make datasheet-plots` draws the datasheet's plots into doc/img: the loop gain at 0.1 and 10 mA and the load step
+at tt, the PSRR at 1 mA at tt, slow and fast, and the output error before and after trim over the mismatch seeds.
+The first three are simulated by the benches plot_loop_gain, plot_psrr and plot_load_step, which use the fixtures
+of the stability, psrr and load_step benches and have no row, so `signoff run` leaves them out.
+tools/plot_datasheet.py marks the phase margin, unity-gain frequency, PSRR at 100 kHz and undershoot on the plots,
+read from the same waveforms. The output error is read from spec/values.csv of a `make signoff` run, and
+ERROR_VALUES can name other values files instead. Without that run, which it does not start, the target took 21
+to 25 s of CPU in three runs.
+
 The project needs the `signoff` command, which judges every row of the specification from the project's benches.
 Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in signoff/pending, which lists every figure not yet met and every part not yet built.
@@ -269,5 +278,6 @@ series before the six settle cycles. The specification's ready time of 20 us is 
 
 The project's own tests (`make pytest`) check the Tian loop-gain measurement on loops of known gain (one of them
 with 2 kohm on both sides of the break, which a swapped cross term fails), the max_hv generator and measure, the
-collector of the crossings run, and the LU.b and wide-line spacing script on small drawn cases. `make logic-test`
+collector of the crossings run, the readers of the datasheet plots on curves of known margin, PSRR and undershoot
+and on garbled files, and the LU.b and wide-line spacing script on small drawn cases. `make logic-test`
 runs the logic bench.
