@@ -8,6 +8,7 @@ PYTHON_EXE ?= python3
 MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 include mk/logic.mk
+include mk/flow.mk
 
 .PHONY: all generated typical plots corners mc blocks crossings layout layout-image test signoff signoff-core pytest clean
 

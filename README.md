@@ -214,6 +214,27 @@ and TopMetal2. The core has its own configuration, signoff/ea_core.toml, with th
 its area and a planted layout fault (a DAC unit's drain strapped to the diode side of the load), which LVS catches.
 The image is drawn by layout/render.py (`make layout-image`).
 
+## Logic flow
+
+`make flow` runs flow/run_flow.sh, which takes rtl/pheldo_ctrl.sv through the kit's OpenROAD-flow-scripts
+(platform ihp-sg13g2, read by Yosys's slang frontend) into build/flow. The flow bench runs the same script in
+signoff's run folder. flow/config.mk holds the flow's settings, and flow/pheldo_ctrl.sdc sets a 500 ns clock on
+clk, 5% derates early and late, and port budgets that count from the clock tree's mean arrival. The flow repairs
+timing against the kit's slow Liberty (1.08 V, 125 C) and fast Liberty (1.32 V, -40 C) at once. The script then
+times the routed design with the flow's extracted parasitics in one OpenROAD session a corner, each with that
+corner's Liberty alone.
+
+| Figure | What it holds |
+|---|---|
+| violations | DRC markers left by the detailed router, nets that break the antenna rules, and findings of the kit's minimal KLayout deck on the final GDS |
+| slack_slow_ns, slack_fast_ns | the worst setup, hold, recovery or removal slack at that corner |
+
+The KLayout deck runs without its density rules, which hold for the whole chip after fill. In a run of the flow
+bench at tt (`signoff sim signoff/pheldo.toml flow --corner tt`) the logic had 198 cells with 3,039 um2 of cell
+area in a die of 124 by 124 um, and no violation. The worst slacks were the hold slacks, 0.290 ns at slow and
+0.123 ns at fast, while setup had 99 ns at both corners. The run took 1 min 15 s of wall time and 85 s of CPU
+(`/usr/bin/time`), against a target of 10 CPU minutes.
+
 ## Verification
 
 The benches are plain ngspice decks under benches/, with shared fixtures in benches/include/. `signoff` supplies the
@@ -269,5 +290,7 @@ series before the six settle cycles. The specification's ready time of 20 us is 
 
 The project's own tests (`make pytest`) check the Tian loop-gain measurement on loops of known gain (one of them
 with 2 kohm on both sides of the break, which a swapped cross term fails), the max_hv generator and measure, the
-collector of the crossings run, and the LU.b and wide-line spacing script on small drawn cases. `make logic-test`
-runs the logic bench.
+collector of the crossings run, the LU.b and wide-line spacing script on small drawn cases, and the flow's figures
+script on short reports. `make logic-test` runs the logic bench. The planted fault vin_ok_one_stage takes vin_ok
+from the first stage of its synchroniser, and the logic bench catches it with 881 failed checks (`signoff run
+--only faults` on a scratch configuration that holds this fault alone).
