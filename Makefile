@@ -91,6 +91,13 @@ crossings: $(SIMULATED)
 pytest:
 	python3 -m pytest -q tests
 
+# the model against the transistors at one corner, and its yield at the slow corner over 2.5 to 3.6 V
+model: $(SIMULATED)
+	signoff sim $(CONFIG) model --corner tt --samples 20
+
+yield: $(SIMULATED)
+	python3 -m model.supply_yield --runs build/yield
+
 signoff: $(SIMULATED)
 	signoff run $(CONFIG)
 

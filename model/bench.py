@@ -1,0 +1,64 @@
+"""The model bench: block decks of one die, the model's prediction from them, and the calibration transient.
+
+Run by signoff for each corner and seed, from the project's root, with SIGNOFF_DIR, SIGNOFF_HEADER and
+SIGNOFF_NETLIST set. Prints model_error_mv, error_mv and agreement_mv, and exits non-zero if any deck fails.
+"""
+
+import os
+import pathlib
+import sys
+
+from .corner import write_corner
+from .equations import BITS, ModelInputError
+from .runs import SimulationError, run_deck
+
+OFFSET = ["untrimmed_mv"] + [f"bit{index}_mv" for index in range(BITS)] + ["cal_code", "cal_above_mv",
+                                                                           "cal_below_mv"]
+
+
+def main():
+    work = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/model"))
+    seed = os.environ.get("SIGNOFF_SEED") or "0"
+
+    # block decks of the same die: the offset deck instantiates pheldo first, as the calibration deck does
+    offset = run_deck("benches/offset.spice", work/"offset", OFFSET)
+    comparator = run_deck("benches/blocks/comparator_offset.spice", work/"comparator", ["offset_mv"])
+    noise = run_deck("benches/noise.spice", work/"noise", ["noise_uvrms"])
+
+    die = {
+        "seed": int(seed),
+        "untrimmed_mv": offset["untrimmed_mv"],
+        "bit_mv": [offset[f"bit{index}_mv"] for index in range(BITS)],
+        "cal_code": int(round(offset["cal_code"])),
+        "cal_above_mv": offset["cal_above_mv"],
+        "cal_below_mv": offset["cal_below_mv"],
+        "comparator_mv": comparator["offset_mv"],
+    }
+    corner = write_corner(work/"corner.json", os.environ.get("SIGNOFF_CORNER", "none"),
+                          float(os.environ.get("SIGNOFF_VDD", "nan")), float(os.environ.get("SIGNOFF_TEMP", "nan")),
+                          "offset, comparator_offset and noise decks, schematic blocks with the extracted core",
+                          noise["noise_uvrms"], [die])
+    model = corner.dies[0]
+    model_code = model.search()
+    model_error = model.trimmed_error_mv()
+
+    # the transistors at the same seed
+    calibration = run_deck("benches/calibration.spice", work/"calibration", ["error_mv", "code"])
+
+    print(f"model_code = {model_code}")
+    print(f"code = {int(round(calibration['code']))}")
+    print(f"systematic_mv = {model.systematic_mv:.6g}")
+    print(f"calibration_gain = {model.gain:.6g}")
+    print(f"comparator_mv = {model.comparator_mv:.6g}")
+    print(f"noise_uvrms = {corner.noise_uvrms:.6g}")
+    print(f"model_error_mv = {model_error:.6g}")
+    print(f"error_mv = {calibration['error_mv']:.6g}")
+    print(f"agreement_mv = {abs(model_error - calibration['error_mv']):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ModelInputError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)
