@@ -6,15 +6,15 @@ PHELDO offset, bit weights and calibration point of one die at 1 mA
 .control
 set num_threads=1
 * newton options by corner, which dvdd tells apart here. without them many operating points of the whole circuit
-* went through gmin or transient stepping, at up to 5 minutes a die. at -40 C newton needs a few hundred
-* iterations, and at 105 C a 0.1 tohm shunt on every node keeps the matrix regular where an off DAC switch leaves
-* a node floating. the shunt moved the error by 15 uV, and at 27 C it made some dies fail to converge
+* went through gmin or transient stepping, at up to 5 minutes a die. at -40 C the closed loop needs a few hundred
+* newton iterations, and at 27 and 105 C a 1 tohm shunt on every node keeps the matrix regular where an off DAC
+* switch leaves a node floating. the shunt draws picoamperes against the DAC's 45 nA units, and at -40 C it sent
+* operating points to the transient fallback
 option method=gear reltol=1e-4 klu
 if dvdd_volts < 1.15
   option itl1=2000
-end
-if dvdd_volts > 1.25
-  option rshunt=1e11
+else
+  option rshunt=1e12
 end
 
 * closed loop at code 0, at each bit alone and at full scale
@@ -84,12 +84,11 @@ set start = "$&start"
 
 alterparam hold = 1
 reset
+* the railed trials never converge by newton alone at -40 C, so there the default iteration limit sends them to
+* gmin stepping sooner
 option klu
-if dvdd_volts < 1.15
-  option itl1=2000
-end
-if dvdd_volts > 1.25
-  option rshunt=1e11
+if dvdd_volts >= 1.15
+  option rshunt=1e12
 end
 setplot const
 let cal_code = -1

@@ -142,3 +142,22 @@ Line transient after a short brownout
    3.6 V and 105 C (make crossings), 12 mV under the 1.32 V limit. The inverter that turns vin_ok_hv into the
    hold now pulls down through a 120 um long device into 1.35 pF, so the hold lets go 0.95 us (ff, -40 C, 3.6 V) to
    5.7 us (ss, 105 C, 2.5 V) after the monitor recovers, and the peak is at most 1.207 V.
+
+Mismatch drawn differently in the offset bench
+   The offset bench first held bias, ea_core, cal_switches and pass_stage as separate instances, while the
+   calibration deck holds them inside pheldo beside vin_monitor, the comparator and the level shifters. ngspice
+   draws the kit's mismatch in netlist order, so seed 2 was a different die in the two decks, and a model fed from
+   the offset bench could not be compared die by die with the calibration. The offset bench now instantiates pheldo
+   first, as the calibration deck does, and drives its logic pins from the bench. At tt, seed 2, the operating
+   points of the search then end on code 25 with -0.089 mV, and the calibration transient on 25 with -0.095 mV.
+
+Operating points of the whole circuit
+   The whole analog circuit in one operating point failed outright from zero (a floating node in the hold stack),
+   and with nodes set for every latch most points still went through gmin stepping or the transient fallback, up to
+   5 minutes a die at slow. Three things were needed. The solver reverts to SPARSE at each reset, so KLU is named
+   again after it. The code is stepped by altering the pin sources, not by a reset for each code. Newton needs up to
+   2000 iterations at -40 C, and at 105 C a 0.1 Tohm shunt on every node keeps the matrix regular where an off DAC
+   switch leaves a node floating (the shunt moved the error by 15 uV, and at 27 C it stopped some dies from
+   converging). A dc sweep of the code and a search of all six trial codes at the calibration point were tried and
+   dropped, because every railed trial took gmin stepping. The bench now brackets the calibration point from the
+   code that the closed loop predicts, with two operating points for most dies, at 20 to 40 s a die.

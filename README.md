@@ -223,6 +223,42 @@ and TopMetal2. The core has its own configuration, signoff/ea_core.toml, with th
 its area and a planted layout fault (a DAC unit's drain strapped to the diode side of the load), which LVS catches.
 The image is drawn by layout/render.py (`make layout-image`).
 
+## Model
+
+The Python model in model/ predicts the code that the search finds and the error after trim for one die, from
+figures of block decks of that die (model/equations.py).
+
+| Quantity | Symbol | From |
+|---|---|---|
+| closed-loop error at 1 mA and code 32 (the offset before trim) | u | offset bench, untrimmed_mv |
+| weight of each bit in the closed-loop error | w0 to w5 | offset bench, bit0_mv to bit5_mv |
+| closed-loop error at the code where the amplifier output balances the diode node during hold (systematic term) | s | offset bench, interpolated between cal_code and the code above it |
+| gain from the input to the comparator's inputs during hold | a | the same two operating points |
+| comparator offset with the amplifier's source impedance | v_cmp | comparator_offset bench, offset_mv |
+| output noise at 1 mA, 10 Hz to 100 MHz (an estimate) | | noise bench, noise_uvrms |
+
+The closed-loop error at code c is e(c) = u + sum over the bits of (b_i(c) - b_i(32)) w_i, and during hold the
+comparator sees d(c) = a (s - e(c)). The search keeps a bit while d(c) > v_cmp, from the MSB down, and the error
+after trim is e at the code where it ends. The offset bench instantiates the whole of pheldo first, as the
+calibration deck does, so that a seed draws the same mismatch in both. It runs the closed loop at codes 0, each bit
+alone and 63 as operating points, and brackets the balance during hold with operating points from the code that
+the closed loop predicts. The comparator_offset bench is the comparator block bench's trip point with four
+halvings, 10 mV at the comparator or 20 uV at the amplifier's input. It runs the comparator alone, so its seed is
+not the comparator of the calibration deck's die.
+
+The model bench (`model`, a command bench that runs `python3 -m model.bench`) runs the offset, comparator_offset
+and noise decks through the header and cells that signoff hands it, writes the die's corner file (corner.json in
+the run folder), predicts the code and error, and then runs the calibration deck at the same seed. It prints
+model_code, code, model_error_mv, error_mv and agreement_mv, the magnitude of their difference, which the
+specification's row model_agreement holds within 1 mV over the 20 seeds at tt, slow and fast.
+
+`make yield` (model/supply_yield.py) runs the offset and comparator_offset benches over 20 seeds and the noise bench
+at the slow corner (ss, -40 C) with VIN at 2.5 and 3.6 V, writes build/yield/slow_2.5.json and slow_3.6.json, and
+draws 100,000 model dies with seed 1. Each model die keeps one normal draw for its offset, each bit weight, its
+systematic term and its comparator across the supply range, with the spreads of the 20 seeds interpolated
+linearly in VIN, and it is calibrated again at each of 12 supplies from 2.5 to 3.6 V. The yield is the share of
+dies within ±4 mV at every supply. `make model` runs the model bench over 20 seeds at tt.
+
 ## Logic flow
 
 `make flow` runs flow/run_flow.sh, which takes rtl/pheldo_ctrl.sv through the kit's OpenROAD-flow-scripts
