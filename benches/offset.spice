@@ -5,34 +5,42 @@ PHELDO offset, bit weights and calibration point of one die at 1 mA
 
 .control
 set num_threads=1
-* newton options by corner, which dvdd tells apart here. without them many operating points of the whole circuit
-* went through gmin or transient stepping, at up to 5 minutes a die. at -40 C the closed loop needs a few hundred
-* newton iterations, and at 27 and 105 C a 1 tohm shunt on every node keeps the matrix regular where an off DAC
-* switch leaves a node floating. the shunt draws picoamperes against the DAC's 45 nA units, and at -40 C it sent
-* operating points to the transient fallback
 option method=gear reltol=1e-4 klu
-if dvdd_volts < 1.15
-  option itl1=2000
-else
-  option rshunt=1e12
-end
 
-* closed loop at code 0, at each bit alone and at full scale
+* closed loop from the all-zero state through the code staircase of the fixture
+* operating points of the whole circuit failed outright on some dies, and a transient from zero converges on
+* every one, as the whole-circuit decks do
+save vout vref
+tran 5n 16.4u 0 20n uic
+let difference = (v(vout) - v(vref))*1000
+meas tran early_0 avg difference from=7.4u to=7.6u
+meas tran early_32 avg difference from=14.6u to=14.8u
+meas tran settled_0 avg difference from=7.8u to=8.0u
+meas tran settled_1 avg difference from=9.0u to=9.2u
+meas tran settled_2 avg difference from=10.2u to=10.4u
+meas tran settled_4 avg difference from=11.4u to=11.6u
+meas tran settled_8 avg difference from=12.6u to=12.8u
+meas tran settled_16 avg difference from=13.8u to=14.0u
+meas tran settled_32 avg difference from=15.0u to=15.2u
+meas tran settled_63 avg difference from=16.2u to=16.4u
 let error = vector(64)
-foreach trial 0 1 2 4 8 16 32 63
-  let code_now = $trial
-  let bit = 0
-  repeat 6
-    let level = dvdd_volts*(floor(code_now/2^bit) - 2*floor(code_now/2^(bit + 1)))
-    alter vc$&bit dc = $&level
-    let bit = bit + 1
-  end
-  op
-  let difference = (v(vout) - v(vref))*1000
-  set difference = "$&difference"
-  setplot const
-  let error[$trial] = $difference
+let error[0] = settled_0
+let error[1] = settled_1
+let error[2] = settled_2
+let error[4] = settled_4
+let error[8] = settled_8
+let error[16] = settled_16
+let error[32] = settled_32
+let error[63] = settled_63
+* a transient that stopped short leaves its measures at old values, so no figure is printed then
+let reached = time[length(time) - 1]
+if reached < 16.39e-6
+  echo "offset bench: the transient stopped at $&reached s"
+  quit
 end
+* drift over the last 0.6 us of the start and of the largest code step
+let settle = 1000*max(abs(settled_0 - early_0), abs(settled_32 - early_32))
+echo "settle_uv = $&settle"
 let zero = error[0]
 let untrimmed = error[32]
 let range_low = zero - untrimmed
@@ -84,8 +92,9 @@ set start = "$&start"
 
 alterparam hold = 1
 reset
-* the railed trials never converge by newton alone at -40 C, so there the default iteration limit sends them to
-* gmin stepping sooner
+* newton options by corner, which dvdd tells apart here. at 27 and 105 C a 1 tohm shunt on every node keeps the
+* matrix regular where an off DAC switch leaves a node floating. it draws picoamperes against the DAC's 45 nA units,
+* and at -40 C it sent operating points to the transient fallback
 option klu
 if dvdd_volts >= 1.15
   option rshunt=1e12

@@ -154,10 +154,12 @@ Mismatch drawn differently in the offset bench
 Operating points of the whole circuit
    The whole analog circuit in one operating point failed outright from zero (a floating node in the hold stack),
    and with nodes set for every latch most points still went through gmin stepping or the transient fallback, up to
-   5 minutes a die at slow. Three things were needed. The solver reverts to SPARSE at each reset, so KLU is named
-   again after it. The code is stepped by altering the pin sources, not by a reset for each code. Newton needs up to
-   2000 iterations at -40 C, and at 105 C a 0.1 Tohm shunt on every node keeps the matrix regular where an off DAC
-   switch leaves a node floating (the shunt moved the error by 15 uV, and at 27 C it stopped some dies from
-   converging). A dc sweep of the code and a search of all six trial codes at the calibration point were tried and
-   dropped, because every railed trial took gmin stepping. The bench now brackets the calibration point from the
-   code that the closed loop predicts, with two operating points for most dies, at 20 to 40 s a die.
+   5 minutes a die at slow. Newton options by corner (a 1 Tohm shunt on every node, or 2000 iterations at -40 C)
+   brought most dies to 7 to 13 s, but in two CI runs one die at tt failed outright each time, a different one
+   for each setting. A dc sweep of the code and a search of all six trial codes during hold were tried and dropped,
+   because every railed point took gmin stepping. The closed loop is now a transient from the all-zero state through
+   a staircase of the eight codes, which converged on every die tried, and the operating points are kept for the
+   two codes that bracket the balance during hold. Two faults of the fixture stopped that transient at slow: the
+   load's kink at 0 V (now a smooth tanh), and the node sets, which ngspice applies as the transient's start under
+   uic (now scaled by hold, so that they are zero in the closed-loop transient). The bench takes 18 to 26 s a die
+   and prints the drift of the last 0.6 us before two of its readings, which was at most 6 uV on six dies.

@@ -75,7 +75,8 @@ def run_deck(deck, folder, names, environment=None):
     output = (folder/"run.log").read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"{folder}/run.log: ngspice exited with {result.returncode}")
-    errors = [line for line in output.splitlines() if line.startswith("Error")]
+    errors = [line for line in output.splitlines()
+              if line.startswith("Error") or "simulation(s) aborted" in line or "Timestep too small" in line]
     if errors:
         raise SimulationError(f"{folder}/run.log: {errors[0]}")
     found = figures(output, f"{folder}/run.log")

@@ -2,9 +2,10 @@
 * pheldo is the first instance, as in the whole-circuit fixture, so that a seed draws the same mismatch here
 .include $ROOT/analog/pheldo.spice
 
-* supplies and references behind their source impedances
-vin vin 0 {vdd}
-vdvdd dvdd 0 {dvdd}
+* supplies and references
+* the dc values serve the operating points and the ramps a transient from the all-zero state with uic
+vin vin 0 dc {vdd} pwl(0 0 1u {vdd})
+vdvdd dvdd 0 dc {dvdd} pwl(0 0 0.2u {dvdd})
 vrefs vref_src 0 1.2
 rrefs vref_src vref 10k
 iiref vin iref 5u
@@ -20,12 +21,14 @@ vbias_en bias_en_d 0 {dvdd}
 vhold hold_d 0 {dvdd*hold}
 vstrobe strobe_d 0 0
 vequalize equalize_d 0 0
-vc5 c5d 0 {dvdd*bit5}
-vc4 c4d 0 {dvdd*bit4}
-vc3 c3d 0 {dvdd*bit3}
-vc2 c2d 0 {dvdd*bit2}
-vc1 c1d 0 {dvdd*bit1}
-vc0 c0d 0 {dvdd*bit0}
+* in the transient the code steps through 0, each bit alone and 63, 1.2 us a code after 8 us at code 0, which
+* the start-up from zero supplies needs at -40 C
+vc5 c5d 0 dc {dvdd*bit5} pwl(0 0 14.00u 0 14.01u {dvdd})
+vc4 c4d 0 dc {dvdd*bit4} pwl(0 0 12.80u 0 12.81u {dvdd} 14.00u {dvdd} 14.01u 0 15.20u 0 15.21u {dvdd})
+vc3 c3d 0 dc {dvdd*bit3} pwl(0 0 11.60u 0 11.61u {dvdd} 12.80u {dvdd} 12.81u 0 15.20u 0 15.21u {dvdd})
+vc2 c2d 0 dc {dvdd*bit2} pwl(0 0 10.40u 0 10.41u {dvdd} 11.60u {dvdd} 11.61u 0 15.20u 0 15.21u {dvdd})
+vc1 c1d 0 dc {dvdd*bit1} pwl(0 0 9.20u 0 9.21u {dvdd} 10.40u {dvdd} 10.41u 0 15.20u 0 15.21u {dvdd})
+vc0 c0d 0 dc {dvdd*bit0} pwl(0 0 8.00u 0 8.01u {dvdd} 9.20u {dvdd} 9.21u 0 15.20u 0 15.21u {dvdd})
 xb_bias_en bias_en bias_en_d dvdd 0 sg13g2_buf_1
 xb_hold hold hold_d dvdd 0 sg13g2_buf_1
 xb_strobe strobe strobe_d dvdd 0 sg13g2_buf_1
@@ -37,21 +40,23 @@ xb2 code2 c2d dvdd 0 sg13g2_buf_1
 xb1 code1 c1d dvdd 0 sg13g2_buf_1
 xb0 code0 c0d dvdd 0 sg13g2_buf_1
 
-* 100 pF on-chip load and the bench load
+* 100 pF on-chip load and the bench load, which turns smoothly into a source below ground, because a kink at
+* 0 V stops the transient from the all-zero state
 .include $ROOT/benches/include/load.spice
 xcl vout 0 load_capacitor
-bload vout 0 i={iload}*tanh(max(v(vout), 0)/0.1)
+bload vout 0 i={iload}*tanh(v(vout)/0.1)
 
-* starting guess: the loop as in the loop fixture, and every latch in the state that its inputs force
-.nodeset v(vout)={1.2*(1-hold)} v(xdut.fb)=1.2 v(xdut.diode)={vdd-1.25} v(xdut.out)={vdd-0.9-0.35*hold}
-.nodeset v(xdut.gate)={vdd-0.9+hold*0.9}
-.nodeset v(xdut.i_tail)=0.71 v(xdut.i_dac)=0.63 v(xdut.i_mon)=0.79 v(iref)=1.0
-.nodeset v(xdut.xupb.node_a)={vdd} v(xdut.xupb.node_b)=0
-.nodeset v(xdut.xuph.node_a)={vdd*(1-hold)} v(xdut.xuph.node_b)={vdd*hold}
-.nodeset v(xdut.xups.node_a)=0 v(xdut.xups.node_b)={vdd}
-.nodeset v(xdut.xupe.node_a)=0 v(xdut.xupe.node_b)={vdd}
-.nodeset v(xdut.vin_ok_hv)={vdd} v(xdut.xmon.out_b)=0 v(xdut.xmon.decision)={vdd}
-.nodeset v(xdut.vin_low_rc)=0 v(xdut.vin_low_n)={vdd} v(xdut.vin_low_hv)=0
-.nodeset v(xdut.hold_hv_b)={vdd*(1-hold)} v(xdut.hold_hv)={vdd*hold}
-.nodeset v(xdut.strobe_hv)=0 v(xdut.xcmp.strobe_b)={vdd}
-.nodeset v(xdut.xcmp.hold_b)={vdd}
+* starting guess of the operating points, which are taken with hold asserted: the loop near balance and every
+* latch in the state that its inputs force. each value is scaled by hold, because with uic ngspice starts the
+* transient from the node sets, and the closed-loop transient runs with hold low from the all-zero state
+.nodeset v(xdut.fb)={hold*1.2} v(xdut.diode)={hold*(vdd-1.25)} v(xdut.out)={hold*(vdd-1.25)}
+.nodeset v(xdut.gate)={hold*vdd} v(xdut.i_tail)={hold*0.71} v(xdut.i_dac)={hold*0.63} v(xdut.i_mon)={hold*0.79}
+.nodeset v(iref)={hold*1.0}
+.nodeset v(xdut.xupb.node_a)={hold*vdd} v(xdut.xupb.node_b)=0
+.nodeset v(xdut.xuph.node_a)=0 v(xdut.xuph.node_b)={hold*vdd}
+.nodeset v(xdut.xups.node_a)=0 v(xdut.xups.node_b)={hold*vdd}
+.nodeset v(xdut.xupe.node_a)=0 v(xdut.xupe.node_b)={hold*vdd}
+.nodeset v(xdut.vin_ok_hv)={hold*vdd} v(xdut.xmon.out_b)=0 v(xdut.xmon.decision)={hold*vdd}
+.nodeset v(xdut.vin_low_rc)=0 v(xdut.vin_low_n)={hold*vdd} v(xdut.vin_low_hv)=0
+.nodeset v(xdut.hold_hv_b)=0 v(xdut.hold_hv)={hold*vdd}
+.nodeset v(xdut.strobe_hv)=0 v(xdut.xcmp.strobe_b)={hold*vdd} v(xdut.xcmp.hold_b)={hold*vdd}

@@ -240,9 +240,9 @@ figures of block decks of that die (model/equations.py).
 The closed-loop error at code c is e(c) = u + sum over the bits of (b_i(c) - b_i(32)) w_i, and during hold the
 comparator sees d(c) = a (s - e(c)). The search keeps a bit while d(c) > v_cmp, from the MSB down, and the error
 after trim is e at the code where it ends. The offset bench instantiates the whole of pheldo first, as the
-calibration deck does, so that a seed draws the same mismatch in both. It runs the closed loop at codes 0, each bit
-alone and 63 as operating points, and brackets the balance during hold with operating points from the code that
-the closed loop predicts. The comparator_offset bench is the comparator block bench's trip point with four
+calibration deck does, so that a seed draws the same mismatch in both. It runs the closed loop from zero supplies
+through a staircase of codes 0, each bit alone and 63 (1.2 us a code after 8 us at code 0), and then brackets the
+balance during hold with two operating points at the code that the closed loop predicts and the one above it. The comparator_offset bench is the comparator block bench's trip point with four
 halvings, 10 mV at the comparator or 20 uV at the amplifier's input. It runs the comparator alone, so its seed is
 not the comparator of the calibration deck's die.
 
@@ -292,8 +292,10 @@ models, corners and mismatch seeds and judges the printed figures against the sp
 | startup_en_high | pheldo with its logic: EN high before DVDD and through a 10 us VIN ramp | error_mv, t_ready_us, code |
 | calibration_code16 | the calibration bench with 14 more units sinking from the core's src_out, which puts the balance near 16.4 | error_mv, code, dac_settle_pct |
 | brownout | pheldo with its logic: calibration at 1 mA, VIN falls to 2.0 V within 1 us, stays 3 us and comes back, second calibration | vout_peak_v, error_mv, recal_us, code |
-| offset | bias, ea_core, cal_switches and pass_stage in closed loop at 1 mA, code from the bench | untrimmed_mv, lsb_mv, range_low_mv, range_high_mv |
-| stability | the same loop, Tian loop-gain probe at the output, {iload} | pm_deg, ugf_hz, gain_margin_db |
+| offset | pheldo with its logic pins from the bench, as one die: a transient from zero supplies through codes 0, each bit alone and 63 in closed loop at 1 mA, then the balance during hold bracketed by operating points | untrimmed_mv, lsb_mv, range_low_mv, range_high_mv, bit0_mv to bit5_mv, settle_uv, cal_code, cal_above_mv, cal_below_mv |
+| model | command (model/bench.py): the offset, comparator_offset and noise decks of one die, the model's prediction, then the calibration deck at the same seed | model_code, code, systematic_mv, calibration_gain, comparator_mv, noise_uvrms, model_error_mv, error_mv, agreement_mv |
+| comparator_offset | the comparator block bench's trip point behind the amplifier's source impedance, four halvings | offset_mv |
+| stability | bias, ea_core, cal_switches and pass_stage in closed loop, Tian loop-gain probe at the output, {iload} | pm_deg, ugf_hz, gain_margin_db |
 | load_step | the same loop, 0.1 to 10 mA in 2 us and back | undershoot_mv, overshoot_mv |
 | psrr | the same loop, AC on VIN at 1 mA | psrr_db |
 | temperature_drift | the same loop: search at -40 C, code frozen, output at 105 C, and the reverse | cold_code, hot_code, cold_to_hot_mv, hot_to_cold_mv |
