@@ -161,5 +161,8 @@ Operating points of the whole circuit
    a staircase of the eight codes, which converged on every die tried, and the operating points are kept for the
    two codes that bracket the balance during hold. Two faults of the fixture stopped that transient at slow: the
    load's kink at 0 V (now a smooth tanh), and the node sets, which ngspice applies as the transient's start under
-   uic (now scaled by hold, so that they are zero in the closed-loop transient). The bench takes 18 to 26 s a die
-   and prints the drift of the last 0.6 us before two of its readings, which was at most 6 uV on six dies.
+   uic (now scaled by hold, so that they are zero in the closed-loop transient). With the loop closed from time
+   zero, one die at tt still stopped at 2.5 us on the reference node, and with a 0.5 ohm VIN source one die at fast
+   stopped at the release of hold. The fixture now starts in hold, as the regulator does after enable, releases it
+   at 4 us, and drives VIN without a source resistance. All 60 dies of the CI seeds then ran to the end, at 27 s of
+   CPU a die with eight at once, and the drift over the last 0.6 us before two readings was at most 6.1 uV.

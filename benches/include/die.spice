@@ -5,7 +5,8 @@
 * supplies and references
 * the dc values serve the operating points and the ramps a transient from the all-zero state with uic
 vin vin 0 dc {vdd} pwl(0 0 1u {vdd})
-vdvdd dvdd 0 dc {dvdd} pwl(0 0 0.2u {dvdd})
+vdvdd dvdd_src 0 dc {dvdd} pwl(0 0 0.2u {dvdd})
+rdvdd dvdd_src dvdd 0.5
 vrefs vref_src 0 1.2
 rrefs vref_src vref 10k
 iiref vin iref 5u
@@ -18,7 +19,8 @@ xdut vin 0 dvdd vref iref vout bias_en hold strobe equalize cmp vin_ok
 .param bit5={floor(code/32)} bit4={floor(code/16)-2*floor(code/32)} bit3={floor(code/8)-2*floor(code/16)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
 vbias_en bias_en_d 0 {dvdd}
-vhold hold_d 0 {dvdd*hold}
+* in the transient the regulator starts in hold, as after enable, and hold is released at 4 us
+vhold hold_d 0 dc {dvdd*hold} pwl(0 {dvdd} 4u {dvdd} 4.01u {dvdd*hold})
 vstrobe strobe_d 0 0
 vequalize equalize_d 0 0
 * in the transient the code steps through 0, each bit alone and 63, 1.2 us a code after 8 us at code 0, which
