@@ -10,8 +10,8 @@ degeneration nodes, by a successive-approximation search clocked at 2 MHz. The c
 Every figure below names the run that made it and its source. "Extracted core" means that the error amplifier
 with its trim DAC (ea_core) was simulated from its extracted layout, with capacitance only, and every other block
 from its schematic with estimated wire loads. "Model" means the Python model in model/. Unless a row says
-otherwise, the figures come from the clean-clone CI run of @COMMIT@ on 2026-12-25 (`signoff run
-signoff/pheldo.toml`, verdict @VERDICT@), whose corners are:
+otherwise, the figures come from the clean-clone CI run of commit 70538a4 on 2026-12-25 (`signoff run
+signoff/pheldo.toml`, verdict SIGNOFF PASS, as for signoff/ea_core.toml), whose corners are:
 
 .. list-table::
    :header-rows: 1
@@ -136,86 +136,86 @@ Each row is the worst figure over the runs named, with its margin to the limit.
      - Source
    * - Output error after calibration, 1 mA (output_error_trimmed)
      - ±4 mV
-     - @TRIM_WORST@
-     - @TRIM_WHERE@
-     - @TRIM_MARGIN@
+     - +0.525 mV
+     - slow, seed 18
+     - 3.48 mV
      - calibration, 20 seeds at each corner
      - extracted core
    * - Same, stretch goal
      - ±1.5 mV
-     - @TRIM_WORST@
-     - @TRIM_WHERE@
-     - @TRIM_STRETCH_MARGIN@
+     - +0.525 mV
+     - slow, seed 18
+     - 0.98 mV
      - calibration
      - extracted core
    * - Output error before trim (reported)
      - none
-     - @UNTRIM_RANGE@
+     - -1.66 to +3.79 mV
      - 60 runs
      - none
      - offset, 20 seeds at each corner
      - extracted core
    * - Whole regulator at tt (regulation_typical)
      - ±4 mV
-     - @REGT@
+     - +0.011 mV
      - tt
-     - @REGT_MARGIN@
+     - 3.99 mV
      - typical
      - extracted core
    * - Whole regulator at every corner (regulation)
      - ±4 mV
-     - @REG@
-     - @REG_WHERE@
-     - @REG_MARGIN@
+     - +0.244 mV
+     - slow
+     - 3.76 mV
      - typical
      - extracted core
    * - Calibration done and VOUT within 1%, from EN (ready_time)
      - 20 us
-     - @READY@
-     - @READY_WHERE@
-     - @READY_MARGIN@
+     - 12.48 us
+     - slow
+     - 7.52 us
      - typical
      - extracted core
    * - Phase margin, 0.1 to 10 mA, -40 to 105 C (phase_margin)
      - 45 deg
-     - @PM@
-     - @PM_WHERE@
-     - @PM_MARGIN@
+     - 55.5 deg
+     - fast, 0.1 mA, 105 C
+     - 10.5 deg
      - stability, 27 points
      - extracted core
    * - Undershoot, 0.1 to 10 mA in 2 us (undershoot)
      - 150 mV
-     - @US@
-     - @US_WHERE@
-     - @US_MARGIN@
+     - 91.5 mV
+     - fast
+     - 58.5 mV
      - load_step
      - extracted core
    * - PSRR at 100 kHz, 1 mA (psrr)
      - 25 dB
-     - @PSRR@
-     - @PSRR_WHERE@
-     - @PSRR_MARGIN@
+     - 28.4 dB
+     - slow
+     - 3.4 dB
      - psrr
      - extracted core
    * - PSRR, stretch goal
      - 35 dB
-     - @PSRR@
-     - @PSRR_WHERE@
-     - missed by @PSRR_STRETCH_MISS@
+     - 28.4 dB
+     - slow
+     - missed by 6.6 dB
      - psrr
      - extracted core
    * - Quiescent current at tt (quiescent_current)
      - 120 uA
-     - @IQ@
+     - 50.1 uA
      - tt
-     - @IQ_MARGIN@
+     - 69.9 uA
      - typical
      - extracted core
    * - Model against transistors (model_agreement)
      - 1 mV
-     - @AGREE@
-     - @AGREE_WHERE@
-     - @AGREE_MARGIN@
+     - 0.61 mV
+     - fast, seed 3
+     - 0.39 mV
      - model, 20 seeds at each corner
      - model and extracted core
    * - Core area (core_area, reported)
@@ -234,9 +234,9 @@ Each row is the worst figure over the runs named, with its margin to the limit.
      - logic simulation
    * - Logic routed, slack at slow and fast (logic_routed, logic_slack_slow, logic_slack_fast)
      - 0 violations, slack at least 0
-     - @FLOW@
+     - 0 violations, 0.290 ns at slow, 0.123 ns at fast
      - kit Liberty, 5% derate
-     - @FLOW_MARGIN@
+     - 0.123 ns
      - flow
      - routed logic
 
@@ -249,10 +249,10 @@ Error before and after trim
 .. image:: img/output_error.png
 
 Over the 60 runs (20 seeds at tt, slow and fast), the error before trim (offset bench, closed loop at 1 mA and
-code 32) spans @UNTRIM_RANGE@ with a sigma of @UNTRIM_SIGMA@ at the widest corner, and the error after trim
-(calibration bench) spans @TRIM_RANGE@. The search ends at most one LSB below the balance, and the centring units
-put that window about half an LSB either side of zero. The trim step of the whole circuit at tt is @LSB@
-(project row trim_lsb, offset bench), and the core alone gives @CORE_LSB@ over the three corners
+code 32) spans -1.66 to +3.79 mV with a sigma of 1.54 mV (fast) at the widest corner, and the error after trim
+(calibration bench) spans -0.26 to +0.53 mV. The search ends at most one LSB below the balance, and the centring units
+put that window about half an LSB either side of zero. The trim step of the whole circuit at tt is 0.421 mV
+(project row trim_lsb, offset bench), and the core alone gives 0.404 to 0.435 mV over the three corners
 (signoff/ea_core.toml). The plot is drawn by tools/plot_datasheet.py from spec/values.csv of the CI run.
 
 Model
@@ -260,16 +260,20 @@ Model
 
 The model (model/, README section Model) predicts the code and error after trim of a die from its offset bench,
 comparator_offset bench and noise bench at the same seed. Over the 60 runs of the model bench in the CI run, it
-ended on the transistors' code in @MODEL_SAME@ of 60 dies and one code away in the others, and the largest
-difference in error after trim was @AGREE@ (@AGREE_WHERE@), against the specification's 1 mV.
+ended on the transistors' code in 50 of 60 dies and one code away in the others, and the largest
+difference in error after trim was 0.61 mV (fast, seed 3), against the specification's 1 mV.
 
 `make yield` gave the model's yield at the slow corner (ss, -40 C) over VIN from 2.5 to 3.6 V. Its parameters
 came from the offset and comparator_offset benches over 20 seeds and the noise bench, run by `signoff sim` at the
 slow corner with VIN at 2.5 and 3.6 V. Of 100,000 model dies (seed 1), each calibrated at 12 supplies across the
-range, @YIELD@ stayed within ±4 mV at every supply and @YIELD_STRETCH@ within ±1.5 mV. @YIELD_DETAIL@
+range, all (100.000%) stayed within ±4 mV at every supply and 99.995% within ±1.5 mV. The 20 seeds gave an offset sigma before trim of 1.41 mV at 2.5 V and
+1.42 mV at 3.6 V, a step of 0.405 and 0.425 mV, and a systematic term of 0.44 and 0.19 mV. Over all model dies and
+supplies the error after trim had a mean of 0.086 mV and a sigma of 0.189 mV, and the worst was -1.66 mV at 3.6 V.
+The model draws each bit weight on its own from the seeds' spread, so the tails of these figures rest on 20 seeds
+a supply.
 
 The output noise from 10 Hz to 100 MHz at 1 mA is an estimate from .noise of the regulating loop (noise bench),
-because ngspice has no periodic noise analysis and its devices are silent in transient. It reads @NOISE@, of which
+because ngspice has no periodic noise analysis and its devices are silent in transient. It reads 93.6 uV rms at tt, 88.2 uV at slow and 99.2 uV at fast, of which
 the bench's 10 kohm reference resistor gives about 38 uV at tt. Every rppd resistor of the loop adds noise, and no
 device reads negative or nan (project rows noise_rppd_silent and noise_negative).
 
@@ -282,13 +286,14 @@ Loop
 
 .. image:: img/load_step.png
 
-The loop gain is read by the Tian probe at the output (stability bench and the plot deck plot_loop_gain at tt,
-extracted core). At 0.1 mA it crosses unity at 2.53 MHz with 61.6 deg of margin at tt, and the lowest margin over
-3 loads, 3 temperatures and 3 corners is @PM@ (@PM_WHERE@), with a gain margin of at least @GM@. PSRR at 100 kHz
-and 1 mA is @PSRR_LIST@ at tt, slow and fast. The load step from 0.1 to 10 mA in 2 us undershoots by 74.4 mV at tt
-and @US@ at fast, and overshoots by 78.1 mV on the way back at tt. The three plots are drawn by
-tools/plot_datasheet.py (`make datasheet-plots`) from plot decks that share the fixtures of the signed-off
-benches, run at tt (PSRR at all three corners).
+The loop gain is read by the Tian probe at the output. In the plot deck plot_loop_gain at tt (`make
+datasheet-plots`, extracted core) it crosses unity at 2.53 MHz with 61.6 deg of margin at 0.1 mA, and at 6.57 MHz
+with 110.8 deg at 10 mA. In the CI run the lowest margin over 3 loads, 3 temperatures and 3 corners is 55.5 deg
+(fast, 0.1 mA, 105 C), and the lowest gain margin 12.4 dB (stability bench). PSRR at 100 kHz and 1 mA is 28.9, 28.4
+and 29.0 dB at tt, slow and fast (psrr bench). The load step from 0.1 to 10 mA in 2 us undershoots by 91.5 mV at
+fast (load_step bench), and the plot deck at tt reads 74.4 mV down and 78.1 mV of overshoot on the way back. The
+three plots are drawn by tools/plot_datasheet.py from plot decks that share the fixtures of the signed-off
+benches.
 
 Typical run
 -----------
@@ -298,17 +303,19 @@ Typical run
 .. image:: img/search_tt.png
 
 The typical run at tt ramps VIN, asserts EN, runs the search, and steps the load from 1 mA to 0.1 mA and from 0.1
-to 10 mA in 2 us and back (`make typical`, extracted core). The search ends on code @TYPICAL_CODE@ at tt, done rises @DONE@ after EN, and VOUT is within 1% of final @READY_TT@ after EN.
-The error after trim is @REGT@ at tt and at most @REG@ over the three corners.
+to 10 mA in 2 us and back (`make typical`, extracted core). The two plots are drawn by tools/plot_typical.py
+(`make plots`) from an earlier run of the same bench, described in the README's section Typical run. In the CI run
+the search ends on code 30 at tt, done rises 11.75 us after EN, and VOUT is within 1% of final 12.34 us after EN.
+The error after trim is +0.011 mV at tt and at most +0.244 mV over the three corners.
 
 Device voltage, current and area
 --------------------------------
 
-The quiescent current at tt, excluding the load, is @IQ@ (typical bench at 0.1 mA, with the bench reference current,
+The quiescent current at tt, excluding the load, is 50.1 uA (typical bench at 0.1 mA, with the bench reference current,
 bias, amplifier, DAC, monitor, comparator, level shifters and the DVDD current of the kit buffers). The logic itself
 is an Icarus model in these runs and draws no current there.
 
-The largest voltage between two terminals of any sg13_hv device is @MAXHV_FAST@ in the typical run at fast (3.6 V,
+The largest voltage between two terminals of any sg13_hv device is 3.86 V in the typical run at fast (3.6 V,
 105 C, extracted core), and up to 3.93 V at ff, 3.6 V and -40 C in the crossings run (doc/crossings.rst, the run
 named there), against a drain breakdown of at least 5.3 V and a nominal supply of 3.3 V (SG13G2 Process
 Specification, section 1). No node is driven above VIN, and the largest values are edge kicks across the
@@ -323,14 +330,15 @@ Logic
 -----
 
 pheldo_ctrl (rtl/pheldo_ctrl.sv) passes its self-checking bench and the reset test in Icarus with no failure and no
-unknown output. Through the kit's OpenROAD flow (flow bench) at 2 MHz with a 5% derate it is @FLOW_CELLS@, routed with
-no violation, with a worst slack of @SLACK_SLOW@ at the slow Liberty and @SLACK_FAST@ at the fast Liberty, both on hold.
+unknown output. Through the kit's OpenROAD flow (flow bench) at 2 MHz with a 5% derate it is 198 cells with 3,039 um2 of cell area (flow bench run at tt, README section Logic flow), routed with
+no violation, with a worst slack of 0.290 ns at the slow Liberty and 0.123 ns at the fast Liberty, both on hold.
 The flow's KLayout check runs without the density rules, which hold for the whole chip after fill.
 
 Not built
 ---------
 
 The power-down state with retained trim is not built, nor a VIN-domain detector that asserts hold when DVDD is lost
-while regulating. The stretch PSRR of 35 dB is missed (@PSRR@ at slow). The plan's budgets still missed are the 28 dB
+while regulating. The stretch PSRR of 35 dB is missed (28.4 dB at slow). The plan's budgets still missed are the 28 dB
 PSRR at two crossings of the specification's ranges, the core's trim step of 0.45 mV at two crossings and the
-calibration transient's 40 s of CPU, each listed with its figures in signoff/pending. @CPU_NOTE@
+calibration transient's 40 s of CPU, each listed with its figures in signoff/pending. The offset and model
+benches have not yet been run at those crossings in their present form.

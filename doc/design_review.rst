@@ -101,7 +101,11 @@ finding below was shown by a run, and each row names the repair and the run that
      - Every whole-circuit deck starts with all supplies at 0 V and runs its transient with uic from the all-zero
        state, so no operating point is solved. The load sink is smooth at 0 V.
      - no whole-circuit log holds "Transient op", gmin or source stepping (calibration at slow, seeds 1 to 8, and
-       every whole-circuit bench at each corner); the whole `signoff run` prints no fallback note
+       every whole-circuit bench at each corner); the whole `signoff run` prints no fallback note for them. The
+       offset bench, which became a die of the whole circuit for the model, takes two operating points during
+       hold, and in the CI run of commit 70538a4 three of its 20 dies at slow (seeds 4, 5 and 15) reached them
+       through the transient fallback, which signoff notes. With every latch input driven by the bench, the
+       model bench ended on the calibration transient's code at those seeds, within 0.017 mV
    * - L2
      - PSRR at 100 kHz and 1 mA was 27.8 dB at slow and 25.9 dB at the crossing of ss, 105 C and 2.5 V, under the
        plan's 28 dB, because only the loop gain at 100 kHz rejects VIN.

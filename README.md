@@ -30,18 +30,18 @@ ngspice's d_cosim on Icarus Verilog.
 
 ## Results
 
-Each figure is from the CI run of `signoff run` on a clean clone on 2026-12-25 (commit b9928bd), whose verdicts were
-SIGNOFF OPEN for signoff/pheldo.toml and SIGNOFF PASS for signoff/ea_core.toml. The core (ea_core, the error
+Each figure is from the CI run of `signoff run` on a clean clone on 2026-12-25 (commit 70538a4), whose verdicts were
+SIGNOFF PASS for signoff/pheldo.toml and for signoff/ea_core.toml. The core (ea_core, the error
 amplifier with its trim DAC) is simulated from its extracted layout in every bench, with capacitance only, and the
 other blocks from their schematics with estimated wire loads. In the tables this source reads "extracted core".
-The Python model does not exist yet. The corners are tt (3.3 V, 27 C), slow (ss, 2.5 V, -40 C, passives wcs) and
+"Model" marks a figure of the Python model in model/. The corners are tt (3.3 V, 27 C), slow (ss, 2.5 V, -40 C, passives wcs) and
 fast (ff, 3.6 V, 105 C, passives bcs). Each figure is the worst over the runs named.
 
 | Row of the specification | Limit | Figure | Bench, corners | Source |
 |---|---|---|---|---|
 | Output error after calibration, 1 mA (output_error_trimmed) | within ±4 mV | 0.525 mV at slow (-0.255 to 0.525 mV over 60 runs) | calibration, 20 seeds at tt, slow and fast | extracted core |
 | Same, stretch goal (output_error_trimmed_stretch) | within ±1.5 mV | met, 0.525 mV | calibration | extracted core |
-| Output error before trim (output_error_untrimmed) | reported | -1.50 to 4.74 mV over 60 runs | offset, 20 seeds at tt, slow and fast | extracted core |
+| Output error before trim (output_error_untrimmed) | reported | -1.66 to 3.79 mV over 60 runs, sigma 1.41 to 1.54 mV | offset, 20 seeds at tt, slow and fast | extracted core |
 | Whole regulator at tt (regulation_typical) | within ±4 mV | 0.011 mV | typical, tt | extracted core |
 | Whole regulator at every corner (regulation) | within ±4 mV | 0.244 mV at slow | typical, tt, slow and fast | extracted core |
 | Ready from enable (ready_time) | at most 20 us | 12.47 us at slow | typical, tt, slow and fast | extracted core |
@@ -50,14 +50,15 @@ fast (ff, 3.6 V, 105 C, passives bcs). Each figure is the worst over the runs na
 | PSRR at 100 kHz, 1 mA (psrr) | at least 25 dB | 28.4 dB at slow | psrr, tt, slow and fast | extracted core |
 | PSRR, stretch goal (psrr_stretch) | at least 35 dB | missed, 28.4 dB | psrr | extracted core |
 | Quiescent current at tt (quiescent_current) | at most 120 uA | 50.1 uA | typical, tt | extracted core |
-| Model against transistors (model_agreement) | within 1 mV | not built | none | none |
+| Model against transistors (model_agreement) | within 1 mV | 0.61 mV at fast, seed 3 (same code on 50 of 60 dies, one code off on the others) | model, 20 seeds at tt, slow and fast | model and extracted core |
 | Core area (core_area) | reported | 23,371 um2 (plan's budget 30,000 um2) | Magic layout, bounding box | layout |
 | Logic bench failures (logic_bench) | 0 | 0 | logic, Icarus | logic simulation |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | logic, Icarus | logic simulation |
-| Logic routed, slack at slow and fast (logic_routed, logic_slack_slow, logic_slack_fast) | 0 violations, no negative slack | not run | none | none |
+| Logic routed, slack at slow and fast (logic_routed, logic_slack_slow, logic_slack_fast) | 0 violations, no negative slack | 0 violations, 0.290 ns at slow, 0.123 ns at fast (hold) | flow | routed logic, kit Liberty |
 
 The project adds rows of its own for start-up with EN high before DVDD, for the settling of the trim DAC, for the
-gain margin, for two supply dips, for the trim held across temperature and for the search near code 16. The core's
+gain margin, for two supply dips, for the trim held across temperature, for the search near code 16, for the trim
+step of the whole circuit, for the settling of the offset bench and for the noise estimate and its check. The core's
 own configuration adds the trim step of the core alone and its area.
 
 | Project row | Limit | Figure | Bench, corners | Source |
@@ -73,11 +74,18 @@ own configuration adds the trim step of the core alone and its area.
 | trim_cold_to_hot | within ±4 mV | 0.73 mV at fast | temperature_drift, 20 seeds at tt, slow and fast | extracted core |
 | trim_hot_to_cold | within ±4 mV | -0.96 mV at fast | temperature_drift, 20 seeds at tt, slow and fast | extracted core |
 | search_code16 | code 16 | 16 | calibration_code16, tt | extracted core |
+| trim_lsb | 0.3 to 0.45 mV | 0.421 mV | offset, tt | extracted core |
+| offset_settled | at most 20 uV | 6.1 uV at tt, seed 3 | offset, 20 seeds at tt, slow and fast | extracted core |
+| output_noise (reported, an estimate from .noise) | none | 88.2 to 99.2 uV rms, 10 Hz to 100 MHz | noise, tt, slow and fast | extracted core |
+| noise_rppd_silent, noise_negative | 0 | 0 and 0 | noise, tt, slow and fast | extracted core |
 | trim_step (signoff/ea_core.toml) | 0.3 to 0.45 mV | 0.404 to 0.435 mV | core, tt, slow and fast | extracted core |
 | core_area (signoff/ea_core.toml) | at most 30,000 um2 | 23,371 um2 | Magic layout | layout |
 
 The core in signoff/ea_core.toml has zero DRC errors in the kit's KLayout deck and matches its schematic in LVS.
-The planted faults no_equalize (pheldo) and dac_bit0_drain_side (ea_core) were both caught. Rows not built or not
+The four planted faults were caught: no_equalize (a circuit, caught by search_code16), dac_bias_doubled (the DAC
+line mirror in bias drawn twice as wide, which doubles the trim step, a parameter of the model, caught by
+trim_lsb), vin_ok_one_stage (the logic, caught by logic_bench) and dac_bit0_drain_side (the layout, caught by LVS).
+The datasheet is doc/datasheet.rst. Rows not built or not
 met, and budgets of the plan still missed, stand in signoff/pending. Figures at the crossings of the
 specification's ranges are in doc/crossings.rst.
 
@@ -95,6 +103,9 @@ and temperature_drift benches over the 20 fixed mismatch seeds at each corner, a
 benches. `make layout` draws, checks and extracts the core (see Layout). Every loop and whole-circuit bench
 simulates the extracted core, and each of these targets draws and extracts it first when it is missing or older
 than its script.
+
+`make model` runs the model bench over the 20 seeds at tt, and `make yield` prints the model's yield at the slow
+corner over the supply range (see Model).
 
 `make crossings` runs every block bench and every whole-circuit and loop bench once, outside CI, at five crossings
 of the specification's ranges that the CI corners leave out: ss at 105 C and 2.5 V, ff at -40 C and 3.6 V, ff at
@@ -306,8 +317,9 @@ models, corners and mismatch seeds and judges the printed figures against the sp
 
 CPU time on this machine (8 cores), measured with `/usr/bin/time` around `signoff sim signoff/pheldo.toml BENCH
 --corner tt -j 1` on an otherwise idle machine, signoff's own start included. Benches with a mismatch row ran two
-seeds and the figure is half of the time, and the stability figure is the time of its nine load and temperature
-points divided by nine.
+seeds and the figure is half of the time (the offset bench's two seeds and its unseeded run, a third), and the
+stability figure is the time of its nine load and temperature points divided by nine. The rows for offset, model
+and comparator_offset were measured on commit 70538a4, the others before it.
 
 | Bench | Runs in CI | CPU a run at tt | Target |
 |---|---|---|---|
@@ -317,20 +329,26 @@ points divided by nine.
 | calibration_code16 | 2 (one under the planted fault) | 51 s | none given |
 | brownout | 3 | 89 s | none given |
 | brownout_short | 3 | 55 s | none given |
-| offset | 60 | 3.9 s | 5 s |
+| offset | 61 (60 seeds and the unseeded trim_lsb run) and 1 under the planted fault | 24 s | 5 s for the loop fixture it replaced; none given for the die |
+| model | 60 | 75 s (offset, comparator_offset and noise decks, then the calibration deck) | 60 s, missed because the calibration deck alone takes 44 s |
+| comparator_offset | inside the model bench | 7.9 s | none given |
 | stability | 27 | 1.9 s | 5 s |
 | load_step | 3 | 8.0 s | 40 s |
 | psrr | 3 | 3.6 s | 5 s |
 | temperature_drift | 60 | 7.7 s | none given |
 | noise | 3 | 4.1 s | 5 s |
 | logic | 1 | 1.4 s | 10 s |
+| flow | 1 | 85 s (the flow's run, README section Logic flow) | 600 s |
 | core (signoff/ea_core.toml) | 3 | 4.9 s | none given |
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, beside a copy of the locked files, 8 cores) took
-11 min 16 s of wall time and 75 CPU minutes, under the 30 minutes that CI aims at on this machine and the 180 CPU
-minutes that a 2-core machine allows. Of the wall time, the specification's rows took 585 s and the planted fault
-46 s. `make layout`, the core's own configuration and the project's tests took under a minute together. The
-calibration bench takes 44 CPU minutes of the run, 60 runs at about 44 s.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, beside a copy of the locked files, 8 cores, commit
+70538a4) took 24 min 21 s of wall time and 175 CPU minutes, under the 30 minutes that CI aims at on this machine
+and just under the 180 CPU minutes that a 2-core machine allows. Of the wall time, the specification's rows took
+1362 s and the planted faults 46 s. The calibration transient runs 120 times, 60 in its own bench and 60 in the
+model bench, and takes about half of the CPU.
+
+`make yield` on commit 70538a4 took about 10 minutes of wall time on 8 cores and printed a yield of 100.000% within
+±4 mV and 99.995% within ±1.5 mV (doc/datasheet.rst, section Model).
 
 Calibration takes longer than the budget of 10.5 us from EN in PHELDO architecture, section Budgets. In the
 typical run done rises 11.75 us after EN. The budget counts one synchroniser delay, but vin_monitor is powered from
