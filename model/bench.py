@@ -8,12 +8,9 @@ import os
 import pathlib
 import sys
 
-from .corner import write_corner
-from .equations import BITS, ModelInputError
+from .corner import OFFSET_FIGURES, die_record, write_corner
+from .equations import ModelInputError
 from .runs import SimulationError, run_deck
-
-OFFSET = ["untrimmed_mv"] + [f"bit{index}_mv" for index in range(BITS)] + ["cal_code", "cal_above_mv",
-                                                                           "cal_below_mv"]
 
 
 def main():
@@ -21,19 +18,11 @@ def main():
     seed = os.environ.get("SIGNOFF_SEED") or "0"
 
     # block decks of the same die: the offset deck instantiates pheldo first, as the calibration deck does
-    offset = run_deck("benches/offset.spice", work/"offset", OFFSET)
+    offset = run_deck("benches/offset.spice", work/"offset", OFFSET_FIGURES)
     comparator = run_deck("benches/blocks/comparator_offset.spice", work/"comparator", ["offset_mv"])
     noise = run_deck("benches/noise.spice", work/"noise", ["noise_uvrms"])
 
-    die = {
-        "seed": int(seed),
-        "untrimmed_mv": offset["untrimmed_mv"],
-        "bit_mv": [offset[f"bit{index}_mv"] for index in range(BITS)],
-        "cal_code": int(round(offset["cal_code"])),
-        "cal_above_mv": offset["cal_above_mv"],
-        "cal_below_mv": offset["cal_below_mv"],
-        "comparator_mv": comparator["offset_mv"],
-    }
+    die = die_record(int(seed), offset, comparator["offset_mv"])
     corner = write_corner(work/"corner.json", os.environ.get("SIGNOFF_CORNER", "none"),
                           float(os.environ.get("SIGNOFF_VDD", "nan")), float(os.environ.get("SIGNOFF_TEMP", "nan")),
                           "offset, comparator_offset and noise decks, schematic blocks with the extracted core",

@@ -14,6 +14,8 @@ from .equations import BITS, Die, ModelInputError, from_figures
 
 DIE_KEYS = ("seed", "untrimmed_mv", "bit_mv", "cal_code", "cal_above_mv", "cal_below_mv", "comparator_mv")
 CORNER_KEYS = ("corner", "vdd", "temp", "source", "noise_uvrms", "dies")
+OFFSET_FIGURES = ("untrimmed_mv", *(f"bit{index}_mv" for index in range(BITS)), "cal_code", "cal_above_mv",
+                  "cal_below_mv")
 
 
 @dataclass(frozen=True)
@@ -34,12 +36,29 @@ def number(value, what):
     return float(value)
 
 
-def read_die(record, where):
-    if not isinstance(record, dict):
-        raise ModelInputError(f"{where}: a die is not a table")
-    missing = [key for key in DIE_KEYS if key not in record]
+def die_record(seed, offset, comparator_mv):
+    """A die as the corner file holds it, from the offset bench's figures and the comparator's offset."""
+    return {
+        "seed": seed,
+        "untrimmed_mv": offset["untrimmed_mv"],
+        "bit_mv": [offset[f"bit{index}_mv"] for index in range(BITS)],
+        "cal_code": int(round(offset["cal_code"])),
+        "cal_above_mv": offset["cal_above_mv"],
+        "cal_below_mv": offset["cal_below_mv"],
+        "comparator_mv": comparator_mv,
+    }
+
+
+def require(table, keys, where, what):
+    if not isinstance(table, dict):
+        raise ModelInputError(f"{where}: {what} is not a table")
+    missing = [key for key in keys if key not in table]
     if missing:
         raise ModelInputError(f"{where}: missing {', '.join(missing)}")
+
+
+def read_die(record, where):
+    require(record, DIE_KEYS, where, "a die")
     bits = record["bit_mv"]
     if not isinstance(bits, list) or len(bits) != BITS:
         raise ModelInputError(f"{where}: bit_mv must hold {BITS} weights")
@@ -69,11 +88,7 @@ def read_corner(path):
         data = json.loads(text)
     except json.JSONDecodeError as error:
         raise ModelInputError(f"{path}: not JSON ({error.msg}, line {error.lineno})") from None
-    if not isinstance(data, dict):
-        raise ModelInputError(f"{path}: not a table")
-    missing = [key for key in CORNER_KEYS if key not in data]
-    if missing:
-        raise ModelInputError(f"{path}: missing {', '.join(missing)}")
+    require(data, CORNER_KEYS, path, "the file")
     records = data["dies"]
     if not isinstance(records, list) or not records:
         raise ModelInputError(f"{path}: no dies")

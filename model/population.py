@@ -45,7 +45,7 @@ def spread(corner):
         offset_mean=float(np.mean(offsets)),
         offset_sigma=sigma(offsets),
         bit_mean=tuple(float(value) for value in bits.mean(axis=0)),
-        bit_sigma=tuple(float(np.std(bits[:, index], ddof=1)) for index in range(BITS)),
+        bit_sigma=tuple(sigma(bits[:, index]) for index in range(BITS)),
         systematic_mean=float(np.mean(systematic)),
         systematic_sigma=sigma(systematic),
         gain_mean=float(np.mean([die.gain for die in dies])),

@@ -5,7 +5,6 @@ import pathlib
 import re
 import subprocess
 
-from .equations import ModelInputError
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+|nan|-?inf)\s*$")
 

@@ -12,15 +12,13 @@ import sys
 
 import numpy as np
 
-from .corner import write_corner
-from .equations import BITS, ModelInputError
+from .corner import OFFSET_FIGURES, die_record, write_corner
+from .equations import ModelInputError
 from .population import ends, model_errors, worst_case, yield_within
 from .runs import SimulationError, figures
 
 CONFIG = "signoff/pheldo.toml"
 SUPPLIES = (2.5, 3.6)
-OFFSET = ["untrimmed_mv"] + [f"bit{index}_mv" for index in range(BITS)] + ["cal_code", "cal_above_mv",
-                                                                           "cal_below_mv"]
 SAMPLE = re.compile(r"_sample_(\d+)$")
 
 
@@ -60,20 +58,12 @@ def nominal_figure(folder, bench, name):
 
 
 def corner_at(runs, vdd):
-    offsets = sample_figures(runs/f"offset_{vdd}", "offset", OFFSET)
+    offsets = sample_figures(runs/f"offset_{vdd}", "offset", OFFSET_FIGURES)
     comparators = sample_figures(runs/f"comparator_{vdd}", "comparator_offset", ["offset_mv"])
     if set(offsets) != set(comparators):
         raise SimulationError(f"seeds of offset {sorted(offsets)} and comparator {sorted(comparators)} differ")
     noise = nominal_figure(runs/f"noise_{vdd}", "noise", "noise_uvrms")
-    dies = [{
-        "seed": seed,
-        "untrimmed_mv": offsets[seed]["untrimmed_mv"],
-        "bit_mv": [offsets[seed][f"bit{index}_mv"] for index in range(BITS)],
-        "cal_code": int(round(offsets[seed]["cal_code"])),
-        "cal_above_mv": offsets[seed]["cal_above_mv"],
-        "cal_below_mv": offsets[seed]["cal_below_mv"],
-        "comparator_mv": comparators[seed]["offset_mv"],
-    } for seed in sorted(offsets)]
+    dies = [die_record(seed, offsets[seed], comparators[seed]["offset_mv"]) for seed in sorted(offsets)]
     source = f"signoff sim {CONFIG} offset, comparator_offset and noise at slow with vdd={vdd}, {len(dies)} seeds"
     return write_corner(runs/f"slow_{vdd}.json", "slow", vdd, -40.0, source, noise, dies)
 
