@@ -10,7 +10,7 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.1 [all_outputs]
 
-source /opt/signoff/sdc.tcl
+source $::env(PHELDO_SIGNOFF_SDC)
 set outside [at_mean_arrival clk]
 
 # en and vin_ok pass synchronisers and rst_n comes from the power-on reset, but all three are held

@@ -5,6 +5,11 @@ cd "$(dirname "$0")/.."
 : "${FLOW_HOME:?FLOW_HOME must name the folder of the OpenROAD flow}"
 
 root=$PWD
+
+# the SDC sources signoff's helpers for port budgets, which lie beside the installed command
+signoff_sdc=$(dirname "$(realpath "$(command -v signoff)")")/../sdc.tcl
+[ -f "$signoff_sdc" ] || { echo "run_flow: signoff's sdc.tcl not found beside the signoff command" >&2; exit 1; }
+export PHELDO_SIGNOFF_SDC=$(realpath "$signoff_sdc")
 work=$(realpath -m "${SIGNOFF_DIR:-build/flow}")
 results=$work/results/ihp-sg13g2/pheldo_ctrl/base
 orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2)
