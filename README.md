@@ -345,8 +345,9 @@ The whole CI run (`.ci/run` on a clean clone with an empty HOME, beside a copy o
 70538a4) took 24 min 21 s of wall time and 175 CPU minutes, under the 30 minutes that CI aims at on this machine
 and just under the 180 CPU minutes that a 2-core machine allows. Of the wall time, the specification's rows took
 1362 s and the planted faults 46 s. A second clean-clone run on commit 9a20f80, which changed only documents and
-this list's text, took 24 min 44 s and 182 CPU minutes, so the run sits at the 180 CPU minutes of a 2-core
-machine and is listed in signoff/pending. The calibration transient runs 120 times, 60 in its own bench and 60 in the
+this list's text, took 24 min 44 s and 182 CPU minutes, and a third on commit bba701d (a refactor of the model's
+input code and the flow's SDC path) took 26 min 24 s and 196 CPU minutes, both with both verdicts SIGNOFF PASS.
+The run is over the 180 CPU minutes of a 2-core machine, which signoff/pending lists. The calibration transient runs 120 times, 60 in its own bench and 60 in the
 model bench, and takes about half of the CPU.
 
 `make yield` on commit 70538a4 took about 10 minutes of wall time on 8 cores and printed a yield of 100.000% within
