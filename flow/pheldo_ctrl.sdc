@@ -13,10 +13,10 @@ set_load 0.1 [all_outputs]
 source $::env(PHELDO_SIGNOFF_SDC)
 set outside [at_mean_arrival clk]
 
-# en and vin_ok pass synchronisers and rst_n comes from the power-on reset, but all three are held
-# to the budget of a synchronous input, so that the reset's recovery and removal are timed too
-set_input_delay {*}$outside -max 100 [get_ports {rst_n en skip vin_ok}]
-set_input_delay {*}$outside -min 0 [get_ports {rst_n en skip vin_ok}]
+# en, pd, vin_ok and dvdd_lost pass synchronisers and rst_n comes from the power-on reset, but all
+# five are held to the budget of a synchronous input, so that the reset's recovery and removal are timed too
+set_input_delay {*}$outside -max 100 [get_ports {rst_n en pd skip vin_ok dvdd_lost}]
+set_input_delay {*}$outside -min 0 [get_ports {rst_n en pd skip vin_ok dvdd_lost}]
 
 # the comparator gets 150 ns for its decision from the strobe, which rises at the falling edge
 set_input_delay {*}$outside -clock_fall -max 150 [get_ports cmp]

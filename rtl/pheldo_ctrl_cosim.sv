@@ -3,7 +3,7 @@
 // both vectors follow the pin order of the d_cosim instance in
 // benches/include/logic.spice, most significant bit first
 module pheldo_ctrl_cosim (
-  input  wire [5:0]  pins_in,
+  input  wire [7:0]  pins_in,
   output wire [10:0] pins_out
 );
 
@@ -11,18 +11,20 @@ module pheldo_ctrl_cosim (
   wire [5:0] code;
 
   pheldo_ctrl core (
-    .clk      (pins_in[5]),
-    .rst_n    (pins_in[4]),
-    .en       (pins_in[3]),
-    .skip     (pins_in[2]),
-    .cmp      (pins_in[1]),
-    .vin_ok   (pins_in[0]),
-    .bias_en  (bias_en),
-    .hold     (hold),
-    .strobe   (strobe),
-    .equalize (equalize),
-    .code     (code),
-    .done     (done)
+    .clk       (pins_in[7]),
+    .rst_n     (pins_in[6]),
+    .en        (pins_in[5]),
+    .pd        (pins_in[4]),
+    .skip      (pins_in[3]),
+    .cmp       (pins_in[2]),
+    .vin_ok    (pins_in[1]),
+    .dvdd_lost (pins_in[0]),
+    .bias_en   (bias_en),
+    .hold      (hold),
+    .strobe    (strobe),
+    .equalize  (equalize),
+    .code      (code),
+    .done      (done)
   );
 
   // bridge outputs read 0 in the operating point and until the first event,
