@@ -1,12 +1,17 @@
 * supply monitor
 
-.subckt vin_monitor vin gnd vref i_mon vin_ok_hv
+.subckt vin_monitor vin gnd vref i_mon pd_hv vin_ok_hv
 
-* divider, 43 kohm per 85 um segment
-xr_top vin tap gnd rppd w=0.5u l=85u b=37
-xr_bottom tap hyst gnd rppd w=0.5u l=85u b=41
-xr_hyst hyst gnd gnd rppd w=0.5u l=85u b=2
+* divider, 22 kohm per 42.5 um segment
+* about 2 uA at 3.3 V, so that the tap settles within about 2.5 us at a wake
+* the string is opened at its top in sleep, so the tap rests at ground and every early reading after a wake
+* is a low. the compensation capacitors stay on the tap for the same reason
+xs_top string pd_hv vin vin sg13_hv_pmos w=1u l=0.45u ng=1
+xr_top string tap gnd rppd w=0.5u l=42.5u b=37
+xr_bottom tap hyst gnd rppd w=0.5u l=42.5u b=41
+xr_hyst hyst gnd gnd rppd w=0.5u l=42.5u b=2
 xcw_tap tap gnd cparasitic c=20f
+xcw_string string gnd cparasitic c=5f
 
 * hysteresis
 xn_hyst hyst out_b gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1

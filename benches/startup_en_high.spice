@@ -6,6 +6,7 @@ vdvdd dvdd_src 0 pwl(0 0 1u {dvdd})
 vrst rst_src 0 pwl(0 0 2u 0 2.005u {dvdd})
 vvin vin_src 0 pwl(0 0 3u 0 13u {vdd})
 vskip skip_src 0 0
+vpd pd_src 0 0
 viload iload_ctl 0 1m
 
 .control

@@ -7,6 +7,7 @@ vrst rst_src 0 pwl(0 0 2u 0 2.005u {dvdd})
 vvin vin_src 0 pwl(0 0 3u 0 13u {vdd})
 ven en_src 0 pwl(0 0 15u 0 15.005u {dvdd})
 vskip skip_src 0 0
+vpd pd_src 0 0
 
 * 1 mA, 0.1 mA, 10 mA with 2 us edges, 0.1 mA
 viload iload_ctl 0 pwl(0 1m 35u 1m 36u 0.1m 45u 0.1m 47u 10m 55u 10m 57u 0.1m 65u 0.1m)

@@ -15,12 +15,16 @@ vvin_ok vin_ok_src 0 {dvdd}
 rvin_ok vin_ok_src vin_ok 1k
 vskip skip_src 0 0
 rskip skip_src skip 1k
+vpd pd_src 0 0
+rpd pd_src pd 1k
+vdvdd_lost dvdd_lost_src 0 0
+rdvdd_lost dvdd_lost_src dvdd_lost 1k
 
 * comparator pattern 1 0 1 0 1 1 from the first strobe on, so the code is 43
 vcmp cmp_src 0 pwl(0 {dvdd} 6u {dvdd} 6.005u 0 7u 0 7.005u {dvdd} 8u {dvdd} 8.005u 0 9u 0 9.005u {dvdd})
 rcmp cmp_src cmp 1k
 
-xlogic dvdd 0 clk rst_n en skip cmp vin_ok bias_en hold strobe equalize
+xlogic dvdd 0 clk rst_n en pd skip cmp vin_ok dvdd_lost bias_en hold strobe equalize
 + code5 code4 code3 code2 code1 code0 done logic
 
 * next-stage loads

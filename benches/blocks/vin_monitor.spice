@@ -10,12 +10,13 @@ rvref vref_source vref 10k
 iiref vin iref 5u
 rref vin iref 10meg
 renable vin bias_en_hv 1k
+rpd pd_hv 0 1k
 
 xbias vin 0 iref bias_en_hv i_tail i_dac i_mon bias
 xn_tail i_tail i_tail 0 0 sg13_hv_nmos w=4u l=2u ng=1
 xn_dac i_dac i_dac 0 0 sg13_hv_nmos w=32u l=4u ng=1
 
-xdut vin_monitor 0 vref i_mon vin_ok_hv vin_monitor
+xdut vin_monitor 0 vref i_mon pd_hv vin_ok_hv vin_monitor
 xcw_out vin_ok_hv 0 cparasitic c=10f
 
 .control

@@ -4,6 +4,7 @@ vdvdd dvdd_src 0 pwl(0 0 0.2u {dvdd})
 vrst rst_src 0 pwl(0 0 0.5u 0 0.505u {dvdd})
 ven en_src 0 pwl(0 0 1.5u 0 1.505u {dvdd})
 vskip skip_src 0 0
+vpd pd_src 0 0
 viload iload_ctl 0 1m
 
 * replica of one DAC unit on the core's gate line, since the extracted core renames its devices

@@ -12,7 +12,7 @@ rrefs vref_src vref 10k
 iiref vin iref 5u
 rirefs vin iref 10meg
 
-xdut vin 0 dvdd vref iref vout bias_en hold strobe equalize cmp vin_ok
+xdut vin 0 dvdd vref iref vout bias_en hold strobe equalize pd cmp vin_ok dvdd_lost
 + code5 code4 code3 code2 code1 code0 pheldo
 
 * logic pins through the kit's buffers on dvdd
@@ -23,6 +23,7 @@ vbias_en bias_en_d 0 {dvdd}
 vhold hold_d 0 dc {dvdd*hold} pwl(0 {dvdd} 4u {dvdd} 4.01u {dvdd*hold})
 vstrobe strobe_d 0 0
 vequalize equalize_d 0 0
+vpd pd_d 0 0
 * in the transient the code steps through 0, each bit alone and 63, 1.2 us a code after 8 us at code 0, which
 * the start-up from zero supplies needs at -40 C
 vc5 c5d 0 dc {dvdd*bit5} pwl(0 0 14.00u 0 14.01u {dvdd})
@@ -35,6 +36,7 @@ xb_bias_en bias_en bias_en_d dvdd 0 sg13g2_buf_1
 xb_hold hold hold_d dvdd 0 sg13g2_buf_1
 xb_strobe strobe strobe_d dvdd 0 sg13g2_buf_1
 xb_equalize equalize equalize_d dvdd 0 sg13g2_buf_1
+xb_pd pd pd_d dvdd 0 sg13g2_buf_1
 xb5 code5 c5d dvdd 0 sg13g2_buf_1
 xb4 code4 c4d dvdd 0 sg13g2_buf_1
 xb3 code3 c3d dvdd 0 sg13g2_buf_1
@@ -58,6 +60,9 @@ bload vout 0 i={iload}*tanh(v(vout)/0.1)
 .nodeset v(xdut.xuph.node_a)=0 v(xdut.xuph.node_b)={hold*vdd}
 .nodeset v(xdut.xups.node_a)=0 v(xdut.xups.node_b)={hold*vdd}
 .nodeset v(xdut.xupe.node_a)=0 v(xdut.xupe.node_b)={hold*vdd}
+.nodeset v(xdut.xupp.node_a)=0 v(xdut.xupp.node_b)={hold*vdd} v(xdut.bias_on_hv)={hold*vdd}
+.nodeset v(xdut.xstretch.latch)=0 v(xdut.xstretch.latch_b)={hold*vdd} v(xdut.xstretch.timer)={hold*vdd}
+.nodeset v(xdut.vin_ok_st_hv)={hold*vdd} v(xdut.xdet.timer)={hold*vdd} v(xdut.dvdd_lost_hv)=0
 .nodeset v(xdut.vin_ok_hv)={hold*vdd} v(xdut.xmon.out_b)=0 v(xdut.xmon.decision)={hold*vdd}
 .nodeset v(xdut.vin_low_rc)=0 v(xdut.vin_low_n)={hold*vdd} v(xdut.vin_low_hv)=0
 .nodeset v(xdut.hold_hv_b)=0 v(xdut.hold_hv)={hold*vdd}

@@ -1,24 +1,27 @@
 * pheldo_ctrl cosimulated in Icarus
 
-.subckt logic dvdd gnd clk rst_n en skip cmp vin_ok bias_en hold strobe equalize
+.subckt logic dvdd gnd clk rst_n en pd skip cmp vin_ok dvdd_lost bias_en hold strobe equalize
 + code5 code4 code3 code2 code1 code0 done
 
 * input loads
 xcw_clk clk gnd cparasitic c=5f
 xcw_rst_n rst_n gnd cparasitic c=5f
 xcw_en en gnd cparasitic c=5f
+xcw_pd pd gnd cparasitic c=5f
 xcw_skip skip gnd cparasitic c=5f
 xcw_cmp cmp gnd cparasitic c=5f
 xcw_vin_ok vin_ok gnd cparasitic c=5f
+xcw_dvdd_lost dvdd_lost gnd cparasitic c=5f
 
 * input bridges
 .model logic_in adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd}
-ain [%vd(clk gnd) %vd(rst_n gnd) %vd(en gnd) %vd(skip gnd) %vd(cmp gnd) %vd(vin_ok gnd)]
-+ [d_clk d_rst_n d_en d_skip d_cmp d_vin_ok] logic_in
+ain [%vd(clk gnd) %vd(rst_n gnd) %vd(en gnd) %vd(pd gnd) %vd(skip gnd) %vd(cmp gnd) %vd(vin_ok gnd)
++ %vd(dvdd_lost gnd)]
++ [d_clk d_rst_n d_en d_pd d_skip d_cmp d_vin_ok d_dvdd_lost] logic_in
 
 * controller
 .model logic_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/pheldo_ctrl.vvp"]
-actrl [d_clk d_rst_n d_en d_skip d_cmp d_vin_ok]
+actrl [d_clk d_rst_n d_en d_pd d_skip d_cmp d_vin_ok d_dvdd_lost]
 + [d_bias_en d_hold_n d_strobe d_equalize_n d_code5_n d_code4 d_code3 d_code2 d_code1 d_code0 d_done]
 + logic_ctrl
 

@@ -1,5 +1,5 @@
 * whole-circuit fixture: pheldo with its logic, references, clock and load
-* a deck adds vin_src, dvdd_src, rst_src, en_src, skip_src and the load current iload_ctl (1 V a A)
+* a deck adds vin_src, dvdd_src, rst_src, en_src, pd_src, skip_src and the load current iload_ctl (1 V a A)
 .include $ROOT/analog/pheldo.spice
 .include $ROOT/benches/include/logic.spice
 
@@ -20,11 +20,12 @@ vclk clk_src 0 pulse(0 {dvdd} 245n 5n 5n 245n 500n)
 rclk clk_src clk 1k
 rrst rst_src rst_n 1k
 ren en_src en 1k
+rpd pd_src pd 1k
 rskip skip_src skip 1k
 
-xdut vin 0 dvdd vref iref vout bias_en hold strobe equalize cmp vin_ok
+xdut vin 0 dvdd vref iref vout bias_en hold strobe equalize pd cmp vin_ok dvdd_lost
 + code5 code4 code3 code2 code1 code0 pheldo
-xlogic dvdd 0 clk rst_n en skip cmp vin_ok bias_en hold strobe equalize
+xlogic dvdd 0 clk rst_n en pd skip cmp vin_ok dvdd_lost bias_en hold strobe equalize
 + code5 code4 code3 code2 code1 code0 done logic
 xcw_done done 0 cparasitic c=10f
 
