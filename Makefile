@@ -1,8 +1,9 @@
 CONFIG := signoff/pheldo.toml
 CORNERS := tt slow fast
-SYSTEM_BENCHES := typical calibration startup_en_high calibration_code16 brownout brownout_short
+SYSTEM_BENCHES := typical calibration startup_en_high calibration_code16 brownout brownout_short dip_in_search \
+  sleep dvdd_absent wake wake_low_vin dvdd_loss
 LOOP_BENCHES := offset stability load_step psrr temperature_drift noise
-BLOCK_BENCHES := bias vin_monitor comparator level_shifters logic_smoke load core
+BLOCK_BENCHES := bias vin_monitor vin_ok_stretch dvdd_detector comparator level_shifters logic_smoke load core
 
 PYTHON_EXE ?= python3
 MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -15,17 +15,17 @@ viload iload_ctl 0 1m
 set num_threads=1
 option method=gear reltol=1e-4 klu
 save vin vout vref dvdd done xdut.gate code5 code4 code3 code2 code1 code0
-tran 5n 40u 0 50n uic
+tran 5n 34u 0 50n uic
 
 * pass gate against VIN from the start of DVDD's fall
 let headroom = v(vin) - v(xdut.gate)
 meas tran t_held when headroom=0.1 fall=1 from=9u
 let gate_held_us = (t_held - 9u)*1e6
-meas tran vout_peak_v max v(vout) from=9u to=40u
+meas tran vout_peak_v max v(vout) from=9u to=34u
 
 * error after the new calibration
-meas tran vout_end avg v(vout) from=39u to=40u
-meas tran vref_end avg v(vref) from=39u to=40u
+meas tran vout_end avg v(vout) from=33u to=34u
+meas tran vref_end avg v(vref) from=33u to=34u
 let error_mv = (vout_end - vref_end)*1000
 meas tran t_recal when v(done)=0.6 rise=2
 let recal_us = (t_recal - 16u)*1e6

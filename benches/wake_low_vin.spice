@@ -4,8 +4,8 @@ PHELDO wake with VIN at 2.1 V: VIN falls during the sleep and returns 10 us afte
 vvin vin_src 0 pwl(0 0 1u {vdd} 17u {vdd} 18u 2.1 35u 2.1 36u {vdd})
 
 .control
-tran 5n 42u 0 50n uic
-let error_from = 41u
+tran 5n 40u 0 50n uic
+let error_from = 39u
 
 * output while VIN is below the monitor's trip
 meas tran vout_low max v(vout) from=18u to=35u

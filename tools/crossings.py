@@ -61,7 +61,7 @@ def classify(bench):
     if bench["deck"].startswith("benches/blocks/"):
         return "block", ""
     text = deck.read_text() if deck.exists() else ""
-    if "benches/include/system.spice" in text:
+    if "benches/include/system.spice" in text or "benches/include/sleep.spice" in text:
         return "system", ""
     if "benches/include/loop.spice" in text:
         return "loop", ""
