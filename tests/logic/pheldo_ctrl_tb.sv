@@ -502,6 +502,16 @@ module pheldo_ctrl_tb;
     wake(name, EDGES_TO_WAKE_SEARCH, 12, 6);
   endtask
 
+  task automatic search_after_dvdd_lost(input string name, input int new_threshold);
+    int edges;
+    settle_point;
+    threshold     = new_threshold;
+    strobe_pulses = 0;
+    dvdd_lost     = 1'b0;
+    run_until_done(edges);
+    expect_done(name, edges, EDGES_TO_DONE, new_threshold, 6);
+  endtask
+
   // tests
   int thresholds[15] = '{-5, 0, 1, 2, 15, 16, 30, 31, 32, 33, 47, 62, 63, 64, 100};
 
@@ -757,12 +767,7 @@ module pheldo_ctrl_tb;
     repeat (6) @(posedge clk);
     #1;
     expect_holding("dvdd lost while done", MID_SCALE);
-    settle_point;
-    threshold     = 13;
-    strobe_pulses = 0;
-    dvdd_lost     = 1'b0;
-    run_until_done(edges);
-    expect_done("dvdd lost while done", edges, EDGES_TO_DONE, 13, 6);
+    search_after_dvdd_lost("dvdd lost while done", 13);
 
     // dvdd loss in sleep, cleared before the wake
     sleep_for("dvdd lost in sleep", 4, 13);
@@ -786,12 +791,7 @@ module pheldo_ctrl_tb;
     repeat (10) @(posedge clk);
     #1;
     expect_holding("dvdd lost over the wake", MID_SCALE);
-    settle_point;
-    threshold     = 26;
-    strobe_pulses = 0;
-    dvdd_lost     = 1'b0;
-    run_until_done(edges);
-    expect_done("dvdd lost over the wake", edges, EDGES_TO_DONE, 26, 6);
+    search_after_dvdd_lost("dvdd lost over the wake", 26);
 
     // dvdd loss in the wake
     sleep_for("dvdd lost in the wake", 4, 26);
@@ -802,12 +802,7 @@ module pheldo_ctrl_tb;
     repeat (3) @(posedge clk);
     #1;
     expect_holding("dvdd lost in the wake", MID_SCALE);
-    settle_point;
-    threshold     = 61;
-    strobe_pulses = 0;
-    dvdd_lost     = 1'b0;
-    run_until_done(edges);
-    expect_done("dvdd lost in the wake", edges, EDGES_TO_DONE, 61, 6);
+    search_after_dvdd_lost("dvdd lost in the wake", 61);
 
     idle_for(4);
     $display("failures = %0d", failures);
