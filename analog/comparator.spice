@@ -46,5 +46,6 @@ xcw2 x2 gnd cparasitic c=2f
 xcw3 o1 gnd cparasitic c=3f
 xcw4 o2 gnd cparasitic c=3f
 xcw5 decision_hv gnd cparasitic c=10f
+xcw6 hold_b gnd cparasitic c=5f
 
 .ends

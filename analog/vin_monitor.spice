@@ -4,9 +4,8 @@
 
 * divider, 22 kohm per 42.5 um segment
 * about 2 uA at 3.3 V, so that the tap settles within about 2.5 us at a wake
-* the string is opened at its top in sleep, so the tap rests at ground and every early reading after a wake
-* is a low. the compensation capacitors stay on the tap for the same reason
-xs_top string pd_hv vin vin sg13_hv_pmos w=1u l=0.45u ng=1
+* the string is opened at its top in sleep by xs_top below, so the tap rests at ground and every early reading
+* after a wake is a low. the compensation capacitors stay on the tap for the same reason
 xr_top string tap gnd rppd w=0.5u l=42.5u b=37
 xr_bottom tap hyst gnd rppd w=0.5u l=42.5u b=41
 xr_hyst hyst gnd gnd rppd w=0.5u l=42.5u b=2
@@ -54,5 +53,8 @@ xn_inv1 out_b decision gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1
 xp_inv1 out_b decision vin vin sg13_hv_pmos w=1u l=0.45u ng=1
 xn_inv2 vin_ok_hv out_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 xp_inv2 vin_ok_hv out_b vin vin sg13_hv_pmos w=2u l=0.45u ng=1
+
+* divider switch, last so that a mismatch seed draws the same values for the devices above as before
+xs_top string pd_hv vin vin sg13_hv_pmos w=1u l=0.45u ng=1
 
 .ends vin_monitor

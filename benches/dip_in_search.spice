@@ -17,10 +17,10 @@ viload iload_ctl 0 1m
 set num_threads=1
 option method=gear reltol=1e-4 klu
 save vout vref dvdd strobe done code5 code4 code3 code2 code1 code0
-tran 5n 23u 0 50n uic
+tran 5n 25u 0 50n uic
 
-meas tran vout_end avg v(vout) from=22u to=23u
-meas tran vref_end avg v(vref) from=22u to=23u
+meas tran vout_end avg v(vout) from=24u to=25u
+meas tran vref_end avg v(vref) from=24u to=25u
 let error_mv = (vout_end - vref_end)*1000
 
 * a search that restarts strobes more than six times

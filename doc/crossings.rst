@@ -9,7 +9,7 @@ schematic with estimated wire loads. A row with a mismatch set is run
 on 2 fixed seeds, the fewest that signoff sim judges. DVDD is 1.08 V with VIN at 2.5 V and 1.32 V with VIN at 3.6 V,
 as at the CI corners.
 
-The figures below come from the run of ``make crossings`` on commit dee7833, started on 2026-12-25 19:07. It took 15.1 minutes of wall time and 45.8 CPU minutes, with 3 benches at a time.
+The figures below come from the run of ``python3 tools/crossings.py --jobs 4`` on commit 6e14dec-dirty, started on 2026-12-26 04:03. It took 54.4 minutes of wall time and 176.7 CPU minutes, with 4 benches at a time.
 
 .. list-table::
    :header-rows: 1
@@ -54,11 +54,25 @@ The figures below come from the run of ``make crossings`` on commit dee7833, sta
 Misses
 ------
 
-No binding row was missed, and every bench ran.
+The run has 13 misses:
+
+- brownout_short at fast_cold: did not run (brownout_short fast_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.7191e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/brownout)
+- dip_in_search at slow_hot: did not run (dip_in_search slow_hot phase=0: the measure t_done found nothing, and other figures rest on it; see build/crossings/dip_in_search.slow_hot/spec/dip_in_search/slow_hot_phase_0/run.log)
+- dip_in_search at fast_hot_low: did not run (dip_in_search fast_hot_low phase=0.33: ngspice: Error: time reversal (8.498749e-06->8.49859223e-06) in Icarus Shim VPI!; see build/crossings/dip_in_search.fast_hot_low/spec/dip_in_search/fast_hot_low_)
+- plot_psrr at slow_hot: did not run (plot_psrr slow_hot: no line 'name = number' was printed)
+- plot_psrr at fast_cold: did not run (plot_psrr fast_cold: no line 'name = number' was printed)
+- plot_psrr at fast_hot_low: did not run (plot_psrr fast_hot_low: no line 'name = number' was printed)
+- plot_psrr at slow_fast_passives: did not run (plot_psrr slow_fast_passives: no line 'name = number' was printed)
+- plot_psrr at fast_slow_passives: did not run (plot_psrr fast_slow_passives: no line 'name = number' was printed)
+- plot_load_step at slow_hot: did not run (plot_load_step slow_hot: no line 'name = number' was printed)
+- plot_load_step at fast_cold: did not run (plot_load_step fast_cold: no line 'name = number' was printed)
+- plot_load_step at fast_hot_low: did not run (plot_load_step fast_hot_low: no line 'name = number' was printed)
+- plot_load_step at slow_fast_passives: did not run (plot_load_step slow_fast_passives: no line 'name = number' was printed)
+- plot_load_step at fast_slow_passives: did not run (plot_load_step fast_slow_passives: no line 'name = number' was printed)
 
 Stretch rows, which gate nothing, were missed by psrr at fast_cold, psrr at fast_hot_low, psrr at fast_slow_passives, psrr at slow_fast_passives, psrr at slow_hot.
 
-Not run: logic (a command bench, the controller is a zero-delay Icarus model, so no corner bears on it).
+Not run: offset (neither a block bench nor a whole-circuit or loop bench); model (a command bench, run by its own script); logic (a command bench, the controller is a zero-delay Icarus model, so no corner bears on it); flow (a command bench, the flow times its own slow and fast corners from the kit's Liberty, so no simulation corner bears on it).
 
 Results
 -------
@@ -86,7 +100,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - typical
      - slow_hot
      - t_ready_us
-     - 12.48 us
+     - 12.75 us
      - at most 20, ready_time (specification)
      - met
    * - typical
@@ -98,13 +112,13 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - typical
      - slow_hot
      - iq_ua
-     - 48.9 uA
+     - 49.5 uA
      - quiescent_current (specification)
      - not judged, the row holds at tt alone
    * - typical
      - slow_hot
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.675e-05, i_vin -0.0001489, i_dvdd -2.577e-09, i_load 0.0001, vout_light 1.201, vout_min 1.101, undershoot_mv 100.4, code 30, max_hv_volts 2.781
+     - vout_final 1.2, vref_final 1.2, t_done 2.775e-05, i_vin -0.0001495, i_dvdd -2.626e-09, i_load 0.0001, vout_light 1.201, vout_min 1.101, undershoot_mv 100.4, code 30, max_hv_volts 2.78
      - no row
      - reported
    * - typical
@@ -116,7 +130,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - typical
      - fast_cold
      - t_ready_us
-     - 12.26 us
+     - 12.75 us
      - at most 20, ready_time (specification)
      - met
    * - typical
@@ -128,13 +142,13 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - typical
      - fast_cold
      - iq_ua
-     - 50.84 uA
+     - 52.1 uA
      - quiescent_current (specification)
      - not judged, the row holds at tt alone
    * - typical
      - fast_cold
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.675e-05, i_vin -0.0001508, i_dvdd -5.152e-09, i_load 0.0001, vout_light 1.2, vout_min 1.142, undershoot_mv 58.7, code 30, max_hv_volts 3.934
+     - vout_final 1.2, vref_final 1.2, t_done 2.775e-05, i_vin -0.0001521, i_dvdd -5.201e-09, i_load 0.0001, vout_light 1.2, vout_min 1.142, undershoot_mv 58.7, code 30, max_hv_volts 3.933
      - no row
      - reported
    * - typical
@@ -146,7 +160,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - typical
      - fast_hot_low
      - t_ready_us
-     - 12.26 us
+     - 12.75 us
      - at most 20, ready_time (specification)
      - met
    * - typical
@@ -158,13 +172,13 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - typical
      - fast_hot_low
      - iq_ua
-     - 50.21 uA
+     - 50.97 uA
      - quiescent_current (specification)
      - not judged, the row holds at tt alone
    * - typical
      - fast_hot_low
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.675e-05, i_vin -0.0001501, i_dvdd -1.122e-07, i_load 0.0001, vout_light 1.201, vout_min 1.108, undershoot_mv 93.26, code 29, max_hv_volts 2.734
+     - vout_final 1.2, vref_final 1.2, t_done 2.775e-05, i_vin -0.0001509, i_dvdd -1.139e-07, i_load 0.0001, vout_light 1.201, vout_min 1.108, undershoot_mv 93.26, code 29, max_hv_volts 2.734
      - no row
      - reported
    * - typical
@@ -176,7 +190,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - typical
      - slow_fast_passives
      - t_ready_us
-     - 12.32 us
+     - 12.75 us
      - at most 20, ready_time (specification)
      - met
    * - typical
@@ -188,13 +202,13 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - typical
      - slow_fast_passives
      - iq_ua
-     - 47.71 uA
+     - 48.47 uA
      - quiescent_current (specification)
      - not judged, the row holds at tt alone
    * - typical
      - slow_fast_passives
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.675e-05, i_vin -0.0001477, i_dvdd -1.025e-10, i_load 0.0001, vout_light 1.2, vout_min 1.136, undershoot_mv 64.39, code 30, max_hv_volts 2.996
+     - vout_final 1.2, vref_final 1.2, t_done 2.775e-05, i_vin -0.0001485, i_dvdd -1.048e-10, i_load 0.0001, vout_light 1.2, vout_min 1.136, undershoot_mv 64.39, code 30, max_hv_volts 2.98
      - no row
      - reported
    * - typical
@@ -206,7 +220,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - typical
      - fast_slow_passives
      - t_ready_us
-     - 12.37 us
+     - 12.75 us
      - at most 20, ready_time (specification)
      - met
    * - typical
@@ -218,133 +232,133 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - typical
      - fast_slow_passives
      - iq_ua
-     - 51.82 uA
+     - 52.88 uA
      - quiescent_current (specification)
      - not judged, the row holds at tt alone
    * - typical
      - fast_slow_passives
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.675e-05, i_vin -0.0001517, i_dvdd -1.399e-07, i_load 0.0001, vout_light 1.204, vout_min 1.109, undershoot_mv 95.54, code 29, max_hv_volts 3.842
+     - vout_final 1.2, vref_final 1.2, t_done 2.775e-05, i_vin -0.0001527, i_dvdd -1.418e-07, i_load 0.0001, vout_light 1.204, vout_min 1.109, undershoot_mv 95.54, code 29, max_hv_volts 3.841
      - no row
      - reported
    * - calibration
      - slow_hot
      - error_mv
-     - -0.029 to 0.051 mV
+     - 0.221 to 0.576 mV
      - at least -4, at most 4, output_error_trimmed (specification)
      - met
    * - calibration
      - slow_hot
      - error_mv
-     - -0.029 to 0.051 mV
+     - 0.221 to 0.576 mV
      - at least -1.5, at most 1.5, output_error_trimmed_stretch (specification)
      - met, stretch row
    * - calibration
      - slow_hot
      - dac_settle_pct
-     - 100.1 to 100.2 %
+     - 99.95 to 99.95 %
      - at least 99, at most 101, dac_settle (project)
      - met
    * - calibration
      - slow_hot
      - others
-     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 9e-06 to 9.001e-06, unit_strobe4 4.472e-08 to 4.604e-08, unit_end 4.463e-08 to 4.598e-08, code 25 to 29
+     - vout_end 1.2 to 1.201, vref_end 1.2, t_strobe4 9.001e-06 to 9.001e-06, unit_strobe4 4.663e-08 to 5.22e-08, unit_end 4.665e-08 to 5.223e-08, code 35
      - no row
      - reported
    * - calibration
      - fast_cold
      - error_mv
-     - -0.038 to 0.05 mV
+     - -0.034 to -0.033 mV
      - at least -4, at most 4, output_error_trimmed (specification)
      - met
    * - calibration
      - fast_cold
      - error_mv
-     - -0.038 to 0.05 mV
+     - -0.034 to -0.033 mV
      - at least -1.5, at most 1.5, output_error_trimmed_stretch (specification)
      - met, stretch row
    * - calibration
      - fast_cold
-     - dac_settle_pct
-     - 100.2 to 100.2 %
-     - at least 99, at most 101, dac_settle (project)
-     - met
-   * - calibration
-     - fast_cold
-     - others
-     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 9.001e-06 to 9.002e-06, unit_strobe4 4.642e-08 to 4.836e-08, unit_end 4.631e-08 to 4.825e-08, code 25 to 30
-     - no row
-     - reported
-   * - calibration
-     - fast_hot_low
-     - error_mv
-     - 0.03 to 0.254 mV
-     - at least -4, at most 4, output_error_trimmed (specification)
-     - met
-   * - calibration
-     - fast_hot_low
-     - error_mv
-     - 0.03 to 0.254 mV
-     - at least -1.5, at most 1.5, output_error_trimmed_stretch (specification)
-     - met, stretch row
-   * - calibration
-     - fast_hot_low
      - dac_settle_pct
      - 100.1 to 100.1 %
      - at least 99, at most 101, dac_settle (project)
      - met
    * - calibration
+     - fast_cold
+     - others
+     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 9.001e-06, unit_strobe4 4.93e-08 to 5.75e-08, unit_end 4.926e-08 to 5.746e-08, code 34 to 36
+     - no row
+     - reported
+   * - calibration
+     - fast_hot_low
+     - error_mv
+     - 0.261 to 0.274 mV
+     - at least -4, at most 4, output_error_trimmed (specification)
+     - met
+   * - calibration
+     - fast_hot_low
+     - error_mv
+     - 0.261 to 0.274 mV
+     - at least -1.5, at most 1.5, output_error_trimmed_stretch (specification)
+     - met, stretch row
+   * - calibration
+     - fast_hot_low
+     - dac_settle_pct
+     - 99.99 to 99.99 %
+     - at least 99, at most 101, dac_settle (project)
+     - met
+   * - calibration
      - fast_hot_low
      - others
-     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 9.001e-06 to 9.001e-06, unit_strobe4 4.49e-08 to 4.629e-08, unit_end 4.484e-08 to 4.624e-08, code 24 to 29
+     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 9.001e-06 to 9.001e-06, unit_strobe4 4.694e-08 to 5.274e-08, unit_end 4.694e-08 to 5.275e-08, code 34 to 35
      - no row
      - reported
    * - calibration
      - slow_fast_passives
      - error_mv
-     - -0.025 to 0.1 mV
+     - 0.007 to 0.059 mV
      - at least -4, at most 4, output_error_trimmed (specification)
      - met
    * - calibration
      - slow_fast_passives
      - error_mv
-     - -0.025 to 0.1 mV
+     - 0.007 to 0.059 mV
      - at least -1.5, at most 1.5, output_error_trimmed_stretch (specification)
      - met, stretch row
    * - calibration
      - slow_fast_passives
      - dac_settle_pct
-     - 100.1 to 100.1 %
+     - 99.94 to 99.95 %
      - at least 99, at most 101, dac_settle (project)
      - met
    * - calibration
      - slow_fast_passives
      - others
-     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 9.001e-06 to 9.001e-06, unit_strobe4 4.486e-08 to 4.667e-08, unit_end 4.48e-08 to 4.663e-08, code 25 to 30
+     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 9.001e-06 to 9.001e-06, unit_strobe4 4.754e-08 to 5.524e-08, unit_end 4.757e-08 to 5.526e-08, code 34 to 36
      - no row
      - reported
    * - calibration
      - fast_slow_passives
      - error_mv
-     - 0.028 to 0.339 mV
+     - 0.44 to 0.466 mV
      - at least -4, at most 4, output_error_trimmed (specification)
      - met
    * - calibration
      - fast_slow_passives
      - error_mv
-     - 0.028 to 0.339 mV
+     - 0.44 to 0.466 mV
      - at least -1.5, at most 1.5, output_error_trimmed_stretch (specification)
      - met, stretch row
    * - calibration
      - fast_slow_passives
      - dac_settle_pct
-     - 100.2 to 100.2 %
+     - 100 to 100.1 %
      - at least 99, at most 101, dac_settle (project)
      - met
    * - calibration
      - fast_slow_passives
      - others
-     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 9e-06 to 9.001e-06, unit_strobe4 4.606e-08 to 4.748e-08, unit_end 4.597e-08 to 4.74e-08, code 24 to 29
+     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 9e-06 to 9e-06, unit_strobe4 4.814e-08 to 5.406e-08, unit_end 4.812e-08 to 5.403e-08, code 34 to 35
      - no row
      - reported
    * - startup_en_high
@@ -356,13 +370,13 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - startup_en_high
      - slow_hot
      - t_ready_us
-     - 10.45 us
+     - 10.75 us
      - at most 20, startup_en_high_ready (project)
      - met
    * - startup_en_high
      - slow_hot
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.275e-05, code 30, max_hv_volts 2.78
+     - vout_final 1.2, vref_final 1.2, t_done 2.375e-05, code 30, max_hv_volts 2.779
      - no row
      - reported
    * - startup_en_high
@@ -374,13 +388,13 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - startup_en_high
      - fast_cold
      - t_ready_us
-     - 7.256 us
+     - 7.75 us
      - at most 20, startup_en_high_ready (project)
      - met
    * - startup_en_high
      - fast_cold
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 1.975e-05, code 30, max_hv_volts 3.931
+     - vout_final 1.2, vref_final 1.2, t_done 2.075e-05, code 30, max_hv_volts 3.936
      - no row
      - reported
    * - startup_en_high
@@ -392,13 +406,13 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - startup_en_high
      - fast_hot_low
      - t_ready_us
-     - 10.27 us
+     - 10.75 us
      - at most 20, startup_en_high_ready (project)
      - met
    * - startup_en_high
      - fast_hot_low
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.275e-05, code 29, max_hv_volts 2.734
+     - vout_final 1.2, vref_final 1.2, t_done 2.375e-05, code 29, max_hv_volts 2.734
      - no row
      - reported
    * - startup_en_high
@@ -410,13 +424,13 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - startup_en_high
      - slow_fast_passives
      - t_ready_us
-     - 10.33 us
+     - 10.75 us
      - at most 20, startup_en_high_ready (project)
      - met
    * - startup_en_high
      - slow_fast_passives
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.275e-05, code 30, max_hv_volts 2.996
+     - vout_final 1.2, vref_final 1.2, t_done 2.375e-05, code 30, max_hv_volts 2.98
      - no row
      - reported
    * - startup_en_high
@@ -428,13 +442,13 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - startup_en_high
      - fast_slow_passives
      - t_ready_us
-     - 7.401 us
+     - 7.751 us
      - at most 20, startup_en_high_ready (project)
      - met
    * - startup_en_high
      - fast_slow_passives
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 1.975e-05, code 29, max_hv_volts 3.842
+     - vout_final 1.2, vref_final 1.2, t_done 2.075e-05, code 29, max_hv_volts 3.842
      - no row
      - reported
    * - calibration_code16
@@ -446,7 +460,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - calibration_code16
      - slow_hot
      - others
-     - vout_end 1.2, vref_end 1.2, t_strobe4 9.002e-06, unit_strobe4 4.673e-08, unit_end 4.667e-08, error_mv 0.299, dac_settle_pct 100.1
+     - vout_end 1.2, vref_end 1.2, t_strobe4 9.001e-06, unit_strobe4 4.673e-08, unit_end 4.667e-08, error_mv 0.298, dac_settle_pct 100.1
      - no row
      - reported
    * - calibration_code16
@@ -512,7 +526,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - brownout
      - slow_hot
      - others
-     - t_redone 2.975e-05, vout_end 1.2, vref_end 1.2, recal_us 9.751, code 30
+     - vout_end 1.2, vref_end 1.2, code 30, t_redone 3.175e-05, recal_us 11.75
      - no row
      - reported
    * - brownout
@@ -530,7 +544,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - brownout
      - fast_cold
      - others
-     - t_redone 2.925e-05, vout_end 1.2, vref_end 1.2, recal_us 9.25, code 30
+     - vout_end 1.2, vref_end 1.2, code 30, t_redone 3.025e-05, recal_us 10.25
      - no row
      - reported
    * - brownout
@@ -542,13 +556,13 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - brownout
      - fast_hot_low
      - error_mv
-     - 0.144 mV
+     - 0.143 mV
      - at least -4, at most 4, brownout_error (project)
      - met
    * - brownout
      - fast_hot_low
      - others
-     - t_redone 2.975e-05, vout_end 1.2, vref_end 1.2, recal_us 9.751, code 29
+     - vout_end 1.2, vref_end 1.2, code 29, t_redone 3.075e-05, recal_us 10.75
      - no row
      - reported
    * - brownout
@@ -560,13 +574,13 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - brownout
      - slow_fast_passives
      - error_mv
-     - 0.06 mV
+     - 0.059 mV
      - at least -4, at most 4, brownout_error (project)
      - met
    * - brownout
      - slow_fast_passives
      - others
-     - t_redone 2.975e-05, vout_end 1.2, vref_end 1.2, recal_us 9.751, code 30
+     - vout_end 1.2, vref_end 1.2, code 30, t_redone 3.075e-05, recal_us 10.75
      - no row
      - reported
    * - brownout
@@ -584,7 +598,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - brownout
      - fast_slow_passives
      - others
-     - t_redone 2.925e-05, vout_end 1.2, vref_end 1.2, recal_us 9.252, code 29
+     - vout_end 1.2, vref_end 1.2, code 29, t_redone 3.075e-05, recal_us 10.75
      - no row
      - reported
    * - brownout_short
@@ -607,22 +621,10 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - reported
    * - brownout_short
      - fast_cold
-     - vout_peak_v
-     - 1.203 V
-     - at most 1.32, brownout_short_peak (project)
-     - met
-   * - brownout_short
-     - fast_cold
-     - error_mv
-     - 0.004 mV
-     - at least -4, at most 4, brownout_short_error (project)
-     - met
-   * - brownout_short
-     - fast_cold
-     - others
-     - vout_end 1.2, vref_end 1.2, code 30
-     - no row
-     - reported
+     - 
+     - 
+     - 
+     - MISSED: did not run (brownout_short fast_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.7191e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/brownout)
    * - brownout_short
      - fast_hot_low
      - vout_peak_v
@@ -677,64 +679,688 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - vout_end 1.2, vref_end 1.2, code 29
      - no row
      - reported
-   * - offset
+   * - dip_in_search
      - slow_hot
-     - untrimmed_mv
-     - -0.8005 to -0.795 mV
-     - no limit, output_error_untrimmed (specification)
+     - 
+     - 
+     - 
+     - MISSED: did not run (dip_in_search slow_hot phase=0: the measure t_done found nothing, and other figures rest on it; see build/crossings/dip_in_search.slow_hot/spec/dip_in_search/slow_hot_phase_0/run.log)
+   * - dip_in_search
+     - fast_cold
+     - error_mv
+     - 0.01 mV
+     - dip_error (project)
+     - not judged, the row holds at tt alone
+   * - dip_in_search
+     - fast_cold
+     - code
+     - 16
+     - dip_code (project)
+     - not judged, the row holds at tt alone
+   * - dip_in_search
+     - fast_cold
+     - strobes
+     - 8 to 9
+     - dip_restarted (project)
+     - not judged, the row holds at tt alone
+   * - dip_in_search
+     - fast_cold
+     - others
+     - vout_end 1.2, vref_end 1.2, t_done 2.075e-05 to 2.075e-05, t_done_us 20.75 to 20.75
+     - no row
      - reported
-   * - offset
+   * - dip_in_search
+     - fast_hot_low
+     - 
+     - 
+     - 
+     - MISSED: did not run (dip_in_search fast_hot_low phase=0.33: ngspice: Error: time reversal (8.498749e-06->8.49859223e-06) in Icarus Shim VPI!; see build/crossings/dip_in_search.fast_hot_low/spec/dip_in_search/fast_hot_low_)
+   * - dip_in_search
+     - slow_fast_passives
+     - error_mv
+     - 0.001 to 0.067 mV
+     - dip_error (project)
+     - not judged, the row holds at tt alone
+   * - dip_in_search
+     - slow_fast_passives
+     - code
+     - 16
+     - dip_code (project)
+     - not judged, the row holds at tt alone
+   * - dip_in_search
+     - slow_fast_passives
+     - strobes
+     - 8
+     - dip_restarted (project)
+     - not judged, the row holds at tt alone
+   * - dip_in_search
+     - slow_fast_passives
+     - others
+     - vout_end 1.2 to 1.2, vref_end 1.2 to 1.2, t_done 2.175e-05 to 2.225e-05, t_done_us 21.75 to 22.25
+     - no row
+     - reported
+   * - dip_in_search
+     - fast_slow_passives
+     - error_mv
+     - 0.333 mV
+     - dip_error (project)
+     - not judged, the row holds at tt alone
+   * - dip_in_search
+     - fast_slow_passives
+     - code
+     - 15
+     - dip_code (project)
+     - not judged, the row holds at tt alone
+   * - dip_in_search
+     - fast_slow_passives
+     - strobes
+     - 8 to 9
+     - dip_restarted (project)
+     - not judged, the row holds at tt alone
+   * - dip_in_search
+     - fast_slow_passives
+     - others
+     - vout_end 1.2, vref_end 1.2, t_done 2.075e-05 to 2.125e-05, t_done_us 20.75 to 21.25
+     - no row
+     - reported
+   * - sleep
+     - slow_hot
+     - i_vin_ua
+     - 0.01865 uA
+     - at most 5, sleep_current (project)
+     - met
+   * - sleep
+     - slow_hot
+     - iref_ua
+     - 5.145 uA
+     - no limit, sleep_iref (project)
+     - reported
+   * - sleep
+     - slow_hot
+     - vout_mv
+     - 0.002938 mV
+     - at most 50, sleep_vout (project)
+     - met
+   * - sleep
+     - slow_hot
+     - i_vin_ua
+     - 0.01865 uA
+     - sleep_current_typical (project)
+     - not judged, the row holds at tt alone
+   * - sleep
      - slow_hot
      - others
-     - range_low_mv -15.44 to -14.96, range_high_mv 14.36 to 14.87, lsb_mv 0.4654 to 0.481
+     - i_vin 1.865e-08, i_ref 5.145e-06, vout_up 2.938e-06, vout_ramp 0.07751, vout_ramp_mv 77.51
      - no row
      - reported
-   * - offset
+   * - sleep
      - fast_cold
-     - untrimmed_mv
-     - -1.029 to -0.8964 mV
-     - no limit, output_error_untrimmed (specification)
+     - i_vin_ua
+     - 0.3002 uA
+     - at most 5, sleep_current (project)
+     - met
+   * - sleep
+     - fast_cold
+     - iref_ua
+     - 5.263 uA
+     - no limit, sleep_iref (project)
      - reported
-   * - offset
+   * - sleep
+     - fast_cold
+     - vout_mv
+     - 0.0005456 mV
+     - at most 50, sleep_vout (project)
+     - met
+   * - sleep
+     - fast_cold
+     - i_vin_ua
+     - 0.3002 uA
+     - sleep_current_typical (project)
+     - not judged, the row holds at tt alone
+   * - sleep
      - fast_cold
      - others
-     - range_low_mv -12.77 to -12.23, range_high_mv 11.7 to 12.27, lsb_mv 0.3798 to 0.3974
+     - i_vin 3.002e-07, i_ref 5.263e-06, vout_up 5.456e-07, vout_ramp 0.03641, vout_ramp_mv 36.41
      - no row
      - reported
-   * - offset
+   * - sleep
      - fast_hot_low
-     - untrimmed_mv
-     - -0.5985 to -0.5425 mV
-     - no limit, output_error_untrimmed (specification)
+     - i_vin_ua
+     - 0.05784 uA
+     - at most 5, sleep_current (project)
+     - met
+   * - sleep
+     - fast_hot_low
+     - iref_ua
+     - 5.157 uA
+     - no limit, sleep_iref (project)
      - reported
-   * - offset
+   * - sleep
+     - fast_hot_low
+     - vout_mv
+     - 0.01701 mV
+     - at most 50, sleep_vout (project)
+     - met
+   * - sleep
+     - fast_hot_low
+     - i_vin_ua
+     - 0.05784 uA
+     - sleep_current_typical (project)
+     - not judged, the row holds at tt alone
+   * - sleep
      - fast_hot_low
      - others
-     - range_low_mv -13.65 to -13.23, range_high_mv 12.66 to 13.13, lsb_mv 0.411 to 0.4251
+     - i_vin 5.784e-08, i_ref 5.157e-06, vout_up 1.701e-05, vout_ramp 0.05701, vout_ramp_mv 57.01
      - no row
      - reported
-   * - offset
+   * - sleep
      - slow_fast_passives
-     - untrimmed_mv
-     - -0.9561 to -0.8784 mV
-     - no limit, output_error_untrimmed (specification)
+     - i_vin_ua
+     - 0.00116 uA
+     - at most 5, sleep_current (project)
+     - met
+   * - sleep
+     - slow_fast_passives
+     - iref_ua
+     - 5.142 uA
+     - no limit, sleep_iref (project)
      - reported
-   * - offset
+   * - sleep
+     - slow_fast_passives
+     - vout_mv
+     - 6.122e-09 mV
+     - at most 50, sleep_vout (project)
+     - met
+   * - sleep
+     - slow_fast_passives
+     - i_vin_ua
+     - 0.00116 uA
+     - sleep_current_typical (project)
+     - not judged, the row holds at tt alone
+   * - sleep
      - slow_fast_passives
      - others
-     - range_low_mv -12.88 to -12.37, range_high_mv 11.84 to 12.4, lsb_mv 0.3843 to 0.4013
+     - i_vin 1.16e-09, i_ref 5.142e-06, vout_up 6.122e-12, vout_ramp 0.03972, vout_ramp_mv 39.72
      - no row
      - reported
-   * - offset
+   * - sleep
      - fast_slow_passives
-     - untrimmed_mv
-     - -0.4758 to -0.4196 mV
-     - no limit, output_error_untrimmed (specification)
+     - i_vin_ua
+     - 0.3669 uA
+     - at most 5, sleep_current (project)
+     - met
+   * - sleep
+     - fast_slow_passives
+     - iref_ua
+     - 5.266 uA
+     - no limit, sleep_iref (project)
      - reported
-   * - offset
+   * - sleep
+     - fast_slow_passives
+     - vout_mv
+     - 0.02033 mV
+     - at most 50, sleep_vout (project)
+     - met
+   * - sleep
+     - fast_slow_passives
+     - i_vin_ua
+     - 0.3669 uA
+     - sleep_current_typical (project)
+     - not judged, the row holds at tt alone
+   * - sleep
      - fast_slow_passives
      - others
-     - range_low_mv -14.81 to -14.35, range_high_mv 13.71 to 14.21, lsb_mv 0.4453 to 0.4607
+     - i_vin 3.669e-07, i_ref 5.266e-06, vout_up 2.033e-05, vout_ramp 0.0655, vout_ramp_mv 65.5
+     - no row
+     - reported
+   * - dvdd_absent
+     - slow_hot
+     - vout_mv
+     - 0.002938 mV
+     - at most 50, dvdd_absent_vout (project)
+     - met
+   * - dvdd_absent
+     - slow_hot
+     - others
+     - i_vin 1.278e-06, i_ref 5.145e-06, vout_up 2.938e-06, vout_ramp 0.08234, i_vin_ua 1.278, iref_ua 5.145, vout_ramp_mv 82.34
+     - no row
+     - reported
+   * - dvdd_absent
+     - fast_cold
+     - vout_mv
+     - 0.0005456 mV
+     - at most 50, dvdd_absent_vout (project)
+     - met
+   * - dvdd_absent
+     - fast_cold
+     - others
+     - i_vin 2.3e-06, i_ref 5.263e-06, vout_up 5.456e-07, vout_ramp 0.0459, i_vin_ua 2.3, iref_ua 5.263, vout_ramp_mv 45.9
+     - no row
+     - reported
+   * - dvdd_absent
+     - fast_hot_low
+     - vout_mv
+     - 0.01701 mV
+     - at most 50, dvdd_absent_vout (project)
+     - met
+   * - dvdd_absent
+     - fast_hot_low
+     - others
+     - i_vin 1.582e-06, i_ref 5.157e-06, vout_up 1.701e-05, vout_ramp 0.05938, i_vin_ua 1.582, iref_ua 5.157, vout_ramp_mv 59.38
+     - no row
+     - reported
+   * - dvdd_absent
+     - slow_fast_passives
+     - vout_mv
+     - 5.588e-09 mV
+     - at most 50, dvdd_absent_vout (project)
+     - met
+   * - dvdd_absent
+     - slow_fast_passives
+     - others
+     - i_vin 1.592e-06, i_ref 5.142e-06, vout_up 5.588e-12, vout_ramp 0.05654, i_vin_ua 1.592, iref_ua 5.142, vout_ramp_mv 56.54
+     - no row
+     - reported
+   * - dvdd_absent
+     - fast_slow_passives
+     - vout_mv
+     - 0.02033 mV
+     - at most 50, dvdd_absent_vout (project)
+     - met
+   * - dvdd_absent
+     - fast_slow_passives
+     - others
+     - i_vin 1.873e-06, i_ref 5.266e-06, vout_up 2.033e-05, vout_ramp 0.06783, i_vin_ua 1.873, iref_ua 5.266, vout_ramp_mv 67.83
+     - no row
+     - reported
+   * - wake
+     - slow_hot
+     - t_wake_us
+     - 4.961 us
+     - at most 8, wake_time (project)
+     - met
+   * - wake
+     - slow_hot
+     - vout_peak_v
+     - 1.222 V
+     - at most 1.32, wake_peak (project)
+     - met
+   * - wake
+     - slow_hot
+     - error_mv
+     - 0.299 mV
+     - at least -4, at most 4, wake_error (project)
+     - met
+   * - wake
+     - slow_hot
+     - code_change
+     - 0
+     - at least 0, at most 0, wake_code_change (project)
+     - met
+   * - wake
+     - slow_hot
+     - vout_done_pct
+     - 99.91 %
+     - at least 99, wake_done_vout (project)
+     - met
+   * - wake
+     - slow_hot
+     - others
+     - code 30, c5 2.681e-07, c4 1.08, c3 1.08, c2 1.08, c1 1.08, c0 2.555e-07, vout_final 1.2, vref_final 1.2, t_done_wake 3.025e-05, vout_done 1.199, code_before 30
+     - no row
+     - reported
+   * - wake
+     - fast_cold
+     - t_wake_us
+     - 4.754 us
+     - at most 8, wake_time (project)
+     - met
+   * - wake
+     - fast_cold
+     - vout_peak_v
+     - 1.248 V
+     - at most 1.32, wake_peak (project)
+     - met
+   * - wake
+     - fast_cold
+     - error_mv
+     - 0.005 mV
+     - at least -4, at most 4, wake_error (project)
+     - met
+   * - wake
+     - fast_cold
+     - code_change
+     - 0
+     - at least 0, at most 0, wake_code_change (project)
+     - met
+   * - wake
+     - fast_cold
+     - vout_done_pct
+     - 100 %
+     - at least 99, wake_done_vout (project)
+     - met
+   * - wake
+     - fast_cold
+     - others
+     - code 30, c5 8.875e-08, c4 1.32, c3 1.32, c2 1.32, c1 1.32, c0 5.869e-08, vout_final 1.2, vref_final 1.2, t_done_wake 3.025e-05, vout_done 1.2, code_before 30
+     - no row
+     - reported
+   * - wake
+     - fast_hot_low
+     - t_wake_us
+     - 4.766 us
+     - at most 8, wake_time (project)
+     - met
+   * - wake
+     - fast_hot_low
+     - vout_peak_v
+     - 1.214 V
+     - at most 1.32, wake_peak (project)
+     - met
+   * - wake
+     - fast_hot_low
+     - error_mv
+     - 0.143 mV
+     - at least -4, at most 4, wake_error (project)
+     - met
+   * - wake
+     - fast_hot_low
+     - code_change
+     - 0
+     - at least 0, at most 0, wake_code_change (project)
+     - met
+   * - wake
+     - fast_hot_low
+     - vout_done_pct
+     - 100 %
+     - at least 99, wake_done_vout (project)
+     - met
+   * - wake
+     - fast_hot_low
+     - others
+     - code 29, c5 9.446e-06, c4 1.08, c3 1.08, c2 1.08, c1 9.446e-06, c0 1.08, vout_final 1.2, vref_final 1.2, t_done_wake 3.025e-05, vout_done 1.2, code_before 29
+     - no row
+     - reported
+   * - wake
+     - slow_fast_passives
+     - t_wake_us
+     - 4.817 us
+     - at most 8, wake_time (project)
+     - met
+   * - wake
+     - slow_fast_passives
+     - vout_peak_v
+     - 1.21 V
+     - at most 1.32, wake_peak (project)
+     - met
+   * - wake
+     - slow_fast_passives
+     - error_mv
+     - 0.059 mV
+     - at least -4, at most 4, wake_error (project)
+     - met
+   * - wake
+     - slow_fast_passives
+     - code_change
+     - 0
+     - at least 0, at most 0, wake_code_change (project)
+     - met
+   * - wake
+     - slow_fast_passives
+     - vout_done_pct
+     - 100 %
+     - at least 99, wake_done_vout (project)
+     - met
+   * - wake
+     - slow_fast_passives
+     - others
+     - code 30, c5 6.198e-08, c4 1.08, c3 1.08, c2 1.08, c1 1.08, c0 9.371e-09, vout_final 1.2, vref_final 1.2, t_done_wake 3.025e-05, vout_done 1.2, code_before 30
+     - no row
+     - reported
+   * - wake
+     - fast_slow_passives
+     - t_wake_us
+     - 4.882 us
+     - at most 8, wake_time (project)
+     - met
+   * - wake
+     - fast_slow_passives
+     - vout_peak_v
+     - 1.31 V
+     - at most 1.32, wake_peak (project)
+     - met
+   * - wake
+     - fast_slow_passives
+     - error_mv
+     - 0.181 mV
+     - at least -4, at most 4, wake_error (project)
+     - met
+   * - wake
+     - fast_slow_passives
+     - code_change
+     - 0
+     - at least 0, at most 0, wake_code_change (project)
+     - met
+   * - wake
+     - fast_slow_passives
+     - vout_done_pct
+     - 99.96 %
+     - at least 99, wake_done_vout (project)
+     - met
+   * - wake
+     - fast_slow_passives
+     - others
+     - code 29, c5 9.04e-06, c4 1.32, c3 1.32, c2 1.32, c1 9.039e-06, c0 1.32, vout_final 1.2, vref_final 1.2, t_done_wake 3.025e-05, vout_done 1.2, code_before 29
+     - no row
+     - reported
+   * - wake_low_vin
+     - slow_hot
+     - vout_low_mv
+     - 0.003315 mV
+     - at most 50, wake_low_vin_vout (project)
+     - met
+   * - wake_low_vin
+     - slow_hot
+     - error_mv
+     - 0.297 mV
+     - at least -4, at most 4, wake_low_vin_error (project)
+     - met
+   * - wake_low_vin
+     - slow_hot
+     - others
+     - vout_low 3.315e-06, code 30, c5 2.681e-07, c4 1.08, c3 1.08, c2 1.08, c1 1.08, c0 2.555e-07, vout_final 1.2, vref_final 1.2, t_done_wake 3.775e-05, vout_done 1.199, vout_peak_v 1.222, code_before 30, code_change 0, t_wake_us 12.46, vout_done_pct 99.91
+     - no row
+     - reported
+   * - wake_low_vin
+     - fast_cold
+     - vout_low_mv
+     - 2.021e-05 mV
+     - at most 50, wake_low_vin_vout (project)
+     - met
+   * - wake_low_vin
+     - fast_cold
+     - error_mv
+     - 0.004 mV
+     - at least -4, at most 4, wake_low_vin_error (project)
+     - met
+   * - wake_low_vin
+     - fast_cold
+     - others
+     - vout_low 2.021e-08, code 30, c5 8.875e-08, c4 1.32, c3 1.32, c2 1.32, c1 1.32, c0 5.869e-08, vout_final 1.2, vref_final 1.2, t_done_wake 3.725e-05, vout_done 1.2, vout_peak_v 1.248, code_before 30, code_change 0, t_wake_us 11.75, vout_done_pct 100
+     - no row
+     - reported
+   * - wake_low_vin
+     - fast_hot_low
+     - vout_low_mv
+     - 0.01833 mV
+     - at most 50, wake_low_vin_vout (project)
+     - met
+   * - wake_low_vin
+     - fast_hot_low
+     - error_mv
+     - 0.143 mV
+     - at least -4, at most 4, wake_low_vin_error (project)
+     - met
+   * - wake_low_vin
+     - fast_hot_low
+     - others
+     - vout_low 1.833e-05, code 29, c5 9.446e-06, c4 1.08, c3 1.08, c2 1.08, c1 9.446e-06, c0 1.08, vout_final 1.2, vref_final 1.2, t_done_wake 3.775e-05, vout_done 1.2, vout_peak_v 1.214, code_before 29, code_change 0, t_wake_us 12.27, vout_done_pct 100
+     - no row
+     - reported
+   * - wake_low_vin
+     - slow_fast_passives
+     - vout_low_mv
+     - 1.06e-05 mV
+     - at most 50, wake_low_vin_vout (project)
+     - met
+   * - wake_low_vin
+     - slow_fast_passives
+     - error_mv
+     - 0.058 mV
+     - at least -4, at most 4, wake_low_vin_error (project)
+     - met
+   * - wake_low_vin
+     - slow_fast_passives
+     - others
+     - vout_low 1.06e-08, code 30, c5 6.198e-08, c4 1.08, c3 1.08, c2 1.08, c1 1.08, c0 9.371e-09, vout_final 1.2, vref_final 1.2, t_done_wake 3.775e-05, vout_done 1.2, vout_peak_v 1.21, code_before 30, code_change 0, t_wake_us 12.32, vout_done_pct 100
+     - no row
+     - reported
+   * - wake_low_vin
+     - fast_slow_passives
+     - vout_low_mv
+     - 0.01833 mV
+     - at most 50, wake_low_vin_vout (project)
+     - met
+   * - wake_low_vin
+     - fast_slow_passives
+     - error_mv
+     - 0.181 mV
+     - at least -4, at most 4, wake_low_vin_error (project)
+     - met
+   * - wake_low_vin
+     - fast_slow_passives
+     - others
+     - vout_low 1.833e-05, code 29, c5 9.04e-06, c4 1.32, c3 1.32, c2 1.32, c1 9.039e-06, c0 1.32, vout_final 1.2, vref_final 1.2, t_done_wake 3.725e-05, vout_done 1.2, vout_peak_v 1.31, code_before 29, code_change 0, t_wake_us 11.89, vout_done_pct 99.96
+     - no row
+     - reported
+   * - dvdd_loss
+     - slow_hot
+     - gate_held_us
+     - 0.8308 us
+     - at most 2, dvdd_loss_gate (project)
+     - met
+   * - dvdd_loss
+     - slow_hot
+     - vout_peak_v
+     - 1.202 V
+     - at most 1.32, dvdd_loss_peak (project)
+     - met
+   * - dvdd_loss
+     - slow_hot
+     - error_mv
+     - 0.298 mV
+     - at least -4, at most 4, dvdd_loss_error (project)
+     - met
+   * - dvdd_loss
+     - slow_hot
+     - others
+     - t_held 9.831e-06, vout_end 1.2, vref_end 1.2, t_recal 3.175e-05, recal_us 15.75, code 30
+     - no row
+     - reported
+   * - dvdd_loss
+     - fast_cold
+     - gate_held_us
+     - 0.3775 us
+     - at most 2, dvdd_loss_gate (project)
+     - met
+   * - dvdd_loss
+     - fast_cold
+     - vout_peak_v
+     - 1.201 V
+     - at most 1.32, dvdd_loss_peak (project)
+     - met
+   * - dvdd_loss
+     - fast_cold
+     - error_mv
+     - 0.005 mV
+     - at least -4, at most 4, dvdd_loss_error (project)
+     - met
+   * - dvdd_loss
+     - fast_cold
+     - others
+     - t_held 9.378e-06, vout_end 1.2, vref_end 1.2, t_recal 3.025e-05, recal_us 14.25, code 30
+     - no row
+     - reported
+   * - dvdd_loss
+     - fast_hot_low
+     - gate_held_us
+     - 0.3845 us
+     - at most 2, dvdd_loss_gate (project)
+     - met
+   * - dvdd_loss
+     - fast_hot_low
+     - vout_peak_v
+     - 1.201 V
+     - at most 1.32, dvdd_loss_peak (project)
+     - met
+   * - dvdd_loss
+     - fast_hot_low
+     - error_mv
+     - 0.143 mV
+     - at least -4, at most 4, dvdd_loss_error (project)
+     - met
+   * - dvdd_loss
+     - fast_hot_low
+     - others
+     - t_held 9.384e-06, vout_end 1.2, vref_end 1.2, t_recal 3.025e-05, recal_us 14.25, code 29
+     - no row
+     - reported
+   * - dvdd_loss
+     - slow_fast_passives
+     - gate_held_us
+     - 0.9186 us
+     - at most 2, dvdd_loss_gate (project)
+     - met
+   * - dvdd_loss
+     - slow_fast_passives
+     - vout_peak_v
+     - 1.202 V
+     - at most 1.32, dvdd_loss_peak (project)
+     - met
+   * - dvdd_loss
+     - slow_fast_passives
+     - error_mv
+     - 0.059 mV
+     - at least -4, at most 4, dvdd_loss_error (project)
+     - met
+   * - dvdd_loss
+     - slow_fast_passives
+     - others
+     - t_held 9.919e-06, vout_end 1.2, vref_end 1.2, t_recal 3.025e-05, recal_us 14.25, code 30
+     - no row
+     - reported
+   * - dvdd_loss
+     - fast_slow_passives
+     - gate_held_us
+     - 0.3884 us
+     - at most 2, dvdd_loss_gate (project)
+     - met
+   * - dvdd_loss
+     - fast_slow_passives
+     - vout_peak_v
+     - 1.202 V
+     - at most 1.32, dvdd_loss_peak (project)
+     - met
+   * - dvdd_loss
+     - fast_slow_passives
+     - error_mv
+     - 0.181 mV
+     - at least -4, at most 4, dvdd_loss_error (project)
+     - met
+   * - dvdd_loss
+     - fast_slow_passives
+     - others
+     - t_held 9.388e-06, vout_end 1.2, vref_end 1.2, t_recal 3.125e-05, recal_us 15.25, code 29
      - no row
      - reported
    * - stability
@@ -860,7 +1486,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - load_step
      - fast_hot_low
      - others
-     - vbefore 1.203, vmin 1.11, vmax 1.294, vafter 1.203, overshoot_mv 91.45
+     - vbefore 1.203, vmin 1.11, vmax 1.294, vafter 1.203, overshoot_mv 91.44
      - no row
      - reported
    * - load_step
@@ -1067,6 +1693,126 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - cold_code 34 to 35, hot_code 34
      - no row
      - reported
+   * - noise
+     - slow_hot
+     - noise_uvrms
+     - 102.7 uV
+     - no limit, output_noise (project)
+     - reported
+   * - noise
+     - slow_hot
+     - rppd_silent
+     - 0
+     - at most 0, noise_rppd_silent (project)
+     - met
+   * - noise
+     - slow_hot
+     - negative_noise
+     - 0
+     - at most 0, noise_negative (project)
+     - met
+   * - noise
+     - slow_hot
+     - others
+     - reference_uvrms 37.48, rppd_count 7, rppd_shorted 2
+     - no row
+     - reported
+   * - noise
+     - fast_cold
+     - noise_uvrms
+     - 85.51 uV
+     - no limit, output_noise (project)
+     - reported
+   * - noise
+     - fast_cold
+     - rppd_silent
+     - 0
+     - at most 0, noise_rppd_silent (project)
+     - met
+   * - noise
+     - fast_cold
+     - negative_noise
+     - 0
+     - at most 0, noise_negative (project)
+     - met
+   * - noise
+     - fast_cold
+     - others
+     - reference_uvrms 37.22, rppd_count 7, rppd_shorted 2
+     - no row
+     - reported
+   * - noise
+     - fast_hot_low
+     - noise_uvrms
+     - 100.2 uV
+     - no limit, output_noise (project)
+     - reported
+   * - noise
+     - fast_hot_low
+     - rppd_silent
+     - 0
+     - at most 0, noise_rppd_silent (project)
+     - met
+   * - noise
+     - fast_hot_low
+     - negative_noise
+     - 0
+     - at most 0, noise_negative (project)
+     - met
+   * - noise
+     - fast_hot_low
+     - others
+     - reference_uvrms 38.85, rppd_count 7, rppd_shorted 2
+     - no row
+     - reported
+   * - noise
+     - slow_fast_passives
+     - noise_uvrms
+     - 84.72 uV
+     - no limit, output_noise (project)
+     - reported
+   * - noise
+     - slow_fast_passives
+     - rppd_silent
+     - 0
+     - at most 0, noise_rppd_silent (project)
+     - met
+   * - noise
+     - slow_fast_passives
+     - negative_noise
+     - 0
+     - at most 0, noise_negative (project)
+     - met
+   * - noise
+     - slow_fast_passives
+     - others
+     - reference_uvrms 34.67, rppd_count 7, rppd_shorted 2
+     - no row
+     - reported
+   * - noise
+     - fast_slow_passives
+     - noise_uvrms
+     - 102.7 uV
+     - no limit, output_noise (project)
+     - reported
+   * - noise
+     - fast_slow_passives
+     - rppd_silent
+     - 0
+     - at most 0, noise_rppd_silent (project)
+     - met
+   * - noise
+     - fast_slow_passives
+     - negative_noise
+     - 0
+     - at most 0, noise_negative (project)
+     - met
+   * - noise
+     - fast_slow_passives
+     - others
+     - reference_uvrms 39.99, rppd_count 7, rppd_shorted 2
+     - no row
+     - reported
    * - bias
      - slow_hot
      - others
@@ -1100,31 +1846,91 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - vin_monitor
      - slow_hot
      - others
-     - t_rise 6.376e-05, t_fall 0.000149, t_fast 0.0002224, trip_rise_v 2.296, trip_fall_v 2.194, trip_fast_v 2.368, supply 1.86e-06, ok_final 2.5, vin_final 2.5, hysteresis_mv 101.3, iq_ua 1.86, glitch 0, ok_at_supply 1
+     - t_rise 6.397e-05, t_fall 0.0001486, t_fast 0.0002223, trip_rise_v 2.303, trip_fall_v 2.209, trip_fast_v 2.333, supply 2.731e-06, ok_final 2.5, vin_final 2.5, hysteresis_mv 94.22, iq_ua 2.731, glitch 0, ok_at_supply 1
      - no row
      - reported
    * - vin_monitor
      - fast_cold
      - others
-     - t_rise 6.381e-05, t_fall 0.0001489, t_fast 0.0002224, trip_rise_v 2.297, trip_fall_v 2.198, trip_fast_v 2.393, supply 2.131e-06, ok_final 3.6, vin_final 3.6, hysteresis_mv 99.06, iq_ua 2.131, glitch 0, ok_at_supply 1
+     - t_rise 6.39e-05, t_fall 0.0001486, t_fast 0.0002223, trip_rise_v 2.301, trip_fall_v 2.209, trip_fast_v 2.346, supply 3.226e-06, ok_final 3.6, vin_final 3.6, hysteresis_mv 91.68, iq_ua 3.226, glitch 0, ok_at_supply 1
      - no row
      - reported
    * - vin_monitor
      - fast_hot_low
      - others
-     - t_rise 6.379e-05, t_fall 0.000149, t_fast 0.0002224, trip_rise_v 2.296, trip_fall_v 2.195, trip_fast_v 2.402, supply 2.111e-06, ok_final 2.5, vin_final 2.5, hysteresis_mv 101.2, iq_ua 2.111, glitch 0, ok_at_supply 1
+     - t_rise 6.395e-05, t_fall 0.0001486, t_fast 0.0002223, trip_rise_v 2.302, trip_fall_v 2.209, trip_fast_v 2.347, supply 3.177e-06, ok_final 2.5, vin_final 2.5, hysteresis_mv 93.63, iq_ua 3.177, glitch 0, ok_at_supply 1
      - no row
      - reported
    * - vin_monitor
      - slow_fast_passives
      - others
-     - t_rise 6.379e-05, t_fall 0.000149, t_fast 0.0002224, trip_rise_v 2.296, trip_fall_v 2.197, trip_fast_v 2.393, supply 2.067e-06, ok_final 2.5, vin_final 2.5, hysteresis_mv 99.8, iq_ua 2.067, glitch 0, ok_at_supply 1
+     - t_rise 6.397e-05, t_fall 0.0001486, t_fast 0.0002224, trip_rise_v 2.303, trip_fall_v 2.21, trip_fast_v 2.359, supply 3.159e-06, ok_final 2.5, vin_final 2.5, hysteresis_mv 92.6, iq_ua 3.159, glitch 0, ok_at_supply 1
      - no row
      - reported
    * - vin_monitor
      - fast_slow_passives
      - others
-     - t_rise 6.375e-05, t_fall 0.000149, t_fast 0.0002224, trip_rise_v 2.295, trip_fall_v 2.195, trip_fast_v 2.365, supply 1.912e-06, ok_final 3.6, vin_final 3.6, hysteresis_mv 99.72, iq_ua 1.912, glitch 0, ok_at_supply 1
+     - t_rise 6.388e-05, t_fall 0.0001487, t_fast 0.0002223, trip_rise_v 2.3, trip_fall_v 2.207, trip_fast_v 2.319, supply 2.786e-06, ok_final 3.6, vin_final 3.6, hysteresis_mv 92.54, iq_ua 2.786, glitch 0, ok_at_supply 1
+     - no row
+     - reported
+   * - vin_ok_stretch
+     - slow_hot
+     - others
+     - low_short 4.403e-06, low_mid 4.403e-06, low_long 4.403e-06, delay_long 1.403e-06, i_high 4.519e-11, sleep_peak_v 2.423e-08, wake_delay 8.965e-10, powerup_peak_v 0.07394, low_short_us 4.403, low_mid_us 4.403, low_long_us 4.403, delay_long_us 1.403, wake_delay_us 0.0008965, i_static_na 0.04519
+     - no row
+     - reported
+   * - vin_ok_stretch
+     - fast_cold
+     - others
+     - low_short 1.132e-06, low_mid 1.132e-06, low_long 3e-06, delay_long 3.185e-10, i_high 1.395e-11, sleep_peak_v 3.846e-09, wake_delay 3.186e-10, powerup_peak_v 0.0551, low_short_us 1.132, low_mid_us 1.132, low_long_us 3, delay_long_us 0.0003185, wake_delay_us 0.0003186, i_static_na 0.01395
+     - no row
+     - reported
+   * - vin_ok_stretch
+     - fast_hot_low
+     - others
+     - low_short 2.835e-06, low_mid 2.835e-06, low_long 3e-06, delay_long 6.836e-10, i_high 4.259e-10, sleep_peak_v 1.782e-07, wake_delay 6.614e-10, powerup_peak_v 0.04383, low_short_us 2.835, low_mid_us 2.835, low_long_us 3, delay_long_us 0.0006836, wake_delay_us 0.0006614, i_static_na 0.4259
+     - no row
+     - reported
+   * - vin_ok_stretch
+     - slow_fast_passives
+     - others
+     - low_short 2.592e-06, low_mid 2.592e-06, low_long 3e-06, delay_long 6.055e-10, i_high 4.023e-12, sleep_peak_v 7.099e-11, wake_delay 6.036e-10, powerup_peak_v 0.07942, low_short_us 2.592, low_mid_us 2.592, low_long_us 3, delay_long_us 0.0006055, wake_delay_us 0.0006036, i_static_na 0.004023
+     - no row
+     - reported
+   * - vin_ok_stretch
+     - fast_slow_passives
+     - others
+     - low_short 2.194e-06, low_mid 2.194e-06, low_long 3e-06, delay_long 4.742e-10, i_high 6.441e-10, sleep_peak_v 1.961e-07, wake_delay 4.716e-10, powerup_peak_v 0.04778, low_short_us 2.194, low_mid_us 2.194, low_long_us 3, delay_long_us 0.0004742, wake_delay_us 0.0004716, i_static_na 0.6441
+     - no row
+     - reported
+   * - dvdd_detector
+     - slow_hot
+     - others
+     - t_set 4.738e-07, t_release 4.249e-06, t_trip 9.051e-05, trip_v 0.5308, t_trip_rise 0.0001622, trip_rise_v 0.5804, i_present 3.704e-09, i_absent 3.587e-10, low_v 2.412e-08, powerup_peak_v 0.1006, t_set_us 0.4738, t_release_us 4.249, i_static_na 3.704, i_absent_na 0.3587, flag_vin_v 0.8281
+     - no row
+     - reported
+   * - dvdd_detector
+     - fast_cold
+     - others
+     - t_set 1.275e-08, t_release 2.573e-06, t_trip 8.418e-05, trip_v 0.7882, t_trip_rise 0.0001665, trip_rise_v 0.8029, i_present 1.667e-07, i_absent 2.096e-10, low_v 3.731e-09, powerup_peak_v 0.1225, t_set_us 0.01275, t_release_us 2.573, i_static_na 166.7, i_absent_na 0.2096, flag_vin_v 0.7824
+     - no row
+     - reported
+   * - dvdd_detector
+     - fast_hot_low
+     - others
+     - t_set 3.413e-07, t_release 2.753e-06, t_trip 9.132e-05, trip_v 0.5163, t_trip_rise 0.0001602, trip_rise_v 0.5441, i_present 1.583e-08, i_absent 5.479e-10, low_v 1.781e-07, powerup_peak_v 0.07712, t_set_us 0.3413, t_release_us 2.753, i_static_na 15.83, i_absent_na 0.5479, flag_vin_v 0.6503
+     - no row
+     - reported
+   * - dvdd_detector
+     - slow_fast_passives
+     - others
+     - t_set 5.633e-07, t_release 2.896e-06, t_trip 8.83e-05, trip_v 0.5706, t_trip_rise 0.000167, trip_rise_v 0.6665, i_present 2.18e-11, i_absent 1.769e-10, low_v 3.613e-12, powerup_peak_v 0.1436, t_set_us 0.5633, t_release_us 2.896, i_static_na 0.0218, i_absent_na 0.1769, flag_vin_v 0.9317
+     - no row
+     - reported
+   * - dvdd_detector
+     - fast_slow_passives
+     - others
+     - t_set 1.042e-07, t_release 3.908e-06, t_trip 8.856e-05, trip_v 0.6919, t_trip_rise 0.0001622, trip_rise_v 0.708, i_present 1.839e-07, i_absent 6.958e-10, low_v 1.96e-07, powerup_peak_v 0.07592, t_set_us 0.1042, t_release_us 3.908, i_static_na 183.9, i_absent_na 0.6958, flag_vin_v 0.7033
      - no row
      - reported
    * - comparator
@@ -1155,6 +1961,36 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - fast_slow_passives
      - others
      - delay_rise 2.255e-09, delay_fall 2.258e-09, inp_before 2.396, inp_max 2.44, inp_min 2.386, idle -1.359e-09, offset_mv 5.898, offset_static_mv 12.15, delay_ns 2.258, kick_mv 43.43, iq_na 1.359, cin_reset_ff 3.768, cin_eval_ff 9.773, max_hv_volts 3.697
+     - no row
+     - reported
+   * - comparator_offset
+     - slow_hot
+     - others
+     - offset_mv 5
+     - no row
+     - reported
+   * - comparator_offset
+     - fast_cold
+     - others
+     - offset_mv 5
+     - no row
+     - reported
+   * - comparator_offset
+     - fast_hot_low
+     - others
+     - offset_mv 5
+     - no row
+     - reported
+   * - comparator_offset
+     - slow_fast_passives
+     - others
+     - offset_mv 5
+     - no row
+     - reported
+   * - comparator_offset
+     - fast_slow_passives
+     - others
+     - offset_mv 5
      - no row
      - reported
    * - level_shifters
@@ -1277,3 +2113,93 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - load_pf 99.91
      - no row
      - reported
+   * - plot_loop_gain
+     - slow_hot
+     - others
+     - ugf_hz 3.852e+06, phase_ugf -83.33, pm_deg 96.67, gain_margin_db 15.38
+     - no row
+     - reported
+   * - plot_loop_gain
+     - fast_cold
+     - others
+     - ugf_hz 6.621e+06, phase_ugf -96.83, pm_deg 83.17, gain_margin_db 14.46
+     - no row
+     - reported
+   * - plot_loop_gain
+     - fast_hot_low
+     - others
+     - ugf_hz 4.03e+06, phase_ugf -89.83, pm_deg 90.17, gain_margin_db 15.79
+     - no row
+     - reported
+   * - plot_loop_gain
+     - slow_fast_passives
+     - others
+     - ugf_hz 5.381e+06, phase_ugf -90.79, pm_deg 89.21, gain_margin_db 14.71
+     - no row
+     - reported
+   * - plot_loop_gain
+     - fast_slow_passives
+     - others
+     - ugf_hz 4.852e+06, phase_ugf -89.4, pm_deg 90.6, gain_margin_db 15.18
+     - no row
+     - reported
+   * - plot_psrr
+     - slow_hot
+     - 
+     - 
+     - 
+     - MISSED: did not run (plot_psrr slow_hot: no line 'name = number' was printed)
+   * - plot_psrr
+     - fast_cold
+     - 
+     - 
+     - 
+     - MISSED: did not run (plot_psrr fast_cold: no line 'name = number' was printed)
+   * - plot_psrr
+     - fast_hot_low
+     - 
+     - 
+     - 
+     - MISSED: did not run (plot_psrr fast_hot_low: no line 'name = number' was printed)
+   * - plot_psrr
+     - slow_fast_passives
+     - 
+     - 
+     - 
+     - MISSED: did not run (plot_psrr slow_fast_passives: no line 'name = number' was printed)
+   * - plot_psrr
+     - fast_slow_passives
+     - 
+     - 
+     - 
+     - MISSED: did not run (plot_psrr fast_slow_passives: no line 'name = number' was printed)
+   * - plot_load_step
+     - slow_hot
+     - 
+     - 
+     - 
+     - MISSED: did not run (plot_load_step slow_hot: no line 'name = number' was printed)
+   * - plot_load_step
+     - fast_cold
+     - 
+     - 
+     - 
+     - MISSED: did not run (plot_load_step fast_cold: no line 'name = number' was printed)
+   * - plot_load_step
+     - fast_hot_low
+     - 
+     - 
+     - 
+     - MISSED: did not run (plot_load_step fast_hot_low: no line 'name = number' was printed)
+   * - plot_load_step
+     - slow_fast_passives
+     - 
+     - 
+     - 
+     - MISSED: did not run (plot_load_step slow_fast_passives: no line 'name = number' was printed)
+   * - plot_load_step
+     - fast_slow_passives
+     - 
+     - 
+     - 
+     - MISSED: did not run (plot_load_step fast_slow_passives: no line 'name = number' was printed)

@@ -207,9 +207,12 @@ column says what the design's own runs show.
      - With DVDD lost while regulating, a cross-coupled level shifter keeps its last state, so hold stays released
        and the code switches open, an error of about 32 LSB.
      - moderate
-     - Not built. A DVDD-present detector in the VIN domain belongs with the power-down state, and both stand in
-       signoff/pending.
-     - signoff/pending
+     - Built with the power-down state. dvdd_detector, biased from VIN alone, sets dvdd_lost_hv once DVDD falls
+       below about 0.7 V. It holds the pass gate through the hold NOR, turns the bias off, and reaches the logic as
+       dvdd_lost once DVDD is back, which forgets the trim. With DVDD falling to 0 V in 1 us while regulating, the
+       pass gate is within 0.1 V of VIN 0.40 to 0.95 us after the fall starts, VOUT peaks at 1.2024 V or less, and
+       the calibration after DVDD returns ends within 0.244 mV.
+     - dvdd_loss bench at tt, slow and fast (rows dvdd_loss_gate, dvdd_loss_peak and dvdd_loss_error)
    * - C3
      - The loop does not cross at gm1/(2 pi Cc): above the nulling zero the Miller branch is resistive, and at 10 mA
        the crossover lies between 4.5 and 18 MHz with the loop gain near 0 dB over a decade.
@@ -246,3 +249,110 @@ column says what the design's own runs show.
      - Over the 60 runs of the calibration bench the error after trim is -0.45 to +0.54 mV, inside the plan's
        ±0.75 mV.
      - calibration bench (rows output_error_trimmed and its stretch row)
+
+Review of the second landing
+----------------------------
+
+The drawn core, the model, the flow and the datasheet were read and run again on a clean clone, with more corners,
+seeds and stress cases than CI runs. Only M1 is repaired so far. The rest stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A VIN dip to 2.0 V and back, 1 us each way, during the search gives a monitor low of about 0.4 us. The logic
+       read the raw vin_ok_hv, so its synchroniser saw the trip only at some clock phases, and the search could go
+       on through the disturbance and end a code away with done asserted.
+     - serious
+     - vin_ok_stretch, between the monitor and the logic's level shifter, makes every low of vin_ok_hv at least
+       1.78 to 3.18 us long at the three corners (vin_ok_stretch block bench), so the logic always sees a trip.
+       Its timer runs from VIN, so a low that starts at power-up, or in a sleep longer than about 3 us, has run out
+       before the bias returns and delays neither the first calibration nor such a wake. With the dip at three clock phases during the
+       bit-4 trial on the planted code-16 die, every search restarts (8 or 9 strobes) and ends on 16 within
+       0.017 mV. With the stretcher bypassed the search misses the dip at one phase and ends on 15.
+     - dip_in_search bench at tt, three phases (rows dip_error, dip_code and dip_restarted); planted fault
+       stretcher_bypassed
+   * - M2
+     - The model's systematic term and calibration gain are fitted to each die's own balance during hold, so
+       model_agreement compares a search of operating points with the transient search of the same die.
+     - serious
+     - Not yet repaired.
+     - signoff/pending (model_predicts)
+   * - M3
+     - The datasheet says that no node is driven above VIN, and reports 3.86 to 3.93 V across two terminals of an
+       hv device with VIN at 3.6 V.
+     - minor
+     - Not yet repaired.
+     - signoff/pending (rail_excursion)
+   * - M4
+     - The calibration bench reads its error 1.2 to 2.2 us after the release, and no row shows VOUT settled there.
+     - minor
+     - Not yet repaired.
+     - signoff/pending (calibration_settled)
+   * - M5
+     - The offset bench stops with 'timestep too small' at one crossing and on 2 of 100 seeds at tt, and chooses its
+       Newton options by the value of DVDD.
+     - moderate
+     - Not yet repaired.
+     - signoff/pending (offset_convergence, crossings_model)
+
+Review of the power-down plan
+-----------------------------
+
+The power-down plan was read once before any of it was built, by one reviewer who had the specification, the plan
+and the built circuit. The plan was changed as each fix says, and the last column names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The wake sampled vin_ok once, 3 us after the bias turned on, from a monitor whose divider settles with a
+       time constant near 1.9 us, so a wake at 2.5 V could read VIN low, or one at 2.1 V read it good.
+     - serious
+     - The divider is opened at its top by pd, with its capacitors left on the tap, so the tap rests at ground in
+       sleep and every early reading is a low. The wake waits in WAKE for the synchronised vin_ok after its six
+       settle cycles. The divider closes as soon as pd falls, and its resistors were halved, so that the tap
+       crosses in time at 2.5 V (doc/failures.rst, Monitor start at a wake). A low VIN in sleep keeps the trim.
+     - wake bench at tt, slow and fast; wake_low_vin bench (VIN at 2.1 V through the wake, rows
+       wake_low_vin_vout and wake_low_vin_error)
+   * - P2
+     - The monitor's slow VIN-domain release (up to 5.7 us) also held the pass gate after every wake, with done
+       high while VOUT was near 0 V.
+     - serious
+     - While the logic holds, a stack of two NMOS gated by vin_ok_hv and the logic's hold discharges vin_low_rc at
+       once, so the slow release acts only when the logic is not holding. done rises two clock edges after the
+       release, once VOUT is within 1%.
+     - wake bench (rows wake_time and wake_done_vout)
+   * - P3
+     - With DVDD lost, or VIN up before DVDD, at 3.6 V and 105 C with no load, the pass device's leakage charges
+       100 pF past 1.32 V, and a switch driven through a level shifter could default to off.
+     - serious if it occurs
+     - pass_stage holds an output switch driven by hold_hv in the VIN domain, on whenever the pass gate is held.
+       With DVDD absent both the hold shifter's default and the DVDD detector assert hold.
+     - dvdd_absent bench at fast (row dvdd_absent_vout); sleep bench (row sleep_vout)
+   * - P4
+     - A DVDD dip too short for the detector can upset the kept code, and the wake would trust it.
+     - moderate
+     - The logic keeps the complement of the code as a check word and runs the whole search at a wake whose code
+       fails the check. The detector's flag forgets the trim.
+     - logic bench: a bit of the code or of the check word flipped in sleep, and dvdd_lost while regulating, in
+       sleep and in the wake, each force a search (row logic_bench)
+   * - P5
+     - The bias block's input diode is never switched, so IREF (5 uA) keeps flowing in sleep, five times the 1 uA
+       target of the VIN current.
+     - moderate
+     - The sleep bench feeds IREF ahead of the ammeter in the vin pin and prints it apart. The datasheet states it
+       and that the integrator may gate it in sleep.
+     - sleep bench (rows sleep_current_typical, sleep_current and sleep_iref)

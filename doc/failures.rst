@@ -166,3 +166,61 @@ Operating points of the whole circuit
    stopped at the release of hold. The fixture now starts in hold, as the regulator does after enable, releases it
    at 4 us, and drives VIN without a source resistance. All 60 dies of the CI seeds then ran to the end, at 27 s of
    CPU a die with eight at once, and the drift over the last 0.6 us before two readings was at most 6.1 uV.
+
+Monitor start at a wake
+   The first cut opened the monitor's divider whenever the bias was off. Its tap then started from ground at every
+   enable as well as at every wake, and at slow it crossed VREF 4.3 us after the bias came on, so the first
+   calibration at slow had not finished when the calibration bench read its error. At a wake at slow the tap crossed
+   5.8 us after pd fell, and VOUT came within 1% about 7.5 us after pd fell, against the 8 us target (scratch decks
+   of the wake bench with the monitor's nodes saved, `signoff sim` at slow, extracted core). The divider is now
+   opened by pd itself, through its own level shifter, so it stays closed while EN is low and closes as soon as pd
+   falls, ahead of the logic's synchroniser. Its resistors were halved (about 2 uA at 3.3 V), which halves the time
+   constant with the compensation capacitors. The same scratch deck then read the monitor's rise 2.9 us after pd
+   fell and a wake of 4.96 us at slow. The trip is 2.30 V rising and 2.21 V falling at tt, slow and fast (vin_monitor
+   block bench).
+
+Stretcher timer from the bias
+   The first stretcher timed its minimum low with a copy of the monitor's bias current, so the timer ran only while
+   the bias was on. At enable the monitor reports VIN good about 0.6 us after the bias starts, while the timer needed
+   1.4 to 1.6 us, so every first calibration would have been held up by about 1 us, and every calibration run in CI
+   with it. The timer's sink is now a long device on VIN (0.3 um by 120 um into 1 pF), which also runs while the
+   bias is off, so a low at power-up or in sleep has run out before the bias returns. A first try of that sink on
+   the 0.1 pF timer capacitor gave lows of only 50 to 270 ns for 20 to 160 um lengths (scratch deck, tt, slow and
+   fast), because the long device still carries several hundred nanoamperes. With 1 pF and 120 um the block bench
+   reads 1.98, 3.18 and 1.78 us at tt, slow and fast. The sink current falls with VIN, so during a dip to 2.0 V the
+   timer runs longer, which moved the logic's vin_ok 0.28 us behind the monitor in the brownout bench at slow.
+
+Reading window of the brownout bench
+   In the brownout bench at slow the new calibration released hold 0.5 us later than before, because the stretcher
+   outlasted the 2.0 V dip (see above) and the synchroniser then caught the next clock edge. The bench read the
+   error 31 to 32 us into the run, 0.75 us after the release, where VOUT was still settling, and printed -0.794 mV. The
+   run now ends at 33 us and reads from 32 to 33 us, 1.75 us after the release at slow, as the calibration bench
+   reads 1.25 to 2.25 us after its release.
+
+Pull-up of the DVDD detector
+   The detector's first pull-up was a chain of five 100 um long PMOS with grounded gates, about 60 nA from VIN. With
+   DVDD absent the sense node rose so slowly that the flag had not set 6 us after VIN came up, and the run with DVDD
+   absent at tt stopped with 'timestep too small' at node dvdd at 6.35 us. The pull-up is now a PMOS gated by DVDD
+   behind a diode, which draws 72 nA at tt and 184 nA at fast with DVDD present and strengthens as DVDD falls, and a
+   small capacitor from VIN lifts the sense node while VIN rises with DVDD absent (dvdd_detector block bench).
+
+Timestep collapse in the stretcher
+   With 2 fF on the node between the timer's switch and its sink, ngspice stopped with 'timestep too small' just as
+   the stretcher's latch cleared. The node now carries 10 fF.
+
+Done while VOUT was at ground
+   done rose at the clock edge that released hold, so at every wake it was high for about 0.6 us while VOUT was still
+   near 0 V (wake bench at tt, done at 29.75 us with VOUT at 0 V). done now rises two clock edges after the release,
+   and the wake bench reads VOUT at 99.99% of its final value when done rises at tt.
+
+Timestep collapse at power-up, slow seed 5
+   In the first whole CI run with the power-down mode, the calibration deck at slow, seed 5, stopped with 'timestep
+   too small' at 0.41 us, with VIN near 1.0 V and DVDD already at 1.08 V, in the calibration bench and in the model
+   bench alike. The nodes still moving at that step were the comparator's NAND latch (decision_hv, hold_b and
+   mid1), resolving its state while VIN rose. The new blocks had been placed ahead of the core and the comparator in
+   pheldo, and ngspice draws the kit's mismatch in netlist order, so every seed had become a different die from the
+   earlier runs. hold_b, the latch's second node, carried no wire load. It now carries
+   5 fF, and the power-down blocks and gates follow every earlier device in pheldo and vin_monitor, so that a seed
+   draws the same values as before for the core, the bias and the monitor. The output switch in pass_stage still
+   precedes the comparator, whose draws therefore moved by one device. All 20 seeds of the calibration bench at slow
+   then ran to the end (`signoff sim`, extracted core).

@@ -60,6 +60,8 @@ def classify(bench):
     deck = ROOT / bench["deck"]
     if bench["deck"].startswith("benches/blocks/"):
         return "block", ""
+    if bench["deck"].startswith("benches/plots/"):
+        return None, "a plot deck for the datasheet, with no row"
     text = deck.read_text() if deck.exists() else ""
     if "benches/include/system.spice" in text or "benches/include/sleep.spice" in text:
         return "system", ""
