@@ -23,16 +23,13 @@ meas tran vout_end avg v(vout) from=24u to=25u
 meas tran vref_end avg v(vref) from=24u to=25u
 let error_mv = (vout_end - vref_end)*1000
 
-* a search that restarts strobes more than six times
-let high = v(strobe) gt 0.6
-let points = length(high)
-let rises = (high[1,points - 1] - high[0,points - 2]) gt 0
-let strobes = mean(rises)*(points - 1)
 meas tran t_done when v(done)=0.6 rise=1
 let t_done_us = t_done*1e6
 echo "error_mv = $&error_mv"
-echo "strobes = $&strobes"
 echo "t_done_us = $&t_done_us"
 .endc
+
+* a search that restarts strobes more than six times
+.include $ROOT/benches/include/count_strobes.spice
 .include $ROOT/benches/include/read_code.spice
 .end

@@ -22,6 +22,11 @@ let error_mv = (vout_final - vref_final)*1000
 * wake time to within 1%, and the output when done rises again
 let outside = (abs(v(vout) - vout_final) gt 0.01*vout_final)*(time gt wake_at)
 let t_wake_us = (vecmax(outside*time) - wake_at)*1e6
+
+* an output still outside the band at the end of the run has not settled, so it reads as no wake at all
+if outside[length(time) - 1] > 0
+  let t_wake_us = 1e3
+end
 meas tran t_done_wake when v(done)=0.6 rise=2
 meas tran vout_done find v(vout) at=t_done_wake
 let vout_done_pct = 100*vout_done/vout_final

@@ -1,0 +1,88 @@
+import re
+
+import pytest
+
+from conftest import ROOT, figures
+
+
+@pytest.fixture(autouse=True)
+def root_variable(monkeypatch):
+    # wake_read.spice includes read_code.spice through $ROOT, which ngspice takes from the environment
+    monkeypatch.setenv("ROOT", str(ROOT))
+
+
+def peak(output):
+    """The value of the vout_peak_v meas, whose line also carries its time."""
+    found = re.search(r"^vout_peak_v\s*=\s*(\S+)", output, re.MULTILINE)
+    return float(found.group(1)) if found else None
+
+
+def clean_run(run_deck, name):
+    code, output = run_deck(name)
+    assert code == 0
+    assert "Error" not in output
+    return figures(output)
+
+
+# strobe count
+
+def test_nine_strobes(run_deck):
+    assert clean_run(run_deck, "count_strobes_nine.spice")["strobes"] == 9
+
+
+def test_six_narrow_strobes(run_deck):
+    assert clean_run(run_deck, "count_strobes_six.spice")["strobes"] == 6
+
+
+def test_runt_strobes_are_not_counted(run_deck):
+    assert clean_run(run_deck, "count_strobes_runt.spice")["strobes"] == 3
+
+
+def test_missing_strobe_fails(run_deck):
+    code, output = run_deck("count_strobes_no_strobe.spice")
+    assert "Error" in output
+    assert "strobes" not in figures(output)
+
+
+# wake figures
+
+def test_known_wake(run_deck):
+    code, output = run_deck("wake_read_known.spice")
+    found = figures(output)
+    assert code == 0
+    assert "Error" not in output
+    assert found["code"] == 29
+    assert found["code_before"] == 30
+    assert found["code_change"] == -1
+    assert abs(found["error_mv"] - 0.6) < 0.006
+    assert abs(found["t_wake_us"] - 4.3) < 0.05
+    assert abs(found["vout_done_pct"] - 80) < 0.5
+    assert abs(peak(output) - 1.2006) < 1e-4
+
+
+def test_last_excursion_sets_wake(run_deck):
+    found = clean_run(run_deck, "wake_read_last_excursion.spice")
+    assert abs(found["t_wake_us"] - 11.3) < 0.05
+
+
+def test_last_excursion_sets_wake_when_largest(run_deck):
+    found = clean_run(run_deck, "wake_read_late_excursion.spice")
+    assert abs(found["t_wake_us"] - 11.5) < 0.05
+
+
+def test_unsettled_wake(run_deck):
+    assert clean_run(run_deck, "wake_read_unsettled.spice")["t_wake_us"] == 1000
+
+
+def test_single_done_rise_fails(run_deck):
+    code, output = run_deck("wake_read_done_once.spice")
+    assert "Error" in output
+    assert "vout_done_pct" not in figures(output) or code != 0
+
+
+def test_missing_error_window_fails(run_deck):
+    code, output = run_deck("wake_read_no_error_from.spice")
+    found = figures(output)
+    assert "Error" in output
+    for name in ("error_mv", "t_wake_us", "vout_done_pct"):
+        assert name not in found or code != 0
