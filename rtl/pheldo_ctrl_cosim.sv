@@ -1,4 +1,10 @@
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
+
+// when ngspice rejects a time point after the logic has run to it, the
+// cosimulation shim reports a time reversal, and the run is refused, if the
+// step back exceeds one tick of the simulation's precision. a fast VIN slew
+// during the search gave steps back of 0.16 to 0.55 ns, so both modules keep
+// a precision of 1 ns, far finer than the 2 MHz logic needs
 
 // both vectors follow the pin order of the d_cosim instance in
 // benches/include/logic.spice, most significant bit first
