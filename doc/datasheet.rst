@@ -10,8 +10,8 @@ degeneration nodes, by a successive-approximation search clocked at 2 MHz. The c
 Every figure below names the run that made it and its source. "Extracted core" means that the error amplifier
 with its trim DAC (ea_core) was simulated from its extracted layout, with capacitance only, and every other block
 from its schematic with estimated wire loads. "Model" means the Python model in model/. Unless a row says
-otherwise, the figures come from the clean-clone CI run of commit 70538a4 on 2026-12-25 (`signoff run
-signoff/pheldo.toml`, verdict SIGNOFF PASS, as for signoff/ea_core.toml), whose corners are:
+otherwise, the figures come from the clean-clone CI run of commit dfedd18 on 2026-12-26 (`signoff run
+signoff/pheldo.toml`, whose verdict was SIGNOFF FAIL only on the dip rows that a later commit repaired), whose corners are:
 
 .. list-table::
    :header-rows: 1
@@ -106,6 +106,10 @@ Pins
      - input
      - DVDD
      - enable; calibration starts on its level with VIN in range
+   * - pd
+     - input
+     - DVDD
+     - power-down with the trim kept, while EN is high
    * - skip
      - input
      - DVDD
@@ -113,11 +117,11 @@ Pins
    * - code[5:0]
      - output
      - DVDD
-     - trim code found by the search
+     - trim code found by the search, also kept in sleep
    * - done
      - output
      - DVDD
-     - calibration finished, regulating
+     - regulating, two clock edges after hold is released
 
 Specification
 -------------
@@ -136,21 +140,21 @@ Each row is the worst figure over the runs named, with its margin to the limit.
      - Source
    * - Output error after calibration, 1 mA (output_error_trimmed)
      - ±4 mV
-     - +0.525 mV
-     - slow, seed 18
-     - 3.48 mV
+     - +0.455 mV
+     - slow, seed 3
+     - 3.55 mV
      - calibration, 20 seeds at each corner
      - extracted core
    * - Same, stretch goal
      - ±1.5 mV
-     - +0.525 mV
-     - slow, seed 18
-     - 0.98 mV
+     - +0.455 mV
+     - slow, seed 3
+     - 1.05 mV
      - calibration
      - extracted core
    * - Output error before trim (reported)
      - none
-     - -1.66 to +3.79 mV
+     - -2.19 to +3.57 mV
      - 60 runs
      - none
      - offset, 20 seeds at each corner
@@ -171,9 +175,9 @@ Each row is the worst figure over the runs named, with its margin to the limit.
      - extracted core
    * - Calibration done and VOUT within 1%, from EN (ready_time)
      - 20 us
-     - 12.48 us
-     - slow
-     - 7.52 us
+     - 12.75 us
+     - every corner
+     - 7.25 us
      - typical
      - extracted core
    * - Phase margin, 0.1 to 10 mA, -40 to 105 C (phase_margin)
@@ -206,16 +210,16 @@ Each row is the worst figure over the runs named, with its margin to the limit.
      - extracted core
    * - Quiescent current at tt (quiescent_current)
      - 120 uA
-     - 50.1 uA
+     - 51.1 uA
      - tt
-     - 69.9 uA
+     - 68.9 uA
      - typical
      - extracted core
    * - Model against transistors (model_agreement)
      - 1 mV
-     - 0.61 mV
-     - fast, seed 3
-     - 0.39 mV
+     - 0.557 mV
+     - tt, seed 3
+     - 0.443 mV
      - model, 20 seeds at each corner
      - model and extracted core
    * - Core area (core_area, reported)
@@ -234,9 +238,9 @@ Each row is the worst figure over the runs named, with its margin to the limit.
      - logic simulation
    * - Logic routed, slack at slow and fast (logic_routed, logic_slack_slow, logic_slack_fast)
      - 0 violations, slack at least 0
-     - 0 violations, 0.290 ns at slow, 0.123 ns at fast
+     - 0 violations, 0.291 ns at slow, 0.121 ns at fast
      - kit Liberty, 5% derate
-     - 0.123 ns
+     - 0.121 ns
      - flow
      - routed logic
 
@@ -249,8 +253,8 @@ Error before and after trim
 .. image:: img/output_error.png
 
 Over the 60 runs (20 seeds at tt, slow and fast), the error before trim (offset bench, closed loop at 1 mA and
-code 32) spans -1.66 to +3.79 mV with a sigma of 1.54 mV (fast) at the widest corner, and the error after trim
-(calibration bench) spans -0.26 to +0.53 mV. The search ends at most one LSB below the balance, and the centring units
+code 32) spans -2.19 to +3.57 mV with a sigma of 1.48 mV (fast) at the widest corner, and the error after trim
+(calibration bench) spans -0.40 to +0.46 mV. The search ends at most one LSB below the balance, and the centring units
 put that window about half an LSB either side of zero. The trim step of the whole circuit at tt is 0.421 mV
 (project row trim_lsb, offset bench), and the core alone gives 0.404 to 0.435 mV over the three corners
 (signoff/ea_core.toml). The plot is drawn by tools/plot_datasheet.py from spec/values.csv of the CI run.
@@ -260,8 +264,8 @@ Model
 
 The model (model/, README section Model) predicts the code and error after trim of a die from its offset bench,
 comparator_offset bench and noise bench at the same seed. Over the 60 runs of the model bench in the CI run, it
-ended on the transistors' code in 50 of 60 dies and one code away in the others, and the largest
-difference in error after trim was 0.61 mV (fast, seed 3), against the specification's 1 mV.
+ended on the transistors' code in 53 of 60 dies and one code away in the others, and the largest
+difference in error after trim was 0.557 mV (tt, seed 3), against the specification's 1 mV.
 
 `make yield` gave the model's yield at the slow corner (ss, -40 C) over VIN from 2.5 to 3.6 V. Its parameters
 came from the offset and comparator_offset benches over 20 seeds and the noise bench, run by `signoff sim` at the
@@ -304,14 +308,102 @@ Typical run
 
 The typical run at tt ramps VIN, asserts EN, runs the search, and steps the load from 1 mA to 0.1 mA and from 0.1
 to 10 mA in 2 us and back (`make typical`, extracted core). The two plots are drawn by tools/plot_typical.py
-(`make plots`) from an earlier run of the same bench, described in the README's section Typical run. In the CI run
-the search ends on code 30 at tt, done rises 11.75 us after EN, and VOUT is within 1% of final 12.34 us after EN.
-The error after trim is +0.011 mV at tt and at most +0.244 mV over the three corners.
+(`make plots`) from a run of the same bench at tt on commit 60fa9fc, described in the README's section Typical
+run. In that run the search ends on code 30, hold is released 11.75 us after EN, VOUT is within 1% of final 12.34
+us after EN, and done rises 12.75 us after EN. In the CI run the error after trim is +0.011 mV at tt and at most
++0.244 mV over the three corners.
+
+Power-down
+----------
+
+With EN high, pd puts the regulator to sleep with its trim kept (README, section Power-down). The bias, amplifier,
+DAC, comparator and supply monitor are off, the monitor's divider is open, the pass gate is held at VIN and an
+output switch holds VOUT at ground. At the wake the logic waits for the monitor and its six settle cycles, then
+releases hold with the kept code and no search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Bench
+   * - VIN current in sleep, into pheldo's vin pin, IREF apart
+     - 1 uA at tt, 5 uA at every corner
+     - 0.135 uA
+     - 0.001 uA
+     - 0.367 uA
+     - sleep
+   * - IREF in sleep (reported)
+     - none
+     - 5.23 uA
+     - 5.14 uA
+     - 5.27 uA
+     - sleep
+   * - VOUT in sleep, 20 to 40 us after the hold, no load
+     - 50 mV
+     - below 1 uV
+     - below 1 uV
+     - 20 uV
+     - sleep
+   * - Wake: VOUT within 1% of final from pd falling, 1 mA
+     - 8 us
+     - 4.84 us
+     - 4.96 us
+     - 4.76 us
+     - wake
+   * - Wake: VOUT peak over calibration, sleep and wake
+     - 1.32 V
+     - 1.264 V
+     - 1.214 V
+     - 1.282 V
+     - wake
+   * - Wake: error at 1 mA, and code against the code before sleep
+     - ±4 mV, same code
+     - +0.012 mV, same code
+     - +0.245 mV, same code
+     - +0.010 mV, same code
+     - wake
+   * - Wake at 2.1 V: VOUT while VIN is below the trip, and error once VIN returns
+     - 50 mV, ±4 mV
+     - below 1 uV, +0.010 mV
+     - below 1 uV, +0.244 mV
+     - 18 uV, +0.010 mV
+     - wake_low_vin
+   * - DVDD lost while regulating: pass gate within 0.1 V of VIN, from the start of DVDD's fall
+     - 2 us
+     - 0.53 us
+     - 0.95 us
+     - 0.40 us
+     - dvdd_loss
+   * - DVDD lost: VOUT peak, and error after the calibration that follows DVDD's return
+     - 1.32 V, ±4 mV
+     - 1.2021 V, +0.011 mV
+     - 1.2024 V, +0.245 mV
+     - 1.2013 V, +0.010 mV
+     - dvdd_loss
+   * - VOUT with VIN up and DVDD absent, no load, 20 to 40 us after VIN rises
+     - 50 mV
+     - not run
+     - not run
+     - 20 uV
+     - dvdd_absent
+
+IREF flows into the bias block's input diode, which is never switched, so it is stated apart. The integrator can
+gate it in sleep. While VIN ramps in 1 us with the hold circuits not yet supplied, VOUT rises briefly to 53 mV at
+tt and 59 mV at fast in the sleep bench, and to 62 mV at fast with DVDD absent, before the hold takes the pass gate.
+It then stays below the figures above. With DVDD absent at fast, VIN draws 2.28 uA, which no row limits. A wake
+takes two clock edges of pd's synchroniser, one edge into WAKE and the six settle cycles, about 4.8 to 5 us at the
+three corners, and done rises two clock edges after the release, when VOUT is at 99.93% of its final value or more
+(wake bench). At the five crossings of doc/crossings.rst the wake took 4.75 to 4.96 us with a peak of 1.31 V at most
+(ff with wcs passives, 3.6 V, 105 C), on commit 6e14dec.
 
 Device voltage, current and area
 --------------------------------
 
-The quiescent current at tt, excluding the load, is 50.1 uA (typical bench at 0.1 mA, with the bench reference current,
+The quiescent current at tt, excluding the load, is 51.1 uA (typical bench at 0.1 mA, with the bench reference current,
 bias, amplifier, DAC, monitor, comparator, level shifters and the DVDD current of the kit buffers). The logic itself
 is an Icarus model in these runs and draws no current there.
 
@@ -330,15 +422,17 @@ Logic
 -----
 
 pheldo_ctrl (rtl/pheldo_ctrl.sv) passes its self-checking bench and the reset test in Icarus with no failure and no
-unknown output. Through the kit's OpenROAD flow (flow bench) at 2 MHz with a 5% derate it is 198 cells with 3,039 um2 of cell area (flow bench run at tt, README section Logic flow), routed with
-no violation, with a worst slack of 0.290 ns at the slow Liberty and 0.123 ns at the fast Liberty, both on hold.
+unknown output. Through the kit's OpenROAD flow (flow bench) at 2 MHz with a 5% derate it is 284 cells with 4,491 um2 of cell area (flow bench in the CI run), routed with
+no violation, with a worst slack of 0.291 ns at the slow Liberty and 0.121 ns at the fast Liberty, both on hold.
 The flow's KLayout check runs without the density rules, which hold for the whole chip after fill.
 
 Not built
 ---------
 
-The power-down state with retained trim is not built, nor a VIN-domain detector that asserts hold when DVDD is lost
-while regulating. The stretch PSRR of 35 dB is missed (28.4 dB at slow). The plan's budgets still missed are the 28 dB
-PSRR at two crossings of the specification's ranges, the core's trim step of 0.45 mV at two crossings and the
-calibration transient's 40 s of CPU, each listed with its figures in signoff/pending. The offset and model
-benches have not yet been run at those crossings in their present form.
+The stretch PSRR of 35 dB is missed (28.4 dB at slow). The plan's budgets still missed are the 28 dB
+PSRR at two crossings of the specification's ranges, the core's trim step of 0.45 mV at two crossings, the
+stretcher's 1.2 us at one crossing and the CPU targets of the calibration, offset and model benches and of the
+whole CI run, each listed with its figures in signoff/pending. The offset and model benches have not yet been run
+at the crossings in their present form, and findings M2 to M5 of the second landing's review (a model that
+predicts, the excursion beyond the rails, a settle row for the calibration bench, the offset bench's convergence)
+are open, as doc/design_review.rst lists.

@@ -211,7 +211,7 @@ column says what the design's own runs show.
        below about 0.7 V. It holds the pass gate through the hold NOR, turns the bias off, and reaches the logic as
        dvdd_lost once DVDD is back, which forgets the trim. With DVDD falling to 0 V in 1 us while regulating, the
        pass gate is within 0.1 V of VIN 0.40 to 0.95 us after the fall starts, VOUT peaks at 1.2024 V or less, and
-       the calibration after DVDD returns ends within 0.244 mV.
+       the calibration after DVDD returns ends within 0.245 mV.
      - dvdd_loss bench at tt, slow and fast (rows dvdd_loss_gate, dvdd_loss_peak and dvdd_loss_error)
    * - C3
      - The loop does not cross at gm1/(2 pi Cc): above the nulling zero the Miller branch is resistive, and at 10 mA
@@ -272,6 +272,8 @@ seeds and stress cases than CI runs. Only M1 is repaired so far. The rest stand 
      - serious
      - vin_ok_stretch, between the monitor and the logic's level shifter, makes every low of vin_ok_hv at least
        1.78 to 3.18 us long at the three corners (vin_ok_stretch block bench), so the logic always sees a trip.
+       At the crossing of ff, -40 C and 3.6 V it is 1.13 us, under the plan's 1.2 us but still over two clock
+       periods (signoff/pending, crossings_power_down).
        Its timer runs from VIN, so a low that starts at power-up, or in a sleep longer than about 3 us, has run out
        before the bias returns and delays neither the first calibration nor such a wake. With the dip at three clock phases during the
        bit-4 trial on the planted code-16 die, every search restarts (8 or 9 strobes) and ends on 16 within

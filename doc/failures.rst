@@ -224,3 +224,13 @@ Timestep collapse at power-up, slow seed 5
    draws the same values as before for the core, the bias and the monitor. The output switch in pass_stage still
    precedes the comparator, whose draws therefore moved by one device. All 20 seeds of the calibration bench at slow
    then ran to the end (`signoff sim`, extracted core).
+
+Time reversal in the cosimulation during a VIN dip
+   The second whole CI run with the power-down mode refused two of the three runs of the dip_in_search bench at tt,
+   because the Icarus shim of d_cosim printed 'time reversal (8.998944e-06->8.998396721e-06)', and the crossings run
+   showed the same at ff, 105 C and 2.5 V (a step back of 0.16 ns). ngspice had rejected a time point after the
+   logic had run to it, near a falling clock edge that strobes the comparator while VIN rose through the monitor's
+   trip. The shim reports a step back only when it exceeds one tick of the simulation's precision, which the logic's
+   timescale set to 1 ps. Both modules now keep a precision of 1 ns, far finer than the 2 MHz logic needs, and the
+   three phases at tt ran to the end with the same codes and errors as before (16 and 0.017 mV). The calibration at
+   tt and the code-16 search printed the same figures as with 1 ps.

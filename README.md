@@ -17,21 +17,24 @@ ngspice's d_cosim on Icarus Verilog.
                        │                │                          │             │
  IREF ──► bias ─ i_tail┼─► error_amp ───┼ out ─► cal_switches ─ gate ─► pass_stage ──► VOUT ── 100 pF + load
           │    ─ i_dac ┼─► trim_dac ────┘ (src_out, src_diode)   │  ▲ hold, equalize│
-          │    ─ i_mon ┼─► vin_monitor ─ vin_ok_hv ─► level_down ─► vin_ok          │
+          │    ─ i_mon ┼─► vin_monitor ─ vin_ok_hv ─► vin_ok_stretch ─► level_down ─► vin_ok
           │            │   ▲ code[5:0]      │ diode             │  │                │
  VREF ──(10k)──────────┼───┼──── ref ───────┼─── vref ──────────┘  │    fb ◄────────┘
                        │   │                ▼                      │
                        │   │          comparator ◄─ strobe_hv ◄─ level_up ◄── strobe, equalize
-                       │   │                │ decision_hv                ◄── hold, bias_en
+                       │   │                │ decision_hv                ◄── hold, bias_en, pd
                        │   │            level_down ─► cmp
-                       │   └──────────── pheldo_ctrl (SystemVerilog, DVDD) ◄── CLK 2 MHz, RST_N, EN, SKIP
+                       │   │      DVDD ─► dvdd_detector ─ dvdd_lost_hv ─► hold, bias off, level_down ─► dvdd_lost
+                       │   └──────────── pheldo_ctrl (SystemVerilog, DVDD) ◄── CLK 2 MHz, RST_N, EN, PD, SKIP
                        │                       ─► code[5:0], done (pins)
 ```
 
 ## Results
 
-Each figure is from the CI run of `signoff run` on a clean clone on 2026-12-25 (commit 70538a4), whose verdicts were
-SIGNOFF PASS for signoff/pheldo.toml and for signoff/ea_core.toml. The core (ea_core, the error
+Each figure is from the CI run of `signoff run` on a clean clone on 2026-12-26 (commit dfedd18), whose verdict for
+signoff/pheldo.toml was SIGNOFF FAIL only because the Icarus shim refused two of the three dip_in_search runs
+(doc/failures.rst, Time reversal in the cosimulation during a VIN dip). The dip rows come from `signoff sim` at tt on
+commit 60fa9fc, which repairs that, and the core's own rows from the CI run of commit 94a9a8b. The core (ea_core, the error
 amplifier with its trim DAC) is simulated from its extracted layout in every bench, with capacitance only, and the
 other blocks from their schematics with estimated wire loads. In the tables this source reads "extracted core".
 "Model" marks a figure of the Python model in model/. The corners are tt (3.3 V, 27 C), slow (ss, 2.5 V, -40 C, passives wcs) and
@@ -39,52 +42,72 @@ fast (ff, 3.6 V, 105 C, passives bcs). Each figure is the worst over the runs na
 
 | Row of the specification | Limit | Figure | Bench, corners | Source |
 |---|---|---|---|---|
-| Output error after calibration, 1 mA (output_error_trimmed) | within ±4 mV | 0.525 mV at slow (-0.255 to 0.525 mV over 60 runs) | calibration, 20 seeds at tt, slow and fast | extracted core |
-| Same, stretch goal (output_error_trimmed_stretch) | within ±1.5 mV | met, 0.525 mV | calibration | extracted core |
-| Output error before trim (output_error_untrimmed) | reported | -1.66 to 3.79 mV over 60 runs, sigma 1.41 to 1.54 mV | offset, 20 seeds at tt, slow and fast | extracted core |
+| Output error after calibration, 1 mA (output_error_trimmed) | within ±4 mV | 0.455 mV at slow (-0.399 to 0.455 mV over 60 runs) | calibration, 20 seeds at tt, slow and fast | extracted core |
+| Same, stretch goal (output_error_trimmed_stretch) | within ±1.5 mV | met, 0.455 mV | calibration | extracted core |
+| Output error before trim (output_error_untrimmed) | reported | -2.19 to 3.57 mV over 60 runs, sigma 1.39 to 1.48 mV | offset, 20 seeds at tt, slow and fast | extracted core |
 | Whole regulator at tt (regulation_typical) | within ±4 mV | 0.011 mV | typical, tt | extracted core |
 | Whole regulator at every corner (regulation) | within ±4 mV | 0.244 mV at slow | typical, tt, slow and fast | extracted core |
-| Ready from enable (ready_time) | at most 20 us | 12.47 us at slow | typical, tt, slow and fast | extracted core |
+| Ready from enable (ready_time) | at most 20 us | 12.75 us at every corner (done two clock edges after the release) | typical, tt, slow and fast | extracted core |
 | Phase margin, 0.1 to 10 mA (phase_margin) | at least 45 deg | 55.5 deg at fast, 0.1 mA, 105 C | stability, 0.1, 1 and 10 mA at -40, 27 and 105 C, each corner | extracted core |
 | Undershoot, 0.1 to 10 mA in 2 us (undershoot) | at most 150 mV | 91.5 mV at fast | load_step, tt, slow and fast | extracted core |
 | PSRR at 100 kHz, 1 mA (psrr) | at least 25 dB | 28.4 dB at slow | psrr, tt, slow and fast | extracted core |
 | PSRR, stretch goal (psrr_stretch) | at least 35 dB | missed, 28.4 dB | psrr | extracted core |
-| Quiescent current at tt (quiescent_current) | at most 120 uA | 50.1 uA | typical, tt | extracted core |
-| Model against transistors (model_agreement) | within 1 mV | 0.61 mV at fast, seed 3 (same code on 50 of 60 dies, one code off on the others) | model, 20 seeds at tt, slow and fast | model and extracted core |
+| Quiescent current at tt (quiescent_current) | at most 120 uA | 51.1 uA | typical, tt | extracted core |
+| Model against transistors (model_agreement) | within 1 mV | 0.557 mV at tt, seed 3 (same code on 53 of 60 dies, one code off on the others) | model, 20 seeds at tt, slow and fast | model and extracted core |
 | Core area (core_area) | reported | 23,371 um2 (plan's budget 30,000 um2) | Magic layout, bounding box | layout |
 | Logic bench failures (logic_bench) | 0 | 0 | logic, Icarus | logic simulation |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | logic, Icarus | logic simulation |
-| Logic routed, slack at slow and fast (logic_routed, logic_slack_slow, logic_slack_fast) | 0 violations, no negative slack | 0 violations, 0.290 ns at slow, 0.123 ns at fast (hold) | flow | routed logic, kit Liberty |
+| Logic routed, slack at slow and fast (logic_routed, logic_slack_slow, logic_slack_fast) | 0 violations, no negative slack | 0 violations, 0.291 ns at slow, 0.121 ns at fast (hold) | flow | routed logic, kit Liberty |
 
 The project adds rows of its own for start-up with EN high before DVDD, for the settling of the trim DAC, for the
-gain margin, for two supply dips, for the trim held across temperature, for the search near code 16, for the trim
-step of the whole circuit, for the settling of the offset bench and for the noise estimate and its check. The core's
+gain margin, for two supply dips, for a dip during the search, for the trim held across temperature, for the search
+near code 16, for the trim step of the whole circuit, for the settling of the offset bench, for the noise estimate
+and its check, and for the power-down mode (sleep, wake, a wake at low VIN, DVDD lost and DVDD absent). The core's
 own configuration adds the trim step of the core alone and its area.
 
 | Project row | Limit | Figure | Bench, corners | Source |
 |---|---|---|---|---|
 | dac_settle | within 1% | 99.94 to 100.20% over 60 runs | calibration, 20 seeds at tt, slow and fast | extracted core |
 | startup_en_high_error | within ±4 mV | 0.245 mV at slow | startup_en_high, tt, slow and fast | extracted core |
-| startup_en_high_ready | at most 20 us from the end of the VIN ramp | 10.46 us at slow | startup_en_high, tt, slow and fast | extracted core |
+| startup_en_high_ready | at most 20 us from the end of the VIN ramp | 10.25 us at slow | startup_en_high, tt, slow and fast | extracted core |
 | gain_margin | at least 10 dB | 12.4 dB at fast, 10 mA, -40 C | stability, as phase_margin | extracted core |
 | brownout_peak | at most 1.32 V | 1.2002 V at slow | brownout, tt, slow and fast | extracted core |
-| brownout_error | within ±4 mV | 0.240 mV at slow | brownout, tt, slow and fast | extracted core |
-| brownout_short_peak | at most 1.32 V | 1.207 V at fast | brownout_short, tt, slow and fast | extracted core |
+| brownout_error | within ±4 mV | 0.246 mV at slow | brownout, tt, slow and fast | extracted core |
+| brownout_short_peak | at most 1.32 V | 1.2002 V at slow (the logic now always holds through the dip) | brownout_short, tt, slow and fast | extracted core |
 | brownout_short_error | within ±4 mV | 0.245 mV at slow | brownout_short, tt, slow and fast | extracted core |
 | trim_cold_to_hot | within ±4 mV | 0.73 mV at fast | temperature_drift, 20 seeds at tt, slow and fast | extracted core |
 | trim_hot_to_cold | within ±4 mV | -0.96 mV at fast | temperature_drift, 20 seeds at tt, slow and fast | extracted core |
 | search_code16 | code 16 | 16 | calibration_code16, tt | extracted core |
 | trim_lsb | 0.3 to 0.45 mV | 0.421 mV | offset, tt | extracted core |
-| offset_settled | at most 20 uV | 6.1 uV at tt, seed 3 | offset, 20 seeds at tt, slow and fast | extracted core |
+| offset_settled | at most 20 uV | 5.97 uV at tt, seed 9 | offset, 20 seeds at tt, slow and fast | extracted core |
 | output_noise (reported, an estimate from .noise) | none | 88.2 to 99.2 uV rms, 10 Hz to 100 MHz | noise, tt, slow and fast | extracted core |
 | noise_rppd_silent, noise_negative | 0 | 0 and 0 | noise, tt, slow and fast | extracted core |
+| dip_error, dip_code, dip_restarted | within ±4 mV, code 16, at least 7 strobes | 0.017 mV, 16, 8 or 9 strobes (9 at phase 0.67) | dip_in_search, tt, phases 0, 0.33 and 0.67 of a clock period | extracted core |
+| sleep_current_typical | at most 1 uA | 0.135 uA | sleep, tt | extracted core |
+| sleep_current | at most 5 uA | 0.367 uA at fast (0.001 uA at slow) | sleep, tt, slow and fast | extracted core |
+| sleep_iref (reported) | none | 5.14 to 5.27 uA | sleep, tt, slow and fast | extracted core |
+| sleep_vout | at most 50 mV | 20 uV at fast | sleep, tt, slow and fast | extracted core |
+| dvdd_absent_vout | at most 50 mV | 20 uV | dvdd_absent, fast | extracted core |
+| wake_time | at most 8 us from pd falling | 4.96 us at slow | wake, tt, slow and fast | extracted core |
+| wake_peak | at most 1.32 V | 1.282 V at fast | wake, tt, slow and fast | extracted core |
+| wake_error | within ±4 mV | 0.245 mV at slow | wake, tt, slow and fast | extracted core |
+| wake_code_change | 0 | 0 | wake, tt, slow and fast | extracted core |
+| wake_done_vout | at least 99% | 99.93% at slow | wake, tt, slow and fast | extracted core |
+| wake_low_vin_vout | at most 50 mV | 18 uV at fast | wake_low_vin, tt, slow and fast | extracted core |
+| wake_low_vin_error | within ±4 mV | 0.244 mV at slow | wake_low_vin, tt, slow and fast | extracted core |
+| dvdd_loss_gate | at most 2 us | 0.95 us at slow | dvdd_loss, tt, slow and fast | extracted core |
+| dvdd_loss_peak | at most 1.32 V | 1.2024 V at slow | dvdd_loss, tt, slow and fast | extracted core |
+| dvdd_loss_error | within ±4 mV | 0.245 mV at slow | dvdd_loss, tt, slow and fast | extracted core |
 | trim_step (signoff/ea_core.toml) | 0.3 to 0.45 mV | 0.404 to 0.435 mV | core, tt, slow and fast | extracted core |
 | core_area (signoff/ea_core.toml) | at most 30,000 um2 | 23,371 um2 | Magic layout | layout |
 
 The core in signoff/ea_core.toml has zero DRC errors in the kit's KLayout deck and matches its schematic in LVS.
-The four planted faults were caught: no_equalize (a circuit, caught by search_code16), dac_bias_doubled (the DAC
+The seven planted faults were caught: no_equalize (a circuit, caught by search_code16), dac_bias_doubled (the DAC
 line mirror in bias drawn twice as wide, which doubles the trim step, a parameter of the model, caught by
-trim_lsb), vin_ok_one_stage (the logic, caught by logic_bench) and dac_bit0_drain_side (the layout, caught by LVS).
+trim_lsb), vin_ok_one_stage (the logic, caught by logic_bench), dac_bit0_drain_side (the layout, caught by LVS),
+stretcher_bypassed (the logic's vin_ok taken from the monitor's raw output again, caught by dip_restarted),
+divider_switch_left_out (the monitor's divider switch left out, caught by sleep_current_typical) and
+sleep_code_mid_scale (the kept code returned to mid-scale on entering sleep, caught by logic_bench).
 The datasheet is doc/datasheet.rst. Rows not built or not
 met, and budgets of the plan still missed, stand in signoff/pending. Figures at the crossings of the
 specification's ranges are in doc/crossings.rst.
@@ -113,7 +136,12 @@ of the specification's ranges that the CI corners leave out: ss at 105 C and 2.5
 tools/crossings.py writes a configuration with these corners into build/crossings and runs `signoff sim` on it,
 three benches at a time. It writes doc/crossings.rst with each figure, the row that judges it and signoff's
 verdict, lists every miss, including a bench that fails to run, and exits non-zero when anything is missed. The
-benches with a mismatch row run two fixed seeds there, because `signoff sim` takes no single seed.
+benches with a mismatch row run two fixed seeds there, because `signoff sim` takes no single seed. The last run, on
+commit 6e14dec with four benches at a time (`python3 tools/crossings.py --jobs 4`), took 54.4 minutes and 176.7 CPU
+minutes, while a CI run shared the machine. Its record names the tree 6e14dec-dirty, because the README and the
+documents under doc/ had uncommitted edits then. Its record holds the plot decks as misses, because they print no
+figure, and tools/crossings.py has left them out since. Its other misses are listed in signoff/pending
+(crossings_power_down).
 
 `make datasheet-plots` draws the datasheet's plots into doc/img: the loop gain at 0.1 and 10 mA and the load step
 at tt, the PSRR at 1 mA at tt, slow and fast, and the output error before and after trim over the mismatch seeds.
@@ -133,23 +161,42 @@ stands in signoff/pending, which lists every figure not yet met and every part n
 | Block | File | Ports |
 |---|---|---|
 | bias | analog/bias.spice | vin gnd iref bias_en_hv i_tail i_dac i_mon |
-| vin_monitor | analog/vin_monitor.spice | vin gnd vref i_mon vin_ok_hv |
+| vin_monitor | analog/vin_monitor.spice | vin gnd vref i_mon pd_hv vin_ok_hv |
+| vin_ok_stretch | analog/vin_ok_stretch.spice | vin gnd vin_ok_hv vin_ok_st_hv |
+| dvdd_detector | analog/dvdd_detector.spice | vin gnd dvdd dvdd_lost_hv |
 | error_amp | analog/error_amp.spice | vin gnd ref fb out diode src_out src_diode i_tail |
 | trim_dac | analog/trim_dac.spice (typed out by tools/gen_trim_dac.py) | gnd i_dac half coded centre code5 code4 code3 code2 code1 code0 |
 | ea_core | analog/ea_core.spice, drawn by layout/ea_core.tcl | vin gnd ref fb out diode i_tail i_dac centre code5 code4 code3 code2 code1 code0 |
-| pass_stage | analog/pass_stage.spice | vin gnd gate vout |
+| pass_stage | analog/pass_stage.spice | vin gnd gate vout hold_hv |
 | cal_switches | analog/cal_switches.spice | vin gnd vref vout fb out gate hold_hv hold_hv_b diode equalize_hv equalize_hv_b |
 | comparator | analog/comparator.spice | vin gnd strobe_hv inp inn decision_hv |
 | level_up | analog/level_up.spice | vin dvdd gnd in out_hv out_hv_b |
 | level_down | analog/level_down.spice | dvdd gnd in_hv out |
-| pheldo | analog/pheldo.spice | vin gnd dvdd vref iref vout bias_en hold strobe equalize cmp vin_ok code5 code4 code3 code2 code1 code0 |
-| pheldo_ctrl | rtl/pheldo_ctrl.sv | clk rst_n en skip cmp vin_ok, bias_en hold strobe equalize code[5:0] done |
+| pheldo | analog/pheldo.spice | vin gnd dvdd vref iref vout bias_en hold strobe equalize pd cmp vin_ok dvdd_lost code5 code4 code3 code2 code1 code0 |
+| pheldo_ctrl | rtl/pheldo_ctrl.sv | clk rst_n en pd skip cmp vin_ok dvdd_lost, bias_en hold strobe equalize code[5:0] done |
 
-Four ports differ from the plan. pass_stage has a gnd port, because the nulling resistor's rppd body and the wire
-loads need the substrate. cal_switches has diode, equalize_hv and equalize_hv_b, and pheldo and pheldo_ctrl have
+Several ports differ from the plan's first port table. pass_stage has a gnd port, because the nulling resistor's rppd body and the wire
+loads need the substrate, and hold_hv for the output switch of the power-down mode. cal_switches has diode, equalize_hv and equalize_hv_b, and pheldo and pheldo_ctrl have
 equalize, for the switch that starts every trial of the search from balance (doc/design_review.rst, case S2).
 trim_dac and ea_core have centre, which pheldo drives from hold, for the units that centre the search's residual
-(doc/design_review.rst, case L3).
+(doc/design_review.rst, case L3). vin_monitor has pd_hv, which opens its divider in sleep, and pheldo passes pd to
+it through a level shifter ahead of the logic. vin_ok_stretch and dvdd_detector, with pheldo's dvdd_lost and
+pheldo_ctrl's pd and dvdd_lost, belong to the power-down mode (section Power-down).
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| vin, gnd | supply | VIN | input supply and ground |
+| dvdd | supply | DVDD | logic supply of pheldo_ctrl, the buffers and the level shifters |
+| vref | input | analog | 1.2 V reference |
+| iref | input | analog | 5 uA bias reference |
+| vout | output | analog | regulated 1.2 V |
+| clk | input | DVDD | 2 MHz search clock |
+| rst_n | input | DVDD | power-on reset of the logic, active low |
+| en | input | DVDD | enable; calibration starts on its level with VIN in range |
+| pd | input | DVDD | power-down with the trim kept, while EN is high |
+| skip | input | DVDD | skip the search and keep mid-scale (100000) |
+| code[5:0] | output | DVDD | trim code found by the search, also kept in sleep |
+| done | output | DVDD | regulating, two clock edges after hold is released |
 
 ## Operation
 
@@ -161,13 +208,20 @@ cycles while the bias and the DAC gate line settle, with the amplifier output sh
 then takes two clock cycles a bit from the MSB down. In the first cycle the bit is set and equalize shorts the
 amplifier output to the diode node for the high half of the clock. In the low half of the second cycle the
 comparator is strobed, and at the next rising edge the bit is kept if the output is above the diode node. The logic
-then releases hold, asserts done and keeps the code on its pins for as long as EN and vin_ok stay high. If vin_ok
-falls the logic returns to holding and calibrates again once it is back. Because the loop has no headroom near the
-monitor's trip, pheldo does not wait for the logic: a falling vin_ok_hv asserts hold in the VIN domain at once,
-through a NOR with the level-shifted hold, and lets go of it only 1 to 6 us after vin_ok_hv returns, by which time
-the logic has taken over the hold if its synchroniser saw vin_ok fall. Otherwise the loop resumes with the code
-it had. With SKIP high the search is skipped and
-the code stays at mid-scale.
+then releases hold, asserts done two clock edges later, once VOUT is within 1% of its final value, and keeps the
+code on its pins for as long as EN and vin_ok stay high. If vin_ok falls the logic returns to holding and
+calibrates again once it is back. The logic reads vin_ok through vin_ok_stretch, which makes every low of the
+monitor at least 1.78 us long at tt, slow and fast (up to 3.18 us at slow, vin_ok_stretch block bench), so that a
+dip shorter than a clock period always reaches the synchroniser and restarts a search under way
+(doc/design_review.rst, case M1). At the crossing of ff, -40 C and 3.6 V the low is 1.13 us, still over two clock
+periods but under the plan's 1.2 us, and signoff/pending lists it. The
+stretcher's timer runs from VIN, not from the bias, so a low that began at power-up, or in a sleep longer than
+about 3 us, has run out by the time the bias returns, and neither the first calibration nor such a wake waits for
+it. Because the loop has no headroom
+near the monitor's trip, pheldo does not wait for the logic: a falling vin_ok_hv asserts hold in the VIN domain at
+once, through a NOR with the level-shifted hold, and lets go of it only 1 to 6 us after vin_ok_hv returns. While
+the logic itself holds, this slow release is bypassed, so that it never delays a wake. With SKIP high the search
+is skipped and the code stays at mid-scale.
 
 During hold, cal_switches ties the feedback input to VREF, opens the transmission gate between the amplifier output
 and the pass gate and ties the pass gate to VIN, so the amplifier runs open loop with both inputs at VREF. The DAC
@@ -181,6 +235,40 @@ sinks 1.5 more units from the output side (one unit and a pair in series, switch
 about 1.5 LSB lower than the balance, and once hold is released these units turn off, which leaves the residual
 centred on zero. The error after trim is -0.26 to +0.53 mV over the 60 runs of the calibration bench in the CI run
 (20 seeds at tt, slow and fast, extracted core), against +0.22 to +1.14 mV before.
+
+An output switch in pass_stage, driven by hold_hv, pulls VOUT to ground whenever the pass gate is held, so that the
+pass device's leakage cannot charge the load while the regulator is off.
+
+## Power-down
+
+With EN high, pd puts the regulator to sleep and keeps its trim, so that a wake needs no search.
+
+| EN | pd | State | Bias, amplifier, DAC, monitor | Pass gate | Output switch | Code | done |
+|---|---|---|---|---|---|---|---|
+| low | either | IDLE | off | held at VIN | on | mid-scale, trim forgotten | low |
+| high | low | WAIT, SETTLE, search, DONE | on | released in DONE | off in DONE | searched | high in DONE |
+| high | high | SLEEP | off | held at VIN | on | kept with its check word | low |
+| high | falling | WAKE | on | released once the monitor reports VIN good | off once released | kept | high two edges after the release |
+
+pd passes the same two-flop synchroniser as EN. In SLEEP the logic turns the bias off, which stops the amplifier,
+the DAC, the comparator and vin_monitor, and pd itself opens the top of the monitor's divider through its own
+level shifter. The divider's capacitors stay on the tap, so the tap rests at ground and every early reading of the
+monitor after a wake is a low. The code stays on its pins, and the logic keeps its complement as a check word.
+IREF still flows into the bias block's input diode, which is never switched, and is stated apart from the VIN
+current.
+
+When pd falls, the divider closes at once and the logic turns the bias on. If the code came from a finished search
+(or from SKIP) and matches its check word, the logic enters WAKE: it counts the six settle cycles and waits for the
+synchronised vin_ok, then releases hold with the kept code, with no search, and asserts done two clock edges later.
+A VIN that fell below the trip during sleep keeps the trim, and the wake simply waits until VIN is back. If pd rose
+before the search ended, or the code fails its check, the wake runs the whole search. EN falling forgets the trim.
+
+dvdd_detector watches DVDD from the VIN domain and is biased from VIN alone. Once DVDD falls below about 0.7 V
+(0.57 to 0.71 V over the corners, dvdd_detector block bench) it sets dvdd_lost_hv, which holds the pass gate through
+the hold NOR and turns the bias off, and it keeps the flag 2.7 to 4.2 us after DVDD returns. The flag reaches the
+logic as dvdd_lost, which forgets the trim, so that a loss of DVDD always forces a search at the next enable or wake.
+With DVDD absent the hold level shifter also defaults to hold, and the output switch, driven from hold_hv in the VIN
+domain, keeps VOUT at ground.
 
 ## Typical run
 
@@ -196,9 +284,11 @@ and the diode node follow VIN at about 2.9 V. EN rises at 15 us, and the diode n
 strobe comes at 21.5 us, after the six settle cycles. Every trial starts with the output equalized to the diode
 node. In the first trial (code 32) the output settles just below the diode node and bit 5 is cleared. In the next
 four trials the output rises above the diode node and each bit is kept, and in the last trial (code 31) it stays
-below, so the code ends at 30. Done rises at 26.75 us, 11.75 us after EN.
+below, so the code ends at 30. Hold is released at 26.75 us, 11.75 us after EN, and done rises two clock edges
+later, at 27.75 us.
 
-When hold is released the pass gate falls to about 2.41 V and VOUT is within 1% of 1.2 V about 0.6 us after done.
+When hold is released the pass gate falls to about 2.41 V and VOUT is within 1% of 1.2 V 0.59 us later, before
+done rises.
 While VOUT rises the feedback input sits below VREF and the diode node kicks up to 2.77 V before it returns to
 2.09 V. In regulation the pass gate sits at 2.47 V at 1 mA, 2.67 V at 0.1 mA and 1.96 V at 10 mA. The step from 1
 mA to 0.1 mA overshoots to 1.225 V, and the 10 mA to 0.1 mA step with its 2 us edge overshoots to 1.279 V (79 mV),
@@ -208,7 +298,7 @@ Both the typical and the startup_en_high bench print max_hv_volts, the largest v
 any sg13_hv device in pheldo, read terminal pair by terminal pair at every time point. tools/gen_max_hv.py types out
 the measure at `make layout` from the netlists, with the extracted core in place of its schematic, into
 build/generated/max_hv.spice, and it stops on a device, node or cell that it cannot place. A deck that misses a
-node prints an error instead of the figure. It reads 3.62 V in the typical run at tt and up to 3.93 V at ff, 3.6 V
+node prints an error instead of the figure. It reads 3.60 V in the typical run at tt and up to 3.93 V at ff, 3.6 V
 and -40 C in the crossings run (extracted core), against a drain breakdown of at least 5.3 V. The largest values
 are edge kicks across the comparator's latch transistor between decision_hv and mid1 at the strobe. Their duration
 has not been measured.
@@ -285,11 +375,11 @@ corner's Liberty alone.
 | violations | DRC markers left by the detailed router, nets that break the antenna rules, and findings of the kit's minimal KLayout deck on the final GDS |
 | slack_slow_ns, slack_fast_ns | the worst setup, hold, recovery or removal slack at that corner |
 
-The KLayout deck runs without its density rules, which hold for the whole chip after fill. In a run of the flow
-bench at tt (`signoff sim signoff/pheldo.toml flow --corner tt`) the logic had 198 cells with 3,039 um2 of cell
-area in a die of 124 by 124 um, and no violation. The worst slacks were the hold slacks, 0.290 ns at slow and
-0.123 ns at fast, while setup had 99 ns at both corners. The run took 1 min 15 s of wall time and 85 s of CPU
-(`/usr/bin/time`), against a target of 10 CPU minutes.
+The KLayout deck runs without its density rules, which hold for the whole chip after fill. In the flow bench of the CI run of commit 60fa9fc the logic, with the power-down states, had 284 cells with
+4,491 um2 of cell area in a die of 144 by 144 um, and no violation. The worst slacks were the hold slacks, 0.291 ns
+at slow and 0.121 ns at fast, while setup had 98.5 and 99.4 ns. Its run time was not measured on this machine. An
+earlier run of the flow bench at tt, on commit 70538a4 before the power-down states, took 1 min 15 s of wall time
+and 85 s of CPU (`/usr/bin/time`), against a target of 10 CPU minutes.
 
 ## Verification
 
@@ -303,6 +393,13 @@ models, corners and mismatch seeds and judges the printed figures against the sp
 | startup_en_high | pheldo with its logic: EN high before DVDD and through a 10 us VIN ramp | error_mv, t_ready_us, code |
 | calibration_code16 | the calibration bench with 14 more units sinking from the core's src_out, which puts the balance near 16.4 | error_mv, code, dac_settle_pct |
 | brownout | pheldo with its logic: calibration at 1 mA, VIN falls to 2.0 V within 1 us, stays 3 us and comes back, second calibration | vout_peak_v, error_mv, recal_us, code |
+| brownout_short | as brownout, with VIN rising again at once | vout_peak_v, error_mv, code |
+| dip_in_search | calibration_code16's die with VIN dipping to 2.0 V and back, 1 us each way, during the bit-4 trial, at three clock phases ({phase}) | error_mv, code, strobes, t_done_us |
+| sleep | pheldo with its logic pins from the bench in sleep, no load, IREF fed ahead of the ammeter in the vin pin | i_vin_ua, iref_ua, vout_mv, vout_ramp_mv |
+| dvdd_absent | the sleep bench's circuit with DVDD never present | i_vin_ua, iref_ua, vout_mv, vout_ramp_mv |
+| wake | pheldo with its logic: calibration at 1 mA, pd for 10 us with the load at zero, wake with the load back at 1 mA | t_wake_us, vout_peak_v, error_mv, code_change, vout_done_pct |
+| wake_low_vin | as wake, with VIN at 2.1 V from 2 us into the sleep until 10 us after pd falls | vout_low_mv, error_mv and the wake's figures |
+| dvdd_loss | pheldo with its logic: SKIP's regulation at 1 mA, DVDD falls to 0 V in 1 us for 5 us and returns with its power-on reset, then a calibration | gate_held_us, vout_peak_v, error_mv, recal_us |
 | offset | pheldo with its logic pins from the bench, as one die: a transient from zero supplies through codes 0, each bit alone and 63 in closed loop at 1 mA, then the balance during hold bracketed by operating points | untrimmed_mv, lsb_mv, range_low_mv, range_high_mv, bit0_mv to bit5_mv, settle_uv, cal_code, cal_above_mv, cal_below_mv |
 | model | command (model/bench.py): the offset, comparator_offset and noise decks of one die, the model's prediction, then the calibration deck at the same seed | model_code, code, systematic_mv, calibration_gain, comparator_mv, noise_uvrms, model_error_mv, error_mv, agreement_mv |
 | comparator_offset | the comparator block bench's trip point behind the amplifier's source impedance, four halvings | offset_mv |
@@ -313,50 +410,64 @@ models, corners and mismatch seeds and judges the printed figures against the sp
 | noise | the same loop, .noise at 1 mA from 10 Hz to 100 MHz (an estimate), device shares read by tools/noise_check.py | noise_uvrms, reference_uvrms, rppd_count, rppd_shorted, rppd_silent, negative_noise |
 | logic | Icarus bench of pheldo_ctrl around a reference model of the sequence | failures, unknown_outputs |
 | load | the 100 pF load alone, AC at 1 MHz | load_pf |
+| vin_ok_stretch | the stretcher alone behind hv inverters: lows of 50 ns, 0.4 us and 3 us, a long low, and a VIN ramp with vin_ok low | low_short_us, low_mid_us, low_long_us, delay_long_us, wake_delay_us, i_static_na, powerup_peak_v |
+| dvdd_detector | the detector alone: DVDD falling and rising in 1 us, slow DVDD ramps, VIN ramps with DVDD absent and present | trip_v, trip_rise_v, t_set_us, t_release_us, i_static_na, i_absent_na, flag_vin_v, powerup_peak_v |
 | core (signoff/ea_core.toml) | ea_core alone as a unity-gain follower, output at codes 0 and 63 | lsb_mv |
 
-CPU time on this machine (8 cores), measured with `/usr/bin/time` around `signoff sim signoff/pheldo.toml BENCH
---corner tt -j 1` on an otherwise idle machine, signoff's own start included. Benches with a mismatch row ran two
-seeds and the figure is half of the time (the offset bench's two seeds and its unseeded run, a third), and the
-stability figure is the time of its nine load and temperature points divided by nine. The rows for offset, model
-and comparator_offset were measured on commit 70538a4, the others before it.
+CPU time of one run at tt on this session's machine (8 cores), measured with `/usr/bin/time` around `signoff sim
+CONFIG BENCH --corner tt -j 1`, signoff's own start included, on commit 60fa9fc. The runs went two at a time while a
+CI run used the other cores, so each figure is a little above that of an idle machine: the calibration bench took
+81.6 s alone on commit 14cc99e, and 75.1 s alone at the commit before the power-down mode (ee554ef), against the
+44 s that the same bench took on the machine of the earlier landings. Benches with a mismatch row ran their
+unseeded run alone. The stability and dip_in_search figures are the time of their nine and three points divided by
+that number, and the model figure is the sum of the four decks that it runs.
 
 | Bench | Runs in CI | CPU a run at tt | Target |
 |---|---|---|---|
-| typical | 3 | 71 s | 120 s |
-| calibration | 60 | 44 s | 40 s, missed (signoff/pending) |
-| startup_en_high | 3 | 50 s | 60 s |
-| calibration_code16 | 2 (one under the planted fault) | 51 s | none given |
-| brownout | 3 | 89 s | none given |
-| brownout_short | 3 | 55 s | none given |
-| offset | 61 (60 seeds and the unseeded trim_lsb run) and 1 under the planted fault | 24 s | 5 s for the loop fixture it replaced; none given for the die |
-| model | 60 | 75 s (offset, comparator_offset and noise decks, then the calibration deck) | 60 s, missed because the calibration deck alone takes 44 s |
-| comparator_offset | inside the model bench | 7.9 s | none given |
-| stability | 27 | 1.9 s | 5 s |
-| load_step | 3 | 8.0 s | 40 s |
-| psrr | 3 | 3.6 s | 5 s |
-| temperature_drift | 60 | 7.7 s | none given |
-| noise | 3 | 4.1 s | 5 s |
-| logic | 1 | 1.4 s | 10 s |
-| flow | 1 | 85 s (the flow's run, README section Logic flow) | 600 s |
-| core (signoff/ea_core.toml) | 3 | 4.9 s | none given |
+| typical | 3 | 144 s | 120 s, missed on this machine |
+| calibration | 60 | 91 s | 40 s, missed (signoff/pending) |
+| startup_en_high | 3 | 107 s | 60 s, missed on this machine |
+| calibration_code16 | 2 (one under the planted fault) | 96 s | none given |
+| brownout | 3 | 194 s | none given |
+| brownout_short | 3 | 188 s | none given |
+| dip_in_search | 6 (three phases, and three under the planted fault) | 137 s | none given |
+| sleep | 4 (one under the planted fault) | 18 s | none given |
+| dvdd_absent | 1 | 16 s | none given |
+| wake | 3 | 144 s | none given |
+| wake_low_vin | 3 | 152 s | none given |
+| dvdd_loss | 3 | 152 s | none given |
+| offset | 61 (60 seeds and the unseeded trim_lsb run) and 1 under the planted fault | 62 s | 5 s for the loop fixture it replaced; none given for the die |
+| model | 60 | about 168 s (offset, comparator_offset, noise and calibration decks) | 60 s, missed (signoff/pending) |
+| comparator_offset | inside the model bench | 9.8 s | none given |
+| stability | 27 | 2.8 s | 5 s |
+| load_step | 3 | 16 s | 40 s |
+| psrr | 3 | 4.8 s | 5 s |
+| temperature_drift | 60 | 14 s | none given |
+| noise | 3 | 5.8 s | 5 s, missed on this machine |
+| logic | 1 (and two under planted faults) | 1.5 s | 10 s |
+| flow | 1 | not measured on this machine (85 s on commit 70538a4, section Logic flow) | 600 s |
+| core (signoff/ea_core.toml) | 3 | 7.2 s | none given |
+| vin_ok_stretch, dvdd_detector (block benches, not in CI) | 0 | 13 s and 19 s | none given |
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, beside a copy of the locked files, 8 cores, commit
-70538a4) took 24 min 21 s of wall time and 175 CPU minutes, under the 30 minutes that CI aims at on this machine
-and just under the 180 CPU minutes that a 2-core machine allows. Of the wall time, the specification's rows took
-1362 s and the planted faults 46 s. A second clean-clone run on commit 9a20f80, which changed only documents and
-this list's text, took 24 min 44 s and 182 CPU minutes, and a third on commit bba701d (a refactor of the model's
-input code and the flow's SDC path) took 26 min 24 s and 196 CPU minutes, both with both verdicts SIGNOFF PASS.
-The run is over the 180 CPU minutes of a 2-core machine, which signoff/pending lists. The calibration transient runs 120 times, 60 in its own bench and 60 in the
-model bench, and takes about half of the CPU.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, beside a copy of the locked files, 8 cores) took
+56 min 49 s of wall time and 404 CPU minutes on commit dfedd18, and 73 min 12 s and 441 CPU minutes on commit 94a9a8b
+while `make crossings` shared the machine. Both runs ended SIGNOFF FAIL, the first on the dip rows and the planted
+fault that depends on them, the second on a convergence stop at slow, seed 5 (doc/failures.rst), and both were
+repaired. A run takes over the 30 minutes that CI aims at and over the 180 CPU minutes that a 2-core machine allows,
+which signoff/pending lists (cpu_ci). The earlier landings' runs took 22 to 26 minutes and 160 to 196 CPU minutes
+on the machines of their sessions, where the same calibration run took 44 s against 75 to 91 s here. The
+calibration transient runs 120 times, 60 in its own bench and 60 in the model bench, and takes about 45% of the
+CPU, the offset die 122 times for about 30%, and the power-down and dip benches about 38 CPU minutes.
 
 `make yield` on commit 70538a4 took about 10 minutes of wall time on 8 cores and printed a yield of 100.000% within
 ±4 mV and 99.995% within ±1.5 mV (doc/datasheet.rst, section Model).
 
 Calibration takes longer than the budget of 10.5 us from EN in PHELDO architecture, section Budgets. In the
-typical run done rises 11.75 us after EN. The budget counts one synchroniser delay, but vin_monitor is powered from
-the bias that EN turns on, so the monitor's start (about 0.6 us) and a second synchroniser delay on vin_ok fall in
-series before the six settle cycles. The specification's ready time of 20 us is met, with 12.47 us at slow in the CI run (extracted core).
+typical run hold is released 11.75 us after EN and done rises 12.75 us after EN, two clock edges later. The budget
+counts one synchroniser delay, but vin_monitor is powered from the bias that EN turns on, so the monitor's start
+(about 0.6 us) and a second synchroniser delay on vin_ok fall in series before the six settle cycles, and done now
+waits for VOUT. The specification's ready time of 20 us is met, with 12.75 us at every corner in the CI run
+(extracted core).
 
 The output noise of the noise bench is an estimate. ngspice has no periodic noise analysis, and the clocked parts
 are idle in the loop, so the figure is the small-signal noise of the regulating loop alone. It includes the thermal
@@ -373,6 +484,17 @@ The project's own tests (`make pytest`) check the Tian loop-gain measurement on 
 with 2 kohm on both sides of the break, which a swapped cross term fails), the max_hv generator and measure, the
 noise check on a small deck of known thermal noise, the collector of the crossings run, the readers of the datasheet
 plots on curves of known margin, PSRR and undershoot and on garbled files, the LU.b and wide-line spacing script on
-small drawn cases, and the flow's figures script on short reports. `make logic-test` runs the logic bench. The
+small drawn cases, the flow's figures script on short reports, and the wake figures and strobe count of the
+power-down and dip benches on decks of known answer, including an unsettled output and a missing second rise of
+done. `make logic-test` runs the logic bench. The
 planted fault vin_ok_one_stage takes vin_ok from the first stage of its synchroniser, and the logic bench catches it
-with 881 failed checks (`signoff run --only faults` on a scratch configuration that holds this fault alone).
+with 1100 failed checks, and sleep_code_mid_scale with 2549 (the logic bench on a scratch copy with each patch
+applied, outside signoff).
+
+The logic bench checks every output in each half clock period against its reference model. Besides the search,
+SKIP, supply drops in every cycle, enable drops and resets, it runs the power-down cases: a sleep after done and a
+wake with the same code and no strobe, pd in every cycle of the settle and the search, pd between the release and
+done, EN falling in sleep, pd shorter than a clock period with and without a rising edge inside it, vin_ok low
+through the wake and falling during its settle count, SKIP with pd, pd at and through reset, pd and EN changing
+together, a bit of the kept code or of its check word flipped in sleep, and dvdd_lost while regulating, in sleep
+and in the wake.
