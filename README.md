@@ -34,7 +34,9 @@ ngspice's d_cosim on Icarus Verilog.
 Each figure is from the CI run of `signoff run` on a clean clone on 2026-12-26 (commit dfedd18), whose verdict for
 signoff/pheldo.toml was SIGNOFF FAIL only because the Icarus shim refused two of the three dip_in_search runs
 (doc/failures.rst, Time reversal in the cosimulation during a VIN dip). The dip rows come from `signoff sim` at tt on
-commit 60fa9fc, which repairs that, and the core's own rows from the CI run of commit 94a9a8b. The core (ea_core, the error
+commit 60fa9fc, which repairs that. That run stopped before signoff/ea_core.toml, so the core's trim_step row comes
+from the CI run of commit 70538a4 (the core is unchanged since), and its DRC, LVS and area from `make layout` in the
+run of commit dfedd18. The core (ea_core, the error
 amplifier with its trim DAC) is simulated from its extracted layout in every bench, with capacitance only, and the
 other blocks from their schematics with estimated wire loads. In the tables this source reads "extracted core".
 "Model" marks a figure of the Python model in model/. The corners are tt (3.3 V, 27 C), slow (ss, 2.5 V, -40 C, passives wcs) and
