@@ -10,8 +10,8 @@ degeneration nodes, by a successive-approximation search clocked at 2 MHz. The c
 Every figure below names the run that made it and its source. "Extracted core" means that the error amplifier
 with its trim DAC (ea_core) was simulated from its extracted layout, with capacitance only, and every other block
 from its schematic with estimated wire loads. "Model" means the Python model in model/. Unless a row says
-otherwise, the figures come from the clean-clone CI run of commit dfedd18 on 2026-12-26 (`signoff run
-signoff/pheldo.toml`, whose verdict was SIGNOFF FAIL only on the dip rows that a later commit repaired), whose corners are:
+otherwise, the figures come from the clean-clone CI run of commit 60fa9fc on 2026-12-26 (`signoff run
+signoff/pheldo.toml`, verdict SIGNOFF PASS, as for signoff/ea_core.toml), whose corners are:
 
 .. list-table::
    :header-rows: 1
@@ -350,7 +350,7 @@ releases hold with the kept code and no search.
      - sleep
    * - Wake: VOUT within 1% of final from pd falling, 1 mA
      - 8 us
-     - 4.84 us
+     - 4.86 us
      - 4.96 us
      - 4.76 us
      - wake

@@ -31,12 +31,8 @@ ngspice's d_cosim on Icarus Verilog.
 
 ## Results
 
-Each figure is from the CI run of `signoff run` on a clean clone on 2026-12-26 (commit dfedd18), whose verdict for
-signoff/pheldo.toml was SIGNOFF FAIL only because the Icarus shim refused two of the three dip_in_search runs
-(doc/failures.rst, Time reversal in the cosimulation during a VIN dip). The dip rows come from `signoff sim` at tt on
-commit 60fa9fc, which repairs that. That run stopped before signoff/ea_core.toml, so the core's trim_step row comes
-from the CI run of commit 70538a4 (the core is unchanged since), and its DRC, LVS and area from `make layout` in the
-run of commit dfedd18. The core (ea_core, the error
+Each figure is from the CI run of `signoff run` on a clean clone on 2026-12-26 (commit 60fa9fc), whose verdicts were
+SIGNOFF PASS for signoff/pheldo.toml and for signoff/ea_core.toml. The core (ea_core, the error
 amplifier with its trim DAC) is simulated from its extracted layout in every bench, with capacitance only, and the
 other blocks from their schematics with estimated wire loads. In the tables this source reads "extracted core".
 "Model" marks a figure of the Python model in model/. The corners are tt (3.3 V, 27 C), slow (ss, 2.5 V, -40 C, passives wcs) and
@@ -69,7 +65,7 @@ own configuration adds the trim step of the core alone and its area.
 
 | Project row | Limit | Figure | Bench, corners | Source |
 |---|---|---|---|---|
-| dac_settle | within 1% | 99.94 to 100.20% over 60 runs | calibration, 20 seeds at tt, slow and fast | extracted core |
+| dac_settle | within 1% | 99.94 to 100.18% over 60 runs | calibration, 20 seeds at tt, slow and fast | extracted core |
 | startup_en_high_error | within ±4 mV | 0.245 mV at slow | startup_en_high, tt, slow and fast | extracted core |
 | startup_en_high_ready | at most 20 us from the end of the VIN ramp | 10.25 us at slow | startup_en_high, tt, slow and fast | extracted core |
 | gain_margin | at least 10 dB | 12.4 dB at fast, 10 mA, -40 C | stability, as phase_margin | extracted core |
@@ -451,15 +447,17 @@ that number, and the model figure is the sum of the four decks that it runs.
 | core (signoff/ea_core.toml) | 3 | 7.2 s | none given |
 | vin_ok_stretch, dvdd_detector (block benches, not in CI) | 0 | 13 s and 19 s | none given |
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, beside a copy of the locked files, 8 cores) took
-56 min 49 s of wall time and 404 CPU minutes on commit dfedd18, and 73 min 12 s and 441 CPU minutes on commit 94a9a8b
-while `make crossings` shared the machine. Both runs ended SIGNOFF FAIL, the first on the dip rows and the planted
-fault that depends on them, the second on a convergence stop at slow, seed 5 (doc/failures.rst), and both were
-repaired. A run takes over the 30 minutes that CI aims at and over the 180 CPU minutes that a 2-core machine allows,
-which signoff/pending lists (cpu_ci). The earlier landings' runs took 22 to 26 minutes and 160 to 196 CPU minutes
-on the machines of their sessions, where the same calibration run took 44 s against 75 to 91 s here. The
-calibration transient runs 120 times, 60 in its own bench and 60 in the model bench, and takes about 45% of the
-CPU, the offset die 122 times for about 30%, and the power-down and dip benches about 38 CPU minutes.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, beside a copy of the locked files, 8 cores, commit
+60fa9fc) took 61 min 35 s of wall time and 406 CPU minutes, with both verdicts SIGNOFF PASS. Of the wall time, the
+specification's rows took 3285 s and the planted faults 339 s. Two earlier runs of this work on the same machine
+took 73 min 12 s and 441 CPU minutes (commit 94a9a8b, while `make crossings` shared the machine) and 56 min 49 s and
+404 CPU minutes (commit dfedd18). Both ended SIGNOFF FAIL, the first on a convergence stop at slow, seed 5, the
+second on the dip rows and the planted fault that depends on them, and both were repaired (doc/failures.rst). A
+run takes over the 30 minutes that CI aims at and over the 180 CPU minutes that a 2-core machine allows, which
+signoff/pending lists (cpu_ci). The earlier landings' runs took 22 to 26 minutes and 160 to 196 CPU minutes on the
+machines of their sessions, where the same calibration run took 44 s against 75 to 91 s here. The calibration
+transient runs 120 times, 60 in its own bench and 60 in the model bench, and takes about 45% of the CPU, the offset
+die 122 times for about 30%, and the power-down and dip benches about 38 CPU minutes.
 
 `make yield` on commit 70538a4 took about 10 minutes of wall time on 8 cores and printed a yield of 100.000% within
 ±4 mV and 99.995% within ±1.5 mV (doc/datasheet.rst, section Model).
