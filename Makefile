@@ -73,7 +73,7 @@ corners: $(SIMULATED)
 
 mc: $(SIMULATED)
 	@for corner in $(CORNERS); do \
-	  for bench in calibration offset temperature_drift; do \
+	  for bench in model temperature_drift; do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 20 || exit 1; \
 	  done; \
 	done

@@ -185,7 +185,7 @@ def test_netlist_of_the_values_comes_from_the_runs_beside_them(tmp_path):
     assert plot_datasheet.errors_netlist([values]) == "schematic blocks, extracted core"
     alone = tmp_path / "values.csv"
     shutil.copy(values, alone)
-    with pytest.raises(InputError, match="no offset or calibration runs beside it"):
+    with pytest.raises(InputError, match="no model runs beside it"):
         plot_datasheet.errors_netlist([values, alone])
 
 

@@ -11,7 +11,7 @@ import sys
 import numpy as np
 
 # values.csv rows of the output error, with their benches
-ERROR_ROWS = {"output_error_untrimmed": ("offset", "before trim"), "output_error_trimmed": ("calibration", "after trim")}
+ERROR_ROWS = {"output_error_untrimmed": ("model", "before trim"), "output_error_trimmed": ("model", "after trim")}
 ERROR_LIMIT_MV = 4.0
 CORNER_ORDER = ["tt", "slow", "fast"]
 
@@ -179,12 +179,13 @@ def read_errors(paths):
 
 
 def errors_netlist(paths):
-    """The netlist of the offset and calibration runs beside each values.csv (OUT/spec/BENCH/POINT)."""
+    """The netlist of the model bench's runs beside each values.csv (OUT/spec/BENCH/POINT)."""
     folders = set()
+    benches = sorted({bench for bench, _ in ERROR_ROWS.values()})
     for path in map(pathlib.Path, paths):
-        beside = [cells.parent for bench, _ in ERROR_ROWS.values() for cells in path.parent.glob(f"{bench}/*/cells.spice")]
+        beside = [cells.parent for bench in benches for cells in path.parent.glob(f"{bench}/*/cells.spice")]
         if not beside:
-            raise InputError(f"{path}: no offset or calibration runs beside it, so the core's netlist is unknown")
+            raise InputError(f"{path}: no {' or '.join(benches)} runs beside it, so the core's netlist is unknown")
         folders.update(beside)
     return netlist_of(sorted(folders))
 

@@ -1,3 +1,0 @@
-* ea_core, extracted by Magic
-.subckt ea_core vin gnd
-.ends ea_core
