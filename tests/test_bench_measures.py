@@ -86,3 +86,27 @@ def test_missing_error_window_fails(run_deck):
     assert "Error" in output
     for name in ("error_mv", "t_wake_us", "vout_done_pct"):
         assert name not in found or code != 0
+
+
+# calibration figures
+
+def test_known_calibration(run_deck):
+    found = clean_run(run_deck, "calibration_read_known.spice")
+    assert abs(found["error_mv"] - 0.25) < 0.005
+    assert abs(found["drift_uv"] - 160) < 3
+    assert abs(found["dac_settle_pct"] - 99.0) < 0.05
+    assert found["code"] == 30
+
+
+def test_falling_error_drifts_as_far(run_deck):
+    found = clean_run(run_deck, "calibration_read_falling.spice")
+    assert abs(found["error_mv"] - 0.35) < 0.005
+    assert abs(found["drift_uv"] - 160) < 3
+
+
+def test_calibration_stopped_in_its_window_fails(run_deck):
+    code, output = run_deck("calibration_read_short.spice")
+    found = figures(output)
+    assert "Error" in output
+    for name in ("error_mv", "drift_uv", "dac_settle_pct"):
+        assert name not in found

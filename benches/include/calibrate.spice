@@ -14,20 +14,8 @@ vunit_bias unit_bias 0 2
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 klu
+option method=gear reltol=1e-3 klu
 save vout vref dvdd strobe code5 code4 code3 code2 code1 code0 i(vunit_probe)
 tran 5n 15.5u 0 50n uic
-
-meas tran vout_end avg v(vout) from=14.5u to=15.5u
-meas tran vref_end avg v(vref) from=14.5u to=15.5u
-let error_mv = (vout_end - vref_end)*1000
-
-* the replica unit at the bit-4 strobe against its value at the end
-meas tran t_strobe4 when v(strobe)=0.5 rise=2
-meas tran unit_strobe4 find i(vunit_probe) at=t_strobe4
-meas tran unit_end avg i(vunit_probe) from=14.5u to=15.5u
-let dac_settle_pct = 100*unit_strobe4/unit_end
-echo "error_mv = $&error_mv"
-echo "dac_settle_pct = $&dac_settle_pct"
 .endc
-.include $ROOT/benches/include/read_code.spice
+.include $ROOT/benches/include/calibration_read.spice
