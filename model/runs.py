@@ -55,6 +55,14 @@ def figures(text, source):
     return found
 
 
+def failures(output):
+    """Lines of a log that void its figures. ngspice's transient fallback for an operating point that did not
+    converge leaves latches unsettled, so it counts as a failure even when the fallback finishes."""
+    return [line for line in output.splitlines()
+            if line.startswith("Error") or "simulation(s) aborted" in line or "Timestep too small" in line
+            or "Transient op started" in line]
+
+
 def run_deck(deck, folder, names, environment=None):
     """Runs one deck in its own folder and returns the named figures."""
     environment = environment or os.environ
@@ -74,8 +82,7 @@ def run_deck(deck, folder, names, environment=None):
     output = (folder/"run.log").read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"{folder}/run.log: ngspice exited with {result.returncode}")
-    errors = [line for line in output.splitlines()
-              if line.startswith("Error") or "simulation(s) aborted" in line or "Timestep too small" in line]
+    errors = failures(output)
     if errors:
         raise SimulationError(f"{folder}/run.log: {errors[0]}")
     found = figures(output, f"{folder}/run.log")
