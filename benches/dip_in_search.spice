@@ -15,7 +15,7 @@ viload iload_ctl 0 1m
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 klu
+option method=gear reltol=1e-3 klu
 save vout vref dvdd strobe done code5 code4 code3 code2 code1 code0
 tran 5n 25u 0 50n uic
 

@@ -11,7 +11,7 @@ viload iload_ctl 0 1m
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 klu
+option method=gear reltol=1e-3 klu
 save vin vout vref dvdd done code5 code4 code3 code2 code1 code0
 tran 5n 27u 0 50n uic
 

@@ -8,7 +8,7 @@ viload iload_ctl 0 1m
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 klu
+option method=gear reltol=1e-3 klu
 save vout vref dvdd done code5 code4 code3 code2 code1 code0
 tran 5n 33u 0 50n uic
 

@@ -41,7 +41,7 @@ xcl vout 0 load_capacitor
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 klu
+option method=gear reltol=1e-3 klu
 save vin vout dvdd i(vvin) i(viref)
 tran 20n 40u 0 100n uic
 

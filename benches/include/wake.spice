@@ -9,6 +9,6 @@ viload iload_ctl 0 pwl(0 1m 15u 1m 16u 0 25u 0 26u 1m)
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 klu
+option method=gear reltol=1e-3 klu
 save vin vout vref dvdd done code5 code4 code3 code2 code1 code0
 .endc
