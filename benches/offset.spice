@@ -5,11 +5,7 @@ PHELDO offset, bit weights and calibration point of one die at 1 mA
 
 .control
 set num_threads=1
-
-* a 100 gohm shunt on every node keeps the matrix regular where an off switch leaves a node floating. it draws tens
-* of picoamperes against the DAC's 45 nA units. without it 4 of 100 dies at tt stopped with 'timestep too small' at
-* vref, during the VIN ramp or at the release of hold
-option method=gear reltol=1e-3 klu rshunt=1e11
+option method=gear reltol=1e-4 klu
 
 * closed loop from the all-zero state through the code staircase of the fixture
 * operating points of the whole circuit failed outright on some dies, and a transient from zero converges on
@@ -96,9 +92,10 @@ set start = "$&start"
 
 alterparam hold = 1
 reset
-* the same shunt at every corner. on the 60 dies of the CI seeds, 1 tohm sent one die at slow to the transient
-* fallback and no shunt another, and either fallback printed a difference of 250 to 400 mV
-option klu reltol=1e-4 rshunt=1e11
+* a 100 gohm shunt on every node keeps the matrix regular where an off DAC switch leaves a node floating. it draws
+* tens of picoamperes against the DAC's 45 nA units. on the 60 dies of the CI seeds, 1 tohm sent one die at slow to
+* the transient fallback and no shunt another, and either fallback printed a difference of 250 to 400 mV
+option klu rshunt=1e11
 setplot const
 let cal_code = -1
 let above = 0

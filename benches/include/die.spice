@@ -3,11 +3,10 @@
 .include $ROOT/analog/pheldo.spice
 
 * supplies and references
-* the dc values serve the operating points and the ramps a transient from the all-zero state with uic. both
-* supplies are driven without a source resistance: behind 0.5 ohm, DVDD stopped 2 of 100 dies at tt with
-* 'timestep too small' at the release of hold
+* the dc values serve the operating points and the ramps a transient from the all-zero state with uic
 vin vin 0 dc {vdd} pwl(0 0 1u {vdd})
-vdvdd dvdd 0 dc {dvdd} pwl(0 0 0.2u {dvdd})
+vdvdd dvdd_src 0 dc {dvdd} pwl(0 0 0.2u {dvdd})
+rdvdd dvdd_src dvdd 0.5
 vrefs vref_src 0 1.2
 rrefs vref_src vref 10k
 iiref vin iref 5u
