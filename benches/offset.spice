@@ -7,11 +7,12 @@ PHELDO offset, bit weights and calibration point of one die at 1 mA
 set num_threads=1
 option method=gear reltol=1e-4 klu
 
-* closed loop from the all-zero state through the code staircase of the fixture
-* operating points of the whole circuit failed outright on some dies, and a transient from zero converges on
-* every one, as the whole-circuit decks do
-save vout vref
-tran 5n 16.4u 0 20n uic
+* closed loop from the all-zero state through the code staircase of the fixture, then the calibration point in the
+* same transient. operating points of the whole circuit failed outright on some dies, and the one die at slow whose
+* points during hold reached ngspice's transient fallback printed a difference of 250 mV against a converged 54 mV
+save vout vref xdut.out xdut.diode
+stop when time = 16.4u
+tran 5n 22.45u 0 20n uic
 let difference = (v(vout) - v(vref))*1000
 meas tran early_0 avg difference from=7.4u to=7.6u
 meas tran early_32 avg difference from=14.6u to=14.8u
@@ -63,10 +64,13 @@ echo "bit3_mv = $&bit3"
 echo "bit4_mv = $&bit4"
 echo "bit5_mv = $&bit5"
 
-* calibration point: hold asserted, both inputs at vref
+* calibration point: hold asserted, both inputs at vref, as in the search
 * the logic keeps a bit while the amplifier output stays at or above the diode node, so its search ends below the
-* balance. the balance is bracketed by operating points from the code that the closed loop predicts, because a
-* trial far from it rails the amplifier and each such point took gmin stepping
+* balance. from the code that the closed loop predicts, the five codes from one below it to three above it are
+* held for 1.2 us each, with equalize over the first 0.25 us as in a trial of the search, and the difference is
+* read over the last 0.1 us. it has then reached about 70% of its settled value, with the same share on both sides
+* of the balance, which moved the balance by about 0.03 LSB against a 3 us hold at tt. on the CI seeds the balance
+* lay 0 to 2 codes above the predicted code
 let weights = vector(6)
 let weights[0] = bit0
 let weights[1] = bit1
@@ -88,74 +92,78 @@ repeat 63
     let start = trial
   end
 end
-set start = "$&start"
+let first = min(max(start - 1, 0), 59)
 
-alterparam hold = 1
-reset
-* a 100 gohm shunt on every node keeps the matrix regular where an off DAC switch leaves a node floating. it draws
-* tens of picoamperes against the DAC's 45 nA units. on the 60 dies of the CI seeds, 1 tohm sent one die at slow to
-* the transient fallback and no shunt another, and either fallback printed a difference of 250 to 400 mV
-option klu rshunt=1e11
-setplot const
+* hold rises and the code pins leave code 63 at 16.41 us. the waveforms before the stop are already simulated, so
+* the new ones may start flat
+let high = dvdd_volts
+set hold_points = ( 0 0 16.41u 0 16.42u $&high )
+set equalize_points = ( 0 0 )
+let step = 0
+repeat 5
+  let rise = 16.41e-6 + step*1.2e-6
+  let top = rise + 10e-9
+  let fall = rise + 0.25e-6
+  let bottom = fall + 10e-9
+  set equalize_points = ( $equalize_points $&rise 0 $&top $&high $&fall $&high $&bottom 0 )
+  let step = step + 1
+end
+foreach bit 0 1 2 3 4 5
+  set points = ( 0 $&high )
+  let level = high
+  let step = 0
+  repeat 5
+    let rise = 16.41e-6 + step*1.2e-6
+    let top = rise + 10e-9
+    let code_now = first + step
+    let next = high*(floor(code_now/2^$bit) - 2*floor(code_now/2^($bit + 1)))
+    set points = ( $points $&rise $&level $&top $&next )
+    let level = next
+    let step = step + 1
+  end
+  alter vc$bit pwl = [ $points ]
+end
+alter vhold pwl = [ $hold_points ]
+alter vequalize pwl = [ $equalize_points ]
+resume
+
+let reached = time[length(time) - 1]
+if reached < 22.44e-6
+  echo "offset bench: the transient stopped at $&reached s during hold"
+  quit
+end
+let held = (v(xdut.out) - v(xdut.diode))*1000
+let held_mv = vector(5)
+let step = 0
+repeat 5
+  let from = 17.51e-6 + step*1.2e-6
+  let to = from + 0.1e-6
+  meas tran window avg held from=$&from to=$&to
+  let held_mv[step] = window
+  let step = step + 1
+end
+
+* the last code at or above the balance and the code above it
 let cal_code = -1
 let above = 0
 let below = 0
-let low_code = $start
-let high_code = $start + 1
-if high_code > 63
-  let low_code = 62
-  let high_code = 63
-end
-
-* widen by one code a side until the difference changes sign, at most the whole range
-let searching = 1
-repeat 63
-  if searching = 1
-    let code_now = $&low_code
-    let bit = 0
-    repeat 6
-      let level = dvdd_volts*(floor(code_now/2^bit) - 2*floor(code_now/2^(bit + 1)))
-      alter vc$&bit dc = $&level
-      let bit = bit + 1
-    end
-    op
-    let difference = (v(xdut.out) - v(xdut.diode))*1000
-    set difference = "$&difference"
-    setplot const
-    let above = $difference
-    let code_now = $&high_code
-    let bit = 0
-    repeat 6
-      let level = dvdd_volts*(floor(code_now/2^bit) - 2*floor(code_now/2^(bit + 1)))
-      alter vc$&bit dc = $&level
-      let bit = bit + 1
-    end
-    op
-    let difference = (v(xdut.out) - v(xdut.diode))*1000
-    set difference = "$&difference"
-    setplot const
-    let below = $difference
-    if above >= 0
-      if below < 0
-        let cal_code = low_code
-        let searching = 0
-      else
-        if high_code < 63
-          let low_code = high_code
-          let high_code = high_code + 1
-        else
-          let searching = 0
-        end
-      end
-    else
-      if low_code > 0
-        let high_code = low_code
-        let low_code = low_code - 1
-      else
-        let searching = 0
+let step = 0
+repeat 4
+  if cal_code < 0
+    if held_mv[step] >= 0
+      if held_mv[step + 1] < 0
+        let cal_code = first + step
+        let above = held_mv[step]
+        let below = held_mv[step + 1]
       end
     end
   end
+  let step = step + 1
+end
+if cal_code < 0
+  let last = first + 4
+  echo "offset bench: no balance during hold between codes $&first and $&last"
+  quit
 end
 echo "cal_code = $&cal_code"
 echo "cal_above_mv = $&above"

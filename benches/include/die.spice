@@ -2,13 +2,15 @@
 * pheldo is the first instance, as in the whole-circuit fixture, so that a seed draws the same mismatch here
 .include $ROOT/analog/pheldo.spice
 
-* supplies and references
-* the dc values serve the operating points and the ramps a transient from the all-zero state with uic
+* supplies and references, ramped from the all-zero state of a transient with uic
+* DVDD is driven without a source resistance, as VIN is, and VREF's pin carries 1 pF. behind 0.5 ohm and with a
+* bare VREF pin, the transient stopped with 'timestep too small' at dvdd on 6 of 84 dies at tt and 4 of 18 at ff,
+* -40 C and 3.6 V, at the release of hold or as hold or equalize switched
 vin vin 0 dc {vdd} pwl(0 0 1u {vdd})
-vdvdd dvdd_src 0 dc {dvdd} pwl(0 0 0.2u {dvdd})
-rdvdd dvdd_src dvdd 0.5
+vdvdd dvdd 0 dc {dvdd} pwl(0 0 0.2u {dvdd})
 vrefs vref_src 0 1.2
 rrefs vref_src vref 10k
+cvref vref 0 1p
 iiref vin iref 5u
 rirefs vin iref 10meg
 
@@ -22,7 +24,7 @@ vbias_en bias_en_d 0 {dvdd}
 * in the transient the regulator starts in hold, as after enable, and hold is released at 4 us
 vhold hold_d 0 dc {dvdd*hold} pwl(0 {dvdd} 4u {dvdd} 4.01u {dvdd*hold})
 vstrobe strobe_d 0 0
-vequalize equalize_d 0 0
+vequalize equalize_d 0 dc 0 pwl(0 0)
 vpd pd_d 0 0
 * in the transient the code steps through 0, each bit alone and 63, 1.2 us a code after 8 us at code 0, which
 * the start-up from zero supplies needs at -40 C
@@ -50,9 +52,9 @@ xb0 code0 c0d dvdd 0 sg13g2_buf_1
 xcl vout 0 load_capacitor
 bload vout 0 i={iload}*tanh(v(vout)/0.1)
 
-* starting guess of the operating points, which are taken with hold asserted: the loop near balance and every
-* latch in the state that its inputs force. each value is scaled by hold, because with uic ngspice starts the
-* transient from the node sets, and the closed-loop transient runs with hold low from the all-zero state
+* node sets of the loop and of every latch in the state that its inputs force during hold, scaled by hold. the
+* offset deck runs with hold at 0 from the all-zero state, where they are zero; without them the differences that
+* it reads during hold moved by about 1% on two dies, so they stay while its runs over many seeds rest on them
 .nodeset v(xdut.fb)={hold*1.2} v(xdut.diode)={hold*(vdd-1.25)} v(xdut.out)={hold*(vdd-1.25)}
 .nodeset v(xdut.gate)={hold*vdd} v(xdut.i_tail)={hold*0.71} v(xdut.i_dac)={hold*0.63} v(xdut.i_mon)={hold*0.79}
 .nodeset v(iref)={hold*1.0}
