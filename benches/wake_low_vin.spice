@@ -4,6 +4,8 @@ PHELDO wake with VIN at 2.1 V: VIN falls during the sleep and returns 10 us afte
 vvin vin_src 0 pwl(0 0 1u {vdd} 17u {vdd} 18u 2.1 35u 2.1 36u {vdd})
 
 .control
+* reltol 1e-3 stopped the run at slow with 'timestep too small' as VIN returned
+option reltol=1e-4
 tran 5n 40u 0 50n uic
 let error_from = 39u
 
