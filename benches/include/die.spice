@@ -2,15 +2,13 @@
 * pheldo is the first instance, as in the whole-circuit fixture, so that a seed draws the same mismatch here
 .include $ROOT/analog/pheldo.spice
 
-* supplies and references, ramped from the all-zero state of a transient with uic
-* DVDD is driven without a source resistance, as VIN is, and VREF's pin carries 1 pF. behind 0.5 ohm and with a
-* bare VREF pin, the transient stopped with 'timestep too small' at dvdd on 6 of 84 dies at tt and 4 of 18 at ff,
-* -40 C and 3.6 V, at the release of hold or as hold or equalize switched
+* supplies and references
+* ramped from the all-zero state of a transient with uic
 vin vin 0 dc {vdd} pwl(0 0 1u {vdd})
-vdvdd dvdd 0 dc {dvdd} pwl(0 0 0.2u {dvdd})
+vdvdd dvdd_src 0 dc {dvdd} pwl(0 0 0.2u {dvdd})
+rdvdd dvdd_src dvdd 0.5
 vrefs vref_src 0 1.2
 rrefs vref_src vref 10k
-cvref vref 0 1p
 iiref vin iref 5u
 rirefs vin iref 10meg
 
