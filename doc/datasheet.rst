@@ -10,7 +10,7 @@ degeneration nodes, by a successive-approximation search clocked at 2 MHz. The c
 Every figure below names the run that made it and its source. "Extracted core" means that the error amplifier
 with its trim DAC (ea_core) was simulated from its extracted layout, with capacitance only, and every other block
 from its schematic with estimated wire loads. "Model" means the Python model in model/. Unless a row says
-otherwise, the figures come from the clean-clone CI run of commit 60fa9fc on 2026-12-26 (`signoff run
+otherwise, the figures come from the clean-clone CI run of commit ea3f0be on 2026-12-26 (`signoff run
 signoff/pheldo.toml`, verdict SIGNOFF PASS, as for signoff/ea_core.toml), whose corners are:
 
 .. list-table::
@@ -143,21 +143,21 @@ Each row is the worst figure over the runs named, with its margin to the limit.
      - +0.455 mV
      - slow, seed 3
      - 3.55 mV
-     - calibration, 20 seeds at each corner
+     - model (each die's calibration deck), 20 seeds at each corner
      - extracted core
    * - Same, stretch goal
      - ±1.5 mV
      - +0.455 mV
      - slow, seed 3
      - 1.05 mV
-     - calibration
+     - model
      - extracted core
    * - Output error before trim (reported)
      - none
      - -2.19 to +3.57 mV
      - 60 runs
      - none
-     - offset, 20 seeds at each corner
+     - model (each die's offset deck), 20 seeds at each corner
      - extracted core
    * - Whole regulator at tt (regulation_typical)
      - ±4 mV
@@ -252,27 +252,32 @@ Error before and after trim
 
 .. image:: img/output_error.png
 
-Over the 60 runs (20 seeds at tt, slow and fast), the error before trim (offset bench, closed loop at 1 mA and
-code 32) spans -2.19 to +3.57 mV with a sigma of 1.48 mV (fast) at the widest corner, and the error after trim
-(calibration bench) spans -0.40 to +0.46 mV. The search ends at most one LSB below the balance, and the centring units
+Over the 60 dies of the model bench (20 seeds at tt, slow and fast), the error before trim (each die's offset deck,
+closed loop at 1 mA and code 32) spans -2.19 to +3.57 mV with a sigma of 1.48 mV (fast) at the widest corner, and the
+error after trim (each die's calibration deck) spans -0.40 to +0.46 mV. The search ends at most one LSB below the balance, and the centring units
 put that window about half an LSB either side of zero. The trim step of the whole circuit at tt is 0.421 mV
-(project row trim_lsb, offset bench), and the core alone gives 0.404 to 0.435 mV over the three corners
+(project row trim_lsb, offset bench), 0.387 to 0.451 mV over the 60 dies, and the core alone gives 0.404 to
+0.435 mV over the three corners
 (signoff/ea_core.toml). The plot is drawn by tools/plot_datasheet.py from spec/values.csv of the CI run.
 
 Model
 -----
 
-The model (model/, README section Model) predicts the code and error after trim of a die from its offset bench,
-comparator_offset bench and noise bench at the same seed. Over the 60 runs of the model bench in the CI run, it
-ended on the transistors' code in 53 of 60 dies and one code away in the others, and the largest
-difference in error after trim was 0.557 mV (tt, seed 3), against the specification's 1 mV.
+The model (model/, README section Model) predicts the code and error after trim of a die from its offset deck and
+comparator_offset deck at the same seed, and the model bench then calibrates the same die once in transistors. Over
+the 60 runs of the model bench in the CI run, it ended on the transistors' code in 53 of 60 dies and one code lower
+in the others, and the largest difference in error after trim was 0.557 mV (tt, seed 3), against the
+specification's 1 mV. The offset deck reads each die's balance during hold 1.2 us after each code step, in the same
+transient as its closed loop, so the calibration gain it gives (261 to 351 over the three corners) is about 70% of
+the settled gain, while the systematic term (0.02 to 0.54 mV) is that of the balance.
 
-`make yield` gave the model's yield at the slow corner (ss, -40 C) over VIN from 2.5 to 3.6 V. Its parameters
-came from the offset and comparator_offset benches over 20 seeds and the noise bench, run by `signoff sim` at the
-slow corner with VIN at 2.5 and 3.6 V. Of 100,000 model dies (seed 1), each calibrated at 12 supplies across the
-range, all (100.000%) stayed within ±4 mV at every supply and 99.995% within ±1.5 mV. The 20 seeds gave an offset sigma before trim of 1.41 mV at 2.5 V and
-1.42 mV at 3.6 V, a step of 0.405 and 0.425 mV, and a systematic term of 0.44 and 0.19 mV. Over all model dies and
-supplies the error after trim had a mean of 0.086 mV and a sigma of 0.189 mV, and the worst was -1.66 mV at 3.6 V.
+`make yield` on commit ea3f0be gave the model's yield at the slow corner (ss, -40 C) over VIN from 2.5 to 3.6 V.
+Its parameters came from the model bench over 20 seeds, run by `signoff sim` at the slow corner with VIN at 2.5 and
+3.6 V: each die's offset deck, comparator_offset deck and noise deck (extracted core). Of 100,000 model dies (seed
+1), each calibrated at 12 supplies across the range, all (100.000%) stayed within ±4 mV at every supply and
+99.999% within ±1.5 mV. The 20 seeds gave an offset sigma before trim of 1.39 mV at both ends of the range, a step
+of 0.400 and 0.420 mV, and a systematic term of 0.42 and 0.18 mV at 2.5 and 3.6 V. Over all model dies and supplies
+the error after trim had a mean of 0.076 mV and a sigma of 0.187 mV, and the worst was -1.59 mV at 3.6 V.
 The model draws each bit weight on its own from the seeds' spread, so the tails of these figures rest on 20 seeds
 a supply.
 
@@ -350,15 +355,15 @@ releases hold with the kept code and no search.
      - sleep
    * - Wake: VOUT within 1% of final from pd falling, 1 mA
      - 8 us
-     - 4.86 us
-     - 4.96 us
-     - 4.76 us
+     - 4.83 us
+     - 4.97 us
+     - 4.75 us
      - wake
    * - Wake: VOUT peak over calibration, sleep and wake
      - 1.32 V
      - 1.264 V
-     - 1.214 V
-     - 1.282 V
+     - 1.213 V
+     - 1.283 V
      - wake
    * - Wake: error at 1 mA, and code against the code before sleep
      - ±4 mV, same code
@@ -372,16 +377,16 @@ releases hold with the kept code and no search.
      - below 1 uV, +0.244 mV
      - 18 uV, +0.010 mV
      - wake_low_vin
-   * - DVDD lost while regulating: pass gate within 0.1 V of VIN, from the start of DVDD's fall
+   * - DVDD lost while regulating, RST_N falling with it: pass gate within 0.1 V of VIN, from the start of DVDD's fall
      - 2 us
      - 0.53 us
      - 0.95 us
-     - 0.40 us
+     - 0.56 us
      - dvdd_loss
    * - DVDD lost: VOUT peak, and error after the calibration that follows DVDD's return
      - 1.32 V, ±4 mV
-     - 1.2021 V, +0.011 mV
-     - 1.2024 V, +0.245 mV
+     - 1.2009 V, +0.011 mV
+     - 1.2011 V, +0.245 mV
      - 1.2013 V, +0.010 mV
      - dvdd_loss
    * - VOUT with VIN up and DVDD absent, no load, 20 to 40 us after VIN rises
@@ -393,10 +398,10 @@ releases hold with the kept code and no search.
 
 IREF flows into the bias block's input diode, which is never switched, so it is stated apart. The integrator can
 gate it in sleep. While VIN ramps in 1 us with the hold circuits not yet supplied, VOUT rises briefly to 53 mV at
-tt and 59 mV at fast in the sleep bench, and to 62 mV at fast with DVDD absent, before the hold takes the pass gate.
+tt and 59 mV at fast in the sleep bench, and to 61 mV at fast with DVDD absent, before the hold takes the pass gate.
 It then stays below the figures above. With DVDD absent at fast, VIN draws 2.28 uA, which no row limits. A wake
 takes two clock edges of pd's synchroniser, one edge into WAKE and the six settle cycles, about 4.8 to 5 us at the
-three corners, and done rises two clock edges after the release, when VOUT is at 99.93% of its final value or more
+three corners, and done rises two clock edges after the release, when VOUT is at 99.94% of its final value or more
 (wake bench). At the five crossings of doc/crossings.rst the wake took 4.75 to 4.96 us with a peak of 1.31 V at most
 (ff with wcs passives, 3.6 V, 105 C), on commit 6e14dec.
 
@@ -431,8 +436,9 @@ Not built
 
 The stretch PSRR of 35 dB is missed (28.4 dB at slow). The plan's budgets still missed are the 28 dB
 PSRR at two crossings of the specification's ranges, the core's trim step of 0.45 mV at two crossings, the
-stretcher's 1.2 us at one crossing and the CPU targets of the calibration, offset and model benches and of the
-whole CI run, each listed with its figures in signoff/pending. The offset and model benches have not yet been run
-at the crossings in their present form, and findings M2 to M5 of the second landing's review (a model that
-predicts, the excursion beyond the rails, a settle row for the calibration bench, the offset bench's convergence)
-are open, as doc/design_review.rst lists.
+stretcher's 1.2 us at one crossing and the CPU targets of the calibration, offset and model benches, each listed with
+its figures in signoff/pending. The offset deck still stops with 'timestep too small' on some dies outside the CI
+seeds and at three crossings, and the offset and model benches have not yet been run at the crossings in their
+present form. Findings M2, M3, N3, V2 and V3 of the design review (a model that predicts, the excursion beyond the
+rails, the load release) are open, and the dvdd_loss row does not yet fail when the detector's path to the hold is
+broken, as doc/design_review.rst lists.

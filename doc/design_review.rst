@@ -35,13 +35,13 @@ and S2 from the second. Both cases of the second reading held.
      - serious
      - The DAC diode is 32 units wide and carries 1.9 uA (1.4 uA since case L3), and the logic holds six settle cycles (3 us) before the
        search.
-     - calibration bench, dac_settle_pct at every corner over 20 seeds (row dac_settle), and error_mv (row
+     - model bench (each die's calibration deck), dac_settle_pct at every corner over 20 seeds (row dac_settle), and error_mv (row
        output_error_trimmed)
    * - R4
      - Trim range at the lowest allowed LSB falls below the 11 mV range target.
      - moderate
      - The LSB window is 0.36 to 0.6 mV with a range of at least 11 mV each way.
-     - offset bench, lsb_mv, range_low_mv and range_high_mv at every corner
+     - model bench (each die's offset deck), lsb_mv, range_low_mv and range_high_mv at every corner
    * - R5
      - EN high while VIN ramps, or before DVDD. The search ran with the amplifier and comparator unpowered and the code
        ended at 0 or 63.
@@ -105,7 +105,8 @@ finding below was shown by a run, and each row names the repair and the run that
        offset bench, which became a die of the whole circuit for the model, takes two operating points during
        hold, and in the CI run of commit 70538a4 three of its 20 dies at slow (seeds 4, 5 and 15) reached them
        through the transient fallback, which signoff notes. With every latch input driven by the bench, the
-       model bench ended on the calibration transient's code at those seeds, within 0.017 mV
+       model bench ended on the calibration transient's code at those seeds, within 0.017 mV. The offset deck now
+       reads the balance during hold in its transient and takes no operating point (case V1)
    * - L2
      - PSRR at 100 kHz and 1 mA was 27.8 dB at slow and 25.9 dB at the crossing of ss, 105 C and 2.5 V, under the
        plan's 28 dB, because only the loop gain at 100 kHz rejects VIN.
@@ -125,9 +126,9 @@ finding below was shown by a run, and each row names the repair and the run that
        regulation alike, would only be trimmed away with the rest of the offset. The DAC's bias line carries 1.4 uA
        instead of 1.9 uA, so the LSB is 0.38 to 0.45 mV, with at least 11.7 mV of range on either side against an
        offset sigma of 1.6 to 1.7 mV (offset bench, 20 seeds at slow and fast, extracted core). The code-16 case is
-       now planted with 14 extra units on the output side. In the CI run the error after trim is -0.26 to +0.53 mV
-       over the 60 runs (extracted core).
-     - output_error_trimmed and its stretch row; offset bench (lsb_mv, range_low_mv, range_high_mv); core bench
+       now planted with 14 extra units on the output side. In the CI run of commit ea3f0be the error after trim is
+       -0.40 to +0.46 mV over the 60 dies of the model bench (extracted core).
+     - output_error_trimmed and its stretch row; model bench (lsb_mv, range_low_mv, range_high_mv); core bench
        (row trim_step); search_code16
    * - L4
      - VIN falling from 2.5 V to 2.0 V within 1 us at 1 mA, ss and -40 C: the loop lost its headroom below the
@@ -240,21 +241,21 @@ column says what the design's own runs show.
      - moderate
      - The measured LSB is 0.38 to 0.45 mV over the three corners, and the range is at least 11.7 mV on the high
        side (slow) against 6 sigma plus the systematic term of about 11.1 mV at the widest sigma (fast).
-     - offset bench at every corner over 20 seeds (lsb_mv, range_low_mv, range_high_mv); core bench (row
+     - model bench at every corner over 20 seeds (lsb_mv, range_low_mv, range_high_mv); core bench (row
        trim_step)
    * - C7
      - The shift is a fixed number of LSB while the systematic term is a voltage, so the centring drifts over
        corners.
      - minor
-     - Over the 60 runs of the calibration bench the error after trim is -0.45 to +0.54 mV, inside the plan's
-       ±0.75 mV.
-     - calibration bench (rows output_error_trimmed and its stretch row)
+     - In the CI run of commit ea3f0be the error after trim is -0.40 to +0.46 mV over the 60 dies of the model
+       bench, inside the plan's ±0.75 mV.
+     - model bench (rows output_error_trimmed and its stretch row)
 
 Review of the second landing
 ----------------------------
 
 The drawn core, the model, the flow and the datasheet were read and run again on a clean clone, with more corners,
-seeds and stress cases than CI runs. Only M1 is repaired so far. The rest stand in signoff/pending.
+seeds and stress cases than CI runs. M1 and M4 are repaired and M5 in part. The rest stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -295,13 +296,25 @@ seeds and stress cases than CI runs. Only M1 is repaired so far. The rest stand 
    * - M4
      - The calibration bench reads its error 1.2 to 2.2 us after the release, and no row shows VOUT settled there.
      - minor
-     - Not yet repaired.
-     - signoff/pending (calibration_settled)
+     - The calibration deck prints drift_uv, the change of the error from the first to the last 0.2 us of its
+       reading window, and the model bench prints it for every die. In the CI run of commit ea3f0be the drift is
+       at most 1.8 uV at tt and 1.9 uV at fast, and up to 64.2 uV at slow (seed 15), where hold is released about 1 us before the window and VOUT
+       still rises. A scratch run of that die to 25 us read 185 uV in the window against 197 uV at 24 us. The row
+       holds the drift within 100 uV, a quarter of the trim step.
+     - model bench at tt, slow and fast over 20 seeds (row calibration_settled); tests/test_bench_measures.py on
+       decks of known drift and on a run that stops inside the window
    * - M5
      - The offset bench stops with 'timestep too small' at one crossing and on 2 of 100 seeds at tt, and chooses its
        Newton options by the value of DVDD.
      - moderate
-     - Not yet repaired.
+     - Partly repaired. The operating points during hold, whose Newton options were chosen by DVDD, are replaced by
+       a transient in hold that continues the closed-loop staircase, so the deck has one set of options at every
+       corner. Its transient still stops on some dies, at the release of hold or as hold or equalize switch during
+       hold (doc/failures.rst, Timestep collapse in the offset deck). Run once outside CI on commit ea3f0be with
+       `signoff sim`, it stopped on 6 of 100 seeds at tt, 2 at the release of hold and 4 as hold or equalize switched during
+       hold, and on 6 of 100 runs at the five crossings of `make crossings`, 20 seeds each: 4 at ff, -40 C and
+       3.6 V (and its unseeded die), 1 at ss with bcs passives at -40 C and 1 at ff with wcs passives at 105 C. All
+       60 CI dies ran.
      - signoff/pending (offset_convergence, crossings_model)
 
 Review of the power-down plan
@@ -358,3 +371,86 @@ and the built circuit. The plan was changed as each fix says, and the last colum
      - The sleep bench feeds IREF ahead of the ammeter in the vin pin and prints it apart. The datasheet states it
        and that the integrator may gate it in sleep.
      - sleep bench (rows sleep_current_typical, sleep_current and sleep_iref)
+
+Review of the third landing
+---------------------------
+
+The power-down mode, the DVDD detector and the stretcher were read and run again on a clean clone, with cases of
+their own at six corners that CI does not run. The table gives each finding and what the design now does about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - A clean-clone CI run took 86 minutes and 595 CPU minutes on 8 cores, because each die's calibration
+       transient and offset deck ran twice and every deck used gear with reltol 1e-4.
+     - serious
+     - Each die is calibrated once, in the model bench, which the locked error rows, dac_settle and
+       offset_settled read. The whole-circuit decks whose figures held under reltol 1e-3 run at it, and the
+       calibration, offset and wake_low_vin decks keep 1e-4 (doc/failures.rst, Solver options of the whole-circuit
+       decks). The clean-clone CI run of commit ea3f0be took 21 min 11 s and 145 CPU minutes on 8 cores, against 32 min 12 s and 218 CPU minutes for commit 9179606 on the same machine, both verdicts
+       SIGNOFF PASS. That is under the 180 CPU minutes and 30 minutes of the plan, and over its aim of 120 CPU
+       minutes: the model bench takes 110 of them.
+     - README CPU table from the clean-clone CI run
+   * - N2
+     - The dvdd_loss bench pulled RST_N low while DVDD was still 0.78 V, so the logic's own reset held the pass
+       gate through a working level shifter, and the row did not show the detector acting.
+     - moderate
+     - RST_N now follows DVDD down in the bench, as the output of a power-on reset supplied from DVDD would, and
+       the gate is held 0.53, 0.95 and 0.56 us after DVDD starts to fall at tt, slow and fast (CI run of commit
+       ea3f0be). With the detector's input to the hold gate cut in a scratch copy of pheldo, the same bench still held the gate after
+       0.80, 1.59 and 0.73 us, inside the 2 us of the row: once DVDD falls below the logic's threshold the logic's
+       reset, or the level shifter's default, holds the gate as well. The row therefore does not yet fail when the
+       detector's path to the hold is broken. A bench with DVDD sagging to 0.4 V and staying there, which would
+       leave the detector alone, stopped with 'timestep too small' at tt and slow and was not kept.
+     - dvdd_loss at tt, slow and fast (rows dvdd_loss_gate, dvdd_loss_peak, dvdd_loss_error); signoff/pending
+       (dvdd_loss_detector)
+   * - N3
+     - The 10 to 0.1 mA step's overshoot (90.3 mV at fast) has no row, and the wake bench's peak comes from the
+       load falling below 0.1 mA before the sleep.
+     - minor
+     - Not yet repaired.
+     - signoff/pending (load_release)
+
+Review of the changed verification plan
+---------------------------------------
+
+The plan's section on benches and corners, changed to answer N1, was read once by one reviewer with the
+specification, the plan, the lock and the decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Operating points of the whole die failed outright or converged only by gmin stepping or ngspice's transient
+       fallback, which leaves latches unsettled and which the model bench's log reader did not reject.
+     - serious
+     - The offset deck keeps its closed-loop staircase as a transient and no longer takes operating points: the
+       balance during hold is read in the same transient. A deck of the model bench fails when its log shows the
+       transient fallback. In the CI run of commit ea3f0be all 60 runs of the model bench ran to their figures,
+       each die's balance inside the five codes read.
+     - model bench at every corner and seed; tests/test_runs.py (a deck that reaches the fallback fails, one that
+       converges directly gives its figure)
+   * - V2
+     - Each corner and seed is its own run, so the other seeds cannot supply the model's systematic term and gain.
+     - serious
+     - Not yet repaired.
+     - signoff/pending (model_predicts)
+   * - V3
+     - model_agreement cannot see a systematic term of the wrong sign or a missing one, which move the error by
+       about one LSB.
+     - serious
+     - Not yet repaired.
+     - signoff/pending (model_predicts)

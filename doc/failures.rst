@@ -234,3 +234,61 @@ Time reversal in the cosimulation during a VIN dip
    timescale set to 1 ps. Both modules now keep a precision of 1 ns, far finer than the 2 MHz logic needs, and the
    three phases at tt ran to the end with the same codes and errors as before (16 and 0.017 mV). The calibration at
    tt and the code-16 search printed the same figures as with 1 ps.
+
+Each die calibrated twice in CI
+   A clean-clone CI run of commit 9179606 on this machine took 32 min 12 s and 218 CPU minutes (8 cores, while
+   scratch decks also ran). Summed over each bench's runs, the model bench took 94 minutes, the calibration bench 53
+   and the offset bench 32: every die of the mismatch set ran its calibration transient and its offset deck twice,
+   once in its own bench and once in the model bench. The locked error rows, dac_settle and offset_settled now read
+   the model bench, which runs each die's offset deck and calibration deck once and prints the figures of both.
+   The calibration bench no longer runs in CI, and the offset bench runs once, at tt, for trim_lsb.
+
+Operating points during hold in the offset deck
+   The offset deck bracketed each die's balance during hold with operating points of the whole die, with a 1 Tohm
+   shunt on every node at tt and fast and none at slow, chosen by the value of DVDD. In the CI run of commit
+   9179606, slow seed 17 reached both points only through ngspice's transient fallback and printed a difference of
+   247.4 mV where the converged point gives 54.1 mV. Run again from the same codes, one shunt at every corner did
+   no better: with none seed 17 fell back, with 1 Tohm slow seed 7 fell back (401.3 mV against 43.1 mV), and with
+   100 Gohm all 60 final points converged, but the first point of slow seed 17, one code lower, still fell back
+   in the next CI run (ngspice's gmin and source stepping failed there with 100 Gohm, 10 Gohm, 100 steps or a
+   higher iteration limit). The operating points are gone: the deck stops its transient at 16.4 us, asserts hold
+   and steps the code through five codes around the predicted balance, 1.2 us each with equalize over the first
+   0.25 us, and reads the difference over the last 0.1 us of each. A deck of the model bench whose log shows the
+   transient fallback now fails.
+
+Solver options of the whole-circuit decks
+   Gear with reltol 1e-3 was tried in every whole-circuit deck and in the offset deck's transient, and each figure
+   of the next CI run (commit 6f97f13) was compared with the run of commit 9179606 at reltol 1e-4, corner by
+   corner and seed by seed. The typical, startup_en_high, calibration_code16, brownout, brownout_short,
+   dip_in_search (three phases), sleep, dvdd_absent and wake decks kept every code and every error to 0.001 mV, and
+   every figure with a limit moved by less than a tenth of its margin. The largest moves of figures with no limit
+   were 0.137 V of max_hv_volts (startup_en_high), 0.67 mV of the typical run's undershoot and 1.1 mV of the ramp
+   peak in sleep. These decks now run at reltol 1e-3. Three did not pass and keep reltol 1e-4:
+
+   - calibration: 58 of the 59 dies that reached it (slow seed 17 stopped earlier, in the offset deck) kept their
+     codes and errors to 0.001 mV, but tt seed 3 ended on code 31 instead of 32, and its error moved from 0.218 to
+     -0.358 mV;
+   - wake_low_vin: the run at slow stopped with 'timestep too small' at 35.55 us, as VIN returned from 2.1 V;
+   - offset: at reltol 1e-3 its transient stopped with 'timestep too small' on 2 of 100 dies at tt (below).
+
+   dvdd_loss was compared at both settings with its new reset (gate held 0.531, 0.950 and 0.565 us at reltol 1e-4
+   against 0.528, 0.949 and 0.564 us at 1e-3, the same codes and errors) and runs at 1e-3. The planted faults
+   were run again in that CI run and each was caught.
+
+Timestep collapse in the offset deck
+   The offset deck's transient starts from zero supplies, and on some dies ngspice stopped it with 'timestep too
+   small' at the release of hold (4.003 us), and, since the deck reads the balance during hold in the same
+   transient, also as hold or equalize switched there. Each change of options or of the fixture moved the failures
+   to other dies. Over 100 seeds at tt, with the closed-loop staircase alone: at reltol 1e-3 with DVDD behind
+   0.5 ohm, seeds 20 and 45 stopped at node dvdd; with DVDD driven directly, those two ran and seeds 11, 29, 79 and
+   93 stopped at vref, either at the release of hold or near 0.7 us as VIN passed the monitor's trip (itl4=100 did
+   not help, and reltol 1e-4 brought three of them through but not seed 29); with a 100 Gohm shunt on every node as
+   well, those four ran but 9 of 100 seeds stopped, and 6 of 100 runs at the five crossings, all at ff, -40 C and
+   3.6 V. With the balance read during hold, at reltol 1e-4 and DVDD behind 0.5 ohm (commit ea3f0be), 6 of 100
+   seeds at tt stopped (34, 49, 51, 54, 66 and 73: two at the release of hold, four as hold or equalize switched
+   during hold), none of the 20 CI seeds at slow and at fast, and 6 of 100 runs at the five crossings, 20 seeds
+   each: 4 at ff, -40 C and 3.6 V together with its unseeded die, 1 at ss with bcs passives and 1 at ff with wcs
+   passives, none at the other two. Edges of 100 ns on the bench's logic pins brought three of five such dies
+   through and stopped slow seed 1, and DVDD driven directly with 1 pF on VREF's pin stopped fast seed 13, both CI
+   dies. The deck keeps reltol 1e-4, DVDD behind 0.5 ohm and 10 ns edges, which ran all 60 CI dies, and the
+   failures at other seeds and at the crossings stay open in signoff/pending (offset_convergence).

@@ -31,7 +31,7 @@ ngspice's d_cosim on Icarus Verilog.
 
 ## Results
 
-Each figure is from the CI run of `signoff run` on a clean clone on 2026-12-26 (commit 60fa9fc), whose verdicts were
+Each figure is from the CI run of `signoff run` on a clean clone on 2026-12-26 (commit ea3f0be), whose verdicts were
 SIGNOFF PASS for signoff/pheldo.toml and for signoff/ea_core.toml. The core (ea_core, the error
 amplifier with its trim DAC) is simulated from its extracted layout in every bench, with capacitance only, and the
 other blocks from their schematics with estimated wire loads. In the tables this source reads "extracted core".
@@ -40,9 +40,9 @@ fast (ff, 3.6 V, 105 C, passives bcs). Each figure is the worst over the runs na
 
 | Row of the specification | Limit | Figure | Bench, corners | Source |
 |---|---|---|---|---|
-| Output error after calibration, 1 mA (output_error_trimmed) | within ±4 mV | 0.455 mV at slow (-0.399 to 0.455 mV over 60 runs) | calibration, 20 seeds at tt, slow and fast | extracted core |
-| Same, stretch goal (output_error_trimmed_stretch) | within ±1.5 mV | met, 0.455 mV | calibration | extracted core |
-| Output error before trim (output_error_untrimmed) | reported | -2.19 to 3.57 mV over 60 runs, sigma 1.39 to 1.48 mV | offset, 20 seeds at tt, slow and fast | extracted core |
+| Output error after calibration, 1 mA (output_error_trimmed) | within ±4 mV | 0.455 mV at slow (-0.399 to 0.455 mV over 60 runs) | model (each die's calibration deck), 20 seeds at tt, slow and fast | extracted core |
+| Same, stretch goal (output_error_trimmed_stretch) | within ±1.5 mV | met, 0.455 mV | model | extracted core |
+| Output error before trim (output_error_untrimmed) | reported | -2.19 to 3.57 mV over 60 runs, sigma 1.39 to 1.48 mV | model (each die's offset deck), 20 seeds at tt, slow and fast | extracted core |
 | Whole regulator at tt (regulation_typical) | within ±4 mV | 0.011 mV | typical, tt | extracted core |
 | Whole regulator at every corner (regulation) | within ±4 mV | 0.244 mV at slow | typical, tt, slow and fast | extracted core |
 | Ready from enable (ready_time) | at most 20 us | 12.75 us at every corner (done two clock edges after the release) | typical, tt, slow and fast | extracted core |
@@ -59,13 +59,13 @@ fast (ff, 3.6 V, 105 C, passives bcs). Each figure is the worst over the runs na
 
 The project adds rows of its own for start-up with EN high before DVDD, for the settling of the trim DAC, for the
 gain margin, for two supply dips, for a dip during the search, for the trim held across temperature, for the search
-near code 16, for the trim step of the whole circuit, for the settling of the offset bench, for the noise estimate
-and its check, and for the power-down mode (sleep, wake, a wake at low VIN, DVDD lost and DVDD absent). The core's
-own configuration adds the trim step of the core alone and its area.
+near code 16, for the trim step of the whole circuit, for the settling of the offset deck and of the calibration's
+reading window, for the noise estimate and its check, and for the power-down mode (sleep, wake, a wake at low VIN,
+DVDD lost and DVDD absent). The core's own configuration adds the trim step of the core alone and its area.
 
 | Project row | Limit | Figure | Bench, corners | Source |
 |---|---|---|---|---|
-| dac_settle | within 1% | 99.94 to 100.18% over 60 runs | calibration, 20 seeds at tt, slow and fast | extracted core |
+| dac_settle | within 1% | 99.94 to 100.18% over 60 runs | model, 20 seeds at tt, slow and fast | extracted core |
 | startup_en_high_error | within ±4 mV | 0.245 mV at slow | startup_en_high, tt, slow and fast | extracted core |
 | startup_en_high_ready | at most 20 us from the end of the VIN ramp | 10.25 us at slow | startup_en_high, tt, slow and fast | extracted core |
 | gain_margin | at least 10 dB | 12.4 dB at fast, 10 mA, -40 C | stability, as phase_margin | extracted core |
@@ -77,7 +77,8 @@ own configuration adds the trim step of the core alone and its area.
 | trim_hot_to_cold | within ±4 mV | -0.96 mV at fast | temperature_drift, 20 seeds at tt, slow and fast | extracted core |
 | search_code16 | code 16 | 16 | calibration_code16, tt | extracted core |
 | trim_lsb | 0.3 to 0.45 mV | 0.421 mV | offset, tt | extracted core |
-| offset_settled | at most 20 uV | 5.97 uV at tt, seed 9 | offset, 20 seeds at tt, slow and fast | extracted core |
+| offset_settled | at most 20 uV | 5.97 uV at tt, seed 9 | model, 20 seeds at tt, slow and fast | extracted core |
+| calibration_settled | at most 100 uV | 64.2 uV at slow, seed 15 (at most 1.8 uV at tt and 1.9 uV at fast) | model, 20 seeds at tt, slow and fast | extracted core |
 | output_noise (reported, an estimate from .noise) | none | 88.2 to 99.2 uV rms, 10 Hz to 100 MHz | noise, tt, slow and fast | extracted core |
 | noise_rppd_silent, noise_negative | 0 | 0 and 0 | noise, tt, slow and fast | extracted core |
 | dip_error, dip_code, dip_restarted | within ±4 mV, code 16, at least 7 strobes | 0.017 mV, 16, 8 or 9 strobes (9 at phase 0.67) | dip_in_search, tt, phases 0, 0.33 and 0.67 of a clock period | extracted core |
@@ -86,15 +87,15 @@ own configuration adds the trim step of the core alone and its area.
 | sleep_iref (reported) | none | 5.14 to 5.27 uA | sleep, tt, slow and fast | extracted core |
 | sleep_vout | at most 50 mV | 20 uV at fast | sleep, tt, slow and fast | extracted core |
 | dvdd_absent_vout | at most 50 mV | 20 uV | dvdd_absent, fast | extracted core |
-| wake_time | at most 8 us from pd falling | 4.96 us at slow | wake, tt, slow and fast | extracted core |
-| wake_peak | at most 1.32 V | 1.282 V at fast | wake, tt, slow and fast | extracted core |
+| wake_time | at most 8 us from pd falling | 4.97 us at slow | wake, tt, slow and fast | extracted core |
+| wake_peak | at most 1.32 V | 1.283 V at fast | wake, tt, slow and fast | extracted core |
 | wake_error | within ±4 mV | 0.245 mV at slow | wake, tt, slow and fast | extracted core |
 | wake_code_change | 0 | 0 | wake, tt, slow and fast | extracted core |
-| wake_done_vout | at least 99% | 99.93% at slow | wake, tt, slow and fast | extracted core |
+| wake_done_vout | at least 99% | 99.94% at slow | wake, tt, slow and fast | extracted core |
 | wake_low_vin_vout | at most 50 mV | 18 uV at fast | wake_low_vin, tt, slow and fast | extracted core |
 | wake_low_vin_error | within ±4 mV | 0.244 mV at slow | wake_low_vin, tt, slow and fast | extracted core |
-| dvdd_loss_gate | at most 2 us | 0.95 us at slow | dvdd_loss, tt, slow and fast | extracted core |
-| dvdd_loss_peak | at most 1.32 V | 1.2024 V at slow | dvdd_loss, tt, slow and fast | extracted core |
+| dvdd_loss_gate | at most 2 us | 0.95 us at slow, with RST_N falling with DVDD | dvdd_loss, tt, slow and fast | extracted core |
+| dvdd_loss_peak | at most 1.32 V | 1.2013 V at fast | dvdd_loss, tt, slow and fast | extracted core |
 | dvdd_loss_error | within ±4 mV | 0.245 mV at slow | dvdd_loss, tt, slow and fast | extracted core |
 | trim_step (signoff/ea_core.toml) | 0.3 to 0.45 mV | 0.404 to 0.435 mV | core, tt, slow and fast | extracted core |
 | core_area (signoff/ea_core.toml) | at most 30,000 um2 | 23,371 um2 | Magic layout | layout |
@@ -119,9 +120,9 @@ Two commands on a fresh machine, from the project's root:
 | `make typical` | builds the logic image and runs the typical bench at tt: VIN ramp, enable, calibration, 1 mA, 0.1 mA, a 0.1 to 10 mA step and back |
 | `.ci/run` | installs what the tests need and runs `make test`: `make layout`, the project's own tests and the logic bench, then `signoff run` on signoff/pheldo.toml and on signoff/ea_core.toml, then prints signoff/pending |
 
-`make corners` runs the whole-circuit and loop benches at tt, slow and fast, `make mc` runs the calibration, offset
-and temperature_drift benches over the 20 fixed mismatch seeds at each corner, and `make blocks` runs the block
-benches. `make layout` draws, checks and extracts the core (see Layout). Every loop and whole-circuit bench
+`make corners` runs the whole-circuit and loop benches at tt, slow and fast, `make mc` runs the model bench (each
+die's offset and calibration decks) and the temperature_drift bench over the 20 fixed mismatch seeds at each
+corner, and `make blocks` runs the block benches. `make layout` draws, checks and extracts the core (see Layout). Every loop and whole-circuit bench
 simulates the extracted core, and each of these targets draws and extracts it first when it is missing or older
 than its script.
 
@@ -231,8 +232,9 @@ a residual of 0 to 1 LSB on one side, and the systematic term (the pass gate at 
 node, divided by the amplifier's gain) adds about 2 LSB on the same side. While hold is asserted the DAC therefore
 sinks 1.5 more units from the output side (one unit and a pair in series, switched by centre). The code found is
 about 1.5 LSB lower than the balance, and once hold is released these units turn off, which leaves the residual
-centred on zero. The error after trim is -0.26 to +0.53 mV over the 60 runs of the calibration bench in the CI run
-(20 seeds at tt, slow and fast, extracted core), against +0.22 to +1.14 mV before.
+centred on zero. The error after trim is -0.40 to +0.46 mV over the 60 dies of the model bench in the CI run of
+commit ea3f0be (20 seeds at tt, slow and fast, extracted core), against +0.22 to +1.14 mV without the centring units
+in the first landing's CI run.
 
 An output switch in pass_stage, driven by hold_hv, pulls VOUT to ground whenever the pass gate is held, so that the
 pass device's leakage cannot charge the load while the regulator is off.
@@ -266,7 +268,10 @@ dvdd_detector watches DVDD from the VIN domain and is biased from VIN alone. Onc
 the hold NOR and turns the bias off, and it keeps the flag 2.7 to 4.2 us after DVDD returns. The flag reaches the
 logic as dvdd_lost, which forgets the trim, so that a loss of DVDD always forces a search at the next enable or wake.
 With DVDD absent the hold level shifter also defaults to hold, and the output switch, driven from hold_hv in the VIN
-domain, keeps VOUT at ground.
+domain, keeps VOUT at ground. In the dvdd_loss bench RST_N falls with DVDD, as a power-on reset supplied from DVDD
+would, and the pass gate is held 0.53 to 0.95 us after DVDD starts to fall (CI run of commit ea3f0be). With the
+detector's input to the hold gate cut in a scratch copy, the logic's reset or the shifter's default still held it
+within 1.59 us, so that row alone does not show the detector acting (signoff/pending, dvdd_loss_detector).
 
 ## Typical run
 
@@ -332,7 +337,7 @@ figures of block decks of that die (model/equations.py).
 | closed-loop error at 1 mA and code 32 (the offset before trim) | u | offset bench, untrimmed_mv |
 | weight of each bit in the closed-loop error | w0 to w5 | offset bench, bit0_mv to bit5_mv |
 | closed-loop error at the code where the amplifier output balances the diode node during hold (systematic term) | s | offset bench, interpolated between cal_code and the code above it |
-| gain from the input to the comparator's inputs during hold | a | the same two operating points |
+| gain from the input to the comparator's inputs during hold | a | the same two codes during hold |
 | comparator offset with the amplifier's source impedance | v_cmp | comparator_offset bench, offset_mv |
 | output noise at 1 mA, 10 Hz to 100 MHz (an estimate) | | noise bench, noise_uvrms |
 
@@ -340,21 +345,34 @@ The closed-loop error at code c is e(c) = u + sum over the bits of (b_i(c) - b_i
 comparator sees d(c) = a (s - e(c)). The search keeps a bit while d(c) > v_cmp, from the MSB down, and the error
 after trim is e at the code where it ends. The offset bench instantiates the whole of pheldo first, as the
 calibration deck does, so that a seed draws the same mismatch in both. It runs the closed loop from zero supplies
-through a staircase of codes 0, each bit alone and 63 (1.2 us a code after 8 us at code 0), and then brackets the
-balance during hold with two operating points at the code that the closed loop predicts and the one above it. The comparator_offset bench is the comparator block bench's trip point with four
-halvings, 10 mV at the comparator or 20 uV at the amplifier's input. It runs the comparator alone, so its seed is
-not the comparator of the calibration deck's die.
+through a staircase of codes 0, each bit alone and 63 (1.2 us a code after 8 us at code 0). At 16.4 us the same
+transient asserts hold and steps through the five codes from one below the code that the closed loop predicts to
+three above it, 1.2 us a code with equalize over the first 0.25 us, and reads the difference of the amplifier
+output and the diode node over the last 0.1 us of each. The balance is bracketed by the last code at or above zero
+and the code above it. The difference has then reached about 70% of its settled value on both sides of the
+balance, so the gain a reads about 30% low, while the interpolated balance moved by about 0.03 LSB against a 3 us
+hold on one die at tt. Operating points of the whole die took gmin stepping or the transient fallback on some dies
+(doc/failures.rst), so the deck takes none. The comparator_offset bench is the comparator block bench's trip point
+with four halvings, 10 mV at the comparator or 20 uV at the amplifier's input. It runs the comparator alone, so its
+seed is not the comparator of the calibration deck's die.
 
-The model bench (`model`, a command bench that runs `python3 -m model.bench`) runs the offset, comparator_offset
-and noise decks through the header and cells that signoff hands it, writes the die's corner file (corner.json in
-the run folder), predicts the code and error, and then runs the calibration deck at the same seed. It prints
-model_code, code, model_error_mv, error_mv and agreement_mv, the magnitude of their difference, which the
-specification's row model_agreement holds within 1 mV over the 20 seeds at tt, slow and fast.
+The model bench (`model`, a command bench that runs `python3 -m model.bench`) is where each die of the mismatch set
+is calibrated, once. It runs the offset, comparator_offset and noise decks through the header and cells that
+signoff hands it, writes the die's corner file (corner.json in the run folder), predicts the code and error, and
+then runs the calibration deck at the same seed. Beside the model's model_code, model_error_mv, systematic_mv,
+calibration_gain and comparator_mv it prints the transistors' figures of that die: code, error_mv and
+untrimmed_mv, which the specification's error rows read, dac_settle_pct, the drift of the error across the
+calibration's reading window (drift_uv) and the offset deck's settle_uv, the trim step lsb_mv, the range
+range_low_mv and range_high_mv, and the bit weights bit0_mv to bit5_mv. agreement_mv, the magnitude of the
+difference of the two errors, is held within 1 mV by model_agreement over the 20 seeds at tt, slow and fast. A deck
+whose log shows 'Timestep too small', an error, or ngspice's transient fallback for an operating point voids the
+die's run.
 
-`make yield` (model/supply_yield.py) runs the offset and comparator_offset benches over 20 seeds and the noise bench
-at the slow corner (ss, -40 C) with VIN at 2.5 and 3.6 V, writes build/yield/slow_2.5.json and slow_3.6.json, and
-draws 100,000 model dies with seed 1. Each model die keeps one normal draw for its offset, each bit weight, its
-systematic term and its comparator across the supply range, with the spreads of the 20 seeds interpolated
+`make yield` (model/supply_yield.py) runs the model bench over 20 seeds at the slow corner (ss, -40 C) with VIN
+at 2.5 and 3.6 V, gathers the dies of its corner files into build/yield/slow_2.5.json and slow_3.6.json (with the
+mean of the seeds' noise estimates), and draws 100,000 model dies with seed 1. Each model die keeps one normal draw
+for its offset, each bit weight, its systematic term and its comparator across the supply range, with the spreads
+of the 20 seeds interpolated
 linearly in VIN, and it is calibrated again at each of 12 supplies from 2.5 to 3.6 V. The yield is the share of
 dies within ±4 mV at every supply. `make model` runs the model bench over 20 seeds at tt.
 
@@ -373,11 +391,10 @@ corner's Liberty alone.
 | violations | DRC markers left by the detailed router, nets that break the antenna rules, and findings of the kit's minimal KLayout deck on the final GDS |
 | slack_slow_ns, slack_fast_ns | the worst setup, hold, recovery or removal slack at that corner |
 
-The KLayout deck runs without its density rules, which hold for the whole chip after fill. In the flow bench of the CI run of commit 60fa9fc the logic, with the power-down states, had 284 cells with
+The KLayout deck runs without its density rules, which hold for the whole chip after fill. In the flow bench of the CI run of commit ea3f0be the logic, with the power-down states, had 284 cells with
 4,491 um2 of cell area in a die of 144 by 144 um, and no violation. The worst slacks were the hold slacks, 0.291 ns
-at slow and 0.121 ns at fast, while setup had 98.5 and 99.4 ns. Its run time was not measured on this machine. An
-earlier run of the flow bench at tt, on commit 70538a4 before the power-down states, took 1 min 15 s of wall time
-and 85 s of CPU (`/usr/bin/time`), against a target of 10 CPU minutes.
+at slow and 0.121 ns at fast, while setup had 98.5 and 99.4 ns. One run alone on the same commit took 84.9 s of
+CPU (section Verification), against the plan's 200 s.
 
 ## Verification
 
@@ -387,7 +404,7 @@ models, corners and mismatch seeds and judges the printed figures against the sp
 | Bench | Circuit | Prints |
 |---|---|---|
 | typical | pheldo with its logic: VIN ramp, EN, calibration, 1 mA, 0.1 mA, 0.1 to 10 mA step in 2 us, back | error_mv, t_ready_us, iq_ua, undershoot_mv, code |
-| calibration | pheldo with its logic: VIN steady, EN, calibration, 1 mA | error_mv, code, dac_settle_pct |
+| calibration | pheldo with its logic: VIN steady, EN, calibration, 1 mA; run inside the model bench for each die, and on its own while designing | error_mv, code, dac_settle_pct, drift_uv |
 | startup_en_high | pheldo with its logic: EN high before DVDD and through a 10 us VIN ramp | error_mv, t_ready_us, code |
 | calibration_code16 | the calibration bench with 14 more units sinking from the core's src_out, which puts the balance near 16.4 | error_mv, code, dac_settle_pct |
 | brownout | pheldo with its logic: calibration at 1 mA, VIN falls to 2.0 V within 1 us, stays 3 us and comes back, second calibration | vout_peak_v, error_mv, recal_us, code |
@@ -397,9 +414,9 @@ models, corners and mismatch seeds and judges the printed figures against the sp
 | dvdd_absent | the sleep bench's circuit with DVDD never present | i_vin_ua, iref_ua, vout_mv, vout_ramp_mv |
 | wake | pheldo with its logic: calibration at 1 mA, pd for 10 us with the load at zero, wake with the load back at 1 mA | t_wake_us, vout_peak_v, error_mv, code_change, vout_done_pct |
 | wake_low_vin | as wake, with VIN at 2.1 V from 2 us into the sleep until 10 us after pd falls | vout_low_mv, error_mv and the wake's figures |
-| dvdd_loss | pheldo with its logic: SKIP's regulation at 1 mA, DVDD falls to 0 V in 1 us for 5 us and returns with its power-on reset, then a calibration | gate_held_us, vout_peak_v, error_mv, recal_us |
-| offset | pheldo with its logic pins from the bench, as one die: a transient from zero supplies through codes 0, each bit alone and 63 in closed loop at 1 mA, then the balance during hold bracketed by operating points | untrimmed_mv, lsb_mv, range_low_mv, range_high_mv, bit0_mv to bit5_mv, settle_uv, cal_code, cal_above_mv, cal_below_mv |
-| model | command (model/bench.py): the offset, comparator_offset and noise decks of one die, the model's prediction, then the calibration deck at the same seed | model_code, code, systematic_mv, calibration_gain, comparator_mv, noise_uvrms, model_error_mv, error_mv, agreement_mv |
+| dvdd_loss | pheldo with its logic: SKIP's regulation at 1 mA, DVDD and RST_N fall to 0 V together in 1 us for 5 us, DVDD returns and its power-on reset releases 1 us later, then a calibration | gate_held_us, vout_peak_v, error_mv, recal_us |
+| offset | pheldo with its logic pins from the bench, as one die: a transient from zero supplies through codes 0, each bit alone and 63 in closed loop at 1 mA, then five codes during hold around the predicted balance; run inside the model bench for each die, and at tt for trim_lsb | untrimmed_mv, lsb_mv, range_low_mv, range_high_mv, bit0_mv to bit5_mv, settle_uv, cal_code, cal_above_mv, cal_below_mv |
+| model | command (model/bench.py): each die's offset, comparator_offset and noise decks, the model's prediction, then the die's calibration deck | the offset and calibration decks' figures, model_code, systematic_mv, calibration_gain, comparator_mv, noise_uvrms, model_error_mv, agreement_mv |
 | comparator_offset | the comparator block bench's trip point behind the amplifier's source impedance, four halvings | offset_mv |
 | stability | bias, ea_core, cal_switches and pass_stage in closed loop, Tian loop-gain probe at the output, {iload} | pm_deg, ugf_hz, gain_margin_db |
 | load_step | the same loop, 0.1 to 10 mA in 2 us and back | undershoot_mv, overshoot_mv |
@@ -412,55 +429,51 @@ models, corners and mismatch seeds and judges the printed figures against the sp
 | dvdd_detector | the detector alone: DVDD falling and rising in 1 us, slow DVDD ramps, VIN ramps with DVDD absent and present | trip_v, trip_rise_v, t_set_us, t_release_us, i_static_na, i_absent_na, flag_vin_v, powerup_peak_v |
 | core (signoff/ea_core.toml) | ea_core alone as a unity-gain follower, output at codes 0 and 63 | lsb_mv |
 
-CPU time of one run at tt on this session's machine (8 cores), measured with `/usr/bin/time` around `signoff sim
-CONFIG BENCH --corner tt -j 1`, signoff's own start included, on commit 60fa9fc. The runs went two at a time while a
-CI run used the other cores, so each figure is a little above that of an idle machine: the calibration bench took
-81.6 s alone on commit 14cc99e, and 75.1 s alone at the commit before the power-down mode (ee554ef), against the
-44 s that the same bench took on the machine of the earlier landings. Benches with a mismatch row ran their
-unseeded run alone. The stability and dip_in_search figures are the time of their nine and three points divided by
-that number, and the model figure is the sum of the four decks that it runs.
-
-| Bench | Runs in CI | CPU a run at tt | Target |
-|---|---|---|---|
-| typical | 3 | 144 s | 120 s, missed on this machine |
-| calibration | 60 | 91 s | 40 s, missed (signoff/pending) |
-| startup_en_high | 3 | 107 s | 60 s, missed on this machine |
-| calibration_code16 | 2 (one under the planted fault) | 96 s | none given |
-| brownout | 3 | 194 s | none given |
-| brownout_short | 3 | 188 s | none given |
-| dip_in_search | 6 (three phases, and three under the planted fault) | 137 s | none given |
-| sleep | 4 (one under the planted fault) | 18 s | none given |
-| dvdd_absent | 1 | 16 s | none given |
-| wake | 3 | 144 s | none given |
-| wake_low_vin | 3 | 152 s | none given |
-| dvdd_loss | 3 | 152 s | none given |
-| offset | 61 (60 seeds and the unseeded trim_lsb run) and 1 under the planted fault | 62 s | 5 s for the loop fixture it replaced; none given for the die |
-| model | 60 | about 168 s (offset, comparator_offset, noise and calibration decks) | 60 s, missed (signoff/pending) |
-| comparator_offset | inside the model bench | 9.8 s | none given |
-| stability | 27 | 2.8 s | 5 s |
-| load_step | 3 | 16 s | 40 s |
-| psrr | 3 | 4.8 s | 5 s |
-| temperature_drift | 60 | 14 s | none given |
-| noise | 3 | 5.8 s | 5 s, missed on this machine |
-| logic | 1 (and two under planted faults) | 1.5 s | 10 s |
-| flow | 1 | not measured on this machine (85 s on commit 70538a4, section Logic flow) | 600 s |
-| core (signoff/ea_core.toml) | 3 | 7.2 s | none given |
-| vin_ok_stretch, dvdd_detector (block benches, not in CI) | 0 | 13 s and 19 s | none given |
-
 The whole CI run (`.ci/run` on a clean clone with an empty HOME, beside a copy of the locked files, 8 cores, commit
-60fa9fc) took 61 min 35 s of wall time and 406 CPU minutes, with both verdicts SIGNOFF PASS. Of the wall time, the
-specification's rows took 3285 s and the planted faults 339 s. Two earlier runs of this work on the same machine
-took 73 min 12 s and 441 CPU minutes (commit 94a9a8b, while `make crossings` shared the machine) and 56 min 49 s and
-404 CPU minutes (commit dfedd18). Both ended SIGNOFF FAIL, the first on a convergence stop at slow, seed 5, the
-second on the dip rows and the planted fault that depends on them, and both were repaired (doc/failures.rst). A
-run takes over the 30 minutes that CI aims at and over the 180 CPU minutes that a 2-core machine allows, which
-signoff/pending lists (cpu_ci). The earlier landings' runs took 22 to 26 minutes and 160 to 196 CPU minutes on the
-machines of their sessions, where the same calibration run took 44 s against 75 to 91 s here. The calibration
-transient runs 120 times, 60 in its own bench and 60 in the model bench, and takes about 45% of the CPU, the offset
-die 122 times for about 30%, and the power-down and dip benches about 38 CPU minutes.
+ea3f0be) took 21 min 11 s of wall time and 145 CPU minutes (user and system time, `/usr/bin/time`), with both
+verdicts SIGNOFF PASS. Of the wall time, the specification's rows took 1102 s and the planted faults 116 s. The
+table gives each bench's share of that run, the sum of its runs' durations with eight at once, read from the times
+of their logs, and the CPU time of one run alone at tt, measured with `/usr/bin/time` around `signoff sim CONFIG
+BENCH --corner tt -j 1` on the same commit, two benches at a time on an otherwise idle machine. The model and
+temperature_drift figures are those of two seeds divided by two, and the stability and dip_in_search figures those
+of their nine and three points divided by that number. The targets are the plan's, for one run alone.
 
-`make yield` on commit 70538a4 took about 10 minutes of wall time on 8 cores and printed a yield of 100.000% within
-±4 mV and 99.995% within ±1.5 mV (doc/datasheet.rst, section Model).
+| Bench | Runs in CI | Share of the CI run | CPU a run alone at tt | Target |
+|---|---|---|---|---|
+| model | 60 | 109.6 min | 90.6 s (offset, comparator_offset, noise and calibration decks) | 60 s, missed (signoff/pending) |
+| offset | 1 (trim_lsb), 1 under dac_bias_doubled, and inside the model bench | 0.8 min, 1.3 min under the fault | 38.2 s | 20 s, missed (signoff/pending) |
+| calibration | inside the model bench | | 48.1 s | 35 s, missed (signoff/pending) |
+| typical | 3 | 3.0 min | 54.8 s | 60 s |
+| startup_en_high | 3 | 1.9 min | 34.1 s | 60 s |
+| calibration_code16 | 1, and 1 under no_equalize | 0.9 min, 1.7 min under the fault | 52.1 s | 60 s |
+| brownout | 3 | 2.8 min | 52.2 s | 60 s |
+| brownout_short | 3 | 2.7 min | 48.9 s | 60 s |
+| dip_in_search | 3 phases, and 3 under stretcher_bypassed | 2.2 min, 5.1 min under the fault | 37.7 s | 60 s |
+| sleep | 3, and 1 under divider_switch_left_out | 0.4 min | 8.2 s | 60 s |
+| dvdd_absent | 1 | 0.1 min | 7.0 s | 60 s |
+| wake | 3 | 2.1 min | 46.1 s | 60 s |
+| wake_low_vin | 3 | 4.3 min | 76.0 s | 60 s, missed (signoff/pending) |
+| dvdd_loss | 3 | 2.3 min | 41.2 s | 60 s |
+| temperature_drift | 60 | 5.7 min | 6.2 s | 10 s |
+| stability | 27 | 1.1 min | 1.6 s | 5 s |
+| load_step | 3 | 0.3 min | 7.3 s | 5 s, missed (signoff/pending) |
+| psrr | 3 | 0.1 min | 3.2 s | 5 s |
+| noise | 3, and inside the model bench | 0.1 min | 3.6 s | 5 s |
+| comparator_offset | inside the model bench | | 5.9 s | none given |
+| logic | 1, and 2 under planted faults | under 0.1 min | 1.4 s | 10 s |
+| flow | 1 | 1.5 min | 84.9 s | 200 s |
+| core (signoff/ea_core.toml) | 3 | under 0.1 min | 4.3 s | none given |
+
+The model bench is three quarters of the run. Each die of the mismatch set runs its offset deck and its calibration
+deck once, there, and neither runs per die anywhere else. The whole-circuit decks whose figures held under
+gear with reltol 1e-3 run with it, and the calibration, offset and wake_low_vin decks keep 1e-4 (doc/failures.rst,
+Solver options of the whole-circuit decks). The run is under the 180 CPU minutes that a machine with 2 cores
+allows in CI's 120 minutes, and over the plan's aim of 120 CPU minutes. The CI run of commit 9179606, before these
+changes, took 32 min 12 s and 218 CPU minutes on the same machine, with scratch decks sharing it.
+
+`make yield` on commit ea3f0be took 14 min 15 s of wall time and 71 CPU minutes on 8 cores, while offset decks over
+many seeds shared the machine, and printed a yield of 100.000% within ±4 mV and 99.999% within ±1.5 mV
+(doc/datasheet.rst, section Model).
 
 Calibration takes longer than the budget of 10.5 us from EN in PHELDO architecture, section Budgets. In the
 typical run hold is released 11.75 us after EN and done rises 12.75 us after EN, two clock edges later. The budget
