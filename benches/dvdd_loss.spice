@@ -4,7 +4,7 @@ PHELDO DVDD loss: regulating at 1 mA, DVDD falls to 0 V in 1 us for 5 us, and re
 * EN and SKIP come from the DVDD domain and fall with it; SKIP sets the first regulation at mid-scale, so that
 * the run is short, and the reset leaves it low, so that DVDD's return brings a whole calibration
 * the power-on reset's output is supplied from DVDD and follows it down, so the logic reads no reset before
-* DVDD is half gone, and only the detector can hold the pass gate in time
+* DVDD is half gone
 vvin vin_src 0 pwl(0 0 1u {vdd})
 vdvdd dvdd_src 0 pwl(0 0 0.2u {dvdd} 9u {dvdd} 10u 0 15u 0 16u {dvdd})
 vrst rst_src 0 pwl(0 0 0.5u 0 0.505u {dvdd} 9u {dvdd} 10u 0 17u 0 17.005u {dvdd})
