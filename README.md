@@ -468,8 +468,10 @@ The model bench is three quarters of the run. Each die of the mismatch set runs 
 deck once, there, and neither runs per die anywhere else. The whole-circuit decks whose figures held under
 gear with reltol 1e-3 run with it, and the calibration, offset and wake_low_vin decks keep 1e-4 (doc/failures.rst,
 Solver options of the whole-circuit decks). The run is under the 180 CPU minutes that a machine with 2 cores
-allows in CI's 120 minutes, and over the plan's aim of 120 CPU minutes. The CI run of commit 9179606, before these
-changes, took 32 min 12 s and 218 CPU minutes on the same machine, with scratch decks sharing it.
+allows in CI's 120 minutes, and over the plan's aim of 120 CPU minutes. A second clean-clone run, on commit
+ca993e7, which changed a comment of one deck and the documents, printed the same figures to the last digit in
+19 min 28 s and 136 CPU minutes, both verdicts SIGNOFF PASS. The CI run of commit 9179606, before these changes,
+took 32 min 12 s and 218 CPU minutes on the same machine, with scratch decks sharing it.
 
 `make yield` on commit ea3f0be took 14 min 15 s of wall time and 71 CPU minutes on 8 cores, while offset decks over
 many seeds shared the machine, and printed a yield of 100.000% within ±4 mV and 99.999% within ±1.5 mV
