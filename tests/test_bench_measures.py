@@ -99,13 +99,18 @@ def test_known_calibration(run_deck):
 
 
 def test_falling_error_drifts_as_far(run_deck):
-    found = clean_run(run_deck, "calibration_read_falling.spice")
+    # the error falls from 0.4 mV to 0.2 mV after 15 us
+    falling = lambda text: text.replace("pwl(0 1.2002 15u 1.2002 15.5u 1.2004)", "pwl(0 1.2004 15u 1.2004 15.5u 1.2002)")
+    code, output = run_deck("calibration_read_known.spice", edit=falling)
+    found = figures(output)
+    assert code == 0
+    assert "Error" not in output
     assert abs(found["error_mv"] - 0.35) < 0.005
     assert abs(found["drift_uv"] - 160) < 3
 
 
 def test_calibration_stopped_in_its_window_fails(run_deck):
-    code, output = run_deck("calibration_read_short.spice")
+    code, output = run_deck("calibration_read_known.spice", edit=lambda text: text.replace("tran 5n 15.5u", "tran 5n 15.2u"))
     found = figures(output)
     assert "Error" in output
     for name in ("error_mv", "drift_uv", "dac_settle_pct"):
