@@ -292,3 +292,9 @@ Timestep collapse in the offset deck
    through and stopped slow seed 1, and DVDD driven directly with 1 pF on VREF's pin stopped fast seed 13, both CI
    dies. The deck keeps reltol 1e-4, DVDD behind 0.5 ohm and 10 ns edges, which ran all 60 CI dies, and the
    failures at other seeds and at the crossings stay open in signoff/pending (offset_convergence).
+
+Recalibration read on a glitch of done
+   With RST_N falling together with DVDD in the dvdd_loss bench, done passed 0.6 V a second time while DVDD
+   collapsed, and the bench, which read the recalibration at the second rise of done, printed recal_us of -6.5 us at
+   tt (`signoff sim` at tt, slow and fast, extracted core). It now reads the first rise of done after DVDD returns at
+   16 us, 14.75 us after it at tt in the CI run of commit ea3f0be.
