@@ -11,6 +11,10 @@ as at the CI corners.
 
 The figures below come from the run of ``python3 tools/crossings.py --jobs 4`` on commit 6e14dec-dirty, started on 2026-12-26 04:03. It took 54.4 minutes of wall time and 176.7 CPU minutes, with 4 benches at a time.
 
+A CI run shared the machine with this run. The tree is named 6e14dec-dirty because the README and the documents
+under doc/ had uncommitted edits then. The plot decks count as misses below because they print no figure, and
+tools/crossings.py has left them out since. The other misses are listed in signoff/pending (crossings_power_down).
+
 .. list-table::
    :header-rows: 1
 

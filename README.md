@@ -135,12 +135,8 @@ of the specification's ranges that the CI corners leave out: ss at 105 C and 2.5
 tools/crossings.py writes a configuration with these corners into build/crossings and runs `signoff sim` on it,
 three benches at a time. It writes doc/crossings.rst with each figure, the row that judges it and signoff's
 verdict, lists every miss, including a bench that fails to run, and exits non-zero when anything is missed. The
-benches with a mismatch row run two fixed seeds there, because `signoff sim` takes no single seed. The last run, on
-commit 6e14dec with four benches at a time (`python3 tools/crossings.py --jobs 4`), took 54.4 minutes and 176.7 CPU
-minutes, while a CI run shared the machine. Its record names the tree 6e14dec-dirty, because the README and the
-documents under doc/ had uncommitted edits then. Its record holds the plot decks as misses, because they print no
-figure, and tools/crossings.py has left them out since. Its other misses are listed in signoff/pending
-(crossings_power_down).
+benches with a mismatch row run two fixed seeds there, because `signoff sim` takes no single seed. The record of
+the last run, with its commit and times, heads the crossings document.
 
 `make datasheet-plots` draws the datasheet's plots into doc/img: the loop gain at 0.1 and 10 mA and the load step
 at tt, the PSRR at 1 mA at tt, slow and fast, and the output error before and after trim over the mismatch seeds.
