@@ -1,0 +1,98 @@
+Run records
+===========
+
+Clean-clone CI runs
+-------------------
+
+Each run below is `.ci/run` on a clean clone with an empty HOME, beside a copy of the locked files, on a machine
+with 8 cores. Wall time and CPU time (user and system) were read with `/usr/bin/time`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Wall time
+     - CPU time
+     - Note
+   * - ea3f0be
+     - 21 min 11 s
+     - 145 min
+     - Both verdicts SIGNOFF PASS. The specification's rows took 1102 s of the wall time and the planted faults
+       116 s. The figures of the README and the datasheet come from this run.
+   * - ca993e7
+     - 19 min 28 s
+     - 136 min
+     - Both verdicts SIGNOFF PASS. The commit changed a comment of one deck and the documents, and the run printed
+       the same figures as ea3f0be to the last digit.
+   * - 9179606
+     - 32 min 12 s
+     - 218 min
+     - Scratch decks shared the machine. Every die was still calibrated twice (the design failures, Each die
+       calibrated twice in CI).
+
+In the run of commit ea3f0be the model bench is three quarters of the CPU time. Each die of the mismatch set runs
+its offset deck and its calibration deck once, in the model bench, and neither runs per die anywhere else. The
+whole-circuit decks whose figures held under gear with reltol 1e-3 run with it, and the calibration, offset and
+wake_low_vin decks keep 1e-4 (the design failures, Solver options of the whole-circuit decks). The run is under the
+180 CPU minutes that a machine with 2 cores allows in CI's 120 minutes, and over the plan's aim of 120 CPU minutes.
+
+Planted faults
+--------------
+
+Each planted fault was caught in the CI run of commit ea3f0be.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Change
+     - Caught by
+   * - no_equalize
+     - a circuit, the equalize switch in cal_switches left out
+     - search_code16
+   * - dac_bias_doubled
+     - the DAC line mirror in bias drawn twice as wide, which doubles the trim step, a parameter of the model
+     - trim_lsb
+   * - vin_ok_one_stage
+     - the logic, vin_ok taken from the first stage of its synchroniser
+     - logic_bench
+   * - dac_bit0_drain_side
+     - the layout, a DAC unit's drain strapped to the diode side of the load
+     - LVS
+   * - stretcher_bypassed
+     - the logic's vin_ok taken from the monitor's raw output again
+     - dip_restarted
+   * - divider_switch_left_out
+     - the monitor's divider switch left out
+     - sleep_current_typical
+   * - sleep_code_mid_scale
+     - the kept code returned to mid-scale on entering sleep
+     - logic_bench
+
+The logic bench, run on a scratch copy with each patch applied outside signoff, failed 1100 checks under
+vin_ok_one_stage and 2549 under sleep_code_mid_scale.
+
+CPU time of each bench
+----------------------
+
+The README's CPU table gives two figures a bench. The share of the CI run is the sum of the durations of the
+bench's runs in the CI run of commit ea3f0be, eight at once, read from the times of their logs. The CPU time of one
+run alone at tt was measured with `/usr/bin/time` around `signoff sim CONFIG BENCH --corner tt -j 1` on the same
+commit, two benches at a time on an otherwise idle machine. The model and temperature_drift figures are those of two
+seeds divided by two, and the stability and dip_in_search figures those of their nine and three points divided by
+that number. The model bench's figure holds its offset, comparator_offset, noise and calibration decks.
+
+The plan's targets for one run alone are 60 s for a whole-circuit deck, 5 s for a loop deck, 10 s for
+temperature_drift and the logic bench, 200 s for the flow, 35 s for the calibration deck, 20 s for the offset deck
+and 60 s for the model bench. The comparator_offset deck and the core bench have none. The model bench (90.6 s),
+the offset deck (38.2 s), the calibration deck (48.1 s), wake_low_vin (76.0 s) and load_step (7.3 s) miss theirs,
+and signoff/pending lists each.
+
+Other runs
+----------
+
+`make yield` on commit ea3f0be took 14 min 15 s of wall time and 71 CPU minutes on 8 cores, while offset decks over
+many seeds shared the machine. Its figures are in the datasheet, section Model.
+
+`make datasheet-plots` reads the output error from the values of a `make signoff` run. Without that run, which the
+target does not start, it took 21 to 25 s of CPU in three runs.

@@ -101,12 +101,7 @@ DVDD lost and DVDD absent). The core's own configuration adds the trim step of t
 | core_area (signoff/ea_core.toml) | at most 30,000 um2 | 23,371 um2 | Magic layout | layout |
 
 The core in signoff/ea_core.toml has zero DRC errors in the kit's KLayout deck and matches its schematic in LVS.
-The seven planted faults were caught: no_equalize (a circuit, caught by search_code16), dac_bias_doubled (the DAC
-line mirror in bias drawn twice as wide, which doubles the trim step, a parameter of the model, caught by
-trim_lsb), vin_ok_one_stage (the logic, caught by logic_bench), dac_bit0_drain_side (the layout, caught by LVS),
-stretcher_bypassed (the logic's vin_ok taken from the monitor's raw output again, caught by dip_restarted),
-divider_switch_left_out (the monitor's divider switch left out, caught by sleep_current_typical) and
-sleep_code_mid_scale (the kept code returned to mid-scale on entering sleep, caught by logic_bench).
+The seven planted faults were each caught in the same run (the run records, section Planted faults).
 The datasheet is doc/datasheet.rst. Rows not built or not
 met, and budgets of the plan still missed, stand in signoff/pending. Figures at the crossings of the
 specification's ranges are in doc/crossings.rst.
@@ -144,8 +139,7 @@ The first three are simulated by the benches plot_loop_gain, plot_psrr and plot_
 of the stability, psrr and load_step benches and have no row, so `signoff run` leaves them out.
 tools/plot_datasheet.py marks the phase margin, unity-gain frequency, PSRR at 100 kHz and undershoot on the plots,
 read from the same waveforms. The output error is read from spec/values.csv of a `make signoff` run, and
-ERROR_VALUES can name other values files instead. Without that run, which it does not start, the target took 21
-to 25 s of CPU in three runs.
+ERROR_VALUES can name other values files instead.
 
 The project needs the `signoff` command, which judges every row of the specification from the project's benches.
 Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
@@ -389,8 +383,7 @@ corner's Liberty alone.
 
 The KLayout deck runs without its density rules, which hold for the whole chip after fill. In the flow bench of the CI run of commit ea3f0be the logic, with the power-down states, had 284 cells with
 4,491 um2 of cell area in a die of 144 by 144 um, and no violation. The worst slacks were the hold slacks, 0.291 ns
-at slow and 0.121 ns at fast, while setup had 98.5 and 99.4 ns. One run alone on the same commit took 84.9 s of
-CPU (section Verification), against the plan's 200 s.
+at slow and 0.121 ns at fast, while setup had 98.5 and 99.4 ns.
 
 ## Verification
 
@@ -425,53 +418,35 @@ models, corners and mismatch seeds and judges the printed figures against the sp
 | dvdd_detector | the detector alone: DVDD falling and rising in 1 us, slow DVDD ramps, VIN ramps with DVDD absent and present | trip_v, trip_rise_v, t_set_us, t_release_us, i_static_na, i_absent_na, flag_vin_v, powerup_peak_v |
 | core (signoff/ea_core.toml) | ea_core alone as a unity-gain follower, output at codes 0 and 63 | lsb_mv |
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, beside a copy of the locked files, 8 cores, commit
-ea3f0be) took 21 min 11 s of wall time and 145 CPU minutes (user and system time, `/usr/bin/time`), with both
-verdicts SIGNOFF PASS. Of the wall time, the specification's rows took 1102 s and the planted faults 116 s. The
-table gives each bench's share of that run, the sum of its runs' durations with eight at once, read from the times
-of their logs, and the CPU time of one run alone at tt, measured with `/usr/bin/time` around `signoff sim CONFIG
-BENCH --corner tt -j 1` on the same commit, two benches at a time on an otherwise idle machine. The model and
-temperature_drift figures are those of two seeds divided by two, and the stability and dip_in_search figures those
-of their nine and three points divided by that number. The targets are the plan's, for one run alone.
+The CI run of commit ea3f0be took 21 min 11 s of wall time and 145 CPU minutes on 8 cores, with both verdicts
+SIGNOFF PASS. The table gives each bench's share of that run and the CPU time of one run alone at tt on the same
+commit. The [run records](doc/runs.rst) give the method, the plan's targets and the earlier CI runs.
 
-| Bench | Runs in CI | Share of the CI run | CPU a run alone at tt | Target |
-|---|---|---|---|---|
-| model | 60 | 109.6 min | 90.6 s (offset, comparator_offset, noise and calibration decks) | 60 s, missed (signoff/pending) |
-| offset | 1 (trim_lsb), 1 under dac_bias_doubled, and inside the model bench | 0.8 min, 1.3 min under the fault | 38.2 s | 20 s, missed (signoff/pending) |
-| calibration | inside the model bench | | 48.1 s | 35 s, missed (signoff/pending) |
-| typical | 3 | 3.0 min | 54.8 s | 60 s |
-| startup_en_high | 3 | 1.9 min | 34.1 s | 60 s |
-| calibration_code16 | 1, and 1 under no_equalize | 0.9 min, 1.7 min under the fault | 52.1 s | 60 s |
-| brownout | 3 | 2.8 min | 52.2 s | 60 s |
-| brownout_short | 3 | 2.7 min | 48.9 s | 60 s |
-| dip_in_search | 3 phases, and 3 under stretcher_bypassed | 2.2 min, 5.1 min under the fault | 37.7 s | 60 s |
-| sleep | 3, and 1 under divider_switch_left_out | 0.4 min | 8.2 s | 60 s |
-| dvdd_absent | 1 | 0.1 min | 7.0 s | 60 s |
-| wake | 3 | 2.1 min | 46.1 s | 60 s |
-| wake_low_vin | 3 | 4.3 min | 76.0 s | 60 s, missed (signoff/pending) |
-| dvdd_loss | 3 | 2.3 min | 41.2 s | 60 s |
-| temperature_drift | 60 | 5.7 min | 6.2 s | 10 s |
-| stability | 27 | 1.1 min | 1.6 s | 5 s |
-| load_step | 3 | 0.3 min | 7.3 s | 5 s, missed (signoff/pending) |
-| psrr | 3 | 0.1 min | 3.2 s | 5 s |
-| noise | 3, and inside the model bench | 0.1 min | 3.6 s | 5 s |
-| comparator_offset | inside the model bench | | 5.9 s | none given |
-| logic | 1, and 2 under planted faults | under 0.1 min | 1.4 s | 10 s |
-| flow | 1 | 1.5 min | 84.9 s | 200 s |
-| core (signoff/ea_core.toml) | 3 | under 0.1 min | 4.3 s | none given |
-
-The model bench is three quarters of the run. Each die of the mismatch set runs its offset deck and its calibration
-deck once, there, and neither runs per die anywhere else. The whole-circuit decks whose figures held under
-gear with reltol 1e-3 run with it, and the calibration, offset and wake_low_vin decks keep 1e-4 (doc/failures.rst,
-Solver options of the whole-circuit decks). The run is under the 180 CPU minutes that a machine with 2 cores
-allows in CI's 120 minutes, and over the plan's aim of 120 CPU minutes. A second clean-clone run, on commit
-ca993e7, which changed a comment of one deck and the documents, printed the same figures to the last digit in
-19 min 28 s and 136 CPU minutes, both verdicts SIGNOFF PASS. The CI run of commit 9179606, before these changes,
-took 32 min 12 s and 218 CPU minutes on the same machine, with scratch decks sharing it.
-
-`make yield` on commit ea3f0be took 14 min 15 s of wall time and 71 CPU minutes on 8 cores, while offset decks over
-many seeds shared the machine, and printed a yield of 100.000% within ±4 mV and 99.999% within ±1.5 mV
-(doc/datasheet.rst, section Model).
+| Bench | Runs in CI | Share of the CI run | CPU a run alone at tt |
+|---|---|---|---|
+| model | 60 | 109.6 min | 90.6 s |
+| offset | 1, 1 under dac_bias_doubled, and each die in model | 0.8 min, 1.3 min under the fault | 38.2 s |
+| calibration | each die in model | | 48.1 s |
+| typical | 3 | 3.0 min | 54.8 s |
+| startup_en_high | 3 | 1.9 min | 34.1 s |
+| calibration_code16 | 1, and 1 under no_equalize | 0.9 min, 1.7 min under the fault | 52.1 s |
+| brownout | 3 | 2.8 min | 52.2 s |
+| brownout_short | 3 | 2.7 min | 48.9 s |
+| dip_in_search | 3 phases, and 3 under stretcher_bypassed | 2.2 min, 5.1 min under the fault | 37.7 s |
+| sleep | 3, and 1 under divider_switch_left_out | 0.4 min | 8.2 s |
+| dvdd_absent | 1 | 0.1 min | 7.0 s |
+| wake | 3 | 2.1 min | 46.1 s |
+| wake_low_vin | 3 | 4.3 min | 76.0 s |
+| dvdd_loss | 3 | 2.3 min | 41.2 s |
+| temperature_drift | 60 | 5.7 min | 6.2 s |
+| stability | 27 | 1.1 min | 1.6 s |
+| load_step | 3 | 0.3 min | 7.3 s |
+| psrr | 3 | 0.1 min | 3.2 s |
+| noise | 3, and each die in model | 0.1 min | 3.6 s |
+| comparator_offset | each die in model | | 5.9 s |
+| logic | 1, and 2 under faults | under 0.1 min | 1.4 s |
+| flow | 1 | 1.5 min | 84.9 s |
+| core (signoff/ea_core.toml) | 3 | under 0.1 min | 4.3 s |
 
 Calibration takes longer than the budget of 10.5 us from EN in PHELDO architecture, section Budgets. In the
 typical run hold is released 11.75 us after EN and done rises 12.75 us after EN, two clock edges later. The budget
@@ -497,10 +472,7 @@ noise check on a small deck of known thermal noise, the collector of the crossin
 plots on curves of known margin, PSRR and undershoot and on garbled files, the LU.b and wide-line spacing script on
 small drawn cases, the flow's figures script on short reports, and the wake figures and strobe count of the
 power-down and dip benches on decks of known answer, including an unsettled output and a missing second rise of
-done. `make logic-test` runs the logic bench. The
-planted fault vin_ok_one_stage takes vin_ok from the first stage of its synchroniser, and the logic bench catches it
-with 1100 failed checks, and sleep_code_mid_scale with 2549 (the logic bench on a scratch copy with each patch
-applied, outside signoff).
+done. `make logic-test` runs the logic bench.
 
 The logic bench checks every output in each half clock period against its reference model. Besides the search,
 SKIP, supply drops in every cycle, enable drops and resets, it runs the power-down cases: a sleep after done and a
