@@ -57,48 +57,8 @@ fast (ff, 3.6 V, 105 C, passives bcs). Each figure is the worst over the runs na
 | Unknown outputs after reset (logic_reset) | 0 | 0 | logic, Icarus | logic simulation |
 | Logic routed, slack at slow and fast (logic_routed, logic_slack_slow, logic_slack_fast) | 0 violations, no negative slack | 0 violations, 0.291 ns at slow, 0.121 ns at fast (hold) | flow | routed logic, kit Liberty |
 
-The project adds rows of its own for start-up with EN high before DVDD, for the settling of the trim DAC, for the
-gain margin, for two supply dips, for a dip during the search, for the trim held across temperature, for the search
-near code 16, for the trim step of the whole circuit, for the settling of the offset deck and of the calibration's
-reading window, for the noise estimate and its check, and for the power-down mode (sleep, wake, a wake at low VIN,
-DVDD lost and DVDD absent). The core's own configuration adds the trim step of the core alone and its area.
-
-| Project row | Limit | Figure | Bench, corners | Source |
-|---|---|---|---|---|
-| dac_settle | within 1% | 99.94 to 100.18% over 60 runs | model, 20 seeds at tt, slow and fast | extracted core |
-| startup_en_high_error | within ±4 mV | 0.245 mV at slow | startup_en_high, tt, slow and fast | extracted core |
-| startup_en_high_ready | at most 20 us from the end of the VIN ramp | 10.25 us at slow | startup_en_high, tt, slow and fast | extracted core |
-| gain_margin | at least 10 dB | 12.4 dB at fast, 10 mA, -40 C | stability, as phase_margin | extracted core |
-| brownout_peak | at most 1.32 V | 1.2002 V at slow | brownout, tt, slow and fast | extracted core |
-| brownout_error | within ±4 mV | 0.246 mV at slow | brownout, tt, slow and fast | extracted core |
-| brownout_short_peak | at most 1.32 V | 1.2002 V at slow (the logic now always holds through the dip) | brownout_short, tt, slow and fast | extracted core |
-| brownout_short_error | within ±4 mV | 0.245 mV at slow | brownout_short, tt, slow and fast | extracted core |
-| trim_cold_to_hot | within ±4 mV | 0.73 mV at fast | temperature_drift, 20 seeds at tt, slow and fast | extracted core |
-| trim_hot_to_cold | within ±4 mV | -0.96 mV at fast | temperature_drift, 20 seeds at tt, slow and fast | extracted core |
-| search_code16 | code 16 | 16 | calibration_code16, tt | extracted core |
-| trim_lsb | 0.3 to 0.45 mV | 0.421 mV | offset, tt | extracted core |
-| offset_settled | at most 20 uV | 5.97 uV at tt, seed 9 | model, 20 seeds at tt, slow and fast | extracted core |
-| calibration_settled | at most 100 uV | 64.2 uV at slow, seed 15 (at most 1.8 uV at tt and 1.9 uV at fast) | model, 20 seeds at tt, slow and fast | extracted core |
-| output_noise (reported, an estimate from .noise) | none | 88.2 to 99.2 uV rms, 10 Hz to 100 MHz | noise, tt, slow and fast | extracted core |
-| noise_rppd_silent, noise_negative | 0 | 0 and 0 | noise, tt, slow and fast | extracted core |
-| dip_error, dip_code, dip_restarted | within ±4 mV, code 16, at least 7 strobes | 0.017 mV, 16, 8 or 9 strobes (9 at phase 0.67) | dip_in_search, tt, phases 0, 0.33 and 0.67 of a clock period | extracted core |
-| sleep_current_typical | at most 1 uA | 0.135 uA | sleep, tt | extracted core |
-| sleep_current | at most 5 uA | 0.367 uA at fast (0.001 uA at slow) | sleep, tt, slow and fast | extracted core |
-| sleep_iref (reported) | none | 5.14 to 5.27 uA | sleep, tt, slow and fast | extracted core |
-| sleep_vout | at most 50 mV | 20 uV at fast | sleep, tt, slow and fast | extracted core |
-| dvdd_absent_vout | at most 50 mV | 20 uV | dvdd_absent, fast | extracted core |
-| wake_time | at most 8 us from pd falling | 4.97 us at slow | wake, tt, slow and fast | extracted core |
-| wake_peak | at most 1.32 V | 1.283 V at fast | wake, tt, slow and fast | extracted core |
-| wake_error | within ±4 mV | 0.245 mV at slow | wake, tt, slow and fast | extracted core |
-| wake_code_change | 0 | 0 | wake, tt, slow and fast | extracted core |
-| wake_done_vout | at least 99% | 99.94% at slow | wake, tt, slow and fast | extracted core |
-| wake_low_vin_vout | at most 50 mV | 18 uV at fast | wake_low_vin, tt, slow and fast | extracted core |
-| wake_low_vin_error | within ±4 mV | 0.244 mV at slow | wake_low_vin, tt, slow and fast | extracted core |
-| dvdd_loss_gate | at most 2 us | 0.95 us at slow, with RST_N falling with DVDD | dvdd_loss, tt, slow and fast | extracted core |
-| dvdd_loss_peak | at most 1.32 V | 1.2013 V at fast | dvdd_loss, tt, slow and fast | extracted core |
-| dvdd_loss_error | within ±4 mV | 0.245 mV at slow | dvdd_loss, tt, slow and fast | extracted core |
-| trim_step (signoff/ea_core.toml) | 0.3 to 0.45 mV | 0.404 to 0.435 mV | core, tt, slow and fast | extracted core |
-| core_area (signoff/ea_core.toml) | at most 30,000 um2 | 23,371 um2 | Magic layout | layout |
+The project's own rows, for start-up with EN high, supply dips, the trim across temperature, settling, noise
+and the power-down mode, stand with their figures from the same run in the datasheet, section Project rows.
 
 The core in signoff/ea_core.toml has zero DRC errors in the kit's KLayout deck and matches its schematic in LVS.
 The seven planted faults were each caught in the same run (the run records, section Planted faults).
