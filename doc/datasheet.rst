@@ -498,10 +498,22 @@ Typical run
 
 The typical run at tt ramps VIN, asserts EN, runs the search, and steps the load from 1 mA to 0.1 mA and from 0.1
 to 10 mA in 2 us and back (`make typical`, extracted core). The two plots are drawn by tools/plot_typical.py
-(`make plots`) from a run of the same bench at tt on commit 60fa9fc, described in the README's section Typical
-run. In that run the search ends on code 30, hold is released 11.75 us after EN, VOUT is within 1% of final 12.34
-us after EN, and done rises 12.75 us after EN. In the CI run the error after trim is +0.011 mV at tt and at most
-+0.244 mV over the three corners.
+(`make plots`) from a run of the same bench at tt on commit 60fa9fc, and the figures below are read from that run.
+
+VIN ramps from 3 to 13 us. Until the search ends the pass gate is held at VIN and VOUT stays at 0 V, and the load
+sink carries no current while VOUT is near 0 V. Before EN the bias is off and the amplifier output and the diode
+node follow VIN at about 2.9 V. EN rises at 15 us, and the diode node settles at 2.09 V. The first strobe comes at
+21.5 us, after the six settle cycles. Every trial starts with the output equalized to the diode node. In the first
+trial (code 32) the output settles just below the diode node and bit 5 is cleared. In the next four trials the
+output rises above the diode node and each bit is kept, and in the last trial (code 31) it stays below, so the code
+ends at 30. Hold is released at 26.75 us, 11.75 us after EN, and done rises two clock edges later, at 27.75 us.
+
+When hold is released the pass gate falls to about 2.41 V, and VOUT is within 1% of 1.2 V 0.59 us later (12.34 us
+after EN), before done rises. While VOUT rises the feedback input sits below VREF and the diode node kicks up to
+2.77 V before it returns to 2.09 V. In regulation the pass gate sits at 2.47 V at 1 mA, 2.67 V at 0.1 mA and 1.96 V
+at 10 mA. The step from 1 mA to 0.1 mA overshoots to 1.225 V, and the 10 mA to 0.1 mA step with its 2 us edge
+overshoots to 1.279 V (79 mV), for which the specification has no row. In the CI run the error after trim is
++0.011 mV at tt and at most +0.244 mV over the three corners.
 
 Power-down
 ----------
@@ -597,11 +609,17 @@ The quiescent current at tt, excluding the load, is 51.1 uA (typical bench at 0.
 bias, amplifier, DAC, monitor, comparator, level shifters and the DVDD current of the kit buffers). The logic itself
 is an Icarus model in these runs and draws no current there.
 
-The largest voltage between two terminals of any sg13_hv device is 3.86 V in the typical run at fast (3.6 V,
-105 C, extracted core), and up to 3.93 V at ff, 3.6 V and -40 C in the crossings run (doc/crossings.rst, the run
-named there), against a drain breakdown of at least 5.3 V and a nominal supply of 3.3 V (SG13G2 Process
-Specification, section 1). No node is driven above VIN, and the largest values are edge kicks across the
-comparator's latch at the strobe.
+The typical and startup_en_high benches print max_hv_volts, the largest voltage between two terminals of any
+sg13_hv device in pheldo, read terminal pair by terminal pair at every time point. tools/gen_max_hv.py types out the
+measure at `make layout` from the netlists, with the extracted core in place of its schematic, into
+build/generated/max_hv.spice, and it stops on a device, node or cell that it cannot place. A deck that misses a node
+prints an error instead of the figure.
+
+The largest voltage is 3.60 V in the typical run at tt and 3.86 V in the typical run at fast (3.6 V, 105 C,
+extracted core), and up to 3.93 V at ff, 3.6 V and -40 C in the crossings run (doc/crossings.rst, the run named
+there), against a drain breakdown of at least 5.3 V and a nominal supply of 3.3 V (SG13G2 Process Specification,
+section 1). No node is driven above VIN. The largest values are edge kicks across the comparator's latch transistor
+between decision_hv and mid1 at the strobe, and their duration has not been measured.
 
 The drawn core (error amplifier and trim DAC) is 23,371 um2 (bounding box of the layout that `make layout` draws),
 with zero DRC errors in the kit's KLayout deck and an LVS match (signoff/ea_core.toml in the same CI run).

@@ -227,34 +227,10 @@ within 1.59 us, so that row alone does not show the detector acting (signoff/pen
 
 ![Typical run at tt](doc/img/typical_tt.png)
 
-![Offset search at tt](doc/img/search_tt.png)
-
-The plots are drawn by tools/plot_typical.py (`make plots`) from the waveforms of a `make typical` run at tt, with
-the core extracted from its layout and the other blocks from their schematics, and the figures below are read
-from the same run. VIN ramps from 3 to 13 us. Until the search ends the pass gate is held at VIN and VOUT stays at
-0 V, and the load sink carries no current while VOUT is near 0 V. Before EN the bias is off and the amplifier output
-and the diode node follow VIN at about 2.9 V. EN rises at 15 us, and the diode node settles at 2.09 V. The first
-strobe comes at 21.5 us, after the six settle cycles. Every trial starts with the output equalized to the diode
-node. In the first trial (code 32) the output settles just below the diode node and bit 5 is cleared. In the next
-four trials the output rises above the diode node and each bit is kept, and in the last trial (code 31) it stays
-below, so the code ends at 30. Hold is released at 26.75 us, 11.75 us after EN, and done rises two clock edges
-later, at 27.75 us.
-
-When hold is released the pass gate falls to about 2.41 V and VOUT is within 1% of 1.2 V 0.59 us later, before
-done rises.
-While VOUT rises the feedback input sits below VREF and the diode node kicks up to 2.77 V before it returns to
-2.09 V. In regulation the pass gate sits at 2.47 V at 1 mA, 2.67 V at 0.1 mA and 1.96 V at 10 mA. The step from 1
-mA to 0.1 mA overshoots to 1.225 V, and the 10 mA to 0.1 mA step with its 2 us edge overshoots to 1.279 V (79 mV),
-for which the specification has no row. The undershoot of the 0.1 to 10 mA step is the row above.
-
-Both the typical and the startup_en_high bench print max_hv_volts, the largest voltage between two terminals of
-any sg13_hv device in pheldo, read terminal pair by terminal pair at every time point. tools/gen_max_hv.py types out
-the measure at `make layout` from the netlists, with the extracted core in place of its schematic, into
-build/generated/max_hv.spice, and it stops on a device, node or cell that it cannot place. A deck that misses a
-node prints an error instead of the figure. It reads 3.60 V in the typical run at tt and up to 3.93 V at ff, 3.6 V
-and -40 C in the crossings run (extracted core), against a drain breakdown of at least 5.3 V. The largest values
-are edge kicks across the comparator's latch transistor between decision_hv and mid1 at the strobe. Their duration
-has not been measured.
+The plot is drawn by tools/plot_typical.py (`make plots`) from a `make typical` run at tt on commit 60fa9fc
+(extracted core). The search ends on code 30, hold is released 11.75 us after EN and done rises 12.75 us after EN.
+The datasheet, section Typical run, follows the search trial by trial, and its section Device voltage, current and
+area gives the largest voltage across an hv device.
 
 ## Layout
 
