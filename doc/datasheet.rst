@@ -123,6 +123,108 @@ Pins
      - DVDD
      - regulating, two clock edges after hold is released
 
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - File
+     - Ports
+   * - bias
+     - analog/bias.spice
+     - vin gnd iref bias_en_hv i_tail i_dac i_mon
+   * - vin_monitor
+     - analog/vin_monitor.spice
+     - vin gnd vref i_mon pd_hv vin_ok_hv
+   * - vin_ok_stretch
+     - analog/vin_ok_stretch.spice
+     - vin gnd vin_ok_hv vin_ok_st_hv
+   * - dvdd_detector
+     - analog/dvdd_detector.spice
+     - vin gnd dvdd dvdd_lost_hv
+   * - error_amp
+     - analog/error_amp.spice
+     - vin gnd ref fb out diode src_out src_diode i_tail
+   * - trim_dac
+     - analog/trim_dac.spice (typed out by tools/gen_trim_dac.py)
+     - gnd i_dac half coded centre code5 code4 code3 code2 code1 code0
+   * - ea_core
+     - analog/ea_core.spice, drawn by layout/ea_core.tcl
+     - vin gnd ref fb out diode i_tail i_dac centre code5 code4 code3 code2 code1 code0
+   * - pass_stage
+     - analog/pass_stage.spice
+     - vin gnd gate vout hold_hv
+   * - cal_switches
+     - analog/cal_switches.spice
+     - vin gnd vref vout fb out gate hold_hv hold_hv_b diode equalize_hv equalize_hv_b
+   * - comparator
+     - analog/comparator.spice
+     - vin gnd strobe_hv inp inn decision_hv
+   * - level_up
+     - analog/level_up.spice
+     - vin dvdd gnd in out_hv out_hv_b
+   * - level_down
+     - analog/level_down.spice
+     - dvdd gnd in_hv out
+   * - pheldo
+     - analog/pheldo.spice
+     - vin gnd dvdd vref iref vout bias_en hold strobe equalize pd cmp vin_ok dvdd_lost code5 code4 code3 code2 code1 code0
+   * - pheldo_ctrl
+     - rtl/pheldo_ctrl.sv
+     - clk rst_n en pd skip cmp vin_ok dvdd_lost, bias_en hold strobe equalize code[5:0] done
+
+Several ports differ from the plan's first port table. pass_stage has a gnd port, because the nulling resistor's
+rppd body and the wire loads need the substrate, and hold_hv for the output switch of the power-down mode.
+cal_switches has diode, equalize_hv and equalize_hv_b, and pheldo and pheldo_ctrl have equalize, for the switch
+that starts every trial of the search from balance (the design review, case S2). trim_dac and ea_core have centre,
+which pheldo drives from hold, for the units that centre the search's residual (the design review, case L3).
+vin_monitor has pd_hv, which opens its divider in sleep, and pheldo passes pd to it through a level shifter ahead
+of the logic. vin_ok_stretch and dvdd_detector, with pheldo's dvdd_lost and pheldo_ctrl's pd and dvdd_lost, belong
+to the power-down mode (section Power-down).
+
+Operation
+---------
+
+With EN low, or before RST_N is released, the logic holds the regulator idle: the bias is off, hold is asserted,
+the pass gate is tied to VIN and the code is at mid-scale (100000). While EN is high the logic turns the bias on,
+which also powers vin_monitor. Once the synchronised vin_ok is high (VIN above 2.30 V on a slow ramp in the
+vin_monitor block bench at tt, schematic) the logic holds for six clock cycles while the bias and the DAC gate line
+settle, with the amplifier output shorted to the diode node. The search then takes two clock cycles a bit from the
+MSB down. In the first cycle the bit is set and equalize shorts the amplifier output to the diode node for the high
+half of the clock. In the low half of the second cycle the comparator is strobed, and at the next rising edge the
+bit is kept if the output is above the diode node. The logic then releases hold, asserts done two clock edges
+later, once VOUT is within 1% of its final value, and keeps the code on its pins for as long as EN and vin_ok stay
+high. If vin_ok falls the logic returns to holding and calibrates again once it is back. The logic reads vin_ok
+through vin_ok_stretch, which makes every low of the monitor at least 1.78 us long at tt, slow and fast (up to 3.18
+us at slow, vin_ok_stretch block bench), so that a dip shorter than a clock period always reaches the synchroniser
+and restarts a search under way (the design review, case M1). At the crossing of ff, -40 C and 3.6 V the low is
+1.13 us, still over two clock periods but under the plan's 1.2 us, and signoff/pending lists it. The stretcher's
+timer runs from VIN, not from the bias, so a low that began at power-up, or in a sleep longer than about 3 us, has
+run out by the time the bias returns, and neither the first calibration nor such a wake waits for it. Because the
+loop has no headroom near the monitor's trip, pheldo does not wait for the logic: a falling vin_ok_hv asserts hold
+in the VIN domain at once, through a NOR with the level-shifted hold, and lets go of it only 1 to 6 us after
+vin_ok_hv returns. While the logic itself holds, this slow release is bypassed, so that it never delays a wake.
+With SKIP high the search is skipped and the code stays at mid-scale.
+
+During hold, cal_switches ties the feedback input to VREF, opens the transmission gate between the amplifier output
+and the pass gate and ties the pass gate to VIN, so the amplifier runs open loop with both inputs at VREF. The DAC
+sinks 32 units from the diode side's degeneration node and the code's units from the output side's, so a higher
+code lowers the output and raises VOUT in regulation.
+
+The search ends on the highest code that leaves the output at or above the diode node, so on its own it would leave
+a residual of 0 to 1 LSB on one side, and the systematic term (the pass gate at 1 mA sits about 0.4 V below the
+diode node, divided by the amplifier's gain) adds about 2 LSB on the same side. While hold is asserted the DAC
+therefore sinks 1.5 more units from the output side (one unit and a pair in series, switched by centre). The code
+found is about 1.5 LSB lower than the balance, and once hold is released these units turn off, which leaves the
+residual centred on zero. The error after trim is -0.40 to +0.46 mV over the 60 dies of the model bench in the CI
+run of commit ea3f0be (20 seeds at tt, slow and fast, extracted core), against +0.22 to +1.14 mV without the
+centring units in the first landing's CI run.
+
+An output switch in pass_stage, driven by hold_hv, pulls VOUT to ground whenever the pass gate is held, so that the
+pass device's leakage cannot charge the load while the regulator is off.
+
 Specification
 -------------
 
@@ -518,10 +620,29 @@ overshoots to 1.279 V (79 mV), for which the specification has no row. In the CI
 Power-down
 ----------
 
-With EN high, pd puts the regulator to sleep with its trim kept (README, section Power-down). The bias, amplifier,
-DAC, comparator and supply monitor are off, the monitor's divider is open, the pass gate is held at VIN and an
-output switch holds VOUT at ground. At the wake the logic waits for the monitor and its six settle cycles, then
-releases hold with the kept code and no search.
+With EN high, pd puts the regulator to sleep with its trim kept, so that a wake needs no search. The pass gate is
+held at VIN and an output switch holds VOUT at ground.
+
+pd passes the same two-flop synchroniser as EN. In SLEEP the logic turns the bias off, which stops the amplifier,
+the DAC, the comparator and vin_monitor, and pd itself opens the top of the monitor's divider through its own level
+shifter. The divider's capacitors stay on the tap, so the tap rests at ground and every early reading of the
+monitor after a wake is a low. The code stays on its pins, and the logic keeps its complement as a check word.
+
+When pd falls, the divider closes at once and the logic turns the bias on. If the code came from a finished search
+(or from SKIP) and matches its check word, the logic enters WAKE: it counts the six settle cycles and waits for the
+synchronised vin_ok, then releases hold with the kept code, with no search, and asserts done two clock edges later.
+A VIN that fell below the trip during sleep keeps the trim, and the wake simply waits until VIN is back. If pd rose
+before the search ended, or the code fails its check, the wake runs the whole search. EN falling forgets the trim.
+
+dvdd_detector watches DVDD from the VIN domain and is biased from VIN alone. Once DVDD falls below about 0.7 V
+(0.57 to 0.71 V over the corners, dvdd_detector block bench) it sets dvdd_lost_hv, which holds the pass gate
+through the hold NOR and turns the bias off, and it keeps the flag 2.7 to 4.2 us after DVDD returns. The flag
+reaches the logic as dvdd_lost, which forgets the trim, so that a loss of DVDD always forces a search at the next
+enable or wake. With DVDD absent the hold level shifter also defaults to hold, and the output switch, driven from
+hold_hv in the VIN domain, keeps VOUT at ground. In the dvdd_loss bench RST_N falls with DVDD, as a power-on reset
+supplied from DVDD would. With the detector's input to the hold gate cut in a scratch copy, the logic's reset or
+the shifter's default still held the gate within 1.59 us, so that row alone does not show the detector acting
+(signoff/pending, dvdd_loss_detector).
 
 .. list-table::
    :header-rows: 1
