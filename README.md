@@ -166,71 +166,21 @@ area gives the largest voltage across an hv device.
 
 ![ea_core layout](doc/img/ea_core_layout.png)
 
-The core (error_amp with trim_dac) is drawn as one cell by layout/ea_core.tcl, which places the kit's Magic
-generator devices and wires them on Metal1 to Metal5. The DAC is an array of 13 by 10 units inside a ring of 50
-dummies, each unit its own device with its lv switch, and every group sits in pairs mirrored through the centre,
-with the stacked centring pair in the centre column. Below it the input pair is a common-centroid quad with
-dummies at the row ends, the load PMOS pair is interdigitated in one well with dummies, the two rppd degeneration
-resistors are each two segments in series placed A B B A with dummies, and the tail mirror sits beside the input
-row. Signals reach a spine of Metal5 lines on the left, where the ports are labelled.
-
-`make layout` runs Magic in batch to write the GDS, adds the EXTBlock layer over the rppd bodies with
-layout/add_extblock.py (Magic leaves it out), and runs signoff's DRC, LVS and extraction checks on
-signoff/ea_core.toml. It then writes build/extracted/ea_core.spice, the capacitance-only netlist that every loop
-and whole-circuit bench simulates, and measures two of the kit's rules with tools/layout_rules.py: LU.b (every
-part of an N+ area outside a well within 20 um of a substrate tie) and the wide-line spacing of Metal1 to Metal5
-and TopMetal2. The core has its own configuration, signoff/ea_core.toml, with the trim step of the core alone,
-its area and a planted layout fault (a DAC unit's drain strapped to the diode side of the load), which LVS catches.
-The image is drawn by layout/render.py (`make layout-image`).
+The core (error_amp with trim_dac) is drawn as one cell by layout/ea_core.tcl from the kit's Magic generator
+devices: the DAC as an array of 13 by 10 units in a ring of dummies, the input pair as a common-centroid quad, the
+load pair interdigitated and each rppd degeneration resistor as two segments placed A B B A. `make layout` writes
+the GDS, runs signoff's DRC, LVS and extraction on signoff/ea_core.toml, writes build/extracted/ea_core.spice,
+which every loop and whole-circuit bench simulates, and measures LU.b and the wide-line spacing with
+tools/layout_rules.py. The image is drawn by layout/render.py (`make layout-image`). The datasheet, section Layout,
+gives the placement and the checks in full.
 
 ## Model
 
-The Python model in model/ predicts the code that the search finds and the error after trim for one die, from
-figures of block decks of that die (model/equations.py).
-
-| Quantity | Symbol | From |
-|---|---|---|
-| closed-loop error at 1 mA and code 32 (the offset before trim) | u | offset bench, untrimmed_mv |
-| weight of each bit in the closed-loop error | w0 to w5 | offset bench, bit0_mv to bit5_mv |
-| closed-loop error at the code where the amplifier output balances the diode node during hold (systematic term) | s | offset bench, interpolated between cal_code and the code above it |
-| gain from the input to the comparator's inputs during hold | a | the same two codes during hold |
-| comparator offset with the amplifier's source impedance | v_cmp | comparator_offset bench, offset_mv |
-| output noise at 1 mA, 10 Hz to 100 MHz (an estimate) | | noise bench, noise_uvrms |
-
-The closed-loop error at code c is e(c) = u + sum over the bits of (b_i(c) - b_i(32)) w_i, and during hold the
-comparator sees d(c) = a (s - e(c)). The search keeps a bit while d(c) > v_cmp, from the MSB down, and the error
-after trim is e at the code where it ends. The offset bench instantiates the whole of pheldo first, as the
-calibration deck does, so that a seed draws the same mismatch in both. It runs the closed loop from zero supplies
-through a staircase of codes 0, each bit alone and 63 (1.2 us a code after 8 us at code 0). At 16.4 us the same
-transient asserts hold and steps through the five codes from one below the code that the closed loop predicts to
-three above it, 1.2 us a code with equalize over the first 0.25 us, and reads the difference of the amplifier
-output and the diode node over the last 0.1 us of each. The balance is bracketed by the last code at or above zero
-and the code above it. The difference has then reached about 70% of its settled value on both sides of the
-balance, so the gain a reads about 30% low, while the interpolated balance moved by about 0.03 LSB against a 3 us
-hold on one die at tt. Operating points of the whole die took gmin stepping or the transient fallback on some dies
-(doc/failures.rst), so the deck takes none. The comparator_offset bench is the comparator block bench's trip point
-with four halvings, 10 mV at the comparator or 20 uV at the amplifier's input. It runs the comparator alone, so its
-seed is not the comparator of the calibration deck's die.
-
-The model bench (`model`, a command bench that runs `python3 -m model.bench`) is where each die of the mismatch set
-is calibrated, once. It runs the offset, comparator_offset and noise decks through the header and cells that
-signoff hands it, writes the die's corner file (corner.json in the run folder), predicts the code and error, and
-then runs the calibration deck at the same seed. Beside the model's model_code, model_error_mv, systematic_mv,
-calibration_gain and comparator_mv it prints the transistors' figures of that die: code, error_mv and
-untrimmed_mv, which the specification's error rows read, dac_settle_pct, the drift of the error across the
-calibration's reading window (drift_uv) and the offset deck's settle_uv, the trim step lsb_mv, the range
-range_low_mv and range_high_mv, and the bit weights bit0_mv to bit5_mv. agreement_mv, the magnitude of the
-difference of the two errors, is held within 1 mV by model_agreement over the 20 seeds at tt, slow and fast. A deck
-whose log shows 'Timestep too small', an error, or ngspice's transient fallback for an operating point voids the
-die's run.
-
-`make yield` (model/supply_yield.py) runs the model bench over 20 seeds at the slow corner (ss, -40 C) with VIN
-at 2.5 and 3.6 V, gathers the dies of its corner files into build/yield/slow_2.5.json and slow_3.6.json (with the
-mean of the seeds' noise estimates), and draws 100,000 model dies with seed 1. Each model die keeps one normal draw
-for its offset, each bit weight, its systematic term and its comparator across the supply range, with the spreads
-of the 20 seeds interpolated
-linearly in VIN, and it is calibrated again at each of 12 supplies from 2.5 to 3.6 V. The yield is the share of
-dies within ±4 mV at every supply. `make model` runs the model bench over 20 seeds at tt.
+The Python model in model/ predicts, for one die, the code that the search finds and the error after trim, from the
+figures of that die's offset, comparator_offset and noise decks. The model bench calibrates each die of the
+mismatch set once, in the model and in transistors, and model_agreement holds the difference of the two errors
+within 1 mV. `make yield` draws 100,000 model dies from 20 seeds at the slow corner and calibrates each at 12
+supplies from 2.5 to 3.6 V. The datasheet, section Model, gives the equations, the decks and the figures.
 
 ## Logic flow
 
@@ -320,17 +270,6 @@ counts one synchroniser delay, but vin_monitor is powered from the bias that EN 
 (about 0.6 us) and a second synchroniser delay on vin_ok fall in series before the six settle cycles, and done now
 waits for VOUT. The specification's ready time of 20 us is met, with 12.75 us at every corner in the CI run
 (extracted core).
-
-The output noise of the noise bench is an estimate. ngspice has no periodic noise analysis, and the clocked parts
-are idle in the loop, so the figure is the small-signal noise of the regulating loop alone. It includes the thermal
-noise of the bench's 10 kohm reference impedance, which is also printed on its own (reference_uvrms). The band runs
-to 100 MHz because the output noise peaks near 10 MHz, just above the loop's unity-gain frequency. After each run
-tools/noise_check.py flattens the netlist of the run folder, finds every rppd in it and counts those that add
-nothing to the output noise (rppd_silent) and the devices with a negative or nan source at any frequency
-(negative_noise). An rppd with both ends on one net, such as the core's dummies, is counted apart (rppd_shorted).
-It also writes noise_contributors.txt, every device's share of the output noise, into the run folder. The shares are
-summed from each device's own sources, because ngspice's integrated total of a compiled (OSDI) device does not
-match the sum of its sources.
 
 The project's own tests (`make pytest`) check the Tian loop-gain measurement on loops of known gain (one of them
 with 2 kohm on both sides of the break, which a swapped cross term fails), the max_hv generator and measure, the
