@@ -686,6 +686,13 @@ at 10 mA. The step from 1 mA to 0.1 mA overshoots to 1.225 V, and the 10 mA to 0
 overshoots to 1.279 V (79 mV), for which the specification has no row. In the CI run the error after trim is
 +0.011 mV at tt and at most +0.244 mV over the three corners.
 
+Calibration takes longer than the budget of 10.5 us from EN in PHELDO architecture, section Budgets. In the typical
+run hold is released 11.75 us after EN and done rises 12.75 us after EN, two clock edges later. The budget counts
+one synchroniser delay, but vin_monitor is powered from the bias that EN turns on, so the monitor's start (about
+0.6 us) and a second synchroniser delay on vin_ok fall in series before the six settle cycles, and done now waits
+for VOUT. The specification's ready time of 20 us is met, with 12.75 us at every corner in the CI run (extracted
+core).
+
 Power-down
 ----------
 
@@ -840,9 +847,134 @@ Logic
 -----
 
 pheldo_ctrl (rtl/pheldo_ctrl.sv) passes its self-checking bench and the reset test in Icarus with no failure and no
-unknown output. Through the kit's OpenROAD flow (flow bench) at 2 MHz with a 5% derate it is 284 cells with 4,491 um2 of cell area (flow bench in the CI run), routed with
-no violation, with a worst slack of 0.291 ns at the slow Liberty and 0.121 ns at the fast Liberty, both on hold.
-The flow's KLayout check runs without the density rules, which hold for the whole chip after fill.
+unknown output.
+
+The logic bench checks every output in each half clock period against its reference model. Besides the search,
+SKIP, supply drops in every cycle, enable drops and resets, it runs the power-down cases: a sleep after done and a
+wake with the same code and no strobe, pd in every cycle of the settle and the search, pd between the release and
+done, EN falling in sleep, pd shorter than a clock period with and without a rising edge inside it, vin_ok low
+through the wake and falling during its settle count, SKIP with pd, pd at and through reset, pd and EN changing
+together, a bit of the kept code or of its check word flipped in sleep, and dvdd_lost while regulating, in sleep
+and in the wake.
+
+`make flow` runs flow/run_flow.sh, which takes rtl/pheldo_ctrl.sv through the kit's OpenROAD-flow-scripts (platform
+ihp-sg13g2, read by Yosys's slang frontend) into build/flow. The flow bench runs the same script in signoff's run
+folder. flow/config.mk holds the flow's settings, and flow/pheldo_ctrl.sdc sets a 500 ns clock on clk, 5% derates
+early and late, and port budgets that count from the clock tree's mean arrival. The flow repairs timing against the
+kit's slow Liberty (1.08 V, 125 C) and fast Liberty (1.32 V, -40 C) at once. The script then times the routed
+design with the flow's extracted parasitics in one OpenROAD session a corner, each with that corner's Liberty
+alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - What it holds
+   * - violations
+     - DRC markers left by the detailed router, nets that break the antenna rules, and findings of the kit's minimal KLayout deck on the final GDS
+   * - slack_slow_ns, slack_fast_ns
+     - the worst setup, hold, recovery or removal slack at that corner
+
+The KLayout deck runs without its density rules, which hold for the whole chip after fill. In the flow bench of the
+CI run the logic, with the power-down states, had 284 cells with 4,491 um2 of cell area in a die of 144 by 144 um,
+and no violation. The worst slacks were the hold slacks, 0.291 ns at slow and 0.121 ns at fast, while setup had
+98.5 and 99.4 ns.
+
+Benches
+-------
+
+The benches are plain ngspice decks under benches/, with shared fixtures in benches/include/. `signoff` supplies
+the models, corners and mismatch seeds and judges the printed figures against the specification's rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Circuit
+     - Prints
+   * - typical
+     - pheldo with its logic: VIN ramp, EN, calibration, 1 mA, 0.1 mA, 0.1 to 10 mA step in 2 us, back
+     - error_mv, t_ready_us, iq_ua, undershoot_mv, code
+   * - calibration
+     - pheldo with its logic: VIN steady, EN, calibration, 1 mA; run inside the model bench for each die, and on its own while designing
+     - error_mv, code, dac_settle_pct, drift_uv
+   * - startup_en_high
+     - pheldo with its logic: EN high before DVDD and through a 10 us VIN ramp
+     - error_mv, t_ready_us, code
+   * - calibration_code16
+     - the calibration bench with 14 more units sinking from the core's src_out, which puts the balance near 16.4
+     - error_mv, code, dac_settle_pct
+   * - brownout
+     - pheldo with its logic: calibration at 1 mA, VIN falls to 2.0 V within 1 us, stays 3 us and comes back, second calibration
+     - vout_peak_v, error_mv, recal_us, code
+   * - brownout_short
+     - as brownout, with VIN rising again at once
+     - vout_peak_v, error_mv, code
+   * - dip_in_search
+     - calibration_code16's die with VIN dipping to 2.0 V and back, 1 us each way, during the bit-4 trial, at three clock phases ({phase})
+     - error_mv, code, strobes, t_done_us
+   * - sleep
+     - pheldo with its logic pins from the bench in sleep, no load, IREF fed ahead of the ammeter in the vin pin
+     - i_vin_ua, iref_ua, vout_mv, vout_ramp_mv
+   * - dvdd_absent
+     - the sleep bench's circuit with DVDD never present
+     - i_vin_ua, iref_ua, vout_mv, vout_ramp_mv
+   * - wake
+     - pheldo with its logic: calibration at 1 mA, pd for 10 us with the load at zero, wake with the load back at 1 mA
+     - t_wake_us, vout_peak_v, error_mv, code_change, vout_done_pct
+   * - wake_low_vin
+     - as wake, with VIN at 2.1 V from 2 us into the sleep until 10 us after pd falls
+     - vout_low_mv, error_mv and the wake's figures
+   * - dvdd_loss
+     - pheldo with its logic: SKIP's regulation at 1 mA, DVDD and RST_N fall to 0 V together in 1 us for 5 us, DVDD returns and its power-on reset releases 1 us later, then a calibration
+     - gate_held_us, vout_peak_v, error_mv, recal_us
+   * - offset
+     - pheldo with its logic pins from the bench, as one die: a transient from zero supplies through codes 0, each bit alone and 63 in closed loop at 1 mA, then five codes during hold around the predicted balance; run inside the model bench for each die, and at tt for trim_lsb
+     - untrimmed_mv, lsb_mv, range_low_mv, range_high_mv, bit0_mv to bit5_mv, settle_uv, cal_code, cal_above_mv, cal_below_mv
+   * - model
+     - command (model/bench.py): each die's offset, comparator_offset and noise decks, the model's prediction, then the die's calibration deck
+     - the offset and calibration decks' figures, model_code, systematic_mv, calibration_gain, comparator_mv, noise_uvrms, model_error_mv, agreement_mv
+   * - comparator_offset
+     - the comparator block bench's trip point behind the amplifier's source impedance, four halvings
+     - offset_mv
+   * - stability
+     - bias, ea_core, cal_switches and pass_stage in closed loop, Tian loop-gain probe at the output, {iload}
+     - pm_deg, ugf_hz, gain_margin_db
+   * - load_step
+     - the same loop, 0.1 to 10 mA in 2 us and back
+     - undershoot_mv, overshoot_mv
+   * - psrr
+     - the same loop, AC on VIN at 1 mA
+     - psrr_db
+   * - temperature_drift
+     - the same loop: search at -40 C, code frozen, output at 105 C, and the reverse
+     - cold_code, hot_code, cold_to_hot_mv, hot_to_cold_mv
+   * - noise
+     - the same loop, .noise at 1 mA from 10 Hz to 100 MHz (an estimate), device shares read by tools/noise_check.py
+     - noise_uvrms, reference_uvrms, rppd_count, rppd_shorted, rppd_silent, negative_noise
+   * - logic
+     - Icarus bench of pheldo_ctrl around a reference model of the sequence
+     - failures, unknown_outputs
+   * - load
+     - the 100 pF load alone, AC at 1 MHz
+     - load_pf
+   * - vin_ok_stretch
+     - the stretcher alone behind hv inverters: lows of 50 ns, 0.4 us and 3 us, a long low, and a VIN ramp with vin_ok low
+     - low_short_us, low_mid_us, low_long_us, delay_long_us, wake_delay_us, i_static_na, powerup_peak_v
+   * - dvdd_detector
+     - the detector alone: DVDD falling and rising in 1 us, slow DVDD ramps, VIN ramps with DVDD absent and present
+     - trip_v, trip_rise_v, t_set_us, t_release_us, i_static_na, i_absent_na, flag_vin_v, powerup_peak_v
+   * - core (signoff/ea_core.toml)
+     - ea_core alone as a unity-gain follower, output at codes 0 and 63
+     - lsb_mv
+
+The project's own tests (`make pytest`) check the Tian loop-gain measurement on loops of known gain (one of them
+with 2 kohm on both sides of the break, which a swapped cross term fails), the max_hv generator and measure, the
+noise check on a small deck of known thermal noise, the collector of the crossings run, the readers of the
+datasheet plots on curves of known margin, PSRR and undershoot and on garbled files, the LU.b and wide-line spacing
+script on small drawn cases, the flow's figures script on short reports, and the wake figures and strobe count of
+the power-down and dip benches on decks of known answer, including an unsettled output and a missing second rise of
+done. `make logic-test` runs the logic bench.
 
 Not built
 ---------
