@@ -545,7 +545,8 @@ error after trim (each die's calibration deck) spans -0.40 to +0.46 mV. The sear
 put that window about half an LSB either side of zero. The trim step of the whole circuit at tt is 0.421 mV
 (project row trim_lsb, offset bench), 0.387 to 0.451 mV over the 60 dies, and the core alone gives 0.404 to
 0.435 mV over the three corners
-(signoff/ea_core.toml). The plot is drawn by tools/plot_datasheet.py from spec/values.csv of the CI run.
+(signoff/ea_core.toml). The plot is drawn by tools/plot_datasheet.py from spec/values.csv of the CI run, and
+ERROR_VALUES can name another values file to `make datasheet-plots`.
 
 Model
 -----
@@ -657,8 +658,10 @@ with 110.8 deg at 10 mA. In the CI run the lowest margin over 3 loads, 3 tempera
 (fast, 0.1 mA, 105 C), and the lowest gain margin 12.4 dB (stability bench). PSRR at 100 kHz and 1 mA is 28.9, 28.4
 and 29.0 dB at tt, slow and fast (psrr bench). The load step from 0.1 to 10 mA in 2 us undershoots by 91.5 mV at
 fast (load_step bench), and the plot deck at tt reads 74.4 mV down and 78.1 mV of overshoot on the way back. The
-three plots are drawn by tools/plot_datasheet.py from plot decks that share the fixtures of the signed-off
-benches.
+three plots are drawn by tools/plot_datasheet.py (`make datasheet-plots`) from the plot decks plot_loop_gain,
+plot_psrr and plot_load_step, which use the fixtures of the stability, psrr and load_step benches and have no row,
+so `signoff run` leaves them out. tools/plot_datasheet.py marks the phase margin, unity-gain frequency, PSRR at
+100 kHz and undershoot on the plots, read from the same waveforms.
 
 Typical run
 -----------

@@ -82,6 +82,60 @@ commit, two benches at a time on an otherwise idle machine. The model and temper
 seeds divided by two, and the stability and dip_in_search figures those of their nine and three points divided by
 that number. The model bench's figure holds its offset, comparator_offset, noise and calibration decks.
 
+The number of runs of each bench in that CI run is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+   * - model
+     - 60
+   * - offset
+     - 1 (trim_lsb), 1 under dac_bias_doubled, and inside the model bench
+   * - calibration
+     - inside the model bench
+   * - typical
+     - 3
+   * - startup_en_high
+     - 3
+   * - calibration_code16
+     - 1, and 1 under no_equalize
+   * - brownout
+     - 3
+   * - brownout_short
+     - 3
+   * - dip_in_search
+     - 3 phases, and 3 under stretcher_bypassed
+   * - sleep
+     - 3, and 1 under divider_switch_left_out
+   * - dvdd_absent
+     - 1
+   * - wake
+     - 3
+   * - wake_low_vin
+     - 3
+   * - dvdd_loss
+     - 3
+   * - temperature_drift
+     - 60
+   * - stability
+     - 27
+   * - load_step
+     - 3
+   * - psrr
+     - 3
+   * - noise
+     - 3, and inside the model bench
+   * - comparator_offset
+     - inside the model bench
+   * - logic
+     - 1, and 2 under planted faults
+   * - flow
+     - 1
+   * - core (signoff/ea_core.toml)
+     - 3
+
 The plan's targets for one run alone are 60 s for a whole-circuit deck, 5 s for a loop deck, 10 s for
 temperature_drift and the logic bench, 200 s for the flow, 35 s for the calibration deck, 20 s for the offset deck
 and 60 s for the model bench. The comparator_offset deck and the core bench have none. The model bench (90.6 s),

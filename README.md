@@ -32,10 +32,10 @@ ngspice's d_cosim on Icarus Verilog.
 ## Results
 
 Each figure is from the CI run of `signoff run` on a clean clone on 2026-12-26 (commit ea3f0be), whose verdicts were
-SIGNOFF PASS for signoff/pheldo.toml and for signoff/ea_core.toml. The core (ea_core, the error
-amplifier with its trim DAC) is simulated from its extracted layout in every bench, with capacitance only, and the
-other blocks from their schematics with estimated wire loads. In the tables this source reads "extracted core".
-"Model" marks a figure of the Python model in model/. The corners are tt (3.3 V, 27 C), slow (ss, 2.5 V, -40 C, passives wcs) and
+SIGNOFF PASS for signoff/pheldo.toml and for signoff/ea_core.toml. The core (ea_core, the error amplifier with its
+trim DAC) is simulated from its extracted layout in every bench, with capacitance only, and the other blocks from
+their schematics with estimated wire loads. In the tables this source reads "extracted core". "Model" marks a
+figure of the Python model in model/. The corners are tt (3.3 V, 27 C), slow (ss, 2.5 V, -40 C, passives wcs) and
 fast (ff, 3.6 V, 105 C, passives bcs). Each figure is the worst over the runs named.
 
 | Row of the specification | Limit | Figure | Bench, corners | Source |
@@ -61,49 +61,36 @@ The project's own rows, for start-up with EN high, supply dips, the trim across 
 and the power-down mode, stand with their figures from the same run in the datasheet, section Project rows.
 
 The core in signoff/ea_core.toml has zero DRC errors in the kit's KLayout deck and matches its schematic in LVS.
-The seven planted faults were each caught in the same run (the run records, section Planted faults).
-The datasheet is doc/datasheet.rst. Rows not built or not
-met, and budgets of the plan still missed, stand in signoff/pending. Figures at the crossings of the
-specification's ranges are in doc/crossings.rst.
+The seven planted faults were each caught in the same run (the run records, section Planted faults). Figures at
+the crossings of the specification's ranges are in the crossings document, and what is still open is listed under
+Open items below.
 
 ## Use
-
-Two commands on a fresh machine, from the project's root:
-
-| Command | What it does |
-|---|---|
-| `make typical` | builds the logic image and runs the typical bench at tt: VIN ramp, enable, calibration, 1 mA, 0.1 mA, a 0.1 to 10 mA step and back |
-| `.ci/run` | installs what the tests need and runs `make test`: `make layout`, the project's own tests and the logic bench, then `signoff run` on signoff/pheldo.toml and on signoff/ea_core.toml, then prints signoff/pending |
-
-`make corners` runs the whole-circuit and loop benches at tt, slow and fast, `make mc` runs the model bench (each
-die's offset and calibration decks) and the temperature_drift bench over the 20 fixed mismatch seeds at each
-corner, and `make blocks` runs the block benches. `make layout` draws, checks and extracts the core (see Layout). Every loop and whole-circuit bench
-simulates the extracted core, and each of these targets draws and extracts it first when it is missing or older
-than its script.
-
-`make model` runs the model bench over the 20 seeds at tt, and `make yield` prints the model's yield at the slow
-corner over the supply range (see Model).
-
-`make crossings` runs every block bench and every whole-circuit and loop bench once, outside CI, at five crossings
-of the specification's ranges that the CI corners leave out: ss at 105 C and 2.5 V, ff at -40 C and 3.6 V, ff at
-105 C and 2.5 V, ss with bcs passives at -40 C and 2.5 V, and ff with wcs passives at 105 C and 3.6 V.
-tools/crossings.py writes a configuration with these corners into build/crossings and runs `signoff sim` on it,
-three benches at a time. It writes doc/crossings.rst with each figure, the row that judges it and signoff's
-verdict, lists every miss, including a bench that fails to run, and exits non-zero when anything is missed. The
-benches with a mismatch row run two fixed seeds there, because `signoff sim` takes no single seed. The record of
-the last run, with its commit and times, heads the crossings document.
-
-`make datasheet-plots` draws the datasheet's plots into doc/img: the loop gain at 0.1 and 10 mA and the load step
-at tt, the PSRR at 1 mA at tt, slow and fast, and the output error before and after trim over the mismatch seeds.
-The first three are simulated by the benches plot_loop_gain, plot_psrr and plot_load_step, which use the fixtures
-of the stability, psrr and load_step benches and have no row, so `signoff run` leaves them out.
-tools/plot_datasheet.py marks the phase margin, unity-gain frequency, PSRR at 100 kHz and undershoot on the plots,
-read from the same waveforms. The output error is read from spec/values.csv of a `make signoff` run, and
-ERROR_VALUES can name other values files instead.
 
 The project needs the `signoff` command, which judges every row of the specification from the project's benches.
 Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in signoff/pending, which lists every figure not yet met and every part not yet built.
+
+`.ci/run` installs what the tests need and runs `make test`. One bench runs at one corner with
+`signoff sim signoff/pheldo.toml BENCH --corner tt`, and the Makefile's targets run the usual sets:
+
+| Command | What it does |
+|---|---|
+| `make test` | `make layout`, the project's own tests and the logic bench, then `signoff run` on both configurations in signoff/, then prints signoff/pending |
+| `make typical` | builds the logic image and runs the typical bench at tt: VIN ramp, enable, calibration and load steps |
+| `make corners`, `make blocks` | the whole-circuit and loop benches, or the block benches, at tt, slow and fast |
+| `make mc` | the model and temperature_drift benches over the 20 fixed mismatch seeds at each corner |
+| `make model` | the model bench over the 20 seeds at tt |
+| `make yield` | the model's yield at the slow corner over the supply range |
+| `make crossings` | every block, whole-circuit and loop bench once, outside CI, at five crossings of the specification's ranges |
+| `make layout`, `make layout-image` | draws, checks and extracts the core, and draws its image |
+| `make plots`, `make datasheet-plots` | the datasheet's plots, drawn into doc/img |
+| `make pytest`, `make logic-test`, `make flow` | the project's own tests, the logic bench, the logic flow |
+
+Each target that runs a loop or whole-circuit bench first draws and extracts the core when it is missing or older
+than its script. `make crossings` runs two fixed seeds for a bench with a mismatch row, because `signoff sim` takes
+no single seed, writes the crossings document with each figure and signoff's verdict, and exits non-zero on any
+miss, including a bench that fails to run.
 
 ## Pins
 
@@ -136,6 +123,12 @@ skipped and the code stays at mid-scale. If vin_ok falls the pass gate is held a
 logic calibrates again once VIN is back. The datasheet, section Operation, describes the trial, the centring units
 that leave the residual centred on zero, the stretcher on vin_ok and the brownout hold.
 
+![Typical run at tt](doc/img/typical_tt.png)
+
+The plot is drawn by tools/plot_typical.py (`make plots`) from a `make typical` run at tt on commit 60fa9fc
+(extracted core). The search ends on code 30, hold is released 11.75 us after EN and done rises 12.75 us after EN.
+The datasheet, section Typical run, follows the search trial by trial.
+
 ## Power-down
 
 With EN high, pd puts the regulator to sleep and keeps its trim, so that a wake needs no search.
@@ -147,31 +140,20 @@ With EN high, pd puts the regulator to sleep and keeps its trim, so that a wake 
 | high | high | SLEEP | off | held at VIN | on | kept with its check word | low |
 | high | falling | WAKE | on | released once the monitor reports VIN good | off once released | kept | high two edges after the release |
 
-In SLEEP the bias, amplifier, DAC, comparator and monitor are off, the monitor's divider is open and the code stays
-on its pins, with its complement kept as a check word. When pd falls, the logic waits for the six settle cycles and
-vin_ok, then releases hold with the kept code and no search, provided the code came from a finished search (or from
-SKIP) and matches its check word. Otherwise the wake runs the whole search. EN falling forgets the trim, and so does
-a loss of DVDD, which dvdd_detector flags from the VIN domain. The datasheet, section Power-down, gives the details and the figures of sleep and wake.
-
-## Typical run
-
-![Typical run at tt](doc/img/typical_tt.png)
-
-The plot is drawn by tools/plot_typical.py (`make plots`) from a `make typical` run at tt on commit 60fa9fc
-(extracted core). The search ends on code 30, hold is released 11.75 us after EN and done rises 12.75 us after EN.
-The datasheet, section Typical run, follows the search trial by trial, and its section Device voltage, current and
-area gives the largest voltage across an hv device.
+In SLEEP the monitor's divider is open as well. At a wake the logic waits for the six settle cycles and vin_ok, then
+releases hold with the kept code and no search if the code came from a finished search (or from SKIP) and matches
+its check word, and runs the whole search otherwise. A loss of DVDD, which dvdd_detector flags from the VIN domain,
+forgets the trim as EN falling does. The datasheet, section Power-down, gives the details and the figures.
 
 ## Layout
 
 ![ea_core layout](doc/img/ea_core_layout.png)
 
 The core (error_amp with trim_dac) is drawn as one cell by layout/ea_core.tcl from the kit's Magic generator
-devices: the DAC as an array of 13 by 10 units in a ring of dummies, the input pair as a common-centroid quad, the
-load pair interdigitated and each rppd degeneration resistor as two segments placed A B B A. `make layout` writes
-the GDS, runs signoff's DRC, LVS and extraction on signoff/ea_core.toml, writes build/extracted/ea_core.spice,
-which every loop and whole-circuit bench simulates, and measures LU.b and the wide-line spacing with
-tools/layout_rules.py. The image is drawn by layout/render.py (`make layout-image`). The datasheet, section Layout,
+devices, with the DAC's 13 by 10 units in a ring of dummies and the input pair as a common-centroid quad. `make
+layout` writes the GDS, runs signoff's DRC, LVS and extraction on signoff/ea_core.toml, and measures LU.b and the
+wide-line spacing with tools/layout_rules.py. The extracted netlist, build/extracted/ea_core.spice, is simulated
+by every loop and whole-circuit bench. The image is drawn by layout/render.py. The datasheet, section Layout,
 gives the placement and the checks in full.
 
 ## Model
@@ -192,36 +174,62 @@ The datasheet, section Logic, gives the flow's settings and figures and the case
 
 ## Verification
 
-The benches are plain ngspice decks under benches/, with shared fixtures in benches/include/. `signoff` supplies
-the models, corners and mismatch seeds and judges the printed figures against the specification's rows. The
-datasheet, section Benches, lists what each bench drives and prints, and what the project's own tests check.
+The benches are plain ngspice decks under benches/, with shared fixtures in benches/include/, and signoff supplies
+their models, corners and mismatch seeds. The datasheet, section Benches, lists what each bench drives and prints,
+and what the project's own tests check.
 
-The CI run of commit ea3f0be took 21 min 11 s of wall time and 145 CPU minutes on 8 cores, with both verdicts
-SIGNOFF PASS. The table gives each bench's share of that run and the CPU time of one run alone at tt on the same
-commit. The [run records](doc/runs.rst) give the method, the plan's targets and the earlier CI runs.
+The table gives each bench's share of the CI run of commit ea3f0be (21 min 11 s and 145 CPU minutes on 8 cores)
+and the CPU time of one run alone at tt on the same commit. The [run records](doc/runs.rst) give the number of
+runs, the method, the plan's targets and the earlier CI runs.
 
-| Bench | Runs in CI | Share of the CI run | CPU a run alone at tt |
-|---|---|---|---|
-| model | 60 | 109.6 min | 90.6 s |
-| offset | 1, 1 under dac_bias_doubled, and each die in model | 0.8 min, 1.3 min under the fault | 38.2 s |
-| calibration | each die in model | | 48.1 s |
-| typical | 3 | 3.0 min | 54.8 s |
-| startup_en_high | 3 | 1.9 min | 34.1 s |
-| calibration_code16 | 1, and 1 under no_equalize | 0.9 min, 1.7 min under the fault | 52.1 s |
-| brownout | 3 | 2.8 min | 52.2 s |
-| brownout_short | 3 | 2.7 min | 48.9 s |
-| dip_in_search | 3 phases, and 3 under stretcher_bypassed | 2.2 min, 5.1 min under the fault | 37.7 s |
-| sleep | 3, and 1 under divider_switch_left_out | 0.4 min | 8.2 s |
-| dvdd_absent | 1 | 0.1 min | 7.0 s |
-| wake | 3 | 2.1 min | 46.1 s |
-| wake_low_vin | 3 | 4.3 min | 76.0 s |
-| dvdd_loss | 3 | 2.3 min | 41.2 s |
-| temperature_drift | 60 | 5.7 min | 6.2 s |
-| stability | 27 | 1.1 min | 1.6 s |
-| load_step | 3 | 0.3 min | 7.3 s |
-| psrr | 3 | 0.1 min | 3.2 s |
-| noise | 3, and each die in model | 0.1 min | 3.6 s |
-| comparator_offset | each die in model | | 5.9 s |
-| logic | 1, and 2 under faults | under 0.1 min | 1.4 s |
-| flow | 1 | 1.5 min | 84.9 s |
-| core (signoff/ea_core.toml) | 3 | under 0.1 min | 4.3 s |
+| Bench | Share of the CI run | CPU a run alone at tt |
+|---|---|---|
+| model | 109.6 min | 90.6 s |
+| offset | 0.8 min, 1.3 min under dac_bias_doubled | 38.2 s |
+| calibration | inside model | 48.1 s |
+| typical | 3.0 min | 54.8 s |
+| startup_en_high | 1.9 min | 34.1 s |
+| calibration_code16 | 0.9 min, 1.7 min under no_equalize | 52.1 s |
+| brownout | 2.8 min | 52.2 s |
+| brownout_short | 2.7 min | 48.9 s |
+| dip_in_search | 2.2 min, 5.1 min under stretcher_bypassed | 37.7 s |
+| sleep | 0.4 min | 8.2 s |
+| dvdd_absent | 0.1 min | 7.0 s |
+| wake | 2.1 min | 46.1 s |
+| wake_low_vin | 4.3 min | 76.0 s |
+| dvdd_loss | 2.3 min | 41.2 s |
+| temperature_drift | 5.7 min | 6.2 s |
+| stability | 1.1 min | 1.6 s |
+| load_step | 0.3 min | 7.3 s |
+| psrr | 0.1 min | 3.2 s |
+| noise | 0.1 min | 3.6 s |
+| comparator_offset | inside model | 5.9 s |
+| logic | under 0.1 min | 1.4 s |
+| flow | 1.5 min | 84.9 s |
+| core (signoff/ea_core.toml) | under 0.1 min | 4.3 s |
+
+## Open items
+
+signoff/pending lists, one key a line, every row not yet built or met and every budget of the plan still missed:
+
+| Key | Open item |
+|---|---|
+| psrr_stretch | the stretch PSRR of 35 dB, 28.4 dB at slow |
+| psrr_crossings | the plan's 28 dB PSRR at two crossings (the specification's 25 dB is met) |
+| trim_step_crossings | the core's trim step, over the plan's 0.45 mV at two crossings |
+| crossings_model | the model bench and the present offset deck, not yet run by `make crossings` |
+| rail_excursion | how far and how long a node goes beyond VIN or below ground |
+| crossings_power_down | three runs that failed in the last crossings run, which pass alone now, and the stretcher's low, under the plan's 1.2 us at one crossing |
+| cpu_calibration, cpu_model, cpu_benches | the plan's CPU targets, missed by the calibration, offset, model, wake_low_vin and load_step decks |
+| offset_convergence | 'timestep too small' in the offset deck on some dies outside the CI seeds |
+| model_predicts | a model fitted to each die's own balance, which model_agreement does not test |
+| dvdd_loss_detector | dvdd_loss_gate, which does not fail with the detector's path to the hold cut |
+| load_release | the overshoot of the 10 to 0.1 mA load step, which has no row |
+
+## Documents
+
+- [PHELDO datasheet](doc/datasheet.rst): every figure with its run and source, and the design in detail
+- [Crossings](doc/crossings.rst): the last run of `make crossings`, written by tools/crossings.py
+- [Design failures](doc/failures.rst): each failure met, its cause and its fix
+- [Design review](doc/design_review.rst): the findings of each review and their fixes
+- [Run records](doc/runs.rst): the CI runs, the planted faults and the CPU time of each bench
