@@ -659,8 +659,9 @@ with 110.8 deg at 10 mA. In the CI run the lowest margin over 3 loads, 3 tempera
 and 29.0 dB at tt, slow and fast (psrr bench). The load step from 0.1 to 10 mA in 2 us undershoots by 91.5 mV at
 fast (load_step bench), and the plot deck at tt reads 74.4 mV down and 78.1 mV of overshoot on the way back. The
 three plots are drawn by tools/plot_datasheet.py (`make datasheet-plots`) from the plot decks plot_loop_gain,
-plot_psrr and plot_load_step, which use the fixtures of the stability, psrr and load_step benches and have no row,
-so `signoff run` leaves them out. tools/plot_datasheet.py marks the phase margin, unity-gain frequency, PSRR at
+plot_psrr and plot_load_step: the loop gain at 0.1 and 10 mA and the load step at tt, and the PSRR at 1 mA at tt,
+slow and fast. The plot decks use the fixtures of the stability, psrr and load_step benches and have no row, so
+`signoff run` leaves them out. tools/plot_datasheet.py marks the phase margin, unity-gain frequency, PSRR at
 100 kHz and undershoot on the plots, read from the same waveforms.
 
 Typical run

@@ -88,9 +88,9 @@ stands in signoff/pending, which lists every figure not yet met and every part n
 | `make pytest`, `make logic-test`, `make flow` | the project's own tests, the logic bench, the logic flow |
 
 Each target that runs a loop or whole-circuit bench first draws and extracts the core when it is missing or older
-than its script. `make crossings` runs two fixed seeds for a bench with a mismatch row, because `signoff sim` takes
-no single seed, writes the crossings document with each figure and signoff's verdict, and exits non-zero on any
-miss, including a bench that fails to run.
+than its script. `make crossings` runs three benches at a time in build/crossings, with two fixed seeds for a
+bench with a mismatch row, because `signoff sim` takes no single seed. It writes the crossings document with each
+figure and signoff's verdict, and exits non-zero on any miss, including a bench that fails to run.
 
 ## Pins
 
