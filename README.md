@@ -150,9 +150,9 @@ forgets the trim as EN falling does. The datasheet, section Power-down, gives th
 ![ea_core layout](doc/img/ea_core_layout.png)
 
 The core (error_amp with trim_dac) is drawn as one cell by layout/ea_core.tcl from the kit's Magic generator
-devices, with the DAC's 13 by 10 units in a ring of dummies and the input pair as a common-centroid quad. `make
-layout` writes the GDS, runs signoff's DRC, LVS and extraction on signoff/ea_core.toml, and measures LU.b and the
-wide-line spacing with tools/layout_rules.py. The extracted netlist, build/extracted/ea_core.spice, is simulated
+devices, with the DAC's 13 by 10 units in a ring of dummies and the input pair as a common-centroid quad.
+`make layout` writes the GDS, runs signoff's DRC, LVS and extraction on signoff/ea_core.toml, and measures LU.b and
+the wide-line spacing with tools/layout_rules.py. The extracted netlist, build/extracted/ea_core.spice, is simulated
 by every loop and whole-circuit bench. The image is drawn by layout/render.py. The datasheet, section Layout,
 gives the placement and the checks in full.
 
@@ -219,7 +219,7 @@ signoff/pending lists, one key a line, every row not yet built or met and every 
 | trim_step_crossings | the core's trim step, over the plan's 0.45 mV at two crossings |
 | crossings_model | the model bench and the present offset deck, not yet run by `make crossings` |
 | rail_excursion | how far and how long a node goes beyond VIN or below ground |
-| crossings_power_down | three runs that failed in the last crossings run, which pass alone now, and the stretcher's low, under the plan's 1.2 us at one crossing |
+| crossings_power_down | three runs that stopped in the last crossings run and have since run to the end alone, with the whole run not repeated, and the stretcher's low, under the plan's 1.2 us at one crossing |
 | cpu_calibration, cpu_model, cpu_benches | the plan's CPU targets, missed by the calibration, offset, model, wake_low_vin and load_step decks |
 | offset_convergence | 'timestep too small' in the offset deck on some dies outside the CI seeds |
 | model_predicts | a model fitted to each die's own balance, which model_agreement does not test |
