@@ -37,10 +37,16 @@ build/generated/max_hv.spice: tools/gen_max_hv.py $(wildcard analog/*.spice) ben
 	@mkdir -p $(@D)
 	python3 tools/gen_max_hv.py $@ --drawn ea_core=build/extracted/ea_core.spice
 
-# what every bench of the regulator needs: the logic image and the drawn core
-SIMULATED := all build/generated/max_hv.spice
+# the rail excursion of the same decks, typed out the same way
+build/generated/rails.spice: tools/gen_rails.py tools/gen_max_hv.py $(wildcard analog/*.spice) benches/include/system.spice \
+  build/extracted/ea_core.spice
+	@mkdir -p $(@D)
+	python3 tools/gen_rails.py $@ --drawn ea_core=build/extracted/ea_core.spice
 
-layout: build/generated/max_hv.spice
+# what every bench of the regulator needs: the logic image and the drawn core
+SIMULATED := all build/generated/max_hv.spice build/generated/rails.spice
+
+layout: build/generated/max_hv.spice build/generated/rails.spice
 	signoff run signoff/ea_core.toml --only drc,lvs,pex
 	$(PYTHON_EXE) tools/layout_rules.py build/gds/ea_core.gds
 

@@ -30,4 +30,5 @@ echo "t_ready_us = $&t_ready_us"
 .endc
 .include $ROOT/benches/include/read_code.spice
 .include $ROOT/build/generated/max_hv.spice
+.include $ROOT/build/generated/rails.spice
 .end

@@ -50,4 +50,5 @@ echo "undershoot_mv = $&undershoot_mv"
 .endc
 .include $ROOT/benches/include/read_code.spice
 .include $ROOT/build/generated/max_hv.spice
+.include $ROOT/build/generated/rails.spice
 .end
