@@ -415,8 +415,90 @@ is an Icarus model in these runs and draws no current there.
 The largest voltage between two terminals of any sg13_hv device is 3.86 V in the typical run at fast (3.6 V,
 105 C, extracted core), and up to 3.93 V at ff, 3.6 V and -40 C in the crossings run (doc/crossings.rst, the run
 named there), against a drain breakdown of at least 5.3 V and a nominal supply of 3.3 V (SG13G2 Process
-Specification, section 1). No node is driven above VIN, and the largest values are edge kicks across the
-comparator's latch at the strobe.
+Specification, section 1). The largest values are edge kicks across the comparator's latch at the strobe, where
+the latch's stack node mid1 falls below ground.
+
+Nodes of pheldo do leave the rails. The typical and startup_en_high benches read every p+ diffusion against the
+n-well it sits in (VIN, or DVDD for the level-down shifters and the inverters on the logic's side), and every node
+against ground, each at the same time point as its rail. They print the largest excursion, the node and time of its
+peak, and the total time during which any node is more than 0.1 V beyond its rail. Gates, n+ diffusions, resistors
+and capacitors form no junction with a rail above them, so a node without a p+ diffusion is judged against ground
+only. The figures below come from `signoff sim` of both benches at each corner on commit 7f3fe77 (extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Excursion (bench)
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Node at the peak
+   * - p+ diffusion above VIN (typical)
+     - 0.3 V
+     - 0.617 V, 4.26 us
+     - 0.656 V, 5.38 us
+     - 0.561 V, 3.79 us
+     - vin_monitor's decision, 3 to 6 ns into the run
+   * - p+ diffusion above VIN (startup_en_high)
+     - 0.3 V
+     - 0.622 V, 4.26 us
+     - 0.657 V, 5.38 us
+     - 0.565 V, 3.79 us
+     - vin_monitor's decision, 3 to 6 ns into the run
+   * - p+ diffusion above DVDD (typical)
+     - 0.3 V
+     - 0.120 V, 0.1 ns
+     - 0.100 V, 0 ns
+     - 0.096 V, 0 ns
+     - mid of the comparator's level-down shifter, or cmp, at a strobe
+   * - p+ diffusion above DVDD (startup_en_high)
+     - 0.3 V
+     - 0.112 V, 0.05 ns
+     - 0.105 V, 0.01 ns
+     - 0.096 V, 0 ns
+     - cmp at a strobe, or mid of the vin_ok shifter as vin_ok rises
+   * - Any node below ground (typical)
+     - 0.3 V
+     - 0.394 V, 0.76 us
+     - 0.528 V, 0.77 us
+     - 0.308 V, 0.07 us
+     - vin_ok_stretch's clear_stack, as its latch clears
+   * - Any node below ground (startup_en_high)
+     - 0.3 V
+     - 0.237 V, 1.32 us
+     - 0.267 V, 0.77 us
+     - 0.291 V, 0.36 us
+     - clear_stack, or the comparator's mid1 at slow
+
+Each cell gives the largest excursion and the total time beyond 0.1 V. The limit of 0.3 V is the project's rows
+rail_above_vin, rail_above_dvdd and rail_below_ground for the typical bench, and the rows of the same names prefixed
+startup_en_high for the other. At 105 C the kit's junction model passes under 0.1 nA through a drain up to 4 um
+wide at 0.3 V forward, and 0.5 to 2 nA at 0.4 V (operating points of single hv devices with the ff models). The
+rows on VIN are missed at every corner, and the typical bench's row on ground as well.
+
+The peaks above VIN come before VIN is applied, since the benches hold VIN at 0 V for the first 3 us. VREF
+steps to 1.2 V at time zero and couples through the gates that it drives into the supply monitor (decision,
+gain_source and mirror) and the amplifier output (out), and the ramp of DVDD in the first microsecond lifts the
+level-down shifters' inputs (decision_hv, vin_ok_st_hv and dvdd_lost_hv). The drains of the pmos devices on these
+nodes, p+ in the VIN n-well, are then forward biased, by up to 0.66 V at decision for about 0.2 us, and by 0.14 to
+0.41 V at the others until VIN passes them, 2.2 to 5.4 us into the run. With VIN at 0 V the junctions return the
+coupled charge to VIN, at fast with tens of nanoamperes at decision's peak. Once VIN is up, no p+ diffusion rises
+more than 0.16 V above it (the level-up shifters' weak node at their edges, for under 5 ns in a run). Nodes
+without a p+ diffusion stand above VIN before it rises as well. In startup_en_high at the three corners on the same
+commit with every node listed, the VREF, IREF and DVDD pins and the inputs from the logic are up to 1.32 V above
+VIN until it passes them 5.3 to 7.4 us into the run, and the bias block's ncopy, the n+ drain of the IREF mirror's
+copy, floats up to 2.8 V in the first 0.1 us as the bench's IREF source charges the mirror.
+
+Below ground, the n+ diffusions of hv nmos devices are forward biased to the substrate where edges kick a node
+between two devices that are both off. In repeat runs of both benches at the three corners on the same commit,
+with every node listed, these are vin_ok_stretch's clear_stack, 0.20 to 0.53 V for 2 to 15 ns as its latch clears,
+the comparator latch's stack nodes mid1 and mid2, 0.16 to 0.27 V, which stay beyond 0.1 V for up to 0.5 us in a run
+after the strobes, and the level-up shifters' latch nodes node_a and node_b, up to 0.26 V for under 3 ns at their
+edges. With EN high before VIN, bias_en's shifter holds its node_a 0.12 to 0.15 V below ground for up to 0.56 us as
+VIN starts to rise, and the comparator's other nodes and the outputs on the DVDD side fall up to 0.17 V for under
+1.5 ns. The deepest fall, 0.53 V at slow, comes at -40 C, where the kit's model passes about 10 pA through a 1 um
+drain. At fast, no node falls more than 0.31 V below ground.
 
 The drawn core (error amplifier and trim DAC) is 23,371 um2 (bounding box of the layout that `make layout` draws),
 with zero DRC errors in the kit's KLayout deck and an LVS match (signoff/ea_core.toml in the same CI run).
@@ -439,6 +521,7 @@ PSRR at two crossings of the specification's ranges, the core's trim step of 0.4
 stretcher's 1.2 us at one crossing and the CPU targets of the calibration, offset and model benches, each listed with
 its figures in signoff/pending. The offset deck still stops with 'timestep too small' on some dies outside the CI
 seeds and at three crossings, and the offset and model benches have not yet been run at the crossings in their
-present form. Findings M2, M3, N3, V2 and V3 of the design review (a model that predicts, the excursion beyond the
-rails, the load release) are open, and the dvdd_loss row does not yet fail when the detector's path to the hold is
-broken, as doc/design_review.rst lists.
+present form. Findings M2, N3, V2 and V3 of the design review (a model that predicts, the load release) are open,
+and the dvdd_loss row does not yet fail when the detector's path to the hold is broken, as doc/design_review.rst
+lists. The rows on the rise above VIN, which comes before VIN is applied, and the typical bench's row on the fall
+below ground are missed (section Device voltage, current and area).

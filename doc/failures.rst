@@ -298,3 +298,12 @@ Recalibration read on a glitch of done
    collapsed, and the bench, which read the recalibration at the second rise of done, printed recal_us of -6.5 us at
    tt (`signoff sim` at tt, slow and fast, extracted core). It now reads the first rise of done after DVDD returns at
    16 us, 14.75 us after it at tt in the CI run of commit ea3f0be.
+
+Junctions forward biased at the rails
+   The rail excursion measure of the typical and startup_en_high benches (`signoff sim` at tt, slow and fast on
+   commit 7f3fe77, extracted core) found p+ drains in the VIN n-well up to 0.66 V above VIN, and n+ drains up to
+   0.53 V below ground. The first come before VIN is applied. VREF steps to 1.2 V at time zero and couples into
+   vin_monitor's decision node through the gate of its long pull-down while VIN is still at 0 V. The second are edge
+   kicks on vin_ok_stretch's clear_stack, the node between the two devices of its clearing gate, both off as its
+   latch clears. Rows rail_above_vin, startup_en_high_above_vin and rail_below_ground miss their 0.3 V at every
+   corner, and the design carries no fix yet.

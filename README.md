@@ -303,8 +303,11 @@ the measure at `make layout` from the netlists, with the extracted core in place
 build/generated/max_hv.spice, and it stops on a device, node or cell that it cannot place. A deck that misses a
 node prints an error instead of the figure. It reads 3.60 V in the typical run at tt and up to 3.93 V at ff, 3.6 V
 and -40 C in the crossings run (extracted core), against a drain breakdown of at least 5.3 V. The largest values
-are edge kicks across the comparator's latch transistor between decision_hv and mid1 at the strobe. Their duration
-has not been measured.
+are edge kicks across the comparator's latch transistor between decision_hv and mid1 at the strobe. The same
+benches print how far and for how long nodes of pheldo go beyond their rails: every p+ diffusion against its n-well
+(above_vin_mv, above_dvdd_mv) and every node against ground (below_ground_mv), each with the node and time of its
+peak and the total time beyond 0.1 V (the _ns figures). tools/gen_rails.py types out this measure in the same way,
+into build/generated/rails.spice, and the datasheet's section Device voltage, current and area gives its figures.
 
 ## Layout
 
@@ -496,7 +499,9 @@ summed from each device's own sources, because ngspice's integrated total of a c
 match the sum of its sources.
 
 The project's own tests (`make pytest`) check the Tian loop-gain measurement on loops of known gain (one of them
-with 2 kohm on both sides of the break, which a swapped cross term fails), the max_hv generator and measure, the
+with 2 kohm on both sides of the break, which a swapped cross term fails), the max_hv and rail excursion
+generators and measures (the latter on a deck whose nodes leave a ramping VIN, DVDD and ground by known amounts for
+known times), the
 noise check on a small deck of known thermal noise, the collector of the crossings run, the readers of the datasheet
 plots on curves of known margin, PSRR and undershoot and on garbled files, the LU.b and wide-line spacing script on
 small drawn cases, the flow's figures script on short reports, and the wake figures and strobe count of the
