@@ -133,3 +133,12 @@ def test_figures_of_a_post_script(tmp_path):
     (run / "post.log").write_text("silent rppd: xcore.x5\nrppd_silent = 1\n")
     assert crossings.figure_ranges(tmp_path / "spec" / "noise") == {"noise_uvrms": (91.5, 91.5),
                                                                       "rppd_silent": (1.0, 1.0)}
+
+
+def test_kinds_of_bench():
+    assert crossings.classify({"name": "offset", "deck": "benches/offset.spice"})[0] == "die"
+    assert crossings.classify({"name": "psrr", "deck": "benches/psrr.spice"})[0] == "loop"
+    assert crossings.classify({"name": "sleep", "deck": "benches/sleep.spice"})[0] == "system"
+    assert crossings.classify({"name": "model", "command": "python3 -m model.bench"})[0] == "command"
+    kind, reason = crossings.classify({"name": "logic", "command": "run", "no_corners": "no corner bears on it"})
+    assert kind is None and reason == "a command bench, no corner bears on it"

@@ -27,8 +27,10 @@ CROSSINGS = [
 ]
 
 # signoff sim takes no single sample: --samples is 0, which leaves the mismatch rows unjudged, or at least 2.
-# it is given only to benches with a mismatch row, since it adds seeded runs to every other bench too
+# it is given only to benches with a mismatch row, since it adds seeded runs to every other bench too. the model
+# bench's rows on the share of matching codes and the mean difference need more dies than two
 SAMPLES = 2
+MODEL_SAMPLES = 10
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
 STATUS = re.compile(r"^(met|missed|measured) on the (schematic|extracted layout|model)( \(stretch\))?$")
@@ -54,9 +56,11 @@ def read_config(path):
 
 
 def classify(bench):
-    """block, system, loop, or None with the reason it is not run."""
+    """block, system, loop, die, command, or None with the reason it is not run."""
     if "deck" not in bench:
-        return None, "a command bench, " + bench.get("no_corners", "run by its own script")
+        if "no_corners" in bench:
+            return None, "a command bench, " + bench["no_corners"]
+        return "command", ""
     deck = ROOT / bench["deck"]
     if bench["deck"].startswith("benches/blocks/"):
         return "block", ""
@@ -67,6 +71,8 @@ def classify(bench):
         return "system", ""
     if "benches/include/loop.spice" in text:
         return "loop", ""
+    if "benches/include/die.spice" in text:
+        return "die", ""
     return None, "neither a block bench nor a whole-circuit or loop bench"
 
 
@@ -231,11 +237,11 @@ def render(records, skipped, command, design, started, wall, cpu, jobs=3):
     out = ["Crossings", "=========", "",
            "The CI corners pair slow transistors with slow passives, 2.5 V and -40 C, and fast transistors with fast",
            "passives, 3.6 V and 105 C. The crossings below take the other combinations that the specification's",
-           "ranges allow. Each block bench and each whole-circuit and loop bench is run once at each crossing with",
-           "signoff sim, with the core (ea_core) extracted from its layout and every other block from its",
-           "schematic with estimated wire loads. A row with a mismatch set is run",
-           f"on {SAMPLES} fixed seeds, the fewest that signoff sim judges. DVDD is 1.08 V with VIN at 2.5 V and "
-           "1.32 V with VIN at 3.6 V,",
+           "ranges allow. Each block bench, each whole-circuit, loop and die bench, and the model bench are run",
+           "once at each crossing with signoff sim, with the core (ea_core) extracted from its layout and every",
+           "other block from its schematic with estimated wire loads. A deck with a mismatch row is run",
+           f"on {SAMPLES} fixed seeds, the fewest that signoff sim judges, and the model bench on {MODEL_SAMPLES}. "
+           "DVDD is 1.08 V with VIN at 2.5 V and 1.32 V with VIN at 3.6 V,",
            "as at the CI corners.", "",
            f"The figures below come from the run of ``{command}`` on commit {design}, started on {started}. It took "
            f"{wall / 60:.1f} minutes of wall time and {cpu / 60:.1f} CPU minutes, with {jobs} benches at a time.", ""]
@@ -320,9 +326,9 @@ def main():
                 else:
                     seeded = any(row.get("samples") for row in config["rows"]
                                  if row["figure"].split(".")[0] == bench["name"])
-                    minutes = bench.get("minutes", 10) * (SAMPLES if seeded else 1) + 5
-                    future = pool.submit(run, crossing_config, bench["name"], crossing, folder, minutes,
-                                         SAMPLES if seeded else None)
+                    samples = (MODEL_SAMPLES if "command" in bench else SAMPLES) if seeded else None
+                    minutes = bench.get("minutes", 10) * (samples or 1) + 5
+                    future = pool.submit(run, crossing_config, bench["name"], crossing, folder, minutes, samples)
                 jobs[(bench["name"], crossing)] = (future, folder)
 
     records = []
