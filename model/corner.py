@@ -1,8 +1,12 @@
-"""Corner files: the block runs' figures of one or more dies at one corner and supply, as JSON.
+"""Corner files: the figures of one or more dies at one corner and supply, and of the nominal die, as JSON.
 
     {"corner": "slow", "vdd": 2.5, "temp": -40, "source": "...", "noise_uvrms": 88.2,
-     "dies": [{"seed": 1, "untrimmed_mv": 1.2, "bit_mv": [...6...], "cal_code": 29,
-               "cal_above_mv": 80.0, "cal_below_mv": -120.0, "comparator_mv": 3.7}, ...]}
+     "nominal": {"cal_code": 30, "above_mv": 58.9, "below_mv": -79.4, "low_mv": 0.244, "high_mv": 0.649,
+                 "comparator_mv": 0.0},
+     "dies": [{"seed": 1, "untrimmed_mv": 1.2, "bit_mv": [...6...], "comparator_mv": 3.7}, ...]}
+
+A die's comparator_mv is its own offset, which only the yield's spread reads. Its prediction takes the nominal
+comparator.
 """
 
 import json
@@ -10,12 +14,13 @@ import math
 import pathlib
 from dataclasses import dataclass
 
-from .equations import BITS, Die, ModelInputError, from_figures
+from .equations import BITS, Balance, ModelInputError, predict
 
-DIE_KEYS = ("seed", "untrimmed_mv", "bit_mv", "cal_code", "cal_above_mv", "cal_below_mv", "comparator_mv")
-CORNER_KEYS = ("corner", "vdd", "temp", "source", "noise_uvrms", "dies")
-OFFSET_FIGURES = ("untrimmed_mv", *(f"bit{index}_mv" for index in range(BITS)), "cal_code", "cal_above_mv",
-                  "cal_below_mv")
+DIE_KEYS = ("seed", "untrimmed_mv", "bit_mv", "comparator_mv")
+NOMINAL_KEYS = ("cal_code", "above_mv", "below_mv", "low_mv", "high_mv", "comparator_mv")
+CORNER_KEYS = ("corner", "vdd", "temp", "source", "noise_uvrms", "nominal", "dies")
+OFFSET_FIGURES = ("untrimmed_mv", *(f"bit{index}_mv" for index in range(BITS)))
+NOMINAL_FIGURES = ("nominal_cal_code", "nominal_above_mv", "nominal_below_mv", "nominal_low_mv", "nominal_high_mv")
 
 
 @dataclass(frozen=True)
@@ -25,8 +30,11 @@ class Corner:
     temp: float
     source: str
     noise_uvrms: float
+    balance: Balance
+    nominal_comparator_mv: float
     seeds: tuple
     dies: tuple
+    comparator_mv: tuple
     path: str
 
 
@@ -37,16 +45,21 @@ def number(value, what):
 
 
 def die_record(seed, offset, comparator_mv):
-    """A die as the corner file holds it, from the offset bench's figures and the comparator's offset."""
+    """A die as the corner file holds it, from its offset deck's figures and its comparator's offset."""
     return {
         "seed": seed,
         "untrimmed_mv": offset["untrimmed_mv"],
         "bit_mv": [offset[f"bit{index}_mv"] for index in range(BITS)],
-        "cal_code": int(round(offset["cal_code"])),
-        "cal_above_mv": offset["cal_above_mv"],
-        "cal_below_mv": offset["cal_below_mv"],
         "comparator_mv": comparator_mv,
     }
+
+
+def nominal_record(nominal, comparator_mv):
+    """The nominal die as the corner file holds it, from the nominal deck's figures and its comparator's offset."""
+    record = {name[len("nominal_"):]: nominal[name] for name in NOMINAL_FIGURES}
+    record["cal_code"] = int(round(record["cal_code"]))
+    record["comparator_mv"] = comparator_mv
+    return record
 
 
 def require(table, keys, where, what):
@@ -57,25 +70,25 @@ def require(table, keys, where, what):
         raise ModelInputError(f"{where}: missing {', '.join(missing)}")
 
 
+def read_balance(record, where):
+    require(record, NOMINAL_KEYS, where, "the nominal die")
+    code = record["cal_code"]
+    if isinstance(code, bool) or not isinstance(code, int):
+        raise ModelInputError(f"{where}: cal_code {code!r} is not a whole number")
+    try:
+        return Balance(code, *(number(record[key], f"{where} {key}") for key in NOMINAL_KEYS[1:5]))
+    except ModelInputError as error:
+        raise ModelInputError(f"{where}: {error}") from None
+
+
 def read_die(record, where):
     require(record, DIE_KEYS, where, "a die")
     bits = record["bit_mv"]
     if not isinstance(bits, list) or len(bits) != BITS:
         raise ModelInputError(f"{where}: bit_mv must hold {BITS} weights")
-    code = record["cal_code"]
-    if isinstance(code, bool) or not isinstance(code, int):
-        raise ModelInputError(f"{where}: cal_code {code!r} is not a whole number")
-    try:
-        return from_figures(
-            number(record["untrimmed_mv"], f"{where} untrimmed_mv"),
+    return (number(record["untrimmed_mv"], f"{where} untrimmed_mv"),
             [number(weight, f"{where} bit_mv") for weight in bits],
-            code,
-            number(record["cal_above_mv"], f"{where} cal_above_mv"),
-            number(record["cal_below_mv"], f"{where} cal_below_mv"),
-            number(record["comparator_mv"], f"{where} comparator_mv"),
-        )
-    except ModelInputError as error:
-        raise ModelInputError(f"{where}: {error}") from None
+            number(record["comparator_mv"], f"{where} comparator_mv"))
 
 
 def read_corner(path):
@@ -89,25 +102,30 @@ def read_corner(path):
     except json.JSONDecodeError as error:
         raise ModelInputError(f"{path}: not JSON ({error.msg}, line {error.lineno})") from None
     require(data, CORNER_KEYS, path, "the file")
+    balance = read_balance(data["nominal"], f"{path} nominal")
+    nominal_comparator = number(data["nominal"]["comparator_mv"], f"{path} nominal comparator_mv")
     records = data["dies"]
     if not isinstance(records, list) or not records:
         raise ModelInputError(f"{path}: no dies")
-    dies = tuple(read_die(record, f"{path} die {index}") for index, record in enumerate(records))
+    figures = [read_die(record, f"{path} die {index}") for index, record in enumerate(records)]
     return Corner(
         corner=str(data["corner"]),
         vdd=number(data["vdd"], f"{path} vdd"),
         temp=number(data["temp"], f"{path} temp"),
         source=str(data["source"]),
         noise_uvrms=number(data["noise_uvrms"], f"{path} noise_uvrms"),
+        balance=balance,
+        nominal_comparator_mv=nominal_comparator,
         seeds=tuple(record["seed"] for record in records),
-        dies=dies,
+        dies=tuple(predict(untrimmed, bits, balance, nominal_comparator) for untrimmed, bits, _ in figures),
+        comparator_mv=tuple(comparator for _, _, comparator in figures),
         path=str(path),
     )
 
 
-def write_corner(path, corner, vdd, temp, source, noise_uvrms, dies):
-    """dies: records with DIE_KEYS, as the benches printed them."""
+def write_corner(path, corner, vdd, temp, source, noise_uvrms, nominal, dies):
+    """nominal and dies: records with NOMINAL_KEYS and DIE_KEYS, as the decks printed them."""
     data = {"corner": corner, "vdd": vdd, "temp": temp, "source": source, "noise_uvrms": noise_uvrms,
-            "dies": dies}
+            "nominal": nominal, "dies": dies}
     pathlib.Path(path).write_text(json.dumps(data, indent=1) + "\n")
     return read_corner(path)

@@ -11,7 +11,8 @@ the diode node, which falls as the code rises:
     d(c) = a * (s - e(c))
 
 where a is the gain from the input to that difference and s, the systematic term, is the closed-loop error of the
-code at which the two nodes balance. The search keeps a bit while d(c) > v_cmp, the comparator's own offset, so it
+code at which the two nodes balance. Both come from the nominal die at the same corner, and u and the bit weights
+w_i from the die's own staircase. The search keeps a bit while d(c) > v_cmp, the comparator's own offset, so it
 ends on the highest code with e(c) < s - v_cmp / a, and the error after trim is e of that code.
 """
 
@@ -81,28 +82,49 @@ class Die:
         return self.error_mv(self.search())
 
 
-def from_figures(untrimmed_mv, bit_mv, cal_code, cal_above_mv, cal_below_mv, comparator_mv=0.0):
-    """A die from the offset bench's figures.
+@dataclass(frozen=True)
+class Balance:
+    """The nominal die at the calibration point, from the nominal deck.
 
-    The bench runs the search at the calibration point as operating points and reports the difference at the last
-    kept code (at or above zero) and at the code above it (below zero). The balance lies between the two, and its
-    closed-loop error is the systematic term.
+    During hold the difference is above_mv at the code and below_mv at the code above it, so the balance lies
+    between the two, where the closed loop's error runs from low_mv to high_mv. The systematic term is the error
+    at the balance, and the gain is the rise of the difference against the fall of the error across the step.
     """
-    bit_mv = tuple(float(weight) for weight in bit_mv)
-    if len(bit_mv) != BITS:
-        raise ModelInputError(f"{len(bit_mv)} bit weights, expected {BITS}")
-    if not 0 <= cal_code < FULL_SCALE:
-        raise ModelInputError(f"calibration code {cal_code} leaves no code above it, so the balance is not bracketed")
-    if cal_above_mv < 0 or cal_below_mv >= 0:
-        raise ModelInputError(f"differences {cal_above_mv} and {cal_below_mv} mV do not bracket the balance")
 
-    bare = Die(untrimmed_mv, bit_mv, 0.0, 1.0)
-    low = bare.error_mv(cal_code)
-    high = bare.error_mv(cal_code + 1)
-    if high <= low:
-        raise ModelInputError(f"error does not rise from code {cal_code} to {cal_code + 1}")
-    span = cal_above_mv - cal_below_mv
-    fraction = cal_above_mv / span
-    systematic_mv = low + fraction * (high - low)
-    gain = span / (high - low)
-    return Die(untrimmed_mv, bit_mv, systematic_mv, gain, comparator_mv)
+    code: int
+    above_mv: float
+    below_mv: float
+    low_mv: float
+    high_mv: float
+
+    def __post_init__(self):
+        if not 0 <= self.code < FULL_SCALE:
+            raise ModelInputError(f"calibration code {self.code} leaves no code above it, so the balance is not "
+                                  f"bracketed")
+        if self.above_mv < 0 or self.below_mv >= 0:
+            raise ModelInputError(f"differences {self.above_mv} and {self.below_mv} mV do not bracket the balance")
+        if self.high_mv <= self.low_mv:
+            raise ModelInputError(f"error does not rise from code {self.code} to {self.code + 1}")
+
+    @property
+    def systematic_mv(self):
+        fraction = self.above_mv/(self.above_mv - self.below_mv)
+        return self.low_mv + fraction*(self.high_mv - self.low_mv)
+
+    @property
+    def gain(self):
+        return (self.above_mv - self.below_mv)/(self.high_mv - self.low_mv)
+
+
+def predict(untrimmed_mv, bit_mv, balance, comparator_mv):
+    """A die from its own staircase, with the nominal die's balance and comparator."""
+    return Die(untrimmed_mv, tuple(float(weight) for weight in bit_mv), balance.systematic_mv, balance.gain,
+               comparator_mv)
+
+
+def compare(model, code, error_mv):
+    """The model's code and error beside the transistors' code and error after trim."""
+    model_code = model.search()
+    model_error = model.trimmed_error_mv()
+    return {"model_code": model_code, "code_match": int(model_code == code), "model_error_mv": model_error,
+            "error_difference_mv": model_error - error_mv, "agreement_mv": abs(model_error - error_mv)}

@@ -1,8 +1,11 @@
-"""Spread of the block runs' dies at a corner, model dies drawn from it, and their yield over the supply range.
+"""Spread of the dies at a corner, model dies drawn from it, and their yield over the supply range.
 
-A model die keeps one normal draw for each quantity across the supply range, because the supply moves each die's
-offset but not its mismatch. Means and sigmas are interpolated linearly in VIN between the two ends that were
-simulated, and the die is calibrated again at every supply, as it is after each enable.
+Each model die draws its error before trim, its bit weights and its comparator's offset. The error and weights
+follow the mean and sigma of the seeds' staircases, the comparator its nominal offset and the sigma of the seeds'
+offsets. The systematic term and gain are the nominal die's. A model die keeps one normal draw for each quantity
+across the supply range, because the supply moves each die's offset but not its mismatch. Means and sigmas are
+interpolated linearly in VIN between the two ends that were simulated, and the die is calibrated again at every
+supply, as it is after each enable.
 """
 
 from dataclasses import dataclass
@@ -19,9 +22,8 @@ class Spread:
     offset_sigma: float
     bit_mean: tuple
     bit_sigma: tuple
-    systematic_mean: float
-    systematic_sigma: float
-    gain_mean: float
+    systematic: float
+    gain: float
     comparator_mean: float
     comparator_sigma: float
     noise_uvrms: float
@@ -38,18 +40,16 @@ def spread(corner):
         raise ModelInputError(f"{corner.path}: a spread needs at least two dies, found {len(dies)}")
     offsets = [die.untrimmed_mv for die in dies]
     bits = np.array([die.bit_mv for die in dies])
-    systematic = [die.systematic_mv for die in dies]
-    comparator = [die.comparator_mv for die in dies]
+    comparator = corner.comparator_mv
     return Spread(
         vdd=corner.vdd,
         offset_mean=float(np.mean(offsets)),
         offset_sigma=sigma(offsets),
         bit_mean=tuple(float(value) for value in bits.mean(axis=0)),
         bit_sigma=tuple(sigma(bits[:, index]) for index in range(BITS)),
-        systematic_mean=float(np.mean(systematic)),
-        systematic_sigma=sigma(systematic),
-        gain_mean=float(np.mean([die.gain for die in dies])),
-        comparator_mean=float(np.mean(comparator)),
+        systematic=corner.balance.systematic_mv,
+        gain=corner.balance.gain,
+        comparator_mean=corner.nominal_comparator_mv,
         comparator_sigma=sigma(comparator),
         noise_uvrms=corner.noise_uvrms,
         count=len(dies),
@@ -85,7 +85,6 @@ def model_errors(corners, supplies, count, seed):
     generator = np.random.default_rng(seed)
     offset_draw = generator.standard_normal(count)
     bit_draw = generator.standard_normal((BITS, count))
-    systematic_draw = generator.standard_normal(count)
     comparator_draw = generator.standard_normal(count)
 
     errors = np.empty((count, len(supplies)))
@@ -95,8 +94,8 @@ def model_errors(corners, supplies, count, seed):
         dies = Die(
             untrimmed_mv=value("offset_mean") + value("offset_sigma")*offset_draw,
             bit_mv=tuple(bit_mean[index] + bit_sigma[index]*bit_draw[index] for index in range(BITS)),
-            systematic_mv=value("systematic_mean") + value("systematic_sigma")*systematic_draw,
-            gain=value("gain_mean"),
+            systematic_mv=value("systematic"),
+            gain=value("gain"),
             comparator_mv=value("comparator_mean") + value("comparator_sigma")*comparator_draw,
         )
         errors[:, column] = dies.trimmed_error_mv()

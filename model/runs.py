@@ -55,6 +55,29 @@ def figures(text, source):
     return found
 
 
+LIBRARY = re.compile(r"^(\.lib\s+\S+\s+)(\S+)\s*$", re.IGNORECASE)
+
+
+def nominal_header(text):
+    """signoff's header for the nominal die: each library section that draws mismatch becomes the same corner's
+    section without it. The kit's resistors and capacitors draw theirs from a default inside their subcircuits,
+    which no parameter after the header reaches, and a second definition of a subcircuit is ignored."""
+    lines, sections = [], 0
+    for line in text.splitlines():
+        match = LIBRARY.match(line.strip())
+        if match:
+            section = match.group(2)
+            if section.lower().endswith("_stat"):
+                raise SimulationError(f"library section {section} draws process spread, so there is no nominal die")
+            if section.lower().endswith("_mismatch"):
+                line = match.group(1) + section[:-len("_mismatch")]
+            sections += 1
+        lines.append(line)
+    if not sections:
+        raise SimulationError("the header names no library section")
+    return "\n".join(lines) + "\n"
+
+
 def failures(output):
     """Lines of a log that void its figures. ngspice's transient fallback for an operating point that did not
     converge leaves latches unsettled, so it counts as a failure even when the fallback finishes."""

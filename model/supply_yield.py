@@ -32,19 +32,25 @@ def simulate(bench, vdd, folder, samples):
 
 
 def corner_at(runs, vdd):
-    """One corner file of every seed's die, from the model bench's corner files under the run folder."""
-    dies, noise = [], []
+    """One corner file of every seed's die, from the model bench's corner files under the run folder. Every seed
+    ran the same nominal die, so its figures must agree to the last digit."""
+    dies, noise, nominal = [], [], None
     for path in sorted(pathlib.Path(runs/f"model_{vdd}").glob("spec/model/*/corner.json")):
         if not SAMPLE.search(path.parent.name):
             continue
-        corner = read_corner(path)
-        dies.extend(json.loads(path.read_text())["dies"])
-        noise.append(corner.noise_uvrms)
+        read_corner(path)
+        data = json.loads(path.read_text())
+        if nominal is not None and data["nominal"] != nominal:
+            raise ModelInputError(f"{path}: the nominal die differs from the other seeds' ({data['nominal']} against "
+                                  f"{nominal})")
+        nominal = data["nominal"]
+        dies.extend(data["dies"])
+        noise.append(data["noise_uvrms"])
     if len(dies) < 2:
         raise SimulationError(f"{runs}/model_{vdd}: {len(dies)} seeded corner files of the model bench")
     source = (f"signoff sim {CONFIG} model at slow with vdd={vdd}, {len(dies)} seeds; noise is the mean of the "
               f"seeds' .noise estimates")
-    return write_corner(runs/f"slow_{vdd}.json", "slow", vdd, -40.0, source, float(np.mean(noise)), dies)
+    return write_corner(runs/f"slow_{vdd}.json", "slow", vdd, -40.0, source, float(np.mean(noise)), nominal, dies)
 
 
 def main(arguments=None):
@@ -71,9 +77,9 @@ def main(arguments=None):
           f"in {options.points} steps, each die calibrated at every supply")
     for spread in (low, high):
         print(f"  {spread.vdd} V from {spread.count} seeds: offset {spread.offset_mean:.3f} mV mean, "
-              f"{spread.offset_sigma:.3f} mV sigma; step {spread.bit_mean[0]:.3f} mV; systematic "
-              f"{spread.systematic_mean:.3f} mV mean, {spread.systematic_sigma:.3f} mV sigma; comparator "
-              f"{spread.comparator_mean:.2f} mV mean, {spread.comparator_sigma:.2f} mV sigma at its inputs; output "
+              f"{spread.offset_sigma:.3f} mV sigma; step {spread.bit_mean[0]:.3f} mV; nominal systematic term "
+              f"{spread.systematic:.3f} mV and gain {spread.gain:.0f}; comparator "
+              f"{spread.comparator_mean:.2f} mV nominal, {spread.comparator_sigma:.2f} mV sigma at its inputs; output "
               f"noise {spread.noise_uvrms:.1f} uV rms (estimate from .noise)")
     label, worst = worst_case((f"{vdd:.2f} V", float(errors[np.argmax(np.abs(errors[:, column])), column]))
                               for column, vdd in enumerate(supplies))

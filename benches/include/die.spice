@@ -50,9 +50,9 @@ xb0 code0 c0d dvdd 0 sg13g2_buf_1
 xcl vout 0 load_capacitor
 bload vout 0 i={iload}*tanh(v(vout)/0.1)
 
-* node sets of the loop and of every latch in the state that its inputs force during hold, scaled by hold. the
-* offset deck runs with hold at 0 from the all-zero state, where they are zero; without them the differences that
-* it reads during hold moved by about 1% on two dies, so they stay while its runs over many seeds rest on them
+* node sets of the loop and of every latch in the state that its inputs force during hold, scaled by hold, for the
+* nominal deck's operating points during hold. the offset deck runs with hold at 0 from the all-zero state, where
+* they are zero
 .nodeset v(xdut.fb)={hold*1.2} v(xdut.diode)={hold*(vdd-1.25)} v(xdut.out)={hold*(vdd-1.25)}
 .nodeset v(xdut.gate)={hold*vdd} v(xdut.i_tail)={hold*0.71} v(xdut.i_dac)={hold*0.63} v(xdut.i_mon)={hold*0.79}
 .nodeset v(iref)={hold*1.0}
