@@ -40,7 +40,14 @@ def test_known_answer(run_deck, tmp_path):
     assert abs(found["below_ground_mv"] - 250) < 1
     # 500.2 ns for n, and 2*10*(1 - 0.1/0.24) ns for k
     assert abs(found["below_ground_ns"] - 511.9) < 0.5
-    assert peaks == {"above_vin": "xtop.xlifted.p", "above_dvdd": "xtop.m", "below_ground": "xtop.n"}
+    assert peaks == {"above_vin": "xtop.xlifted.p", "above_dvdd": "xtop.m", "below_ground": "xtop.n",
+                     "above_vin_on": "xtop.xlifted.p", "above_dvdd_on": "none", "below_ground_on": "xtop.n"}
+    # with VIN on: p from 4.75 us, r whole, m not at all, n and k whole
+    assert abs(found["above_vin_on_mv"] - 500) < 1
+    assert abs(found["above_vin_on_ns"] - 1650) < 5
+    assert found["above_dvdd_on_mv"] == 0 and found["above_dvdd_on_ns"] == 0
+    assert abs(found["below_ground_on_mv"] - 250) < 1
+    assert abs(found["below_ground_on_ns"] - 511.9) < 0.5
 
 
 def test_worst_node_in_either_order(run_deck, tmp_path):
@@ -56,7 +63,7 @@ def test_missing_node_fails(run_deck, tmp_path):
     code, output = run_deck(CASE, root=copy, edit=lambda text: text.replace("vm m dvdd", "vm m_moved dvdd")
                             .replace("xmm m gnd", "xmm m_moved gnd"))
     assert not {"above_vin_mv", "above_dvdd_mv", "below_ground_mv"} & set(figures(output))
-    assert "Error: rail excursion read 9 of 11 nodes" in output
+    assert "Error: rail excursion read 18 of 22 nodes" in output
 
 
 def test_garbled_netlists_fail(tmp_path):

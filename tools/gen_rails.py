@@ -18,6 +18,10 @@ PRIMITIVES = {"r", "c", "l", "v", "i"}
 # millivolts that every switching edge leaves on its neighbours stay below it
 THRESHOLD = 0.1
 
+# VIN counts as on within 5% of the highest it reaches in the run. before that the references and DVDD can stand
+# above an unpowered VIN well, which each group reports over the whole run as well
+ON = 0.95
+
 
 def parameter(word):
     return "=" in word or word == "params:"
@@ -106,11 +110,11 @@ def figure(well):
     return well
 
 
-def group(lines, name, nodes, excursion):
+def group(lines, name, nodes, excursion, mask=""):
     """Peak, node and time of the peak, and time beyond the threshold, of one group of nodes."""
     lines += ["", f"let {name}_mv = 0", f"let {name}_at = 0", f"let {name}_worst = 0*time", f"set {name}_node = none"]
     lines += wrapped("foreach node", nodes)
-    lines += [f"  let rail_excursion = {excursion}",
+    lines += [f"  let rail_excursion = ({excursion}){mask}",
               "  let rail_peak = vecmax(rail_excursion)*1000",
               f"  if rail_peak > {name}_mv",
               f"    let {name}_mv = rail_peak",
@@ -137,23 +141,26 @@ def time_over(figure_name):
             f"let {figure_name} = mean(rail_share*rail_step)*rail_last*1e9"]
 
 
-def measure(nodes, wells, source):
-    groups = [(f"above_{figure(well)}", members, f"v($node) - v({well})") for well, members in wells.items()]
-    groups.append(("below_ground", nodes, "-v($node)"))
-    judged = sum(len(members) for _, members, _ in groups)
+def measure(nodes, wells, source, supply="vin"):
+    whole = [(f"above_{figure(well)}", members, f"v($node) - v({well})") for well, members in wells.items()]
+    whole.append(("below_ground", nodes, "-v($node)"))
+    groups = [(name, members, excursion, "") for name, members, excursion in whole]
+    groups += [(f"{name}_on", members, excursion, "*rail_on") for name, members, excursion in whole]
+    judged = sum(len(members) for _, members, _, _ in groups)
 
     lines = [f"* typed out by tools/gen_rails.py from {source}; edit the script, not this file",
              f"* every p+ diffusion against the n-well it sits in ({', '.join(wells)}), and every one of the "
-             f"{len(nodes)} nodes against ground,", "* each read at the same time point as its rail"]
+             f"{len(nodes)} nodes against ground,", "* each read at the same time point as its rail, over the whole run "
+             f"and while {supply} is on"]
     lines += wrapped(".save", nodes)
     # a node with no vector stops its let, so each node read is counted and the figures are printed only when
     # every node was read
-    lines += [".control", "let rail_nodes_read = 0"]
-    for name, members, excursion in groups:
-        group(lines, name, members, excursion)
+    lines += [".control", "let rail_nodes_read = 0", f"let rail_on = v({figure(supply)}) ge {ON}*vecmax(v({supply}))"]
+    for name, members, excursion, mask in groups:
+        group(lines, name, members, excursion, mask)
 
     lines += ["", f"if rail_nodes_read = {judged}"]
-    for name, _, _ in groups:
+    for name, _, _, _ in groups:
         lines += [f'  echo "{name}_mv = $&{name}_mv"',
                   f'  echo "{name}_ns = $&{name}_ns"',
                   f'  echo "{name} peaks at ${name}_node, $&{name}_at us"']

@@ -1,4 +1,4 @@
-rail excursions of known waveforms: p 0.5 V above a ramping VIN for 2 us, r 0.3 V for 0.4 us, m 0.2 V above DVDD for 0.3 us, n 0.25 V below ground for 0.5 us, k 0.24 V for 11.7 ns
+rail excursions of known waveforms: p 0.5 V above VIN for 2 us, 1.25 us of them with VIN on, r 0.3 V for 0.4 us, m 0.2 V above DVDD for 0.3 us before VIN is on, n 0.25 V below ground for 0.5 us, k 0.24 V for 11.7 ns
 
 * stand-ins for the kit's devices, so that the deck runs without the kit
 .subckt sg13_hv_nmos d g s b w=1u l=1u ng=1
@@ -37,7 +37,8 @@ vk k gnd pwl(0 0 9u 0 9.01u -0.24 9.02u 0)
 xmk k gnd gnd gnd sg13_hv_nmos
 .ends
 
-vvin vin 0 pwl(0 0 10u 3)
+* VIN reaches 2.85 V, 95% of its final 3 V, at 4.75 us
+vvin vin 0 pwl(0 0 5u 3)
 vdvdd dvdd 0 1.2
 xtop vin dvdd 0 cell
 
