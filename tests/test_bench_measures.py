@@ -115,3 +115,40 @@ def test_calibration_stopped_in_its_window_fails(run_deck):
     assert "Error" in output
     for name in ("error_mv", "drift_uv", "dac_settle_pct"):
         assert name not in found
+
+
+# stretched lows
+
+def test_known_stretched_lows(run_deck):
+    found = clean_run(run_deck, "stretch_read_known.spice")
+    assert abs(found["low_short_us"] - 1.6) < 0.01
+    assert abs(found["low_mid_us"] - 1.9) < 0.01
+    assert abs(found["low_long_us"] - 3.0) < 0.01
+    assert abs(found["low_min_us"] - 1.6) < 0.01
+
+
+def test_shorter_mid_low_is_the_minimum(run_deck):
+    # the first low now ends at 12.2 us, 2.2 us after its fall
+    longer_short = lambda text: text.replace("11.6u 0 11.61u 3.3", "12.2u 0 12.21u 3.3")
+    code, output = run_deck("stretch_read_known.spice", edit=longer_short)
+    found = figures(output)
+    assert code == 0
+    assert "Error" not in output
+    assert abs(found["low_short_us"] - 2.2) < 0.01
+    assert abs(found["low_min_us"] - 1.9) < 0.01
+
+
+def test_unfinished_mid_low_fails(run_deck):
+    code, output = run_deck("stretch_read_known.spice", edit=lambda text: text.replace("tran 5n 30u", "tran 5n 17u"))
+    found = figures(output)
+    assert "Error" in output
+    assert "low_mid_us" not in found
+    assert "low_min_us" not in found
+
+
+def test_output_that_never_falls_fails(run_deck):
+    stuck_high = lambda text: text.replace("vst ok_st 0 pwl(", "vst ok_st 0 3.3\nvunused unused 0 pwl(")
+    code, output = run_deck("stretch_read_known.spice", edit=stuck_high)
+    found = figures(output)
+    assert "Error" in output
+    assert "low_min_us" not in found

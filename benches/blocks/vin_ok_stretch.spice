@@ -39,14 +39,8 @@ tran 5n 56u
 
 let half = vddv/2
 
-* output low time from the falling edge of vin_ok
-meas tran low_short trig v(ok) val=$&half fall=1 td=9u targ v(ok_st) val=$&half rise=1 td=9u
-meas tran low_mid trig v(ok) val=$&half fall=1 td=15u targ v(ok_st) val=$&half rise=1 td=15u
-meas tran low_long trig v(ok) val=$&half fall=1 td=21u targ v(ok_st) val=$&half rise=1 td=21u
+* output delay after the long low
 meas tran delay_long trig v(ok) val=$&half rise=1 td=24u targ v(ok_st) val=$&half rise=1 td=24u
-let low_short_us = 1e6*low_short
-let low_mid_us = 1e6*low_mid
-let low_long_us = 1e6*low_long
 let delay_long_us = 1e6*delay_long
 
 * static current with vin_ok high
@@ -61,14 +55,14 @@ let wake_delay_us = 1e6*wake_delay
 * power-up with vin_ok low
 meas tran powerup_peak_v max v(ok_st_ramp)
 
-echo "low_short_us = $&low_short_us"
-echo "low_mid_us = $&low_mid_us"
-echo "low_long_us = $&low_long_us"
 echo "delay_long_us = $&delay_long_us"
 echo "wake_delay_us = $&wake_delay_us"
 echo "i_static_na = $&i_static_na"
 echo "sleep_peak_v = $&sleep_peak_v"
 echo "powerup_peak_v = $&powerup_peak_v"
 .endc
+
+* stretched lows
+.include $ROOT/benches/include/stretch_read.spice
 
 .end
