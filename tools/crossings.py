@@ -316,8 +316,12 @@ def main():
     started = datetime.datetime.now().strftime("%Y-%m-%d %H:%M")
     clock = time.monotonic()
     jobs = {}
+    # the longest runs go first, so that they do not end the run alone
+    def weight(bench):
+        return -bench.get("minutes", 10) * (MODEL_SAMPLES if "command" in bench else 1)
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        for bench in chosen:
+        for bench in sorted(chosen, key=weight):
             for crossing, *_ in CROSSINGS:
                 folder = out / f"{bench['name']}.{crossing}"
                 if bench.get("unlisted"):
