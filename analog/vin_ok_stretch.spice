@@ -13,9 +13,6 @@ xp_clear1 latch_b reset_b vin vin sg13_hv_pmos w=1u l=0.45u ng=1
 xp_clear2 latch_b latch vin vin sg13_hv_pmos w=1u l=0.45u ng=1
 xcw_latch latch gnd cparasitic c=5f
 xcw_latch_b latch_b gnd cparasitic c=5f
-* the stack node floats once reset_b has fallen, and the channel charge of xn_clear2 as the latch clears pulled it
-* 0.3 to 0.53 V below ground with only its junctions on it. about 14 fF keeps the kick near 0.1 V
-xc_clear_stack clear_stack gnd cap_cmim w=3u l=3u
 
 * timer
 * the sink is a resistor, not a copy of the bias, so that the timer also runs while the bias is off. a low
