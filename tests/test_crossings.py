@@ -142,3 +142,13 @@ def test_kinds_of_bench():
     assert crossings.classify({"name": "model", "command": "python3 -m model.bench"})[0] == "command"
     kind, reason = crossings.classify({"name": "logic", "command": "run", "no_corners": "no corner bears on it"})
     assert kind is None and reason == "a command bench, no corner bears on it"
+
+
+def test_command_bench_reads_its_command_logs():
+    rows = [{"name": "code_match", "figure": "model.code_match", "source": "project",
+             "about": "Share of the seeds on which the model's code equals the transistors' code"}]
+    lines, misses = crossings.collect(CASES / "model", "model", "slow_hot", {"code": 1, "output": ""}, rows, [])
+    assert lines[0]["value"] == "0 to 1"
+    assert lines[0]["result"] == "MISSED"
+    assert misses == ["code_match 0.5  (at least 0.7) at slow_hot, mean of 2 samples"]
+    assert "model_code 28 to 31" in lines[-1]["value"]

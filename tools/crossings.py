@@ -159,10 +159,10 @@ def failed_points(output, bench):
 
 def figure_ranges(folder):
     """Each figure printed in the runs of one bench at one crossing, as (least, greatest), with those of the bench's
-    post script."""
-    runs = sorted(folder.glob("*/run.log"))
+    post script. A command bench leaves command.log in place of run.log."""
+    runs = sorted(folder.glob("*/run.log")) or sorted(folder.glob("*/command.log"))
     if not runs:
-        raise CollectError("no run.log")
+        raise CollectError("no run.log or command.log")
     logs = runs + sorted(folder.glob("*/post.log"))
     ranges = {}
     for log in logs:
@@ -341,7 +341,7 @@ def main():
         for crossing, *_ in CROSSINGS:
             future, folder = jobs[(bench["name"], crossing)]
             result = future.result()
-            (out / f"{bench['name']}.{crossing}.log").write_text(result["output"])
+            (out / f"{bench['name']}.{crossing}.log").write_text(f"exit code {result['code']}\n{result['output']}")
             lines, misses = collect(folder, bench["name"], crossing, result, judged, typical_only)
             records.append((bench["name"], crossing, lines, misses))
 
