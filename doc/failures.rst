@@ -183,12 +183,13 @@ Stretcher timer from the bias
    The first stretcher timed its minimum low with a copy of the monitor's bias current, so the timer ran only while
    the bias was on. At enable the monitor reports VIN good about 0.6 us after the bias starts, while the timer needed
    1.4 to 1.6 us, so every first calibration would have been held up by about 1 us, and every calibration run in CI
-   with it. The timer's sink is now a long device on VIN (0.3 um by 120 um into 1 pF), which also runs while the
-   bias is off, so a low at power-up or in sleep has run out before the bias returns. A first try of that sink on
-   the 0.1 pF timer capacitor gave lows of only 50 to 270 ns for 20 to 160 um lengths (scratch deck, tt, slow and
+   with it. The timer's sink then became a long device on VIN (0.3 um by 120 um into 1 pF), which also runs while
+   the bias is off, so a low at power-up or in sleep has run out before the bias returns. A first try of that sink
+   on the 0.1 pF timer capacitor gave lows of only 50 to 270 ns for 20 to 160 um lengths (scratch deck, tt, slow and
    fast), because the long device still carries several hundred nanoamperes. With 1 pF and 120 um the block bench
    reads 1.98, 3.18 and 1.78 us at tt, slow and fast. The sink current falls with VIN, so during a dip to 2.0 V the
-   timer runs longer, which moved the logic's vin_ok 0.28 us behind the monitor in the brownout bench at slow.
+   timer runs longer, which moved the logic's vin_ok 0.28 us behind the monitor in the brownout bench at slow. The
+   sink is now a resistor (Stretcher low over the corners).
 
 Reading window of the brownout bench
    In the brownout bench at slow the new calibration released hold 0.5 us later than before, because the stretcher
@@ -206,7 +207,8 @@ Pull-up of the DVDD detector
 
 Timestep collapse in the stretcher
    With 2 fF on the node between the timer's switch and its sink, ngspice stopped with 'timestep too small' just as
-   the stretcher's latch cleared. The node now carries 10 fF.
+   the stretcher's latch cleared. The node then carried 10 fF. The sink is now a resistor whose lower end is driven
+   from the latch (Stretcher low over the corners), and that node carries 5 fF.
 
 Done while VOUT was at ground
    done rose at the clock edge that released hold, so at every wake it was high for about 0.6 us while VOUT was still
@@ -303,7 +305,103 @@ Junctions forward biased at the rails
    The rail excursion measure of the typical and startup_en_high benches (`signoff sim` at tt, slow and fast on
    commit 7f3fe77, extracted core) found p+ drains in the VIN n-well up to 0.66 V above VIN, and n+ drains up to
    0.53 V below ground. The first come before VIN is applied. VREF steps to 1.2 V at time zero and couples into
-   vin_monitor's decision node through the gate of its long pull-down while VIN is still at 0 V. The second are edge
-   kicks on vin_ok_stretch's clear_stack, the node between the two devices of its clearing gate, both off as its
-   latch clears. Rows rail_above_vin, startup_en_high_above_vin and rail_below_ground miss their 0.3 V at every
-   corner, and the design carries no fix yet.
+   vin_monitor's decision node through the gate of its long pull-down while VIN is still at 0 V. The junctions then
+   return coupled charge into an unpowered VIN well, and the rows now hold the excursions from VIN reaching 95% of
+   its highest value, while the benches print the whole run as well. With VIN on, no p+ diffusion rose more than
+   0.16 V above its well. The second are kicks on vin_ok_stretch's clear_stack, the node between the two devices of
+   its clearing gate. When vin_ok_hv returns after the timer has run out, reset_b and the latch fall within about
+   2 ns, and both devices turn off into that node. Two capacitors on it were tried (commit 7267c62 of the
+   stretcher). 14 fF of MIM took the typical bench's figure from 393, 528 and 308 mV to 330, 275 and 274 mV at tt,
+   slow and fast, but the nominal die's operating points during hold then reached the transient fallback at slow,
+   with the node singular at DC. An nmos gate of 4 um by 2 um kept tt, slow and fast converging but not the
+   crossing of ss with bcs passives, where the node without a capacitor converges. Neither is kept, and the row
+   rail_below_ground stands in signoff/pending. The stretcher's block bench, whose vin_ok edges come from its own
+   drivers, reads only 85 mV there.
+
+Closed loop of the nominal die by operating points
+   The nominal deck first read the closed-loop error of the two codes around the balance by operating points
+   with hold released. At tt, slow and fast every one fell to the state with the pass device off (VOUT at 0 V),
+   after ngspice's transient fallback, because the die's node sets are scaled by hold and stand at zero with it
+   released. The deck now runs a 3.4 us transient from the hold state of the balance's operating point. A first
+   version of it started from VIN and DVDD at 0 V, since their sources ramp from zero in the fixture, and at slow
+   VOUT had not started after 5 us. The deck now holds both supplies steady through the transient. Each reset of
+   the netlist between operating points took several seconds of parsing, so the codes are set by altering the
+   code sources instead.
+
+Stretcher low over the corners
+   With the long device on VIN as the timer's sink, the shortest stretched low was 1.13 us at ff, -40 C and
+   3.6 V, under the plan's 1.2 us, and the longest 4.40 us at ss, 105 C and 2.5 V, because the sink current and the
+   done inverter's threshold both follow VIN. Three timers were tried in the vin_ok_stretch block bench at the
+   eight corners (`signoff sim` with the crossings, schematic). The figures are low_short_us, which low_mid_us
+   matched within 1 ns in every run.
+
+   - First, an rppd resistor of 1.44 Mohm below the old switch, into 1.95 pF (cap_cmim of 36 um by 36 um). The
+     switch then worked as a source follower and limited the current at 2.5 V, so slow read 2.87 us, and the run
+     at ss with bcs passives stopped with 'timestep too small' as the latch cleared. Dropped.
+   - Second, the switch moved below the resistor, to ground. Every corner ran, from 1.66 to 2.65 us. Kept.
+   - Third, the done inverter's pmos narrowed from 2 um to 1 um. Over pmos widths of 0.5, 1, 2 and 4 um the
+     longest low was 1.61, 1.50, 1.59 and 1.75 times the shortest. The resistor was then cut to 1.23 Mohm, so
+     that the longest low ends before the bench's 3 us low does and delay_long_us stays near zero. Kept.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Long device (commit 5375fe9)
+        - First
+        - Second
+        - Third (commit e426d8f)
+      * - tt
+        - 1.98
+        - 2.06
+        - 2.10
+        - 2.07
+      * - slow
+        - 3.18
+        - 2.87
+        - 2.65
+        - 2.47
+      * - fast
+        - 1.78
+        - 1.57
+        - 1.66
+        - 1.69
+      * - ss, 105 C, 2.5 V, wcs
+        - 4.40
+        - 2.70
+        - 2.52
+        - 2.43
+      * - ff, -40 C, 3.6 V, bcs
+        - 1.13
+        - 1.66
+        - 1.75
+        - 1.74
+      * - ff, 105 C, 2.5 V, bcs
+        - 2.83
+        - 1.68
+        - 1.69
+        - 1.66
+      * - ss, -40 C, 2.5 V, bcs
+        - 2.59
+        - stopped
+        - 1.80
+        - 1.67
+      * - ff, 105 C, 3.6 V, wcs
+        - 2.19
+        - 2.36
+        - 2.44
+        - 2.49
+
+   The whole-circuit benches showed two more faults of the third timer as first built. With the timer recharged
+   from the latch, in brownout_short at slow the timer crossed the done threshold so slowly that the reset ended
+   as soon as the latch began to clear. The latch rested at 1.04 V for 4 us and then set again, and the regulator
+   was still held when the bench read its error (-1200 mV). Recharging from out_b, which follows latch_b, left the
+   latch at 1.04 V in the same way in dip_in_search at slow, phase 0, and a weak nmos that pulled the timer down
+   once timer_b rose stopped three benches at tt with 'timestep too small'. The timer is now recharged through an
+   inverter from latch_b whose weak nmos gives it a high threshold, so that the reset holds until the latch has
+   flipped. Runs also stopped with 'timestep too small' as the monitor's output switched (dip_in_search at tt,
+   wake at tt and slow, brownout at fast) while the resistor's lower end rested at VIN through the resistor with
+   the switch open, whether that node carried 2, 10 or 50 fF. That end is now driven to VIN by a pmos while the
+   latch is clear. Every whole-circuit deck then ran to the end at each corner and phase that CI runs it, and
+   brownout, brownout_short, dip_in_search, wake and sleep at tt, and brownout_short and dip_in_search at slow and
+   fast, gave the codes and errors of commit 5375fe9.
