@@ -255,7 +255,7 @@ Review of the second landing
 ----------------------------
 
 The drawn core, the model, the flow and the datasheet were read and run again on a clean clone, with more corners,
-seeds and stress cases than CI runs. M1 and M4 are repaired and M5 in part. The rest stand in signoff/pending.
+seeds and stress cases than CI runs. M1, M2 and M4 are repaired, M3 and M5 in part.
 
 .. list-table::
    :header-rows: 1
@@ -272,27 +272,43 @@ seeds and stress cases than CI runs. M1 and M4 are repaired and M5 in part. The 
        on through the disturbance and end a code away with done asserted.
      - serious
      - vin_ok_stretch, between the monitor and the logic's level shifter, makes every low of vin_ok_hv at least
-       1.78 to 3.18 us long at the three corners (vin_ok_stretch block bench), so the logic always sees a trip.
-       At the crossing of ff, -40 C and 3.6 V it is 1.13 us, under the plan's 1.2 us but still over two clock
-       periods (signoff/pending, crossings_power_down).
-       Its timer runs from VIN, so a low that starts at power-up, or in a sleep longer than about 3 us, has run out
-       before the bias returns and delays neither the first calibration nor such a wake. With the dip at three clock phases during the
+       1.66 us long at the three corners and the five crossings (1.69 to 2.47 us at tt, slow and fast,
+       vin_ok_stretch block bench, schematic, commit e426d8f), so the logic always sees a trip.
+       Its timer runs without the bias, so a low that starts at power-up, or in a sleep longer than about 3 us, has
+       run out before the bias returns and delays neither the first calibration nor such a wake. With the dip at three clock phases during the
        bit-4 trial on the planted code-16 die, every search restarts (8 or 9 strobes) and ends on 16 within
        0.017 mV. With the stretcher bypassed the search misses the dip at one phase and ends on 15.
-     - dip_in_search bench at tt, three phases (rows dip_error, dip_code and dip_restarted); planted fault
-       stretcher_bypassed
+     - dip_in_search bench at tt, three phases (rows dip_error, dip_code and dip_restarted); row stretch_low;
+       planted fault stretcher_bypassed
    * - M2
      - The model's systematic term and calibration gain are fitted to each die's own balance during hold, so
        model_agreement compares a search of operating points with the transient search of the same die.
      - serious
-     - Not yet repaired.
-     - signoff/pending (model_predicts)
+     - Only the die's error before trim and its bit weights, from its closed-loop staircase, enter its
+       prediction. The systematic term, the gain during hold and the comparator's offset come from a nominal die
+       at the same corner, which the model bench runs with the kit's library sections that draw no mismatch. The
+       offset deck no longer reads the die's balance during hold. The model bench prints model_code beside code.
+       In the CI run of commit dcaf058 the nominal die's terms were the same to the last digit on every seed of a
+       corner, code_match was 0.75, 0.80 and 0.80 at tt, slow and fast, the mean difference of the errors -0.057,
+       -0.071 and -0.075 mV, and model_agreement 0.556 mV at most.
+     - model bench at tt, slow and fast over 20 seeds (rows model_agreement, code_match and model_error_bias);
+       tests/test_model.py (a population of known answer and three planted slips of the systematic term)
    * - M3
      - The datasheet says that no node is driven above VIN, and reports 3.86 to 3.93 V across two terminals of an
        hv device with VIN at 3.6 V.
      - minor
-     - Not yet repaired.
-     - signoff/pending (rail_excursion)
+     - The typical and startup_en_high benches print every p+ diffusion's rise above its n-well and every node's
+       fall below ground, with the node at the peak and the time beyond 0.1 V, over the whole run and while VIN is
+       on (tools/gen_rails.py). Before VIN is applied, VREF and DVDD lift p+ drains in the unpowered VIN well by
+       up to 0.66 V (vin_monitor's decision, coupled through the gate of its VREF-driven pull-down), which the
+       datasheet states. In the CI run of commit ea4102b, with VIN on, no p+ diffusion rose more than 0.155 V above
+       its well, and the typical bench's deepest fall below ground was 0.39, 0.53 and 0.31 V at tt, slow and fast,
+       at vin_ok_stretch's clear_stack as its latch clears, which misses the row's 0.3 V. Two capacitors on that
+       node broke the nominal die's operating points (doc/failures.rst, Junctions forward biased at the rails).
+       The sentence in the datasheet is corrected.
+     - typical and startup_en_high at tt, slow and fast (rows rail_above_vin, rail_above_dvdd, rail_below_ground
+       and the same rows prefixed startup_en_high, 0.3 V while VIN is on); tests/test_rails.py;
+       signoff/pending (rail_below_ground)
    * - M4
      - The calibration bench reads its error 1.2 to 2.2 us after the release, and no row shows VOUT settled there.
      - minor
@@ -415,8 +431,12 @@ their own at six corners that CI does not run. The table gives each finding and 
      - The 10 to 0.1 mA step's overshoot (90.3 mV at fast) has no row, and the wake bench's peak comes from the
        load falling below 0.1 mA before the sleep.
      - minor
-     - Not yet repaired.
-     - signoff/pending (load_release)
+     - A project row holds the overshoot at the undershoot's 150 mV at every corner. It reads 78.1, 72.0 and 90.3 mV at tt, slow and
+       fast in the CI run of commit ea4102b. The datasheet
+       states that the wake bench's peak (1.283 V at fast, at 16.18 us) comes as its load falls from 1 mA to zero
+       between 15 and 16 us, below the specification's 0.1 mA, while the loop still regulates before the hold
+       (signoff sim of the wake bench at fast on commit 19f0522).
+     - load_step at tt, slow and fast (row overshoot); wake bench (row wake_peak)
 
 Review of the changed verification plan
 ---------------------------------------
@@ -437,20 +457,31 @@ specification, the plan, the lock and the decks.
      - Operating points of the whole die failed outright or converged only by gmin stepping or ngspice's transient
        fallback, which leaves latches unsettled and which the model bench's log reader did not reject.
      - serious
-     - The offset deck keeps its closed-loop staircase as a transient and no longer takes operating points: the
-       balance during hold is read in the same transient. A deck of the model bench fails when its log shows the
-       transient fallback. In the CI run of commit ea3f0be all 60 runs of the model bench ran to their figures,
-       each die's balance inside the five codes read.
+     - The offset deck keeps its closed-loop staircase as a transient and takes no operating points. The balance
+       during hold is read only on the nominal die, whose operating points converge after dynamic gmin stepping
+       at tt, slow and fast, and one deck at each corner either converges or fails the run. A deck of the model
+       bench fails when its log shows the transient fallback. In the CI run of commit dcaf058 all 60 runs of the
+       model bench ran to their figures.
      - model bench at every corner and seed; tests/test_runs.py (a deck that reaches the fallback fails, one that
        converges directly gives its figure)
    * - V2
      - Each corner and seed is its own run, so the other seeds cannot supply the model's systematic term and gain.
      - serious
-     - Not yet repaired.
-     - signoff/pending (model_predicts)
+     - The model bench runs a nominal die at the same corner inside each seed's run: the header's library
+       sections that draw mismatch are replaced by the same corner's sections without it. The kit's resistors and
+       capacitors draw their mismatch inside their own subcircuits, where no parameter after the header reaches,
+       so the sections are swapped rather than the mismatch parameters set to zero. The bench prints the nominal
+       die's terms, which were the same to the last digit on every seed of a corner. A test runs an nmos, an hv
+       nmos, an rppd and a MIM capacitor of the kit at two seeds, with the drawn and the nominal header.
+     - model bench (nominal_cal_code, nominal_systematic_mv, nominal_gain, nominal_comparator_mv); make yield
+       stops if the seeds' nominal dies differ; tests/test_runs.py
    * - V3
      - model_agreement cannot see a systematic term of the wrong sign or a missing one, which move the error by
        about one LSB.
      - serious
-     - Not yet repaired.
-     - signoff/pending (model_predicts)
+     - Two project rows on the same runs hold the model's equations: the mean of code_match over the 20 seeds at
+       least 0.7, and the mean of the model's error less the transistors' within ±0.15 mV, at each corner. In a
+       population of 20 dies of known code and error, the correct model matches every code, and the planted slips
+       give code_match 0.55 (term doubled), 0 (wrong sign) and 0.45 (missing), with mean differences of +0.18,
+       -0.40 and -0.22 mV.
+     - model bench (rows code_match and model_error_bias); tests/test_model.py

@@ -14,11 +14,25 @@ with 8 cores. Wall time and CPU time (user and system) were read with `/usr/bin/
      - Wall time
      - CPU time
      - Note
+   * - dcaf058
+     - 38 min 50 s
+     - 148 min
+     - Exit 0, SIGNOFF OPEN for signoff/pheldo.toml (rail_below_ground, on the pending list) and SIGNOFF PASS for
+       signoff/ea_core.toml. All 60 runs of the model bench ran. The crossings run (four benches at a time) and
+       two runs of another worker shared the machine throughout, so its wall time is not that of CI alone. The
+       README's results and the datasheet's model figures come from this run.
+   * - ea4102b
+     - 21 min 51 s
+     - 127 min
+     - Exit 2, SIGNOFF FAIL: the offset deck of tt seed 12 stopped at the release of hold, and dvdd_loss at tt
+       stopped at 18.9 us under reltol 1e-3. Both decks were changed in dcaf058, and the rest of the run's figures
+       held there. Two runs of another worker shared the machine for part of it. The README's CPU table comes from
+       this run.
    * - ea3f0be
      - 21 min 11 s
      - 145 min
      - Both verdicts SIGNOFF PASS. The specification's rows took 1102 s of the wall time and the planted faults
-       116 s. The figures of the README and the datasheet come from this run.
+       116 s.
    * - ca993e7
      - 19 min 28 s
      - 136 min
@@ -30,7 +44,9 @@ with 8 cores. Wall time and CPU time (user and system) were read with `/usr/bin/
      - Scratch decks shared the machine. Every die was still calibrated twice (the design failures, Each die
        calibrated twice in CI).
 
-In the run of commit ea3f0be the model bench is three quarters of the CPU time. Each die of the mismatch set runs
+In the run of commit ea4102b the model bench is again about three quarters of the CPU time. Each die now also runs
+a nominal die's deck and comparator at its corner (about 22 s), while its own offset deck no longer holds after
+its staircase. In the run of commit ea3f0be the model bench is three quarters of the CPU time. Each die of the mismatch set runs
 its offset deck and its calibration deck once, in the model bench, and neither runs per die anywhere else. The
 whole-circuit decks whose figures held under gear with reltol 1e-3 run with it, and the calibration, offset and
 wake_low_vin decks keep 1e-4 (the design failures, Solver options of the whole-circuit decks). The run is under the
@@ -39,7 +55,7 @@ wake_low_vin decks keep 1e-4 (the design failures, Solver options of the whole-c
 Planted faults
 --------------
 
-Each planted fault was caught in the CI run of commit ea3f0be.
+Each planted fault was caught in the CI runs of commits ea3f0be and dcaf058.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +92,8 @@ CPU time of each bench
 ----------------------
 
 The README's CPU table gives two figures a bench. The share of the CI run is the sum of the durations of the
-bench's runs in the CI run of commit ea3f0be, eight at once, read from the times of their logs. The CPU time of one
+bench's runs in the CI run of commit ea4102b, eight at once, each from the modification time of its deck to that of
+its log. The CPU time of one
 run alone at tt was measured with `/usr/bin/time` around `signoff sim CONFIG BENCH --corner tt -j 1` on the same
 commit, two benches at a time on an otherwise idle machine. The model and temperature_drift figures are those of two
 seeds divided by two, and the stability and dip_in_search figures those of their nine and three points divided by
@@ -144,6 +161,9 @@ and signoff/pending lists each.
 
 Other runs
 ----------
+
+`make yield` on commit 19f0522 ran in a worktree of that commit while other runs shared the machine, and was not
+timed. Its figures are in the datasheet, section Model.
 
 `make yield` on commit ea3f0be took 14 min 15 s of wall time and 71 CPU minutes on 8 cores, while offset decks over
 many seeds shared the machine. Its figures are in the datasheet, section Model.

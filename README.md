@@ -31,8 +31,9 @@ ngspice's d_cosim on Icarus Verilog.
 
 ## Results
 
-Each figure is from the CI run of `signoff run` on a clean clone on 2026-12-26 (commit ea3f0be), whose verdicts were
-SIGNOFF PASS for signoff/pheldo.toml and for signoff/ea_core.toml. The core (ea_core, the error amplifier with its
+Each figure is from the CI run of `signoff run` on a clean clone on 2026-12-26 (commit dcaf058). Its verdict for
+signoff/pheldo.toml was SIGNOFF OPEN, with one project row on the pending list (rail_below_ground, the fall of a
+node below ground), and every row of the specification met. The core (ea_core, the error amplifier with its
 trim DAC) is simulated from its extracted layout in every bench, with capacitance only, and the other blocks from
 their schematics with estimated wire loads. In the tables this source reads "extracted core". "Model" marks a
 figure of the Python model in model/. The corners are tt (3.3 V, 27 C), slow (ss, 2.5 V, -40 C, passives wcs) and
@@ -51,7 +52,7 @@ fast (ff, 3.6 V, 105 C, passives bcs). Each figure is the worst over the runs na
 | PSRR at 100 kHz, 1 mA (psrr) | at least 25 dB | 28.4 dB at slow | psrr, tt, slow and fast | extracted core |
 | PSRR, stretch goal (psrr_stretch) | at least 35 dB | missed, 28.4 dB | psrr | extracted core |
 | Quiescent current at tt (quiescent_current) | at most 120 uA | 51.1 uA | typical, tt | extracted core |
-| Model against transistors (model_agreement) | within 1 mV | 0.557 mV at tt, seed 3 (same code on 53 of 60 dies, one code off on the others) | model, 20 seeds at tt, slow and fast | model and extracted core |
+| Model against transistors (model_agreement) | within 1 mV | 0.556 mV at tt, seed 3 (the model's code equals the transistors' on 47 of 60 dies, one code off on the others) | model, 20 seeds at tt, slow and fast | model and extracted core |
 | Core area (core_area) | reported | 23,371 um2 (plan's budget 30,000 um2) | Magic layout, bounding box | layout |
 | Logic bench failures (logic_bench) | 0 | 0 | logic, Icarus | logic simulation |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | logic, Icarus | logic simulation |
@@ -158,11 +159,16 @@ gives the placement and the checks in full.
 
 ## Model
 
-The Python model in model/ predicts, for one die, the code that the search finds and the error after trim, from the
-figures of that die's offset, comparator_offset and noise decks. The model bench calibrates each die of the
-mismatch set once, in the model and in transistors, and model_agreement holds the difference of the two errors
-within 1 mV. `make yield` draws 100,000 model dies from 20 seeds at the slow corner and calibrates each at 12
-supplies from 2.5 to 3.6 V. The datasheet, section Model, gives the equations, the decks and the figures.
+The Python model in model/ predicts, for one die, the code that the search finds and the error after trim. It takes
+the die's error before trim and its bit weights from the die's closed-loop staircase (offset deck), and the
+systematic term, the gain during hold and the comparator's offset from a nominal die at the same corner, which the
+model bench runs with the kit's library sections that draw no mismatch. The model bench calibrates each die of the
+mismatch set once, in the model and in transistors. model_agreement holds the difference of the two errors within
+1 mV, code_match holds the share of dies on which the two codes agree at 0.7 or more, and model_error_bias holds
+the mean difference within ±0.15 mV. `make yield` draws 100,000 model dies from 20 seeds at the slow corner and
+calibrates each at 12 supplies from 2.5 to 3.6 V. Run on commit 19f0522, it gave a yield of 100.000% within the
+specification's ±4 mV and 100.000% within ±1.5 mV, with a worst die of -1.33 mV at 3.6 V. The datasheet, section
+Model, gives the equations, the decks and the figures.
 
 ## Logic flow
 
@@ -178,31 +184,33 @@ The benches are plain ngspice decks under benches/, with shared fixtures in benc
 their models, corners and mismatch seeds. The datasheet, section Benches, lists what each bench drives and prints,
 and what the project's own tests check.
 
-The table gives each bench's share of the CI run of commit ea3f0be (21 min 11 s and 145 CPU minutes on 8 cores)
-and the CPU time of one run alone at tt on the same commit. The [run records](doc/runs.rst) give the number of
-runs, the method, the plan's targets and the earlier CI runs.
+The table gives each bench's share of the clean-clone CI run of commit ea4102b (21 min 51 s and 127 CPU minutes on
+8 cores), summed from the times of each run's deck and log, and the CPU time of one run alone at tt on commit
+ea3f0be. The model bench was changed after that commit and has not been timed alone again. The [run records](doc/runs.rst)
+give the number of runs, the method, the plan's targets and the other CI runs.
 
 | Bench | Share of the CI run | CPU a run alone at tt |
 |---|---|---|
-| model | 109.6 min | 90.6 s |
-| offset | 0.8 min, 1.3 min under dac_bias_doubled | 38.2 s |
+| model | 112.3 min | not measured since its change; its decks took 26 s (offset), 17 s (nominal), 58 s (calibration) and 12 s together (comparators, noise) a die, eight dies at once |
+| offset | 0.5 min, 0.4 min under dac_bias_doubled | 38.2 s before the hold was taken out of the deck |
 | calibration | inside model | 48.1 s |
-| typical | 3.0 min | 54.8 s |
-| startup_en_high | 1.9 min | 34.1 s |
-| calibration_code16 | 0.9 min, 1.7 min under no_equalize | 52.1 s |
+| typical | 2.0 min | 54.8 s |
+| startup_en_high | 1.3 min | 34.1 s |
+| calibration_code16 | 1.3 min, 0.8 min under no_equalize | 52.1 s |
 | brownout | 2.8 min | 52.2 s |
-| brownout_short | 2.7 min | 48.9 s |
-| dip_in_search | 2.2 min, 5.1 min under stretcher_bypassed | 37.7 s |
-| sleep | 0.4 min | 8.2 s |
+| brownout_short | 2.8 min | 48.9 s |
+| dip_in_search | 3.0 min, 3.6 min under stretcher_bypassed | 37.7 s |
+| sleep | 0.6 min | 8.2 s |
 | dvdd_absent | 0.1 min | 7.0 s |
-| wake | 2.1 min | 46.1 s |
-| wake_low_vin | 4.3 min | 76.0 s |
-| dvdd_loss | 2.3 min | 41.2 s |
-| temperature_drift | 5.7 min | 6.2 s |
-| stability | 1.1 min | 1.6 s |
-| load_step | 0.3 min | 7.3 s |
-| psrr | 0.1 min | 3.2 s |
+| wake | 3.2 min | 46.1 s |
+| wake_low_vin | 5.1 min | 76.0 s |
+| dvdd_loss | 2.3 min (reltol 1e-3, since raised to 1e-4) | 41.2 s |
+| temperature_drift | 6.9 min | 6.2 s |
+| stability | 0.8 min | 1.6 s |
+| load_step | 0.2 min | 7.3 s |
+| psrr | under 0.1 min | 3.2 s |
 | noise | 0.1 min | 3.6 s |
+| vin_ok_stretch | 0.8 min | not measured |
 | comparator_offset | inside model | 5.9 s |
 | logic | under 0.1 min | 1.4 s |
 | flow | 1.5 min | 84.9 s |
