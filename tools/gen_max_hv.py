@@ -155,30 +155,39 @@ def measure(devices, source):
     return "\n".join(lines) + "\n"
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("output", nargs="?", default="build/generated/max_hv.spice")
+def arguments(description, output):
+    """The options that both generators of measures take."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("output", nargs="?", default=output)
     parser.add_argument("--deck", default="benches/include/system.spice", help="the file with the top instance")
     parser.add_argument("--instance", default="xdut")
     parser.add_argument("--netlists", nargs="*", help="files with subcircuits (default: analog/*.spice)")
     parser.add_argument("--drawn", action="append", default=[], metavar="CELL=PATH",
                         help="a cell simulated from its extracted netlist, which replaces its schematic")
-    arguments = parser.parse_args()
+    return parser.parse_args()
 
-    netlists = arguments.netlists if arguments.netlists is not None else sorted(glob.glob("analog/*.spice"))
+
+def subcircuits_and_top(options, reader):
+    """Every subcircuit, with each drawn cell's extracted netlist in place of its schematic, and the top instance."""
+    netlists = options.netlists if options.netlists is not None else sorted(glob.glob("analog/*.spice"))
+    subcircuits = reader(netlists + [options.deck])
+    for drawn in options.drawn:
+        cell, _, path = drawn.partition("=")
+        extracted = reader([path])
+        if cell not in extracted:
+            raise NetlistError(f"{path}: no subcircuit {cell}")
+        subcircuits[cell] = extracted[cell]
+    return subcircuits, find_instance(options.deck, options.instance)
+
+
+def main():
+    options = arguments(__doc__, "build/generated/max_hv.spice")
     try:
-        subcircuits = read_subcircuits(netlists + [arguments.deck])
-        for drawn in arguments.drawn:
-            cell, _, path = drawn.partition("=")
-            extracted = read_subcircuits([path])
-            if cell not in extracted:
-                raise NetlistError(f"{path}: no subcircuit {cell}")
-            subcircuits[cell] = extracted[cell]
-        top = find_instance(arguments.deck, arguments.instance)
-        text = measure(hv_devices(subcircuits, top), f"{arguments.instance} of {arguments.deck}")
+        subcircuits, top = subcircuits_and_top(options, read_subcircuits)
+        text = measure(hv_devices(subcircuits, top), f"{options.instance} of {options.deck}")
     except (OSError, NetlistError) as error:
         sys.exit(f"gen_max_hv: {error}")
-    pathlib.Path(arguments.output).write_text(text)
+    pathlib.Path(options.output).write_text(text)
 
 
 if __name__ == "__main__":

@@ -2,12 +2,10 @@
 """Types out the rail excursion measure (build/generated/rails.spice at make layout): how far and for how long any
 node of pheldo goes beyond the rail that its junctions sit against."""
 
-import argparse
-import glob
 import pathlib
 import sys
 
-from gen_max_hv import GROUNDS, NetlistError, find_instance, logical_lines, natural, wrapped
+from gen_max_hv import GROUNDS, NetlistError, arguments, logical_lines, natural, subcircuits_and_top, wrapped
 
 PMOS = {"sg13_hv_pmos", "sg13_lv_pmos"}
 NMOS = {"sg13_hv_nmos", "sg13_lv_nmos"}
@@ -169,30 +167,14 @@ def measure(nodes, wells, source, supply="vin"):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("output", nargs="?", default="build/generated/rails.spice")
-    parser.add_argument("--deck", default="benches/include/system.spice", help="the file with the top instance")
-    parser.add_argument("--instance", default="xdut")
-    parser.add_argument("--netlists", nargs="*", help="files with subcircuits (default: analog/*.spice)")
-    parser.add_argument("--drawn", action="append", default=[], metavar="CELL=PATH",
-                        help="a cell simulated from its extracted netlist, which replaces its schematic")
-    arguments = parser.parse_args()
-
-    netlists = arguments.netlists if arguments.netlists is not None else sorted(glob.glob("analog/*.spice"))
+    options = arguments(__doc__, "build/generated/rails.spice")
     try:
-        subcircuits = read_subcircuits(netlists + [arguments.deck])
-        for drawn in arguments.drawn:
-            cell, _, path = drawn.partition("=")
-            extracted = read_subcircuits([path])
-            if cell not in extracted:
-                raise NetlistError(f"{path}: no subcircuit {cell}")
-            subcircuits[cell] = extracted[cell]
-        top = find_instance(arguments.deck, arguments.instance)
+        subcircuits, top = subcircuits_and_top(options, read_subcircuits)
         nodes, wells = junctions(subcircuits, top)
-        text = measure(nodes, wells, f"{arguments.instance} of {arguments.deck}")
+        text = measure(nodes, wells, f"{options.instance} of {options.deck}")
     except (OSError, NetlistError) as error:
         sys.exit(f"gen_rails: {error}")
-    pathlib.Path(arguments.output).write_text(text)
+    pathlib.Path(options.output).write_text(text)
 
 
 if __name__ == "__main__":
