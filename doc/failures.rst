@@ -293,7 +293,11 @@ Timestep collapse in the offset deck
    passives, none at the other two. Edges of 100 ns on the bench's logic pins brought three of five such dies
    through and stopped slow seed 1, and DVDD driven directly with 1 pF on VREF's pin stopped fast seed 13, both CI
    dies. The deck keeps reltol 1e-4, DVDD behind 0.5 ohm and 10 ns edges, which ran all 60 CI dies, and the
-   failures at other seeds and at the crossings stay open in signoff/pending (offset_convergence).
+   failures at other seeds and at the crossings stay open in signoff/pending (offset_convergence). Once the die's
+   balance during hold moved to the nominal die, the deck ended with its staircase, and seeds 34, 49, 54 and 66 ran,
+   while 51 and 73 still stopped at the release of hold at 4 us, as did tt seed 12 in the CI run of commit ea4102b.
+   The deck now starts with hold released, which ran all three and moved the staircase of seeds 1 and 2 at tt, and of
+   seeds 1, 2 and 15 at slow, by under 0.2 uV.
 
 Recalibration read on a glitch of done
    With RST_N falling together with DVDD in the dvdd_loss bench, done passed 0.6 V a second time while DVDD
