@@ -1,5 +1,6 @@
 PHELDO offset and bit weights of one die at 1 mA
 .param iload=1m code=0 hold=0
+.csparam dvdd_volts={dvdd}
 .include $ROOT/benches/include/die.spice
 
 .control
@@ -8,10 +9,12 @@ option method=gear reltol=1e-4 klu
 
 * closed loop from the all-zero state through the code staircase of the fixture. operating points of the whole
 * circuit failed outright on some dies
-* hold stays released from the start. the fixture's release at 4 us stopped the transient with a too small timestep
-* on some dies (tt seeds 12, 51 and 73), and without it the staircase of seeds 1 and 2 moved by under 0.2 uV
+* hold is released at 3 us. the fixture's release at 4 us stopped the transient with a too small timestep on some
+* dies (tt seeds 12, 51 and 73), and with no hold at all the slow release of the monitor's own hold left the
+* staircase unsettled at ss, 105 C and 2.5 V. the 60 CI dies moved by under 0.2 uV
 save vout vref
-alter vhold pwl = [ 0 0 1 0 ]
+let high = dvdd_volts
+alter vhold pwl = [ 0 $&high 3u $&high 3.01u 0 ]
 tran 5n 16.4u 0 20n uic
 let difference = (v(vout) - v(vref))*1000
 meas tran early_0 avg difference from=7.4u to=7.6u
