@@ -3,17 +3,13 @@ Crossings
 
 The CI corners pair slow transistors with slow passives, 2.5 V and -40 C, and fast transistors with fast
 passives, 3.6 V and 105 C. The crossings below take the other combinations that the specification's
-ranges allow. Each block bench and each whole-circuit and loop bench is run once at each crossing with
-signoff sim, with the core (ea_core) extracted from its layout and every other block from its
-schematic with estimated wire loads. A row with a mismatch set is run
-on 2 fixed seeds, the fewest that signoff sim judges. DVDD is 1.08 V with VIN at 2.5 V and 1.32 V with VIN at 3.6 V,
+ranges allow. Each block bench, each whole-circuit, loop and die bench, and the model bench are run
+once at each crossing with signoff sim, with the core (ea_core) extracted from its layout and every
+other block from its schematic with estimated wire loads. A deck with a mismatch row is run
+on 2 fixed seeds, the fewest that signoff sim judges, and the model bench on 10. DVDD is 1.08 V with VIN at 2.5 V and 1.32 V with VIN at 3.6 V,
 as at the CI corners.
 
-The figures below come from the run of ``python3 tools/crossings.py --jobs 4`` on commit 6e14dec-dirty, started on 2026-12-26 04:03. It took 54.4 minutes of wall time and 176.7 CPU minutes, with 4 benches at a time.
-
-A CI run shared the machine with this run. The tree is named 6e14dec-dirty because the README and the documents
-under doc/ had uncommitted edits then. The plot decks count as misses below because they print no figure, and
-tools/crossings.py has left them out since. The other misses are listed in signoff/pending (crossings_power_down).
+The figures below come from the run of ``python3 tools/crossings.py --jobs 4`` on commit dcaf058, started on 2026-12-26 19:16. It took 51.5 minutes of wall time and 135.6 CPU minutes, with 4 benches at a time.
 
 .. list-table::
    :header-rows: 1
@@ -58,25 +54,24 @@ tools/crossings.py has left them out since. The other misses are listed in signo
 Misses
 ------
 
-The run has 13 misses:
+The run has 12 misses:
 
-- brownout_short at fast_cold: did not run (brownout_short fast_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.7191e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/brownout)
-- dip_in_search at slow_hot: did not run (dip_in_search slow_hot phase=0: the measure t_done found nothing, and other figures rest on it; see build/crossings/dip_in_search.slow_hot/spec/dip_in_search/slow_hot_phase_0/run.log)
-- dip_in_search at fast_hot_low: did not run (dip_in_search fast_hot_low phase=0.33: ngspice: Error: time reversal (8.498749e-06->8.49859223e-06) in Icarus Shim VPI!; see build/crossings/dip_in_search.fast_hot_low/spec/dip_in_search/fast_hot_low_)
-- plot_psrr at slow_hot: did not run (plot_psrr slow_hot: no line 'name = number' was printed)
-- plot_psrr at fast_cold: did not run (plot_psrr fast_cold: no line 'name = number' was printed)
-- plot_psrr at fast_hot_low: did not run (plot_psrr fast_hot_low: no line 'name = number' was printed)
-- plot_psrr at slow_fast_passives: did not run (plot_psrr slow_fast_passives: no line 'name = number' was printed)
-- plot_psrr at fast_slow_passives: did not run (plot_psrr fast_slow_passives: no line 'name = number' was printed)
-- plot_load_step at slow_hot: did not run (plot_load_step slow_hot: no line 'name = number' was printed)
-- plot_load_step at fast_cold: did not run (plot_load_step fast_cold: no line 'name = number' was printed)
-- plot_load_step at fast_hot_low: did not run (plot_load_step fast_hot_low: no line 'name = number' was printed)
-- plot_load_step at slow_fast_passives: did not run (plot_load_step slow_fast_passives: no line 'name = number' was printed)
-- plot_load_step at fast_slow_passives: did not run (plot_load_step fast_slow_passives: no line 'name = number' was printed)
+- typical at fast_cold: did not run (typical fast_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.65341e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/typical.fast_c)
+- typical at slow_fast_passives: rail_below_ground 526.84 mV (at most 300) at slow_fast_passives
+- brownout at fast_cold: did not run (brownout fast_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.91867e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/brownout.fast)
+- brownout_short at fast_cold: did not run (brownout_short fast_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.6771e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/brownout)
+- dip_in_search at fast_cold: did not run (dip_in_search fast_cold phase=0.33: ngspice: doAnalyses: TRAN:  Timestep too small; time = 9.53536e-06, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossin)
+- dvdd_absent at slow_fast_passives: did not run (dvdd_absent slow_fast_passives: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57037e-07, timestep = 1.25e-19: trouble with node "dvdd", tran simulation(s) aborted and 1 more; see build/cros)
+- wake at slow_fast_passives: did not run (wake slow_fast_passives: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.54486e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/wake.slo)
+- model at slow_hot: model_agreement 1.834 mV (at most 1) at slow_hot sample 4
+- model at slow_hot: offset_settled 76343 uV (at most 20) at slow_hot sample 8
+- model at slow_hot: code_match 0.1  (at least 0.7) at slow_hot, mean of 10 samples
+- model at slow_hot: model_error_bias -0.50992 mV (at least -0.15, at most 0.15) at slow_hot, mean of 10 samples
+- model at fast_cold: did not run (model fast_cold mismatch: 10 of 10 runs failed: the command of bench model exited with 1: model bench: /work/wt_cross/build/crossings/model.fast_cold/spec/model/fast_cold_sample_1/nominal/run.log: doA)
 
 Stretch rows, which gate nothing, were missed by psrr at fast_cold, psrr at fast_hot_low, psrr at fast_slow_passives, psrr at slow_fast_passives, psrr at slow_hot.
 
-Not run: offset (neither a block bench nor a whole-circuit or loop bench); model (a command bench, run by its own script); logic (a command bench, the controller is a zero-delay Icarus model, so no corner bears on it); flow (a command bench, the flow times its own slow and fast corners from the kit's Liberty, so no simulation corner bears on it).
+Not run: logic (a command bench, the controller is a zero-delay Icarus model, so no corner bears on it); flow (a command bench, the flow times its own slow and fast corners from the kit's Liberty, so no simulation corner bears on it); plot_loop_gain (a plot deck for the datasheet, with no row); plot_psrr (a plot deck for the datasheet, with no row); plot_load_step (a plot deck for the datasheet, with no row).
 
 Results
 -------
@@ -109,6 +104,24 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - met
    * - typical
      - slow_hot
+     - above_vin_on_mv
+     - 83.98 mV
+     - at most 300, rail_above_vin (project)
+     - met
+   * - typical
+     - slow_hot
+     - above_dvdd_on_mv
+     - 96.57 mV
+     - at most 300, rail_above_dvdd (project)
+     - met
+   * - typical
+     - slow_hot
+     - below_ground_on_mv
+     - 224.1 mV
+     - at most 300, rail_below_ground (project)
+     - met
+   * - typical
+     - slow_hot
      - error_mv
      - 0.296 mV
      - regulation_typical (specification)
@@ -122,39 +135,15 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - typical
      - slow_hot
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.775e-05, i_vin -0.0001495, i_dvdd -2.626e-09, i_load 0.0001, vout_light 1.201, vout_min 1.101, undershoot_mv 100.4, code 30, max_hv_volts 2.78
+     - vout_final 1.2, vref_final 1.2, t_done 2.775e-05, i_vin -0.0001495, i_dvdd -2.626e-09, i_load 0.0001, vout_light 1.201, vout_min 1.1, undershoot_mv 101.2, code 30, max_hv_volts 2.722, above_dvdd_mv 96.57, above_dvdd_ns 0, above_vin_mv 600.8, above_vin_ns 4246, below_ground_mv 224.1, below_ground_ns 793.7, above_dvdd_on_ns 0, above_vin_on_ns 0, below_ground_on_ns 793.7
      - no row
      - reported
    * - typical
      - fast_cold
-     - error_mv
-     - 0.004 mV
-     - at least -4, at most 4, regulation (specification)
-     - met
-   * - typical
-     - fast_cold
-     - t_ready_us
-     - 12.75 us
-     - at most 20, ready_time (specification)
-     - met
-   * - typical
-     - fast_cold
-     - error_mv
-     - 0.004 mV
-     - regulation_typical (specification)
-     - not judged, the row holds at tt alone
-   * - typical
-     - fast_cold
-     - iq_ua
-     - 52.1 uA
-     - quiescent_current (specification)
-     - not judged, the row holds at tt alone
-   * - typical
-     - fast_cold
-     - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.775e-05, i_vin -0.0001521, i_dvdd -5.201e-09, i_load 0.0001, vout_light 1.2, vout_min 1.142, undershoot_mv 58.7, code 30, max_hv_volts 3.933
-     - no row
-     - reported
+     - 
+     - 
+     - 
+     - MISSED: did not run (typical fast_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.65341e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/typical.fast_c)
    * - typical
      - fast_hot_low
      - error_mv
@@ -166,6 +155,24 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - t_ready_us
      - 12.75 us
      - at most 20, ready_time (specification)
+     - met
+   * - typical
+     - fast_hot_low
+     - above_vin_on_mv
+     - 90.81 mV
+     - at most 300, rail_above_vin (project)
+     - met
+   * - typical
+     - fast_hot_low
+     - above_dvdd_on_mv
+     - 89.17 mV
+     - at most 300, rail_above_dvdd (project)
+     - met
+   * - typical
+     - fast_hot_low
+     - below_ground_on_mv
+     - 268.8 mV
+     - at most 300, rail_below_ground (project)
      - met
    * - typical
      - fast_hot_low
@@ -182,7 +189,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - typical
      - fast_hot_low
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.775e-05, i_vin -0.0001509, i_dvdd -1.139e-07, i_load 0.0001, vout_light 1.201, vout_min 1.108, undershoot_mv 93.26, code 29, max_hv_volts 2.734
+     - vout_final 1.2, vref_final 1.2, t_done 2.775e-05, i_vin -0.0001509, i_dvdd -1.139e-07, i_load 0.0001, vout_light 1.201, vout_min 1.11, undershoot_mv 91.72, code 29, max_hv_volts 2.758, above_dvdd_mv 89.17, above_dvdd_ns 0, above_vin_mv 560.8, above_vin_ns 4121, below_ground_mv 268.8, below_ground_ns 111, above_dvdd_on_ns 0, above_vin_on_ns 0, below_ground_on_ns 111
      - no row
      - reported
    * - typical
@@ -197,6 +204,24 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - 12.75 us
      - at most 20, ready_time (specification)
      - met
+   * - typical
+     - slow_fast_passives
+     - above_vin_on_mv
+     - 80.13 mV
+     - at most 300, rail_above_vin (project)
+     - met
+   * - typical
+     - slow_fast_passives
+     - above_dvdd_on_mv
+     - 113.2 mV
+     - at most 300, rail_above_dvdd (project)
+     - met
+   * - typical
+     - slow_fast_passives
+     - below_ground_on_mv
+     - 526.8 mV
+     - at most 300, rail_below_ground (project)
+     - MISSED
    * - typical
      - slow_fast_passives
      - error_mv
@@ -212,7 +237,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - typical
      - slow_fast_passives
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.775e-05, i_vin -0.0001485, i_dvdd -1.048e-10, i_load 0.0001, vout_light 1.2, vout_min 1.136, undershoot_mv 64.39, code 30, max_hv_volts 2.98
+     - vout_final 1.2, vref_final 1.2, t_done 2.775e-05, i_vin -0.0001485, i_dvdd -1.048e-10, i_load 0.0001, vout_light 1.2, vout_min 1.136, undershoot_mv 64.98, code 30, max_hv_volts 2.94, above_dvdd_mv 113.2, above_dvdd_ns 0.1362, above_vin_mv 670.7, above_vin_ns 5373, below_ground_mv 526.8, below_ground_ns 781.8, above_dvdd_on_ns 0.1362, above_vin_on_ns 0, below_ground_on_ns 781.8
      - no row
      - reported
    * - typical
@@ -226,6 +251,24 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - t_ready_us
      - 12.75 us
      - at most 20, ready_time (specification)
+     - met
+   * - typical
+     - fast_slow_passives
+     - above_vin_on_mv
+     - 153.8 mV
+     - at most 300, rail_above_vin (project)
+     - met
+   * - typical
+     - fast_slow_passives
+     - above_dvdd_on_mv
+     - 94.97 mV
+     - at most 300, rail_above_dvdd (project)
+     - met
+   * - typical
+     - fast_slow_passives
+     - below_ground_on_mv
+     - 230.8 mV
+     - at most 300, rail_below_ground (project)
      - met
    * - typical
      - fast_slow_passives
@@ -242,127 +285,37 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - typical
      - fast_slow_passives
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.775e-05, i_vin -0.0001527, i_dvdd -1.418e-07, i_load 0.0001, vout_light 1.204, vout_min 1.109, undershoot_mv 95.54, code 29, max_hv_volts 3.841
+     - vout_final 1.2, vref_final 1.2, t_done 2.775e-05, i_vin -0.0001527, i_dvdd -1.418e-07, i_load 0.0001, vout_light 1.204, vout_min 1.109, undershoot_mv 95.84, code 29, max_hv_volts 3.831, above_dvdd_mv 94.97, above_dvdd_ns 0, above_vin_mv 555, above_vin_ns 3770, below_ground_mv 230.8, below_ground_ns 73.5, above_dvdd_on_ns 0, above_vin_on_ns 9.608, below_ground_on_ns 73.5
      - no row
      - reported
    * - calibration
      - slow_hot
-     - error_mv
-     - 0.221 to 0.576 mV
-     - at least -4, at most 4, output_error_trimmed (specification)
-     - met
-   * - calibration
-     - slow_hot
-     - error_mv
-     - 0.221 to 0.576 mV
-     - at least -1.5, at most 1.5, output_error_trimmed_stretch (specification)
-     - met, stretch row
-   * - calibration
-     - slow_hot
-     - dac_settle_pct
-     - 99.95 to 99.95 %
-     - at least 99, at most 101, dac_settle (project)
-     - met
-   * - calibration
-     - slow_hot
      - others
-     - vout_end 1.2 to 1.201, vref_end 1.2, t_strobe4 9.001e-06 to 9.001e-06, unit_strobe4 4.663e-08 to 5.22e-08, unit_end 4.665e-08 to 5.223e-08, code 35
+     - vout_end 1.2, vref_end 1.2, window_start 0.0002408, window_end 0.0002981, t_strobe4 9.001e-06, unit_strobe4 4.673e-08, unit_end 4.667e-08, error_mv 0.287, drift_uv 57.26, dac_settle_pct 100.1, code 30
      - no row
      - reported
    * - calibration
      - fast_cold
-     - error_mv
-     - -0.034 to -0.033 mV
-     - at least -4, at most 4, output_error_trimmed (specification)
-     - met
-   * - calibration
-     - fast_cold
-     - error_mv
-     - -0.034 to -0.033 mV
-     - at least -1.5, at most 1.5, output_error_trimmed_stretch (specification)
-     - met, stretch row
-   * - calibration
-     - fast_cold
-     - dac_settle_pct
-     - 100.1 to 100.1 %
-     - at least 99, at most 101, dac_settle (project)
-     - met
-   * - calibration
-     - fast_cold
      - others
-     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 9.001e-06, unit_strobe4 4.93e-08 to 5.75e-08, unit_end 4.926e-08 to 5.746e-08, code 34 to 36
+     - vout_end 1.2, vref_end 1.2, window_start 6.479e-06, window_end 5.381e-06, t_strobe4 9.001e-06, unit_strobe4 4.93e-08, unit_end 4.921e-08, error_mv 0.006, drift_uv 1.097, dac_settle_pct 100.2, code 30
      - no row
      - reported
    * - calibration
      - fast_hot_low
-     - error_mv
-     - 0.261 to 0.274 mV
-     - at least -4, at most 4, output_error_trimmed (specification)
-     - met
-   * - calibration
-     - fast_hot_low
-     - error_mv
-     - 0.261 to 0.274 mV
-     - at least -1.5, at most 1.5, output_error_trimmed_stretch (specification)
-     - met, stretch row
-   * - calibration
-     - fast_hot_low
-     - dac_settle_pct
-     - 99.99 to 99.99 %
-     - at least 99, at most 101, dac_settle (project)
-     - met
-   * - calibration
-     - fast_hot_low
      - others
-     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 9.001e-06 to 9.001e-06, unit_strobe4 4.694e-08 to 5.274e-08, unit_end 4.694e-08 to 5.275e-08, code 34 to 35
+     - vout_end 1.2, vref_end 1.2, window_start 0.0001446, window_end 0.0001434, t_strobe4 9.001e-06, unit_strobe4 4.7e-08, unit_end 4.695e-08, error_mv 0.144, drift_uv 1.26, dac_settle_pct 100.1, code 29
      - no row
      - reported
    * - calibration
      - slow_fast_passives
-     - error_mv
-     - 0.007 to 0.059 mV
-     - at least -4, at most 4, output_error_trimmed (specification)
-     - met
-   * - calibration
-     - slow_fast_passives
-     - error_mv
-     - 0.007 to 0.059 mV
-     - at least -1.5, at most 1.5, output_error_trimmed_stretch (specification)
-     - met, stretch row
-   * - calibration
-     - slow_fast_passives
-     - dac_settle_pct
-     - 99.94 to 99.95 %
-     - at least 99, at most 101, dac_settle (project)
-     - met
-   * - calibration
-     - slow_fast_passives
      - others
-     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 9.001e-06 to 9.001e-06, unit_strobe4 4.754e-08 to 5.524e-08, unit_end 4.757e-08 to 5.526e-08, code 34 to 36
+     - vout_end 1.2, vref_end 1.2, window_start 6.091e-05, window_end 5.952e-05, t_strobe4 9.001e-06, unit_strobe4 4.757e-08, unit_end 4.753e-08, error_mv 0.06, drift_uv 1.386, dac_settle_pct 100.1, code 30
      - no row
      - reported
    * - calibration
      - fast_slow_passives
-     - error_mv
-     - 0.44 to 0.466 mV
-     - at least -4, at most 4, output_error_trimmed (specification)
-     - met
-   * - calibration
-     - fast_slow_passives
-     - error_mv
-     - 0.44 to 0.466 mV
-     - at least -1.5, at most 1.5, output_error_trimmed_stretch (specification)
-     - met, stretch row
-   * - calibration
-     - fast_slow_passives
-     - dac_settle_pct
-     - 100 to 100.1 %
-     - at least 99, at most 101, dac_settle (project)
-     - met
-   * - calibration
-     - fast_slow_passives
      - others
-     - vout_end 1.2 to 1.2, vref_end 1.2, t_strobe4 9e-06 to 9e-06, unit_strobe4 4.814e-08 to 5.406e-08, unit_end 4.812e-08 to 5.403e-08, code 34 to 35
+     - vout_end 1.2, vref_end 1.2, window_start 0.0001649, window_end 0.0001808, t_strobe4 9.001e-06, unit_strobe4 4.821e-08, unit_end 4.813e-08, error_mv 0.177, drift_uv 15.93, dac_settle_pct 100.2, code 29
      - no row
      - reported
    * - startup_en_high
@@ -379,8 +332,26 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - met
    * - startup_en_high
      - slow_hot
+     - above_vin_on_mv
+     - 71.56 mV
+     - at most 300, startup_en_high_above_vin (project)
+     - met
+   * - startup_en_high
+     - slow_hot
+     - above_dvdd_on_mv
+     - 94.21 mV
+     - at most 300, startup_en_high_above_dvdd (project)
+     - met
+   * - startup_en_high
+     - slow_hot
+     - below_ground_on_mv
+     - 213.6 mV
+     - at most 300, startup_en_high_below_ground (project)
+     - met
+   * - startup_en_high
+     - slow_hot
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.375e-05, code 30, max_hv_volts 2.779
+     - vout_final 1.2, vref_final 1.2, t_done 2.375e-05, code 30, max_hv_volts 2.71, above_dvdd_mv 94.21, above_dvdd_ns 0, above_vin_mv 598.8, above_vin_ns 4246, below_ground_mv 213.6, below_ground_ns 798.4, above_dvdd_on_ns 0, above_vin_on_ns 0, below_ground_on_ns 761.4
      - no row
      - reported
    * - startup_en_high
@@ -392,13 +363,31 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - startup_en_high
      - fast_cold
      - t_ready_us
-     - 7.75 us
+     - 7.751 us
      - at most 20, startup_en_high_ready (project)
      - met
    * - startup_en_high
      - fast_cold
+     - above_vin_on_mv
+     - 147.5 mV
+     - at most 300, startup_en_high_above_vin (project)
+     - met
+   * - startup_en_high
+     - fast_cold
+     - above_dvdd_on_mv
+     - 101.5 mV
+     - at most 300, startup_en_high_above_dvdd (project)
+     - met
+   * - startup_en_high
+     - fast_cold
+     - below_ground_on_mv
+     - 232.5 mV
+     - at most 300, startup_en_high_below_ground (project)
+     - met
+   * - startup_en_high
+     - fast_cold
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.075e-05, code 30, max_hv_volts 3.936
+     - vout_final 1.2, vref_final 1.2, t_done 2.075e-05, code 30, max_hv_volts 3.832, above_dvdd_mv 117, above_dvdd_ns 0.032, above_vin_mv 619, above_vin_ns 4242, below_ground_mv 232.5, below_ground_ns 1652, above_dvdd_on_ns 0.007113, above_vin_on_ns 4.531, below_ground_on_ns 753.7
      - no row
      - reported
    * - startup_en_high
@@ -415,8 +404,26 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - met
    * - startup_en_high
      - fast_hot_low
+     - above_vin_on_mv
+     - 90.82 mV
+     - at most 300, startup_en_high_above_vin (project)
+     - met
+   * - startup_en_high
+     - fast_hot_low
+     - above_dvdd_on_mv
+     - 89.78 mV
+     - at most 300, startup_en_high_above_dvdd (project)
+     - met
+   * - startup_en_high
+     - fast_hot_low
+     - below_ground_on_mv
+     - 198.8 mV
+     - at most 300, startup_en_high_below_ground (project)
+     - met
+   * - startup_en_high
+     - fast_hot_low
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.375e-05, code 29, max_hv_volts 2.734
+     - vout_final 1.2, vref_final 1.2, t_done 2.375e-05, code 29, max_hv_volts 2.699, above_dvdd_mv 89.78, above_dvdd_ns 0, above_vin_mv 560.3, above_vin_ns 4121, below_ground_mv 198.8, below_ground_ns 234, above_dvdd_on_ns 0, above_vin_on_ns 0, below_ground_on_ns 64.64
      - no row
      - reported
    * - startup_en_high
@@ -433,8 +440,26 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - met
    * - startup_en_high
      - slow_fast_passives
+     - above_vin_on_mv
+     - 81.17 mV
+     - at most 300, startup_en_high_above_vin (project)
+     - met
+   * - startup_en_high
+     - slow_fast_passives
+     - above_dvdd_on_mv
+     - 112.4 mV
+     - at most 300, startup_en_high_above_dvdd (project)
+     - met
+   * - startup_en_high
+     - slow_fast_passives
+     - below_ground_on_mv
+     - 227 mV
+     - at most 300, startup_en_high_below_ground (project)
+     - met
+   * - startup_en_high
+     - slow_fast_passives
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.375e-05, code 30, max_hv_volts 2.98
+     - vout_final 1.2, vref_final 1.2, t_done 2.375e-05, code 30, max_hv_volts 2.832, above_dvdd_mv 112.4, above_dvdd_ns 0.159, above_vin_mv 673.9, above_vin_ns 5373, below_ground_mv 227, below_ground_ns 762.7, above_dvdd_on_ns 0.159, above_vin_on_ns 0, below_ground_on_ns 758
      - no row
      - reported
    * - startup_en_high
@@ -451,8 +476,26 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - met
    * - startup_en_high
      - fast_slow_passives
+     - above_vin_on_mv
+     - 153.8 mV
+     - at most 300, startup_en_high_above_vin (project)
+     - met
+   * - startup_en_high
+     - fast_slow_passives
+     - above_dvdd_on_mv
+     - 94.97 mV
+     - at most 300, startup_en_high_above_dvdd (project)
+     - met
+   * - startup_en_high
+     - fast_slow_passives
+     - below_ground_on_mv
+     - 230.3 mV
+     - at most 300, startup_en_high_below_ground (project)
+     - met
+   * - startup_en_high
+     - fast_slow_passives
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.075e-05, code 29, max_hv_volts 3.842
+     - vout_final 1.2, vref_final 1.2, t_done 2.075e-05, code 29, max_hv_volts 3.83, above_dvdd_mv 94.97, above_dvdd_ns 0, above_vin_mv 554.5, above_vin_ns 3769, below_ground_mv 295.3, below_ground_ns 346.4, above_dvdd_on_ns 0, above_vin_on_ns 8.882, below_ground_on_ns 72.39
      - no row
      - reported
    * - calibration_code16
@@ -464,7 +507,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - calibration_code16
      - slow_hot
      - others
-     - vout_end 1.2, vref_end 1.2, t_strobe4 9.001e-06, unit_strobe4 4.673e-08, unit_end 4.667e-08, error_mv 0.298, dac_settle_pct 100.1
+     - vout_end 1.2, vref_end 1.2, window_start 0.0002532, window_end 0.0003092, t_strobe4 9.001e-06, unit_strobe4 4.673e-08, unit_end 4.667e-08, error_mv 0.299, drift_uv 56.01, dac_settle_pct 100.1
      - no row
      - reported
    * - calibration_code16
@@ -476,7 +519,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - calibration_code16
      - fast_cold
      - others
-     - vout_end 1.2, vref_end 1.2, t_strobe4 9.001e-06, unit_strobe4 4.929e-08, unit_end 4.921e-08, error_mv 0.011, dac_settle_pct 100.2
+     - vout_end 1.2, vref_end 1.2, window_start 1.148e-05, window_end 1.007e-05, t_strobe4 9.001e-06, unit_strobe4 4.929e-08, unit_end 4.921e-08, error_mv 0.011, drift_uv 1.408, dac_settle_pct 100.2
      - no row
      - reported
    * - calibration_code16
@@ -488,7 +531,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - calibration_code16
      - fast_hot_low
      - others
-     - vout_end 1.2, vref_end 1.2, t_strobe4 9.001e-06, unit_strobe4 4.699e-08, unit_end 4.695e-08, error_mv 0.291, dac_settle_pct 100.1
+     - vout_end 1.2, vref_end 1.2, window_start 0.0002921, window_end 0.0002905, t_strobe4 9.001e-06, unit_strobe4 4.699e-08, unit_end 4.695e-08, error_mv 0.291, drift_uv 1.573, dac_settle_pct 100.1
      - no row
      - reported
    * - calibration_code16
@@ -500,7 +543,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - calibration_code16
      - slow_fast_passives
      - others
-     - vout_end 1.2, vref_end 1.2, t_strobe4 9.001e-06, unit_strobe4 4.757e-08, unit_end 4.753e-08, error_mv 0.067, dac_settle_pct 100.1
+     - vout_end 1.2, vref_end 1.2, window_start 6.768e-05, window_end 6.59e-05, t_strobe4 9.001e-06, unit_strobe4 4.757e-08, unit_end 4.753e-08, error_mv 0.067, drift_uv 1.774, dac_settle_pct 100.1
      - no row
      - reported
    * - calibration_code16
@@ -512,7 +555,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - calibration_code16
      - fast_slow_passives
      - others
-     - vout_end 1.2, vref_end 1.2, t_strobe4 9e-06, unit_strobe4 4.82e-08, unit_end 4.813e-08, error_mv 0.33, dac_settle_pct 100.1
+     - vout_end 1.2, vref_end 1.2, window_start 0.0003178, window_end 0.0003335, t_strobe4 9e-06, unit_strobe4 4.82e-08, unit_end 4.813e-08, error_mv 0.33, drift_uv 15.69, dac_settle_pct 100.1
      - no row
      - reported
    * - brownout
@@ -524,33 +567,21 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - brownout
      - slow_hot
      - error_mv
-     - 0.287 mV
+     - 0.298 mV
      - at least -4, at most 4, brownout_error (project)
      - met
    * - brownout
      - slow_hot
      - others
-     - vout_end 1.2, vref_end 1.2, code 30, t_redone 3.175e-05, recal_us 11.75
+     - vout_end 1.2, vref_end 1.2, code 30, t_redone 3.075e-05, recal_us 10.75
      - no row
      - reported
    * - brownout
      - fast_cold
-     - vout_peak_v
-     - 1.2 V
-     - at most 1.32, brownout_peak (project)
-     - met
-   * - brownout
-     - fast_cold
-     - error_mv
-     - 0.005 mV
-     - at least -4, at most 4, brownout_error (project)
-     - met
-   * - brownout
-     - fast_cold
-     - others
-     - vout_end 1.2, vref_end 1.2, code 30, t_redone 3.025e-05, recal_us 10.25
-     - no row
-     - reported
+     - 
+     - 
+     - 
+     - MISSED: did not run (brownout fast_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.91867e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/brownout.fast)
    * - brownout
      - fast_hot_low
      - vout_peak_v
@@ -602,7 +633,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - brownout
      - fast_slow_passives
      - others
-     - vout_end 1.2, vref_end 1.2, code 29, t_redone 3.075e-05, recal_us 10.75
+     - vout_end 1.2, vref_end 1.2, code 29, t_redone 3.025e-05, recal_us 10.25
      - no row
      - reported
    * - brownout_short
@@ -628,7 +659,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - 
      - 
      - 
-     - MISSED: did not run (brownout_short fast_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.7191e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/brownout)
+     - MISSED: did not run (brownout_short fast_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.6771e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/brownout)
    * - brownout_short
      - fast_hot_low
      - vout_peak_v
@@ -656,7 +687,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - brownout_short
      - slow_fast_passives
      - error_mv
-     - 0.059 mV
+     - 0.058 mV
      - at least -4, at most 4, brownout_short_error (project)
      - met
    * - brownout_short
@@ -685,44 +716,62 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - reported
    * - dip_in_search
      - slow_hot
-     - 
-     - 
-     - 
-     - MISSED: did not run (dip_in_search slow_hot phase=0: the measure t_done found nothing, and other figures rest on it; see build/crossings/dip_in_search.slow_hot/spec/dip_in_search/slow_hot_phase_0/run.log)
-   * - dip_in_search
-     - fast_cold
      - error_mv
-     - 0.01 mV
+     - 0.308 mV
      - dip_error (project)
      - not judged, the row holds at tt alone
    * - dip_in_search
-     - fast_cold
+     - slow_hot
      - code
      - 16
      - dip_code (project)
      - not judged, the row holds at tt alone
    * - dip_in_search
-     - fast_cold
+     - slow_hot
      - strobes
-     - 8 to 9
+     - 8
      - dip_restarted (project)
      - not judged, the row holds at tt alone
    * - dip_in_search
-     - fast_cold
+     - slow_hot
      - others
-     - vout_end 1.2, vref_end 1.2, t_done 2.075e-05 to 2.075e-05, t_done_us 20.75 to 20.75
+     - vout_end 1.2, vref_end 1.2, t_done 2.175e-05, t_done_us 21.75
      - no row
      - reported
    * - dip_in_search
+     - fast_cold
+     - 
+     - 
+     - 
+     - MISSED: did not run (dip_in_search fast_cold phase=0.33: ngspice: doAnalyses: TRAN:  Timestep too small; time = 9.53536e-06, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossin)
+   * - dip_in_search
      - fast_hot_low
-     - 
-     - 
-     - 
-     - MISSED: did not run (dip_in_search fast_hot_low phase=0.33: ngspice: Error: time reversal (8.498749e-06->8.49859223e-06) in Icarus Shim VPI!; see build/crossings/dip_in_search.fast_hot_low/spec/dip_in_search/fast_hot_low_)
+     - error_mv
+     - 0.291 mV
+     - dip_error (project)
+     - not judged, the row holds at tt alone
+   * - dip_in_search
+     - fast_hot_low
+     - code
+     - 15
+     - dip_code (project)
+     - not judged, the row holds at tt alone
+   * - dip_in_search
+     - fast_hot_low
+     - strobes
+     - 8
+     - dip_restarted (project)
+     - not judged, the row holds at tt alone
+   * - dip_in_search
+     - fast_hot_low
+     - others
+     - vout_end 1.2, vref_end 1.2, t_done 2.075e-05 to 2.125e-05, t_done_us 20.75 to 21.25
+     - no row
+     - reported
    * - dip_in_search
      - slow_fast_passives
      - error_mv
-     - 0.001 to 0.067 mV
+     - 0.064 to 0.065 mV
      - dip_error (project)
      - not judged, the row holds at tt alone
    * - dip_in_search
@@ -740,7 +789,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - dip_in_search
      - slow_fast_passives
      - others
-     - vout_end 1.2 to 1.2, vref_end 1.2 to 1.2, t_done 2.175e-05 to 2.225e-05, t_done_us 21.75 to 22.25
+     - vout_end 1.2 to 1.2, vref_end 1.2, t_done 2.075e-05 to 2.125e-05, t_done_us 20.75 to 21.25
      - no row
      - reported
    * - dip_in_search
@@ -794,7 +843,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - sleep
      - slow_hot
      - others
-     - i_vin 1.865e-08, i_ref 5.145e-06, vout_up 2.938e-06, vout_ramp 0.07751, vout_ramp_mv 77.51
+     - i_vin 1.865e-08, i_ref 5.145e-06, vout_up 2.938e-06, vout_ramp 0.0765, vout_ramp_mv 76.5
      - no row
      - reported
    * - sleep
@@ -824,13 +873,13 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - sleep
      - fast_cold
      - others
-     - i_vin 3.002e-07, i_ref 5.263e-06, vout_up 5.456e-07, vout_ramp 0.03641, vout_ramp_mv 36.41
+     - i_vin 3.002e-07, i_ref 5.263e-06, vout_up 5.456e-07, vout_ramp 0.03615, vout_ramp_mv 36.15
      - no row
      - reported
    * - sleep
      - fast_hot_low
      - i_vin_ua
-     - 0.05784 uA
+     - 0.0579 uA
      - at most 5, sleep_current (project)
      - met
    * - sleep
@@ -848,19 +897,19 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - sleep
      - fast_hot_low
      - i_vin_ua
-     - 0.05784 uA
+     - 0.0579 uA
      - sleep_current_typical (project)
      - not judged, the row holds at tt alone
    * - sleep
      - fast_hot_low
      - others
-     - i_vin 5.784e-08, i_ref 5.157e-06, vout_up 1.701e-05, vout_ramp 0.05701, vout_ramp_mv 57.01
+     - i_vin 5.79e-08, i_ref 5.157e-06, vout_up 1.701e-05, vout_ramp 0.05659, vout_ramp_mv 56.59
      - no row
      - reported
    * - sleep
      - slow_fast_passives
      - i_vin_ua
-     - 0.00116 uA
+     - 0.001159 uA
      - at most 5, sleep_current (project)
      - met
    * - sleep
@@ -872,19 +921,19 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - sleep
      - slow_fast_passives
      - vout_mv
-     - 6.122e-09 mV
+     - 7.193e-09 mV
      - at most 50, sleep_vout (project)
      - met
    * - sleep
      - slow_fast_passives
      - i_vin_ua
-     - 0.00116 uA
+     - 0.001159 uA
      - sleep_current_typical (project)
      - not judged, the row holds at tt alone
    * - sleep
      - slow_fast_passives
      - others
-     - i_vin 1.16e-09, i_ref 5.142e-06, vout_up 6.122e-12, vout_ramp 0.03972, vout_ramp_mv 39.72
+     - i_vin 1.159e-09, i_ref 5.142e-06, vout_up 7.193e-12, vout_ramp 0.03938, vout_ramp_mv 39.38
      - no row
      - reported
    * - sleep
@@ -914,7 +963,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - sleep
      - fast_slow_passives
      - others
-     - i_vin 3.669e-07, i_ref 5.266e-06, vout_up 2.033e-05, vout_ramp 0.0655, vout_ramp_mv 65.5
+     - i_vin 3.669e-07, i_ref 5.266e-06, vout_up 2.033e-05, vout_ramp 0.06471, vout_ramp_mv 64.71
      - no row
      - reported
    * - dvdd_absent
@@ -926,7 +975,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - dvdd_absent
      - slow_hot
      - others
-     - i_vin 1.278e-06, i_ref 5.145e-06, vout_up 2.938e-06, vout_ramp 0.08234, i_vin_ua 1.278, iref_ua 5.145, vout_ramp_mv 82.34
+     - i_vin 1.278e-06, i_ref 5.145e-06, vout_up 2.938e-06, vout_ramp 0.08063, i_vin_ua 1.278, iref_ua 5.145, vout_ramp_mv 80.63
      - no row
      - reported
    * - dvdd_absent
@@ -938,7 +987,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - dvdd_absent
      - fast_cold
      - others
-     - i_vin 2.3e-06, i_ref 5.263e-06, vout_up 5.456e-07, vout_ramp 0.0459, i_vin_ua 2.3, iref_ua 5.263, vout_ramp_mv 45.9
+     - i_vin 2.3e-06, i_ref 5.263e-06, vout_up 5.456e-07, vout_ramp 0.04425, i_vin_ua 2.3, iref_ua 5.263, vout_ramp_mv 44.25
      - no row
      - reported
    * - dvdd_absent
@@ -950,21 +999,15 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - dvdd_absent
      - fast_hot_low
      - others
-     - i_vin 1.582e-06, i_ref 5.157e-06, vout_up 1.701e-05, vout_ramp 0.05938, i_vin_ua 1.582, iref_ua 5.157, vout_ramp_mv 59.38
+     - i_vin 1.582e-06, i_ref 5.157e-06, vout_up 1.701e-05, vout_ramp 0.05805, i_vin_ua 1.582, iref_ua 5.157, vout_ramp_mv 58.05
      - no row
      - reported
    * - dvdd_absent
      - slow_fast_passives
-     - vout_mv
-     - 5.588e-09 mV
-     - at most 50, dvdd_absent_vout (project)
-     - met
-   * - dvdd_absent
-     - slow_fast_passives
-     - others
-     - i_vin 1.592e-06, i_ref 5.142e-06, vout_up 5.588e-12, vout_ramp 0.05654, i_vin_ua 1.592, iref_ua 5.142, vout_ramp_mv 56.54
-     - no row
-     - reported
+     - 
+     - 
+     - 
+     - MISSED: did not run (dvdd_absent slow_fast_passives: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57037e-07, timestep = 1.25e-19: trouble with node "dvdd", tran simulation(s) aborted and 1 more; see build/cros)
    * - dvdd_absent
      - fast_slow_passives
      - vout_mv
@@ -974,13 +1017,13 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - dvdd_absent
      - fast_slow_passives
      - others
-     - i_vin 1.873e-06, i_ref 5.266e-06, vout_up 2.033e-05, vout_ramp 0.06783, i_vin_ua 1.873, iref_ua 5.266, vout_ramp_mv 67.83
+     - i_vin 1.873e-06, i_ref 5.266e-06, vout_up 2.033e-05, vout_ramp 0.0663, i_vin_ua 1.873, iref_ua 5.266, vout_ramp_mv 66.3
      - no row
      - reported
    * - wake
      - slow_hot
      - t_wake_us
-     - 4.961 us
+     - 4.946 us
      - at most 8, wake_time (project)
      - met
    * - wake
@@ -1004,25 +1047,25 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - wake
      - slow_hot
      - vout_done_pct
-     - 99.91 %
+     - 99.92 %
      - at least 99, wake_done_vout (project)
      - met
    * - wake
      - slow_hot
      - others
-     - code 30, c5 2.681e-07, c4 1.08, c3 1.08, c2 1.08, c1 1.08, c0 2.555e-07, vout_final 1.2, vref_final 1.2, t_done_wake 3.025e-05, vout_done 1.199, code_before 30
+     - code 30, c5 2.677e-07, c4 1.08, c3 1.08, c2 1.08, c1 1.08, c0 2.554e-07, vout_final 1.2, vref_final 1.2, t_done_wake 3.025e-05, vout_done 1.199, code_before 30
      - no row
      - reported
    * - wake
      - fast_cold
      - t_wake_us
-     - 4.754 us
+     - 4.75 us
      - at most 8, wake_time (project)
      - met
    * - wake
      - fast_cold
      - vout_peak_v
-     - 1.248 V
+     - 1.247 V
      - at most 1.32, wake_peak (project)
      - met
    * - wake
@@ -1046,13 +1089,13 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - wake
      - fast_cold
      - others
-     - code 30, c5 8.875e-08, c4 1.32, c3 1.32, c2 1.32, c1 1.32, c0 5.869e-08, vout_final 1.2, vref_final 1.2, t_done_wake 3.025e-05, vout_done 1.2, code_before 30
+     - code 30, c5 8.841e-08, c4 1.32, c3 1.32, c2 1.32, c1 1.32, c0 5.865e-08, vout_final 1.2, vref_final 1.2, t_done_wake 3.025e-05, vout_done 1.2, code_before 30
      - no row
      - reported
    * - wake
      - fast_hot_low
      - t_wake_us
-     - 4.766 us
+     - 4.759 us
      - at most 8, wake_time (project)
      - met
    * - wake
@@ -1087,50 +1130,20 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - reported
    * - wake
      - slow_fast_passives
-     - t_wake_us
-     - 4.817 us
-     - at most 8, wake_time (project)
-     - met
-   * - wake
-     - slow_fast_passives
-     - vout_peak_v
-     - 1.21 V
-     - at most 1.32, wake_peak (project)
-     - met
-   * - wake
-     - slow_fast_passives
-     - error_mv
-     - 0.059 mV
-     - at least -4, at most 4, wake_error (project)
-     - met
-   * - wake
-     - slow_fast_passives
-     - code_change
-     - 0
-     - at least 0, at most 0, wake_code_change (project)
-     - met
-   * - wake
-     - slow_fast_passives
-     - vout_done_pct
-     - 100 %
-     - at least 99, wake_done_vout (project)
-     - met
-   * - wake
-     - slow_fast_passives
-     - others
-     - code 30, c5 6.198e-08, c4 1.08, c3 1.08, c2 1.08, c1 1.08, c0 9.371e-09, vout_final 1.2, vref_final 1.2, t_done_wake 3.025e-05, vout_done 1.2, code_before 30
-     - no row
-     - reported
+     - 
+     - 
+     - 
+     - MISSED: did not run (wake slow_fast_passives: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.54486e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/wake.slo)
    * - wake
      - fast_slow_passives
      - t_wake_us
-     - 4.882 us
+     - 4.895 us
      - at most 8, wake_time (project)
      - met
    * - wake
      - fast_slow_passives
      - vout_peak_v
-     - 1.31 V
+     - 1.311 V
      - at most 1.32, wake_peak (project)
      - met
    * - wake
@@ -1148,7 +1161,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - wake
      - fast_slow_passives
      - vout_done_pct
-     - 99.96 %
+     - 99.97 %
      - at least 99, wake_done_vout (project)
      - met
    * - wake
@@ -1160,7 +1173,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - wake_low_vin
      - slow_hot
      - vout_low_mv
-     - 0.003315 mV
+     - 0.003305 mV
      - at most 50, wake_low_vin_vout (project)
      - met
    * - wake_low_vin
@@ -1172,13 +1185,13 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - wake_low_vin
      - slow_hot
      - others
-     - vout_low 3.315e-06, code 30, c5 2.681e-07, c4 1.08, c3 1.08, c2 1.08, c1 1.08, c0 2.555e-07, vout_final 1.2, vref_final 1.2, t_done_wake 3.775e-05, vout_done 1.199, vout_peak_v 1.222, code_before 30, code_change 0, t_wake_us 12.46, vout_done_pct 99.91
+     - vout_low 3.305e-06, code 30, c5 2.682e-07, c4 1.08, c3 1.08, c2 1.08, c1 1.08, c0 2.555e-07, vout_final 1.2, vref_final 1.2, t_done_wake 3.775e-05, vout_done 1.199, vout_peak_v 1.222, code_before 30, code_change 0, t_wake_us 12.46, vout_done_pct 99.91
      - no row
      - reported
    * - wake_low_vin
      - fast_cold
      - vout_low_mv
-     - 2.021e-05 mV
+     - 2.478e-05 mV
      - at most 50, wake_low_vin_vout (project)
      - met
    * - wake_low_vin
@@ -1190,13 +1203,13 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - wake_low_vin
      - fast_cold
      - others
-     - vout_low 2.021e-08, code 30, c5 8.875e-08, c4 1.32, c3 1.32, c2 1.32, c1 1.32, c0 5.869e-08, vout_final 1.2, vref_final 1.2, t_done_wake 3.725e-05, vout_done 1.2, vout_peak_v 1.248, code_before 30, code_change 0, t_wake_us 11.75, vout_done_pct 100
+     - vout_low 2.478e-08, code 30, c5 8.875e-08, c4 1.32, c3 1.32, c2 1.32, c1 1.32, c0 5.869e-08, vout_final 1.2, vref_final 1.2, t_done_wake 3.725e-05, vout_done 1.2, vout_peak_v 1.248, code_before 30, code_change 0, t_wake_us 11.76, vout_done_pct 100
      - no row
      - reported
    * - wake_low_vin
      - fast_hot_low
      - vout_low_mv
-     - 0.01833 mV
+     - 0.01832 mV
      - at most 50, wake_low_vin_vout (project)
      - met
    * - wake_low_vin
@@ -1208,13 +1221,13 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - wake_low_vin
      - fast_hot_low
      - others
-     - vout_low 1.833e-05, code 29, c5 9.446e-06, c4 1.08, c3 1.08, c2 1.08, c1 9.446e-06, c0 1.08, vout_final 1.2, vref_final 1.2, t_done_wake 3.775e-05, vout_done 1.2, vout_peak_v 1.214, code_before 29, code_change 0, t_wake_us 12.27, vout_done_pct 100
+     - vout_low 1.832e-05, code 29, c5 9.446e-06, c4 1.08, c3 1.08, c2 1.08, c1 9.446e-06, c0 1.08, vout_final 1.2, vref_final 1.2, t_done_wake 3.775e-05, vout_done 1.2, vout_peak_v 1.214, code_before 29, code_change 0, t_wake_us 12.27, vout_done_pct 100
      - no row
      - reported
    * - wake_low_vin
      - slow_fast_passives
      - vout_low_mv
-     - 1.06e-05 mV
+     - 1.061e-05 mV
      - at most 50, wake_low_vin_vout (project)
      - met
    * - wake_low_vin
@@ -1226,7 +1239,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - wake_low_vin
      - slow_fast_passives
      - others
-     - vout_low 1.06e-08, code 30, c5 6.198e-08, c4 1.08, c3 1.08, c2 1.08, c1 1.08, c0 9.371e-09, vout_final 1.2, vref_final 1.2, t_done_wake 3.775e-05, vout_done 1.2, vout_peak_v 1.21, code_before 30, code_change 0, t_wake_us 12.32, vout_done_pct 100
+     - vout_low 1.061e-08, code 30, c5 6.199e-08, c4 1.08, c3 1.08, c2 1.08, c1 1.08, c0 9.371e-09, vout_final 1.2, vref_final 1.2, t_done_wake 3.775e-05, vout_done 1.2, vout_peak_v 1.21, code_before 30, code_change 0, t_wake_us 12.32, vout_done_pct 100
      - no row
      - reported
    * - wake_low_vin
@@ -1244,13 +1257,13 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - wake_low_vin
      - fast_slow_passives
      - others
-     - vout_low 1.833e-05, code 29, c5 9.04e-06, c4 1.32, c3 1.32, c2 1.32, c1 9.039e-06, c0 1.32, vout_final 1.2, vref_final 1.2, t_done_wake 3.725e-05, vout_done 1.2, vout_peak_v 1.31, code_before 29, code_change 0, t_wake_us 11.89, vout_done_pct 99.96
+     - vout_low 1.833e-05, code 29, c5 9.04e-06, c4 1.32, c3 1.32, c2 1.32, c1 9.039e-06, c0 1.32, vout_final 1.2, vref_final 1.2, t_done_wake 3.725e-05, vout_done 1.2, vout_peak_v 1.31, code_before 29, code_change 0, t_wake_us 11.87, vout_done_pct 99.97
      - no row
      - reported
    * - dvdd_loss
      - slow_hot
      - gate_held_us
-     - 0.8308 us
+     - 0.8302 us
      - at most 2, dvdd_loss_gate (project)
      - met
    * - dvdd_loss
@@ -1268,13 +1281,13 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - dvdd_loss
      - slow_hot
      - others
-     - t_held 9.831e-06, vout_end 1.2, vref_end 1.2, t_recal 3.175e-05, recal_us 15.75, code 30
+     - t_held 9.83e-06, vout_end 1.2, vref_end 1.2, t_recal 3.175e-05, recal_us 15.75, code 30
      - no row
      - reported
    * - dvdd_loss
      - fast_cold
      - gate_held_us
-     - 0.3775 us
+     - 0.4829 us
      - at most 2, dvdd_loss_gate (project)
      - met
    * - dvdd_loss
@@ -1292,19 +1305,19 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - dvdd_loss
      - fast_cold
      - others
-     - t_held 9.378e-06, vout_end 1.2, vref_end 1.2, t_recal 3.025e-05, recal_us 14.25, code 30
+     - t_held 9.483e-06, vout_end 1.2, vref_end 1.2, t_recal 3.025e-05, recal_us 14.25, code 30
      - no row
      - reported
    * - dvdd_loss
      - fast_hot_low
      - gate_held_us
-     - 0.3845 us
+     - 0.696 us
      - at most 2, dvdd_loss_gate (project)
      - met
    * - dvdd_loss
      - fast_hot_low
      - vout_peak_v
-     - 1.201 V
+     - 1.202 V
      - at most 1.32, dvdd_loss_peak (project)
      - met
    * - dvdd_loss
@@ -1316,19 +1329,19 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - dvdd_loss
      - fast_hot_low
      - others
-     - t_held 9.384e-06, vout_end 1.2, vref_end 1.2, t_recal 3.025e-05, recal_us 14.25, code 29
+     - t_held 9.696e-06, vout_end 1.2, vref_end 1.2, t_recal 3.025e-05, recal_us 14.25, code 29
      - no row
      - reported
    * - dvdd_loss
      - slow_fast_passives
      - gate_held_us
-     - 0.9186 us
+     - 0.9183 us
      - at most 2, dvdd_loss_gate (project)
      - met
    * - dvdd_loss
      - slow_fast_passives
      - vout_peak_v
-     - 1.202 V
+     - 1.201 V
      - at most 1.32, dvdd_loss_peak (project)
      - met
    * - dvdd_loss
@@ -1340,19 +1353,19 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - dvdd_loss
      - slow_fast_passives
      - others
-     - t_held 9.919e-06, vout_end 1.2, vref_end 1.2, t_recal 3.025e-05, recal_us 14.25, code 30
+     - t_held 9.918e-06, vout_end 1.2, vref_end 1.2, t_recal 3.025e-05, recal_us 14.25, code 30
      - no row
      - reported
    * - dvdd_loss
      - fast_slow_passives
      - gate_held_us
-     - 0.3884 us
+     - 0.5748 us
      - at most 2, dvdd_loss_gate (project)
      - met
    * - dvdd_loss
      - fast_slow_passives
      - vout_peak_v
-     - 1.202 V
+     - 1.203 V
      - at most 1.32, dvdd_loss_peak (project)
      - met
    * - dvdd_loss
@@ -1364,7 +1377,67 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - dvdd_loss
      - fast_slow_passives
      - others
-     - t_held 9.388e-06, vout_end 1.2, vref_end 1.2, t_recal 3.125e-05, recal_us 15.25, code 29
+     - t_held 9.575e-06, vout_end 1.2, vref_end 1.2, t_recal 3.125e-05, recal_us 15.25, code 29
+     - no row
+     - reported
+   * - offset
+     - slow_hot
+     - lsb_mv
+     - 0.4854 mV
+     - trim_lsb (project)
+     - not judged, the row holds at tt alone
+   * - offset
+     - slow_hot
+     - others
+     - early_0 -47.89, early_32 1.258, settled_0 -14.7, settled_1 -13.44, settled_2 -12.96, settled_4 -12.01, settled_8 -10.11, settled_16 -6.322, settled_32 1.252, settled_63 15.88, settle_uv 3.319e+04, untrimmed_mv 1.252, range_low_mv -15.95, range_high_mv 14.62, bit0_mv 1.265, bit1_mv 1.74, bit2_mv 2.688, bit3_mv 4.586, bit4_mv 8.378, bit5_mv 15.95
+     - no row
+     - reported
+   * - offset
+     - fast_cold
+     - lsb_mv
+     - 0.3882 mV
+     - trim_lsb (project)
+     - not judged, the row holds at tt alone
+   * - offset
+     - fast_cold
+     - others
+     - early_0 -11.67, early_32 0.7905, settled_0 -11.67, settled_1 -11.28, settled_2 -10.89, settled_4 -10.11, settled_8 -8.547, settled_16 -5.432, settled_32 0.7863, settled_63 12.79, settle_uv 4.219, untrimmed_mv 0.7863, range_low_mv -12.45, range_high_mv 12, bit0_mv 0.3897, bit1_mv 0.7796, bit2_mv 1.559, bit3_mv 3.118, bit4_mv 6.233, bit5_mv 12.45
+     - no row
+     - reported
+   * - offset
+     - fast_hot_low
+     - lsb_mv
+     - 0.4177 mV
+     - trim_lsb (project)
+     - not judged, the row holds at tt alone
+   * - offset
+     - fast_hot_low
+     - others
+     - early_0 -11.98, early_32 1.396, settled_0 -11.98, settled_1 -11.56, settled_2 -11.15, settled_4 -10.31, settled_8 -8.635, settled_16 -5.289, settled_32 1.396, settled_63 14.33, settle_uv 0.528, untrimmed_mv 1.396, range_low_mv -13.38, range_high_mv 12.94, bit0_mv 0.4186, bit1_mv 0.8374, bit2_mv 1.674, bit3_mv 3.348, bit4_mv 6.694, bit5_mv 13.38
+     - no row
+     - reported
+   * - offset
+     - slow_fast_passives
+     - lsb_mv
+     - 0.3921 mV
+     - trim_lsb (project)
+     - not judged, the row holds at tt alone
+   * - offset
+     - slow_fast_passives
+     - others
+     - early_0 -11.72, early_32 0.8535, settled_0 -11.72, settled_1 -11.33, settled_2 -10.94, settled_4 -10.15, settled_8 -8.576, settled_16 -5.432, settled_32 0.8487, settled_63 12.98, settle_uv 4.893, untrimmed_mv 0.8487, range_low_mv -12.57, range_high_mv 12.13, bit0_mv 0.3931, bit1_mv 0.7865, bit2_mv 1.573, bit3_mv 3.147, bit4_mv 6.291, bit5_mv 12.57
+     - no row
+     - reported
+   * - offset
+     - fast_slow_passives
+     - lsb_mv
+     - 0.4527 mV
+     - trim_lsb (project)
+     - not judged, the row holds at tt alone
+   * - offset
+     - fast_slow_passives
+     - others
+     - early_0 -12.97, early_32 1.535, settled_0 -12.97, settled_1 -12.52, settled_2 -12.06, settled_4 -11.16, settled_8 -9.339, settled_16 -5.709, settled_32 1.539, settled_63 15.55, settle_uv 3.36, untrimmed_mv 1.539, range_low_mv -14.51, range_high_mv 14.01, bit0_mv 0.4543, bit1_mv 0.9092, bit2_mv 1.817, bit3_mv 3.634, bit4_mv 7.264, bit5_mv 14.51
      - no row
      - reported
    * - stability
@@ -1465,8 +1538,14 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - met
    * - load_step
      - slow_hot
+     - overshoot_mv
+     - 107.8 mV
+     - at most 150, overshoot (project)
+     - met
+   * - load_step
+     - slow_hot
      - others
-     - vbefore 1.202, vmin 1.102, vmax 1.31, vafter 1.202, overshoot_mv 107.8
+     - vbefore 1.202, vmin 1.102, vmax 1.31, vafter 1.202
      - no row
      - reported
    * - load_step
@@ -1477,8 +1556,14 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - met
    * - load_step
      - fast_cold
+     - overshoot_mv
+     - 59.35 mV
+     - at most 150, overshoot (project)
+     - met
+   * - load_step
+     - fast_cold
      - others
-     - vbefore 1.201, vmin 1.143, vmax 1.261, vafter 1.201, overshoot_mv 59.35
+     - vbefore 1.201, vmin 1.143, vmax 1.261, vafter 1.201
      - no row
      - reported
    * - load_step
@@ -1489,8 +1574,14 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - met
    * - load_step
      - fast_hot_low
+     - overshoot_mv
+     - 91.44 mV
+     - at most 150, overshoot (project)
+     - met
+   * - load_step
+     - fast_hot_low
      - others
-     - vbefore 1.203, vmin 1.11, vmax 1.294, vafter 1.203, overshoot_mv 91.44
+     - vbefore 1.203, vmin 1.11, vmax 1.294, vafter 1.203
      - no row
      - reported
    * - load_step
@@ -1501,8 +1592,14 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - met
    * - load_step
      - slow_fast_passives
+     - overshoot_mv
+     - 65.91 mV
+     - at most 150, overshoot (project)
+     - met
+   * - load_step
+     - slow_fast_passives
      - others
-     - vbefore 1.201, vmin 1.137, vmax 1.267, vafter 1.201, overshoot_mv 65.91
+     - vbefore 1.201, vmin 1.137, vmax 1.267, vafter 1.201
      - no row
      - reported
    * - load_step
@@ -1513,8 +1610,14 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - met
    * - load_step
      - fast_slow_passives
+     - overshoot_mv
+     - 102.4 mV
+     - at most 150, overshoot (project)
+     - met
+   * - load_step
+     - fast_slow_passives
      - others
-     - vbefore 1.206, vmin 1.111, vmax 1.308, vafter 1.206, overshoot_mv 102.4
+     - vbefore 1.206, vmin 1.111, vmax 1.308, vafter 1.206
      - no row
      - reported
    * - psrr
@@ -1817,6 +1920,252 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - reference_uvrms 39.99, rppd_count 7, rppd_shorted 2
      - no row
      - reported
+   * - model
+     - slow_hot
+     - error_mv
+     - -0.035 to 0.447 mV
+     - at least -4, at most 4, output_error_trimmed (specification)
+     - met
+   * - model
+     - slow_hot
+     - error_mv
+     - -0.035 to 0.447 mV
+     - at least -1.5, at most 1.5, output_error_trimmed_stretch (specification)
+     - met, stretch row
+   * - model
+     - slow_hot
+     - untrimmed_mv
+     - -1.578 to 1.596 mV
+     - no limit, output_error_untrimmed (specification)
+     - reported
+   * - model
+     - slow_hot
+     - agreement_mv
+     - 0.01321 to 1.834 mV
+     - at most 1, model_agreement (specification)
+     - MISSED
+   * - model
+     - slow_hot
+     - dac_settle_pct
+     - 99.94 to 100.1 %
+     - at least 99, at most 101, dac_settle (project)
+     - met
+   * - model
+     - slow_hot
+     - settle_uv
+     - 9481 to 7.634e+04 uV
+     - at most 20, offset_settled (project)
+     - MISSED
+   * - model
+     - slow_hot
+     - code_match
+     - 0 to 1
+     - at least 0.7, code_match (project)
+     - MISSED
+   * - model
+     - slow_hot
+     - error_difference_mv
+     - -1.834 to 0.2984 mV
+     - at least -0.15, at most 0.15, model_error_bias (project)
+     - MISSED
+   * - model
+     - slow_hot
+     - drift_uv
+     - 51.29 to 71.73 uV
+     - at most 100, calibration_settled (project)
+     - met
+   * - model
+     - slow_hot
+     - others
+     - lsb_mv 0.4728 to 0.5073, range_low_mv -17.17 to -15.31, range_high_mv 14.17 to 14.79, bit0_mv 0.6754 to 2.319, bit1_mv 1.172 to 2.774, bit2_mv 2.018 to 3.734, bit3_mv 3.918 to 5.761, bit4_mv 7.729 to 9.376, bit5_mv 15.31 to 17.17, comparator_mv -5 to 15, noise_uvrms 102.3 to 103.4, nominal_cal_code 30, nominal_systematic_mv 0.4424, nominal_gain 327.1, nominal_comparator_mv 5, nominal_settle_uv 42.26, code 29 to 36, model_code 24 to 33, model_error_mv -1.387 to 0.319
+     - no row
+     - reported
+   * - model
+     - fast_cold
+     - 
+     - 
+     - 
+     - MISSED: did not run (model fast_cold mismatch: 10 of 10 runs failed: the command of bench model exited with 1: model bench: /work/wt_cross/build/crossings/model.fast_cold/spec/model/fast_cold_sample_1/nominal/run.log: doA)
+   * - model
+     - fast_hot_low
+     - error_mv
+     - 0.036 to 0.452 mV
+     - at least -4, at most 4, output_error_trimmed (specification)
+     - met
+   * - model
+     - fast_hot_low
+     - error_mv
+     - 0.036 to 0.452 mV
+     - at least -1.5, at most 1.5, output_error_trimmed_stretch (specification)
+     - met, stretch row
+   * - model
+     - fast_hot_low
+     - untrimmed_mv
+     - -1.414 to 1.754 mV
+     - no limit, output_error_untrimmed (specification)
+     - reported
+   * - model
+     - fast_hot_low
+     - agreement_mv
+     - 0.000149 to 0.4398 mV
+     - at most 1, model_agreement (specification)
+     - met
+   * - model
+     - fast_hot_low
+     - dac_settle_pct
+     - 99.99 to 100.1 %
+     - at least 99, at most 101, dac_settle (project)
+     - met
+   * - model
+     - fast_hot_low
+     - settle_uv
+     - 0.4138 to 0.565 uV
+     - at most 20, offset_settled (project)
+     - met
+   * - model
+     - fast_hot_low
+     - code_match
+     - 0 to 1
+     - at least 0.7, code_match (project)
+     - met
+   * - model
+     - fast_hot_low
+     - error_difference_mv
+     - -0.4398 to 0.01138 mV
+     - at least -0.15, at most 0.15, model_error_bias (project)
+     - met
+   * - model
+     - fast_hot_low
+     - drift_uv
+     - 0.0618 to 1.444 uV
+     - at most 100, calibration_settled (project)
+     - met
+   * - model
+     - fast_hot_low
+     - others
+     - lsb_mv 0.4031 to 0.4225, range_low_mv -13.55 to -12.88, range_high_mv 12.52 to 13.07, bit0_mv 0.3975 to 0.4447, bit1_mv 0.7967 to 0.8856, bit2_mv 1.589 to 1.707, bit3_mv 3.22 to 3.481, bit4_mv 6.45 to 6.768, bit5_mv 12.88 to 13.55, comparator_mv -5 to 15, noise_uvrms 99.88 to 100.8, nominal_cal_code 29, nominal_systematic_mv 0.3932, nominal_gain 348, nominal_comparator_mv 5, nominal_settle_uv 0.8406, code 28 to 36, model_code 28 to 36, model_error_mv 0.01223 to 0.3706
+     - no row
+     - reported
+   * - model
+     - slow_fast_passives
+     - error_mv
+     - -0.174 to 0.339 mV
+     - at least -4, at most 4, output_error_trimmed (specification)
+     - met
+   * - model
+     - slow_fast_passives
+     - error_mv
+     - -0.174 to 0.339 mV
+     - at least -1.5, at most 1.5, output_error_trimmed_stretch (specification)
+     - met, stretch row
+   * - model
+     - slow_fast_passives
+     - untrimmed_mv
+     - -1.879 to 1.104 mV
+     - no limit, output_error_untrimmed (specification)
+     - reported
+   * - model
+     - slow_fast_passives
+     - agreement_mv
+     - 0.004068 to 0.4138 mV
+     - at most 1, model_agreement (specification)
+     - met
+   * - model
+     - slow_fast_passives
+     - dac_settle_pct
+     - 99.94 to 100.1 %
+     - at least 99, at most 101, dac_settle (project)
+     - met
+   * - model
+     - slow_fast_passives
+     - settle_uv
+     - 4.697 to 4.964 uV
+     - at most 20, offset_settled (project)
+     - met
+   * - model
+     - slow_fast_passives
+     - code_match
+     - 0 to 1
+     - at least 0.7, code_match (project)
+     - met
+   * - model
+     - slow_fast_passives
+     - error_difference_mv
+     - -0.4138 to 0.01663 mV
+     - at least -0.15, at most 0.15, model_error_bias (project)
+     - met
+   * - model
+     - slow_fast_passives
+     - drift_uv
+     - 0.9829 to 1.492 uV
+     - at most 100, calibration_settled (project)
+     - met
+   * - model
+     - slow_fast_passives
+     - others
+     - lsb_mv 0.3742 to 0.3981, range_low_mv -12.77 to -11.96, range_high_mv 11.61 to 12.31, bit0_mv 0.3668 to 0.4231, bit1_mv 0.7346 to 0.8406, bit2_mv 1.46 to 1.618, bit3_mv 3.001 to 3.309, bit4_mv 6 to 6.397, bit5_mv 11.96 to 12.77, comparator_mv -5 to 5, noise_uvrms 84.22 to 85.32, nominal_cal_code 30, nominal_systematic_mv 0.2237, nominal_gain 355.1, nominal_comparator_mv 5, nominal_settle_uv 0.674, code 29 to 38, model_code 29 to 37, model_error_mv -0.1605 to 0.2051
+     - no row
+     - reported
+   * - model
+     - fast_slow_passives
+     - error_mv
+     - 0.007 to 0.546 mV
+     - at least -4, at most 4, output_error_trimmed (specification)
+     - met
+   * - model
+     - fast_slow_passives
+     - error_mv
+     - 0.007 to 0.546 mV
+     - at least -1.5, at most 1.5, output_error_trimmed_stretch (specification)
+     - met, stretch row
+   * - model
+     - fast_slow_passives
+     - untrimmed_mv
+     - -1.27 to 1.874 mV
+     - no limit, output_error_untrimmed (specification)
+     - reported
+   * - model
+     - fast_slow_passives
+     - agreement_mv
+     - 0.005622 to 0.4418 mV
+     - at most 1, model_agreement (specification)
+     - met
+   * - model
+     - fast_slow_passives
+     - dac_settle_pct
+     - 100.1 to 100.2 %
+     - at least 99, at most 101, dac_settle (project)
+     - met
+   * - model
+     - fast_slow_passives
+     - settle_uv
+     - 2.858 to 4.024 uV
+     - at most 20, offset_settled (project)
+     - met
+   * - model
+     - fast_slow_passives
+     - code_match
+     - 0 to 1
+     - at least 0.7, code_match (project)
+     - met
+   * - model
+     - fast_slow_passives
+     - error_difference_mv
+     - -0.4418 to 0.02506 mV
+     - at least -0.15, at most 0.15, model_error_bias (project)
+     - met
+   * - model
+     - fast_slow_passives
+     - drift_uv
+     - 14.85 to 22.07 uV
+     - at most 100, calibration_settled (project)
+     - met
+   * - model
+     - fast_slow_passives
+     - others
+     - lsb_mv 0.4366 to 0.4578, range_low_mv -14.69 to -13.95, range_high_mv 13.55 to 14.15, bit0_mv 0.4318 to 0.4822, bit1_mv 0.8647 to 0.9602, bit2_mv 1.723 to 1.853, bit3_mv 3.495 to 3.776, bit4_mv 6.993 to 7.344, bit5_mv 13.95 to 14.69, comparator_mv -5 to 15, noise_uvrms 102.2 to 103.4, nominal_cal_code 29, nominal_systematic_mv 0.4574, nominal_gain 483.7, nominal_comparator_mv 5, nominal_settle_uv 12.71, code 28 to 36, model_code 28 to 35, model_error_mv 0.02532 to 0.4261
+     - no row
+     - reported
    * - bias
      - slow_hot
      - others
@@ -1879,32 +2228,62 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - reported
    * - vin_ok_stretch
      - slow_hot
+     - low_min_us
+     - 2.43 us
+     - at least 1.2, stretch_low (project)
+     - met
+   * - vin_ok_stretch
+     - slow_hot
      - others
-     - low_short 4.403e-06, low_mid 4.403e-06, low_long 4.403e-06, delay_long 1.403e-06, i_high 4.519e-11, sleep_peak_v 2.423e-08, wake_delay 8.965e-10, powerup_peak_v 0.07394, low_short_us 4.403, low_mid_us 4.403, low_long_us 4.403, delay_long_us 1.403, wake_delay_us 0.0008965, i_static_na 0.04519
+     - delay_long 1.04e-09, i_high 4.788e-11, sleep_peak_v 2.423e-08, wake_delay 1.032e-09, powerup_peak_v 0.07586, delay_long_us 0.00104, wake_delay_us 0.001032, i_static_na 0.04788, low_short 2.43e-06, low_mid 2.43e-06, low_long 3.001e-06, low_short_us 2.43, low_mid_us 2.43, low_long_us 3.001
      - no row
      - reported
    * - vin_ok_stretch
      - fast_cold
+     - low_min_us
+     - 1.738 us
+     - at least 1.2, stretch_low (project)
+     - met
+   * - vin_ok_stretch
+     - fast_cold
      - others
-     - low_short 1.132e-06, low_mid 1.132e-06, low_long 3e-06, delay_long 3.185e-10, i_high 1.395e-11, sleep_peak_v 3.846e-09, wake_delay 3.186e-10, powerup_peak_v 0.0551, low_short_us 1.132, low_mid_us 1.132, low_long_us 3, delay_long_us 0.0003185, wake_delay_us 0.0003186, i_static_na 0.01395
+     - delay_long 3.674e-10, i_high 1.571e-11, sleep_peak_v 3.819e-09, wake_delay 3.674e-10, powerup_peak_v 0.05509, delay_long_us 0.0003674, wake_delay_us 0.0003674, i_static_na 0.01571, low_short 1.738e-06, low_mid 1.738e-06, low_long 3e-06, low_short_us 1.738, low_mid_us 1.738, low_long_us 3
      - no row
      - reported
    * - vin_ok_stretch
      - fast_hot_low
+     - low_min_us
+     - 1.659 us
+     - at least 1.2, stretch_low (project)
+     - met
+   * - vin_ok_stretch
+     - fast_hot_low
      - others
-     - low_short 2.835e-06, low_mid 2.835e-06, low_long 3e-06, delay_long 6.836e-10, i_high 4.259e-10, sleep_peak_v 1.782e-07, wake_delay 6.614e-10, powerup_peak_v 0.04383, low_short_us 2.835, low_mid_us 2.835, low_long_us 3, delay_long_us 0.0006836, wake_delay_us 0.0006614, i_static_na 0.4259
+     - delay_long 7.657e-10, i_high 4.978e-10, sleep_peak_v 1.782e-07, wake_delay 7.645e-10, powerup_peak_v 0.0445, delay_long_us 0.0007657, wake_delay_us 0.0007645, i_static_na 0.4978, low_short 1.659e-06, low_mid 1.659e-06, low_long 3e-06, low_short_us 1.659, low_mid_us 1.659, low_long_us 3
      - no row
      - reported
    * - vin_ok_stretch
      - slow_fast_passives
+     - low_min_us
+     - 1.675 us
+     - at least 1.2, stretch_low (project)
+     - met
+   * - vin_ok_stretch
+     - slow_fast_passives
      - others
-     - low_short 2.592e-06, low_mid 2.592e-06, low_long 3e-06, delay_long 6.055e-10, i_high 4.023e-12, sleep_peak_v 7.099e-11, wake_delay 6.036e-10, powerup_peak_v 0.07942, low_short_us 2.592, low_mid_us 2.592, low_long_us 3, delay_long_us 0.0006055, wake_delay_us 0.0006036, i_static_na 0.004023
+     - delay_long 7.029e-10, i_high 4.034e-12, sleep_peak_v 7.099e-11, wake_delay 7.03e-10, powerup_peak_v 0.07925, delay_long_us 0.0007029, wake_delay_us 0.000703, i_static_na 0.004034, low_short 1.675e-06, low_mid 1.675e-06, low_long 3e-06, low_short_us 1.675, low_mid_us 1.675, low_long_us 3
      - no row
      - reported
    * - vin_ok_stretch
      - fast_slow_passives
+     - low_min_us
+     - 2.488 us
+     - at least 1.2, stretch_low (project)
+     - met
+   * - vin_ok_stretch
+     - fast_slow_passives
      - others
-     - low_short 2.194e-06, low_mid 2.194e-06, low_long 3e-06, delay_long 4.742e-10, i_high 6.441e-10, sleep_peak_v 1.961e-07, wake_delay 4.716e-10, powerup_peak_v 0.04778, low_short_us 2.194, low_mid_us 2.194, low_long_us 3, delay_long_us 0.0004742, wake_delay_us 0.0004716, i_static_na 0.6441
+     - delay_long 5.491e-10, i_high 7.374e-10, sleep_peak_v 1.961e-07, wake_delay 5.394e-10, powerup_peak_v 0.0489, delay_long_us 0.0005491, wake_delay_us 0.0005394, i_static_na 0.7374, low_short 2.488e-06, low_mid 2.488e-06, low_long 3e-06, low_short_us 2.488, low_mid_us 2.488, low_long_us 3
      - no row
      - reported
    * - dvdd_detector
@@ -1940,31 +2319,31 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - comparator
      - slow_hot
      - others
-     - delay_rise 2.951e-09, delay_fall 2.953e-09, inp_before 1.296, inp_max 1.327, inp_min 1.289, idle -1.004e-09, offset_mv 2.93, offset_static_mv 9.336, delay_ns 2.953, kick_mv 31.3, iq_na 1.004, cin_reset_ff 3.663, cin_eval_ff 8.997, max_hv_volts 2.599
+     - delay_rise 2.95e-09, delay_fall 3.073e-09, inp_before 1.296, inp_max 1.327, inp_min 1.289, idle -1.004e-09, offset_mv 2.93, offset_static_mv 9.336, delay_ns 3.073, kick_mv 31.3, iq_na 1.004, cin_reset_ff 3.663, cin_eval_ff 9.329, max_hv_volts 2.582
      - no row
      - reported
    * - comparator
      - fast_cold
      - others
-     - delay_rise 1.821e-09, delay_fall 1.814e-09, inp_before 2.397, inp_max 2.436, inp_min 2.387, idle -5.855e-10, offset_mv 4.102, offset_static_mv 10.59, delay_ns 1.821, kick_mv 39.18, iq_na 0.5855, cin_reset_ff 3.706, cin_eval_ff 9.933, max_hv_volts 3.703
+     - delay_rise 1.82e-09, delay_fall 1.846e-09, inp_before 2.397, inp_max 2.436, inp_min 2.387, idle -5.855e-10, offset_mv 4.102, offset_static_mv 10.59, delay_ns 1.846, kick_mv 39.18, iq_na 0.5855, cin_reset_ff 3.706, cin_eval_ff 9.933, max_hv_volts 3.703
      - no row
      - reported
    * - comparator
      - fast_hot_low
      - others
-     - delay_rise 2.088e-09, delay_fall 2.101e-09, inp_before 1.297, inp_max 1.336, inp_min 1.288, idle -1.266e-09, offset_mv 5.586, offset_static_mv 10.74, delay_ns 2.101, kick_mv 38.62, iq_na 1.266, cin_reset_ff 3.774, cin_eval_ff 9.773, max_hv_volts 2.602
+     - delay_rise 2.087e-09, delay_fall 2.171e-09, inp_before 1.297, inp_max 1.336, inp_min 1.288, idle -1.109e-09, offset_mv 5.586, offset_static_mv 10.74, delay_ns 2.171, kick_mv 38.62, iq_na 1.109, cin_reset_ff 3.774, cin_eval_ff 9.773, max_hv_volts 2.588
      - no row
      - reported
    * - comparator
      - slow_fast_passives
      - others
-     - delay_rise 2.46e-09, delay_fall 2.438e-09, inp_before 1.296, inp_max 1.323, inp_min 1.289, idle -7.08e-10, offset_mv 0.2734, offset_static_mv 8.32, delay_ns 2.46, kick_mv 27.04, iq_na 0.708, cin_reset_ff 3.6, cin_eval_ff 9.141, max_hv_volts 2.573
+     - delay_rise 2.459e-09, delay_fall 2.511e-09, inp_before 1.296, inp_max 1.323, inp_min 1.289, idle -7.08e-10, offset_mv 0.2734, offset_static_mv 8.32, delay_ns 2.511, kick_mv 27.04, iq_na 0.708, cin_reset_ff 3.6, cin_eval_ff 9.141, max_hv_volts 2.573
      - no row
      - reported
    * - comparator
      - fast_slow_passives
      - others
-     - delay_rise 2.255e-09, delay_fall 2.258e-09, inp_before 2.396, inp_max 2.44, inp_min 2.386, idle -1.359e-09, offset_mv 5.898, offset_static_mv 12.15, delay_ns 2.258, kick_mv 43.43, iq_na 1.359, cin_reset_ff 3.768, cin_eval_ff 9.773, max_hv_volts 3.697
+     - delay_rise 2.254e-09, delay_fall 2.311e-09, inp_before 2.396, inp_max 2.44, inp_min 2.386, idle -1.359e-09, offset_mv 5.898, offset_static_mv 12.15, delay_ns 2.311, kick_mv 43.43, iq_na 1.359, cin_reset_ff 3.768, cin_eval_ff 9.773, max_hv_volts 3.697
      - no row
      - reported
    * - comparator_offset
@@ -2117,93 +2496,3 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - load_pf 99.91
      - no row
      - reported
-   * - plot_loop_gain
-     - slow_hot
-     - others
-     - ugf_hz 3.852e+06, phase_ugf -83.33, pm_deg 96.67, gain_margin_db 15.38
-     - no row
-     - reported
-   * - plot_loop_gain
-     - fast_cold
-     - others
-     - ugf_hz 6.621e+06, phase_ugf -96.83, pm_deg 83.17, gain_margin_db 14.46
-     - no row
-     - reported
-   * - plot_loop_gain
-     - fast_hot_low
-     - others
-     - ugf_hz 4.03e+06, phase_ugf -89.83, pm_deg 90.17, gain_margin_db 15.79
-     - no row
-     - reported
-   * - plot_loop_gain
-     - slow_fast_passives
-     - others
-     - ugf_hz 5.381e+06, phase_ugf -90.79, pm_deg 89.21, gain_margin_db 14.71
-     - no row
-     - reported
-   * - plot_loop_gain
-     - fast_slow_passives
-     - others
-     - ugf_hz 4.852e+06, phase_ugf -89.4, pm_deg 90.6, gain_margin_db 15.18
-     - no row
-     - reported
-   * - plot_psrr
-     - slow_hot
-     - 
-     - 
-     - 
-     - MISSED: did not run (plot_psrr slow_hot: no line 'name = number' was printed)
-   * - plot_psrr
-     - fast_cold
-     - 
-     - 
-     - 
-     - MISSED: did not run (plot_psrr fast_cold: no line 'name = number' was printed)
-   * - plot_psrr
-     - fast_hot_low
-     - 
-     - 
-     - 
-     - MISSED: did not run (plot_psrr fast_hot_low: no line 'name = number' was printed)
-   * - plot_psrr
-     - slow_fast_passives
-     - 
-     - 
-     - 
-     - MISSED: did not run (plot_psrr slow_fast_passives: no line 'name = number' was printed)
-   * - plot_psrr
-     - fast_slow_passives
-     - 
-     - 
-     - 
-     - MISSED: did not run (plot_psrr fast_slow_passives: no line 'name = number' was printed)
-   * - plot_load_step
-     - slow_hot
-     - 
-     - 
-     - 
-     - MISSED: did not run (plot_load_step slow_hot: no line 'name = number' was printed)
-   * - plot_load_step
-     - fast_cold
-     - 
-     - 
-     - 
-     - MISSED: did not run (plot_load_step fast_cold: no line 'name = number' was printed)
-   * - plot_load_step
-     - fast_hot_low
-     - 
-     - 
-     - 
-     - MISSED: did not run (plot_load_step fast_hot_low: no line 'name = number' was printed)
-   * - plot_load_step
-     - slow_fast_passives
-     - 
-     - 
-     - 
-     - MISSED: did not run (plot_load_step slow_fast_passives: no line 'name = number' was printed)
-   * - plot_load_step
-     - fast_slow_passives
-     - 
-     - 
-     - 
-     - MISSED: did not run (plot_load_step fast_slow_passives: no line 'name = number' was printed)

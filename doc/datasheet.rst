@@ -627,7 +627,7 @@ comparator sees d(c) = a (s - e(c)). The search keeps a bit while d(c) > v_cmp, 
 after trim is e at the code where it ends.
 
 The offset deck instantiates the whole of pheldo first, as the calibration deck does, so that a seed draws the same
-mismatch in both. It runs the closed loop from zero supplies, with hold released from the start, through a
+mismatch in both. It runs the closed loop from zero supplies, with hold released at 3 us, through a
 staircase of codes 0, each bit alone and 63 (1.2 us a code after 8 us at code 0) and takes no operating point, because operating points of the whole die took
 gmin stepping or the transient fallback on some dies (the design failures).
 

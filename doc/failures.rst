@@ -296,8 +296,11 @@ Timestep collapse in the offset deck
    failures at other seeds and at the crossings stay open in signoff/pending (offset_convergence). Once the die's
    balance during hold moved to the nominal die, the deck ended with its staircase, and seeds 34, 49, 54 and 66 ran,
    while 51 and 73 still stopped at the release of hold at 4 us, as did tt seed 12 in the CI run of commit ea4102b.
-   The deck now starts with hold released, which ran all three and moved the staircase of seeds 1 and 2 at tt, and of
-   seeds 1, 2 and 15 at slow, by under 0.2 uV.
+   Starting with hold released ran all three, but the crossings run of commit dcaf058 then found every staircase at
+   ss, 105 C and 2.5 V unsettled by 9 to 76 mV, because without the logic's hold the monitor's slow release of its
+   own hold delays the start. The deck now releases hold at 3 us. In scratch runs of the offset deck this ran tt seeds
+   12, 51 and 73, three dies at that crossing (settled within 5.3 uV), and all 60 CI dies of commit dcaf058, whose
+   error before trim moved by under 0.2 uV.
 
 Recalibration read on a glitch of done
    With RST_N falling together with DVDD in the dvdd_loss bench, done passed 0.6 V a second time while DVDD

@@ -222,17 +222,15 @@ signoff/pending lists, one key a line, every row not yet built or met and every 
 
 | Key | Open item |
 |---|---|
+| pheldo:spec:rail_below_ground | a node of the stretcher 0.31 to 0.53 V below ground in the typical bench, over the project's 0.3 V |
 | psrr_stretch | the stretch PSRR of 35 dB, 28.4 dB at slow |
 | psrr_crossings | the plan's 28 dB PSRR at two crossings (the specification's 25 dB is met) |
 | trim_step_crossings | the core's trim step, over the plan's 0.45 mV at two crossings |
-| crossings_model | the model bench and the present offset deck, not yet run by `make crossings` |
-| rail_excursion | how far and how long a node goes beyond VIN or below ground |
-| crossings_power_down | three runs that stopped in the last crossings run and have since run to the end alone, with the whole run not repeated, and the stretcher's low, under the plan's 1.2 us at one crossing |
+| crossings_model | the model at two crossings: unsettled staircases at ss, 105 C, 2.5 V before the offset deck's last change, and the nominal deck stopping at ff, -40 C, 3.6 V |
+| crossings_power_down | whole-circuit decks that stopped with 'timestep too small' at two crossings |
 | cpu_calibration, cpu_model, cpu_benches | the plan's CPU targets, missed by the calibration, offset, model, wake_low_vin and load_step decks |
-| offset_convergence | 'timestep too small' in the offset deck on some dies outside the CI seeds |
-| model_predicts | a model fitted to each die's own balance, which model_agreement does not test |
+| offset_convergence | 'timestep too small' in the offset deck, not yet run over many seeds since its last change |
 | dvdd_loss_detector | dvdd_loss_gate, which does not fail with the detector's path to the hold cut |
-| load_release | the overshoot of the 10 to 0.1 mA load step, which has no row |
 
 ## Documents
 
