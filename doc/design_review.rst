@@ -323,14 +323,12 @@ seeds and stress cases than CI runs. M1, M2 and M4 are repaired, M3 and M5 in pa
      - The offset bench stops with 'timestep too small' at one crossing and on 2 of 100 seeds at tt, and chooses its
        Newton options by the value of DVDD.
      - moderate
-     - Partly repaired. The operating points during hold, whose Newton options were chosen by DVDD, are replaced by
-       a transient in hold that continues the closed-loop staircase, so the deck has one set of options at every
-       corner. Its transient still stops on some dies, at the release of hold or as hold or equalize switch during
-       hold (doc/failures.rst, Timestep collapse in the offset deck). Run once outside CI on commit ea3f0be with
-       `signoff sim`, it stopped on 6 of 100 seeds at tt, 2 at the release of hold and 4 as hold or equalize switched during
-       hold, and on 6 of 100 runs at the five crossings of `make crossings`, 20 seeds each: 4 at ff, -40 C and
-       3.6 V (and its unseeded die), 1 at ss with bcs passives at -40 C and 1 at ff with wcs passives at 105 C. All
-       60 CI dies ran.
+     - Partly repaired. The deck has one set of options at every corner and takes no operating point, and since
+       the model reads the balance during hold from the nominal die, it ends with its staircase. Its release of
+       hold at 4 us still stopped tt seeds 12, 51 and 73, and with no hold at all the staircase was unsettled at
+       ss, 105 C and 2.5 V (crossings run of commit dcaf058). It now releases hold at 3 us, which ran those seeds
+       and the 60 CI dies in scratch runs of commit e350f81 (doc/failures.rst, Timestep collapse in the offset
+       deck). No run over many seeds or at every crossing has been made since.
      - signoff/pending (offset_convergence, crossings_model)
 
 Review of the power-down plan
