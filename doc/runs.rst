@@ -14,6 +14,13 @@ with 8 cores. Wall time and CPU time (user and system) were read with `/usr/bin/
      - Wall time
      - CPU time
      - Note
+   * - e350f81
+     - 24 min 14 s
+     - 140 min
+     - Exit 0, SIGNOFF OPEN for signoff/pheldo.toml (rail_below_ground) and SIGNOFF PASS for signoff/ea_core.toml,
+       with the offset deck releasing hold at 3 us. All 60 runs of the model bench ran, with code_match, the mean
+       difference and model_agreement as in dcaf058 to the third digit. Runs of another worker shared the machine
+       for part of it.
    * - dcaf058
      - 38 min 50 s
      - 148 min
