@@ -17,8 +17,8 @@ def peak(output):
     return float(found.group(1)) if found else None
 
 
-def clean_run(run_deck, name):
-    code, output = run_deck(name)
+def clean_run(run_deck, name, edit=None):
+    code, output = run_deck(name, edit=edit) if edit else run_deck(name)
     assert code == 0
     assert "Error" not in output
     return figures(output)
@@ -101,10 +101,7 @@ def test_known_calibration(run_deck):
 def test_falling_error_drifts_as_far(run_deck):
     # the error falls from 0.4 mV to 0.2 mV after 15 us
     falling = lambda text: text.replace("pwl(0 1.2002 15u 1.2002 15.5u 1.2004)", "pwl(0 1.2004 15u 1.2004 15.5u 1.2002)")
-    code, output = run_deck("calibration_read_known.spice", edit=falling)
-    found = figures(output)
-    assert code == 0
-    assert "Error" not in output
+    found = clean_run(run_deck, "calibration_read_known.spice", falling)
     assert abs(found["error_mv"] - 0.35) < 0.005
     assert abs(found["drift_uv"] - 160) < 3
 
@@ -130,10 +127,7 @@ def test_known_stretched_lows(run_deck):
 def test_shorter_mid_low_is_the_minimum(run_deck):
     # the first low now ends at 12.2 us, 2.2 us after its fall
     longer_short = lambda text: text.replace("11.6u 0 11.61u 3.3", "12.2u 0 12.21u 3.3")
-    code, output = run_deck("stretch_read_known.spice", edit=longer_short)
-    found = figures(output)
-    assert code == 0
-    assert "Error" not in output
+    found = clean_run(run_deck, "stretch_read_known.spice", longer_short)
     assert abs(found["low_short_us"] - 2.2) < 0.01
     assert abs(found["low_min_us"] - 1.9) < 0.01
 
