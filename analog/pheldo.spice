@@ -3,13 +3,13 @@
 + code5 code4 code3 code2 code1 code0
 
 * bias and supply monitor
-xbias vin gnd iref bias_on_hv i_tail i_dac i_mon bias
+xbias vin gnd iref bias_on_hv i_tail i_dac i_mon i_sink i_cascode out bias
 xmon vin gnd vref i_mon pd_hv vin_ok_hv vin_monitor
 
 * regulator
 xcore vin gnd vref fb out diode i_tail i_dac hold code5 code4 code3 code2 code1 code0 ea_core
 xsw vin gnd vref vout fb out gate hold_hv hold_hv_b diode equalize_hv equalize_hv_b cal_switches
-xpass vin gnd gate vout hold_hv pass_stage
+xpass vin gnd gate vout hold_hv bias_on_hv out i_sink i_cascode pass_stage
 
 * calibration comparator, amplifier output against the diode node
 xcmp vin gnd strobe_hv out diode decision_hv comparator

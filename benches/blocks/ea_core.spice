@@ -12,7 +12,11 @@ rirefs vin iref 10meg
 vcentre centre 0 {hold*dvdd}
 
 * output fed back to the output-side input, loaded by the comparator's input
-xbias vin 0 iref vin i_tail i_dac i_mon bias
+xbias vin 0 iref vin i_tail i_dac i_mon i_sink i_cascode i_balance bias
+* compensation buffer's lines, unused here
+xsinkload i_sink i_sink 0 0 sg13_hv_nmos w=8u l=8u ng=2
+xcascodeload i_cascode i_cascode 0 0 sg13_hv_nmos w=1u l=10u ng=1
+xbalanceload i_balance i_balance 0 0 sg13_hv_nmos w=16u l=8u ng=4
 xmonload i_mon i_mon 0 0 sg13_hv_nmos w=1u l=4u
 xcore vin 0 out vref out diode i_tail i_dac centre c5 c4 c3 c2 c1 c0 ea_core
 xcl out 0 cap_cmim w=10u l=10u

@@ -12,7 +12,11 @@ rref vin iref 10meg
 renable vin bias_en_hv 1k
 rpd pd_hv 0 1k
 
-xbias vin 0 iref bias_en_hv i_tail i_dac i_mon bias
+xbias vin 0 iref bias_en_hv i_tail i_dac i_mon i_sink i_cascode i_balance bias
+* compensation buffer's lines, unused here
+xsinkload i_sink i_sink 0 0 sg13_hv_nmos w=8u l=8u ng=2
+xcascodeload i_cascode i_cascode 0 0 sg13_hv_nmos w=1u l=10u ng=1
+xbalanceload i_balance i_balance 0 0 sg13_hv_nmos w=16u l=8u ng=4
 xn_tail i_tail i_tail 0 0 sg13_hv_nmos w=4u l=2u ng=1
 xn_dac i_dac i_dac 0 0 sg13_hv_nmos w=32u l=4u ng=1
 

@@ -12,11 +12,11 @@ rirefs vin iref 10meg
 vhold hold_hv 0 {hold*vdd}
 vholdb hold_hv_b 0 {(1 - hold)*vdd}
 vcentre centre 0 {hold*dvdd}
-xbias vin 0 iref vin i_tail i_dac i_mon bias
+xbias vin 0 iref vin i_tail i_dac i_mon i_sink i_cascode out bias
 xmonload i_mon i_mon 0 0 sg13_hv_nmos w=1u l=4u
 xcore vin 0 vref fb out diode i_tail i_dac centre c5 c4 c3 c2 c1 c0 ea_core
 xsw vin 0 vref vsense fb out gate hold_hv hold_hv_b diode 0 vin cal_switches
-xpass vin 0 gate vout hold_hv pass_stage
+xpass vin 0 gate vout hold_hv vin out i_sink i_cascode pass_stage
 
 * loop probe, shorted unless a bench drives it
 vprobe vout vsense dc 0 ac 0
