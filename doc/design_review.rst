@@ -483,3 +483,112 @@ specification, the plan, the lock and the decks.
        give code_match 0.55 (term doubled), 0 (wrong sign) and 0.45 (missing), with mean differences of +0.18,
        -0.40 and -0.22 mV.
      - model bench (rows code_match and model_error_bias); tests/test_model.py
+
+Review of the cascode compensation
+----------------------------------
+
+The plan's change to cascode compensation was read once before the circuit was changed, by one reviewer who got
+only the specification and the plan. It worked the loop at 0.1 and 10 mA, the start from hold and the load step by
+hand and with small numerical models of its own, and reported the findings below. The last two columns say what the
+design does and which run covers it. The figures there come from `signoff sim` on the schematic pass_stage and bias
+with the extracted core, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A pmos buffer, or a buffer biased from VIN, carries VIN into the capacitor's current and gives back most of
+       the gain in PSRR.
+     - must
+     - The buffer is an nmos with its gate diode and sink mirror on ground. PSRR at 100 kHz is 39.3, 38.9 and
+       39.3 dB at tt, slow and fast.
+     - psrr bench (rows psrr and psrr_stretch)
+   * - C2
+     - With the buffer's transconductance near the amplifier's, the capacitor's path turns resistive near the
+       crossover and a complex pair sets a gain margin near 10 dB.
+     - must
+     - Seen in the runs (doc/failures.rst, Cascode compensation): the buffer alone at 10 uA left 4.4 to 6.3 dB. The
+       design runs the buffer at 8 uA and puts 1.2 pF of the 5.4 pF straight from the gate to VOUT, which damps the
+       pair. The lowest gain margin is 13.2 dB and the lowest phase margin 61.97 degrees at the three corners.
+     - stability bench (rows phase_margin and gain_margin)
+   * - C3
+     - The buffer's current must be returned by a matched source of high output resistance, or the amplifier's
+       gain and offset suffer.
+     - must
+     - An 8 uA pmos source with l = 8 um in bias, beside the other mirror outputs, returns it into the amplifier
+       output. It is not cascoded. The nominal die's gain from the input to the comparator is 442 at tt, above the
+       plan's 400.
+     - model bench (nominal_gain, nominal_systematic_mv)
+   * - C4
+     - A difference between the buffer's sink and its return source that the calibration cannot see enters the
+       error after trim.
+     - must
+     - The buffer's drain is on the amplifier output ahead of the transmission gate, so the search sees the
+       difference. It is +66 nA on average with a sigma of 45 nA over 12 seeds at tt (about 0.45 mV of output
+       sigma before trim), with the sink mirrored 1:2 from a long diode of its own.
+     - model bench (rows output_error_trimmed, code_match and output_error_untrimmed)
+   * - C5
+     - With the drain ahead of the transmission gate, the gate's resistance sits inside the buffer's loop.
+     - must
+     - The loop benches include cal_switches with its transmission gate, so the margins above contain it.
+     - stability bench
+   * - C6
+     - At the release of hold VOUT rises faster than the buffer's current can follow, the buffer cuts off and the
+       loop runs without compensation, which the reviewer's model put at a 1.37 V peak for a 10 uA buffer.
+     - must
+     - The direct 1.2 pF stays across the pass device while the buffer is cut off. At tt the buffer's source rose
+       to 1.41 V at the release and VOUT peaked at 1.263 V in the wake bench and 1.270 V in wake_low_vin.
+     - brownout, wake, wake_low_vin and dvdd_loss benches (their peak rows)
+   * - C7
+     - The load step should stay within its budget.
+     - should
+     - Undershoot 42.6, 37.4 and 52.2 mV and overshoot 38.7, 34.9 and 45.1 mV at tt, slow and fast, against 91.5 mV
+       of undershoot before.
+     - load_step bench (rows undershoot and overshoot)
+   * - C8
+     - A ring above the crossover can give a second 0 dB crossing that the phase margin at the first misses.
+     - should
+     - The stability bench sweeps to 1 GHz and takes the gain margin from every point past -180 degrees, so a late
+       crossing shows as a negative gain margin, as it did in the second cut.
+     - stability bench (row gain_margin)
+   * - C9
+     - With the bias off, the output switch pulls VOUT to ground and the capacitor drives the buffer's source
+       about 0.85 V below ground.
+     - must
+     - A switch ties that node to ground whenever bias_on_hv is low. Its lowest level was -0.8 mV in the wake bench
+       and -45 mV in the dvdd_loss bench at tt (scratch copies of the decks with the node saved).
+     - rail rows of typical and startup_en_high at tt, slow and fast
+   * - C10
+     - The buffer's bias may take the quiescent current over the plan's 70 uA.
+     - must
+     - The buffer adds 13 uA (8 uA through the buffer, 4 uA for its sink diode, 1 uA for its gate). The
+       quiescent current is 64.1 uA at tt.
+     - typical bench (row quiescent_current)
+   * - C11
+     - A nulling resistor in series with the buffered capacitor lowers the buffer's zero.
+     - should
+     - The rppd nulling resistor and its bypass capacitor are gone.
+     - stability bench
+   * - C12
+     - Capacitance from the pass gate to ground works against the gate's following VIN.
+     - should
+     - The gate's wiring comes from the drawn pass stage once it is extracted, and the psrr bench then runs on it.
+     - psrr bench on the extracted pass_stage
+   * - C13
+     - The buffer's sink and return source add noise at the amplifier output.
+     - should
+     - Not mended: they are not degenerated, because the sink has only about 0.35 V at ss, 2.5 V and -40 C. The
+       output noise estimate rose from about 95 to 152 uV rms at tt, and it has no limit.
+     - noise bench (output_noise, reported)
+   * - C14
+     - The ports of pass_stage and bias change.
+     - should
+     - pass_stage takes bias_on_hv, out, i_sink and i_cascode, and bias gives i_sink, i_cascode and i_balance. The
+       datasheet's port tables follow.
+     - every bench that includes the blocks

@@ -99,6 +99,34 @@ Supply rejection against phase margin
    under the plan's 28 dB, and these two stay open in signoff/pending. The spread comes mostly from the capacitor
    corner (±10% on the Miller capacitor) against the transistor corner of the input pair's transconductance.
 
+Cascode compensation
+   The Miller compensation above left PSRR at 28.4 dB at slow, under the 35 dB stretch row, because the capacitor
+   ties the pass gate to VOUT and only the loop gain rejects VIN at 100 kHz. The capacitor was returned through a
+   common-gate nmos buffer into the amplifier output, and four cuts were run before the present one (psrr bench at
+   slow and stability bench at tt, 0.1, 1 and 10 mA and 27 C, schematic pass_stage and bias, extracted core).
+
+   1. All of the 5.05 pF through a buffer biased at 4 uA. PSRR rose to 51 dB, but the buffer's transconductance set a
+      zero near 3 MHz, above which the capacitor's path looks like a resistor. The loop crossed at 7 to 17 MHz with
+      a phase margin of -9 degrees at 1 mA.
+   2. The same with the buffer at 10 uA. The phase margin was 81 to 103 degrees, but the gain margin was 4.4 to 6.3 dB
+      at 1 and 10 mA. Above the buffer's zero the pass gate and VOUT form two integrators in a loop, which rang near
+      25 MHz.
+   3. 4.2 pF through the buffer and 1.2 pF straight from the gate to VOUT. The direct part damps that ring, and the
+      gain margin rose to at least 14.8 dB and the phase margin to at least 60.6 degrees at the three corners, for
+      38.3 dB of PSRR at slow. Its bias stacked two diodes on one 2 uA line, with a small bottom diode in weak
+      inversion. Over 12 seeds at tt the buffer's sink and the source that returns its current differed by 300 nA
+      (sigma), and every 100 nA moves the output by about 1 mV before trim.
+   4. The buffer at 3 uA, to shrink that difference. The gain margin fell to 11.5 dB at 1 mA and the phase margin to
+      52 degrees at 0.1 mA, so this cut was dropped.
+
+   The design now carries the third cut with the buffer at 8 uA, a sink mirrored 1:2 from its own long diode
+   (l = 8 um), a narrow diode of its own for the buffer's gate that puts its source near 0.35 V at ss, 2.5 V and
+   -40 C, and the 8 uA return source in bias beside the other mirror outputs. Over the same 12 seeds the two 8 uA
+   paths differed by +66 nA on average with a sigma of 45 nA. PSRR is 39.3, 38.9 and 39.3 dB at tt, slow and
+   fast, and 37.1 to 41.2 dB at the five crossings. The lowest phase margin is 61.97 degrees (fast, 0.1 mA) and the
+   lowest gain margin 13.2 dB (fast, 1 mA, -40 C). The buffer's source node is tied to ground while the bias is
+   off, because the output switch's pull on VOUT would otherwise drive it below ground through the capacitor.
+
 Operating point by transient fallback
    At slow, seed 7 of the calibration bench, the operating point failed with singular matrices at an internal node
    of the equalize level shifter and at the comparator's latch, held only by off devices while VIN was 0 V, and
