@@ -32,16 +32,27 @@ build/gds/ea_core.gds: layout/ea_core.tcl layout/add_extblock.py
 build/extracted/ea_core.spice: build/gds/ea_core.gds
 	signoff extract signoff/ea_core.toml ea_core
 
-# the hv bound of the whole-circuit decks, typed out with the extracted core in place of its schematic
-build/generated/max_hv.spice: tools/gen_max_hv.py $(wildcard analog/*.spice) benches/include/system.spice build/extracted/ea_core.spice
+# the drawn pass stage, written by Magic alone
+build/gds/pass_stage.gds: layout/pass_stage.tcl
 	@mkdir -p $(@D)
-	python3 tools/gen_max_hv.py $@ --drawn ea_core=build/extracted/ea_core.spice
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/pass_stage.tcl </dev/null > build/gds/pass_stage.log 2>&1
+
+build/extracted/pass_stage.spice: build/gds/pass_stage.gds
+	signoff extract signoff/pass_stage.toml pass_stage
+
+# the hv bound of the whole-circuit decks, typed out with the extracted core in place of its schematic
+build/generated/max_hv.spice: tools/gen_max_hv.py $(wildcard analog/*.spice) benches/include/system.spice build/extracted/ea_core.spice \
+  build/extracted/pass_stage.spice
+	@mkdir -p $(@D)
+	python3 tools/gen_max_hv.py $@ --drawn ea_core=build/extracted/ea_core.spice \
+	  --drawn pass_stage=build/extracted/pass_stage.spice
 
 # the rail excursion of the same decks, typed out the same way
 build/generated/rails.spice: tools/gen_rails.py tools/gen_max_hv.py $(wildcard analog/*.spice) benches/include/system.spice \
-  build/extracted/ea_core.spice
+  build/extracted/ea_core.spice build/extracted/pass_stage.spice
 	@mkdir -p $(@D)
-	python3 tools/gen_rails.py $@ --drawn ea_core=build/extracted/ea_core.spice
+	python3 tools/gen_rails.py $@ --drawn ea_core=build/extracted/ea_core.spice \
+	  --drawn pass_stage=build/extracted/pass_stage.spice
 
 # what every bench of the regulator needs: the logic image and the drawn core
 SIMULATED := all build/generated/max_hv.spice build/generated/rails.spice
@@ -49,9 +60,12 @@ SIMULATED := all build/generated/max_hv.spice build/generated/rails.spice
 layout: build/generated/max_hv.spice build/generated/rails.spice
 	signoff run signoff/ea_core.toml --only drc,lvs,pex
 	$(PYTHON_EXE) tools/layout_rules.py build/gds/ea_core.gds
+	signoff run signoff/pass_stage.toml --only drc,lvs,pex
+	$(PYTHON_EXE) tools/layout_rules.py build/gds/pass_stage.gds
 
-layout-image: build/gds/ea_core.gds
+layout-image: build/gds/ea_core.gds build/gds/pass_stage.gds
 	$(PYTHON_EXE) layout/render.py build/gds/ea_core.gds doc/img/ea_core_layout.png
+	$(PYTHON_EXE) layout/render.py build/gds/pass_stage.gds doc/img/pass_stage_layout.png
 
 typical: $(SIMULATED)
 	signoff sim $(CONFIG) typical --corner tt
