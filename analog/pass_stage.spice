@@ -30,9 +30,4 @@ xclamp comp bias_off gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 * it sinks the pass device's leakage at 105 C, which would otherwise charge the load towards VIN in sleep or
 * with DVDD absent, and pulls 100 pF to ground within a few microseconds
 xsw_out vout hold_hv gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
-
-* wire loads
-xcw1 gate gnd cparasitic c=100f
-xcw2 vout gnd cparasitic c=200f
-xcw3 hold_hv gnd cparasitic c=10f
 .ends pass_stage
