@@ -412,3 +412,15 @@ Stretcher low over the corners
    latch is clear. Every whole-circuit deck then ran to the end at each corner and phase that CI runs it, and
    brownout, brownout_short, dip_in_search, wake and sleep at tt, and brownout_short and dip_in_search at slow and
    fast, gave the codes and errors of commit 5375fe9.
+
+Clamp node kicked above VIN in the first pass stage layout
+   The first cut of layout/pass_stage.tcl ran every bus of a device row, and every spine line, over the whole width
+   or height of the cell. The clamp inverter's output bias_off then ran beside i_cascode and bias_on_hv for about
+   40 um of bus and 120 um of spine, with 31 fF and 27 fF of coupling in the extraction. In the typical bench at tt
+   (`signoff sim` on the extracted pass stage) bias_off rose 246 mV above VIN when the bias turned on, against
+   133 mV anywhere in the schematic run. Each bus now ends at its last device, each spine line spans only its
+   branches, and bias_off sits beside vin on the spine. Its coupling to either line is now under 1.1 fF, and the
+   highest rise above VIN is again 133 mV, at the comparator's hold_b. The first cut also failed the kit's DRC in
+   two places: the gate vias of the 0.45 um devices came within 0.2 um of their stripes (M2.b), and the top plates
+   of the two MIM capacitors, with their bottom plates abutted, were 1.6 um apart (TM1.b). The gate vias now sit
+   0.35 um above their pads, and the bottom plates are 0.3 um apart, joined by Metal5.
