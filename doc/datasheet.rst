@@ -3,7 +3,8 @@ PHELDO datasheet
 
 PHELDO is a capacitor-less 1.2 V low-dropout regulator for the core domain of a microcontroller, on IHP SG13G2.
 An sg13_hv PMOS pass device is driven by a 5T error amplifier whose PMOS load carries rppd source degeneration,
-and the loop is closed at unity gain with Miller compensation on cap_cmim. After enable the regulator holds its
+and the loop is closed at unity gain. Its compensation capacitor on cap_cmim returns through a common-gate
+current buffer (cascode compensation), so that the pass gate follows VIN at 100 kHz. After enable the regulator holds its
 pass gate, shorts both amplifier inputs to VREF and trims the amplifier's offset with a 6-bit current DAC on the
 degeneration nodes, by a successive-approximation search clocked at 2 MHz. The code found is readable on pins.
 
@@ -134,7 +135,7 @@ Blocks
      - Ports
    * - bias
      - analog/bias.spice
-     - vin gnd iref bias_en_hv i_tail i_dac i_mon
+     - vin gnd iref bias_en_hv i_tail i_dac i_mon i_sink i_cascode i_balance
    * - vin_monitor
      - analog/vin_monitor.spice
      - vin gnd vref i_mon pd_hv vin_ok_hv
@@ -155,7 +156,7 @@ Blocks
      - vin gnd ref fb out diode i_tail i_dac centre code5 code4 code3 code2 code1 code0
    * - pass_stage
      - analog/pass_stage.spice
-     - vin gnd gate vout hold_hv
+     - vin gnd gate vout hold_hv bias_on_hv out i_sink i_cascode
    * - cal_switches
      - analog/cal_switches.spice
      - vin gnd vref vout fb out gate hold_hv hold_hv_b diode equalize_hv equalize_hv_b
@@ -175,8 +176,9 @@ Blocks
      - rtl/pheldo_ctrl.sv
      - clk rst_n en pd skip cmp vin_ok dvdd_lost, bias_en hold strobe equalize code[5:0] done
 
-Several ports differ from the plan's first port table. pass_stage has a gnd port, because the nulling resistor's
-rppd body and the wire loads need the substrate, and hold_hv for the output switch of the power-down mode.
+Several ports differ from the plan's first port table. pass_stage has gnd for its buffer and switches, hold_hv
+for the output switch of the power-down mode, and out, i_sink, i_cascode and bias_on_hv for the compensation
+buffer (section Loop), whose bias lines and balancing source come from bias.
 cal_switches has diode, equalize_hv and equalize_hv_b, and pheldo and pheldo_ctrl have equalize, for the switch
 that starts every trial of the search from balance (the design review, case S2). trim_dac and ea_core have centre,
 which pheldo drives from hold, for the units that centre the search's residual (the design review, case L3).

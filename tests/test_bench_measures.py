@@ -99,15 +99,15 @@ def test_known_calibration(run_deck):
 
 
 def test_falling_error_drifts_as_far(run_deck):
-    # the error falls from 0.4 mV to 0.2 mV after 15 us
-    falling = lambda text: text.replace("pwl(0 1.2002 15u 1.2002 15.5u 1.2004)", "pwl(0 1.2004 15u 1.2004 15.5u 1.2002)")
+    # the error falls from 0.4 mV to 0.2 mV after 15.5 us
+    falling = lambda text: text.replace("pwl(0 1.2002 15.5u 1.2002 16u 1.2004)", "pwl(0 1.2004 15.5u 1.2004 16u 1.2002)")
     found = clean_run(run_deck, "calibration_read_known.spice", falling)
     assert abs(found["error_mv"] - 0.35) < 0.005
     assert abs(found["drift_uv"] - 160) < 3
 
 
 def test_calibration_stopped_in_its_window_fails(run_deck):
-    code, output = run_deck("calibration_read_known.spice", edit=lambda text: text.replace("tran 5n 15.5u", "tran 5n 15.2u"))
+    code, output = run_deck("calibration_read_known.spice", edit=lambda text: text.replace("tran 5n 16u", "tran 5n 15.7u"))
     found = figures(output)
     assert "Error" in output
     for name in ("error_mv", "drift_uv", "dac_settle_pct"):

@@ -16,6 +16,6 @@ vunit_bias unit_bias 0 2
 set num_threads=1
 option method=gear reltol=1e-4 klu
 save vout vref dvdd strobe code5 code4 code3 code2 code1 code0 i(vunit_probe)
-tran 5n 15.5u 0 50n uic
+tran 5n 16u 0 50n uic
 .endc
 .include $ROOT/benches/include/calibration_read.spice

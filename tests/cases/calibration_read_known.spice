@@ -1,9 +1,9 @@
-calibration of known shape: error 0.2 mV until 15 us then rising to 0.4 mV at 15.5 us, unit at 99% at the second strobe
+calibration of known shape: error 0.2 mV until 15.5 us then rising to 0.4 mV at 16 us, unit at 99% at the second strobe
 vdvdd dvdd 0 1.2
 rdvdd dvdd 0 1k
 vvref vref 0 1.2
 rvref vref 0 1k
-vvout vout 0 pwl(0 1.2002 15u 1.2002 15.5u 1.2004)
+vvout vout 0 pwl(0 1.2002 15.5u 1.2002 16u 1.2004)
 rvout vout 0 1k
 
 * strobes rise at 8.5 and 9 us
@@ -30,7 +30,7 @@ rcode1 code1 0 1k
 rcode0 code0 0 1k
 
 .control
-tran 5n 15.5u
+tran 5n 16u
 .endc
 .include $ROOT/benches/include/calibration_read.spice
 .end
