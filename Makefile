@@ -32,26 +32,43 @@ build/gds/ea_core.gds: layout/ea_core.tcl layout/add_extblock.py
 build/extracted/ea_core.spice: build/gds/ea_core.gds
 	signoff extract signoff/ea_core.toml ea_core
 
-# the hv bound of the whole-circuit decks, typed out with the extracted core in place of its schematic
-build/generated/max_hv.spice: tools/gen_max_hv.py $(wildcard analog/*.spice) benches/include/system.spice build/extracted/ea_core.spice
+# every other drawn block: Magic writes the GDS, and signoff/CELL.toml extracts it
+DRAWN := ea_core comparator
+EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
+
+build/gds/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
-	python3 tools/gen_max_hv.py $@ --drawn ea_core=build/extracted/ea_core.spice
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null > build/gds/$*.log 2>&1
+	@test -s $@ || { tail -20 build/gds/$*.log; exit 1; }
+
+build/extracted/%.spice: build/gds/%.gds
+	signoff extract signoff/$*.toml $*
+
+# the hv bound of the whole-circuit decks, typed out with the extracted blocks in place of their schematics
+build/generated/max_hv.spice: tools/gen_max_hv.py $(wildcard analog/*.spice) benches/include/system.spice $(EXTRACTED)
+	@mkdir -p $(@D)
+	python3 tools/gen_max_hv.py $@ $(foreach cell,$(DRAWN),--drawn $(cell)=build/extracted/$(cell).spice)
 
 # the rail excursion of the same decks, typed out the same way
 build/generated/rails.spice: tools/gen_rails.py tools/gen_max_hv.py $(wildcard analog/*.spice) benches/include/system.spice \
-  build/extracted/ea_core.spice
+  $(EXTRACTED)
 	@mkdir -p $(@D)
-	python3 tools/gen_rails.py $@ --drawn ea_core=build/extracted/ea_core.spice
+	python3 tools/gen_rails.py $@ $(foreach cell,$(DRAWN),--drawn $(cell)=build/extracted/$(cell).spice)
 
 # what every bench of the regulator needs: the logic image and the drawn core
 SIMULATED := all build/generated/max_hv.spice build/generated/rails.spice
 
 layout: build/generated/max_hv.spice build/generated/rails.spice
-	signoff run signoff/ea_core.toml --only drc,lvs,pex
-	$(PYTHON_EXE) tools/layout_rules.py build/gds/ea_core.gds
+	@for cell in $(DRAWN); do \
+	  signoff run signoff/$$cell.toml --only drc,lvs,pex || exit 1; \
+	  $(PYTHON_EXE) tools/layout_rules.py build/gds/$$cell.gds || exit 1; \
+	done
 
-layout-image: build/gds/ea_core.gds
-	$(PYTHON_EXE) layout/render.py build/gds/ea_core.gds doc/img/ea_core_layout.png
+layout-image: $(DRAWN:%=build/gds/%.gds)
+	@for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) layout/render.py build/gds/$$cell.gds doc/img/$${cell}_layout.png || exit 1; \
+	done
 
 typical: $(SIMULATED)
 	signoff sim $(CONFIG) typical --corner tt
@@ -108,8 +125,8 @@ yield: $(SIMULATED)
 signoff: $(SIMULATED)
 	signoff run $(CONFIG)
 
-signoff-core: build/gds/ea_core.gds
-	signoff run signoff/ea_core.toml
+signoff-core: $(DRAWN:%=build/gds/%.gds)
+	@for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 
 # the command that CI runs; the layout comes first, since every loop bench simulates the extracted core
 test: all layout pytest logic-test signoff signoff-core

@@ -5,11 +5,11 @@ xms_p strobe_b strobe_hv vin vin sg13_hv_pmos w=2u l=0.45u ng=1
 xms_n strobe_b strobe_hv gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 
 * tail switch
-xmt tail strobe_b vin vin sg13_hv_pmos w=4u l=0.45u ng=1
+xmt tail strobe_b vin vin sg13_hv_pmos w=4u l=0.45u ng=2
 
 * input pair
-xm1 x1 inp tail vin sg13_hv_pmos w=4u l=0.5u ng=1
-xm2 x2 inn tail vin sg13_hv_pmos w=4u l=0.5u ng=1
+xm1 x1 inp tail vin sg13_hv_pmos w=4u l=0.5u ng=2
+xm2 x2 inn tail vin sg13_hv_pmos w=4u l=0.5u ng=2
 
 * regenerative latch
 xm3 o1 o2 x1 vin sg13_hv_pmos w=2u l=0.45u ng=1
@@ -39,6 +39,10 @@ xml3p hold_b reset_b vin vin sg13_hv_pmos w=1u l=0.45u ng=1
 xml4p hold_b decision_hv vin vin sg13_hv_pmos w=1u l=0.45u ng=1
 xml3n hold_b reset_b mid2 gnd sg13_hv_nmos w=1u l=0.45u ng=1
 xml4n mid2 decision_hv gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+
+* dummies at the ends of the input pair's row
+xmd1 vin vin vin vin sg13_hv_pmos w=2u l=0.5u ng=1
+xmd2 vin vin vin vin sg13_hv_pmos w=2u l=0.5u ng=1
 
 * wire loads
 xcw1 x1 gnd cparasitic c=2f
