@@ -44,12 +44,4 @@ xml4n mid2 decision_hv gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 xmd1 vin vin vin vin sg13_hv_pmos w=2u l=0.5u ng=1
 xmd2 vin vin vin vin sg13_hv_pmos w=2u l=0.5u ng=1
 
-* wire loads
-xcw1 x1 gnd cparasitic c=2f
-xcw2 x2 gnd cparasitic c=2f
-xcw3 o1 gnd cparasitic c=3f
-xcw4 o2 gnd cparasitic c=3f
-xcw5 decision_hv gnd cparasitic c=10f
-xcw6 hold_b gnd cparasitic c=5f
-
 .ends
