@@ -35,7 +35,7 @@ proc active_width {l nf} { return [expr {$nf * ($l + 0.38) + 0.3}] }
 
 # metal5 spines: the pairs mirrored about the axis at x = 0 and 1.5 um apart, then vin and gnd on both sides,
 # then every other net on the right beside the sr latch
-set core_half 5.6
+set core_half 6.5
 set index 0
 foreach {left right} {x1 x2 o1 o2 inp inn} {
     set spine($left) [expr {-$core_half - 1.5 * $index}]
@@ -101,13 +101,17 @@ proc centred {devices} {
 # tracks of a row in this order, so that each net of a pair has a like neighbour
 set track_order {reset_b set_b x1 o1 tail gnd inp vin inn o2 x2 strobe_b strobe_hv decision_hv hold_b}
 proc by_track {first second} {
-    global track_order
-    return [expr {[lsearch $track_order $first] - [lsearch $track_order $second]}]
+    global order
+    return [expr {[lsearch $order $first] - [lsearch $order $second]}]
 }
 
-# one row: tie, metal3 buses under the devices for the stripes, metal4 buses over them for the gates
+# one row: tie, metal3 buses under the devices for the stripes, metal4 buses over them for the gates; flipped swaps
+# the tracks of x1 and x2 and of o1 and o2
 # each entry: name generator w l nf x0 {stripe nets, - for none, tie for the tie strip} {gate nets}; returns the row's top
-proc row {y_base devices tie_kind tie_net} {
+proc row {y_base devices tie_kind tie_net {flipped 0}} {
+    global spine track_order order
+    set order $track_order
+    if {$flipped} {set order [string map {x1 x2 x2 x1 o1 o2 o2 o1} $track_order]}
     set stripe_buses {}
     set gate_buses {}
     set width 0
@@ -166,6 +170,20 @@ proc row {y_base devices tie_kind tie_net} {
         }
     }
 
+    # each line of a pair also covers the mirror of its partner's connections, so that the two are mirror images
+    foreach {first second} {x1 x2 o1 o2 inp inn} {
+        foreach key [list $first g_$first] other [list $second g_$second] {
+            if {[info exists reach($key)] && [info exists reach($other)]} {
+                set mirrored_first [lmap x $reach($key) {expr {-$x}}]
+                lappend reach($key) {*}[lmap x $reach($other) {expr {-$x}}]
+                lappend reach($other) {*}$mirrored_first
+            }
+        }
+    }
+
+    # tail crosses both halves from its spine on the right, so it reaches as far to the left
+    if {[info exists reach(tail)]} {lappend reach(tail) [expr {-$spine(tail)}]}
+
     foreach net $stripe_buses {
         bus metal3 $net $bus_y($net) $reach($net)
     }
@@ -183,14 +201,15 @@ proc row {y_base devices tie_kind tie_net} {
 
 # core mirrored about x = 0, the sr latch and the strobe inverter beside it on the latch rows
 
-# resets
+# resets, with the pairs' tracks swapped: the lower track of a pair picks up capacitance from the tie, and the swap
+# evens x1 and x2 over the rows
 set y 0.0
 set y [row $y [centred {
     {xmr1 sg13_hv_nmos 0.5 0.45 1 {x1 gnd} {strobe_b}}
     {xmr3 sg13_hv_nmos 0.5 0.45 1 {gnd o1} {strobe_b}}
     {xmr4 sg13_hv_nmos 0.5 0.45 1 {o2 gnd} {strobe_b}}
     {xmr2 sg13_hv_nmos 0.5 0.45 1 {gnd x2} {strobe_b}}
-}] p gnd]
+}] p gnd 1]
 
 # latch nmos with the output inverters' pull-downs
 set y [row $y [concat [centred {
@@ -205,6 +224,7 @@ set y [row $y [concat [centred {
 }]] p gnd]
 
 # pmos rows in one well: latch with the output inverters' pull-ups, input pair ABBA between dummies, tail switch
+# the well reaches as far left of the axis as right of it over the spines, so that each pair's spines see alike
 set y [expr {$y + 0.6}]
 set well_bottom [expr {$y - 0.1}]
 set devices [concat [centred {
@@ -221,14 +241,16 @@ set well_right [expr {[lindex $devices end 5] + [active_width 0.45 2] + 1.0}]
 set y [row $y $devices n vin]
 set y [row $y [centred {
     {xmd1 sg13_hv_pmos 2.0 0.5 1 {tie tie} {vin}}
-    {xm12 sg13_hv_pmos 2.0 0.5 2 {x1 tail x2} {inp inn}}
-    {xm21 sg13_hv_pmos 2.0 0.5 2 {x2 tail x1} {inn inp}}
+    {xm1a sg13_hv_pmos 2.0 0.5 1 {tail x1} {inp}}
+    {xm2a sg13_hv_pmos 2.0 0.5 1 {x2 tail} {inn}}
+    {xm2b sg13_hv_pmos 2.0 0.5 1 {tail x2} {inn}}
+    {xm1b sg13_hv_pmos 2.0 0.5 1 {x1 tail} {inp}}
     {xmd2 sg13_hv_pmos 2.0 0.5 1 {tie tie} {vin}}
 }] n vin]
 set y [row $y [centred {
     {xmt sg13_hv_pmos 2.0 0.45 2 {vin tail vin} {strobe_b strobe_b}}
 }] n vin]
-rect nwell [expr {-$core_half + 0.6}] $well_bottom $well_right $y
+rect nwell [expr {-[lindex $spine(gnd) end] - 0.5}] $well_bottom $well_right $y
 set top_y $y
 
 # spines and ports; each spine ends at its last row, to keep the inputs clear of o1, o2 and tail
