@@ -34,7 +34,7 @@ proc gate {x0 l i} { return [expr {$x0 + 0.34 + $l / 2.0 + $i * ($l + 0.38)}] }
 proc active_width {l nf} { return [expr {$nf * ($l + 0.38) + 0.3}] }
 
 # metal5 spines: the pairs mirrored about the axis at x = 0 and 1.5 um apart, then vin and gnd on both sides,
-# then every other net on the right beside the sr latch
+# then every other net on the right beside the sr latch, with gnd between set_b and reset_b
 set core_half 6.5
 set index 0
 foreach {left right} {x1 x2 o1 o2 inp inn} {
@@ -43,12 +43,8 @@ foreach {left right} {x1 x2 o1 o2 inp inn} {
     incr index
 }
 set x [expr {$core_half + 1.5 * $index + 0.5}]
-foreach net {vin gnd} {
-    set spine($net) [list [expr {-$x}] $x]
-    set x [expr {$x + 0.6}]
-}
-foreach net {set_b reset_b tail strobe_b strobe_hv hold_b decision_hv} {
-    set spine($net) $x
+foreach net {vin set_b gnd reset_b tail strobe_b strobe_hv hold_b decision_hv} {
+    if {$net in {vin gnd}} {set spine($net) [list [expr {-$x}] $x]} else {set spine($net) $x}
     set x [expr {$x + 0.6}]
 }
 set latch_left $x
@@ -98,8 +94,9 @@ proc centred {devices} {
     return [place [expr {-$width / 2.0}] $devices]
 }
 
-# tracks of a row in this order, so that each net of a pair has a like neighbour
-set track_order {reset_b set_b x1 o1 tail gnd inp vin inn o2 x2 strobe_b strobe_hv decision_hv hold_b}
+# tracks of a row in this order, so that each net of a pair has a like neighbour and set_b is kept from reset_b,
+# whose rising edge otherwise lifted set_b above vin
+set track_order {reset_b x1 o1 tail gnd inp vin inn o2 x2 strobe_b strobe_hv decision_hv hold_b set_b}
 proc by_track {first second} {
     global order
     return [expr {[lsearch $order $first] - [lsearch $order $second]}]
@@ -201,8 +198,8 @@ proc row {y_base devices tie_kind tie_net {flipped 0}} {
 
 # core mirrored about x = 0, the sr latch and the strobe inverter beside it on the latch rows
 
-# resets, with the pairs' tracks swapped: the lower track of a pair picks up capacitance from the tie, and the swap
-# evens x1 and x2 over the rows
+# resets, with the pairs' tracks swapped as in the input row: the lower track of a pair picks up capacitance from
+# the tie, and the swaps even x1 and x2 over the rows
 set y 0.0
 set y [row $y [centred {
     {xmr1 sg13_hv_nmos 0.5 0.45 1 {x1 gnd} {strobe_b}}
@@ -246,7 +243,7 @@ set y [row $y [centred {
     {xm2b sg13_hv_pmos 2.0 0.5 1 {tail x2} {inn}}
     {xm1b sg13_hv_pmos 2.0 0.5 1 {x1 tail} {inp}}
     {xmd2 sg13_hv_pmos 2.0 0.5 1 {tie tie} {vin}}
-}] n vin]
+}] n vin 1]
 set y [row $y [centred {
     {xmt sg13_hv_pmos 2.0 0.45 2 {vin tail vin} {strobe_b strobe_b}}
 }] n vin]
