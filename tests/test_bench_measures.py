@@ -146,3 +146,22 @@ def test_output_that_never_falls_fails(run_deck):
     found = figures(output)
     assert "Error" in output
     assert "low_min_us" not in found
+
+
+# comparator trip search
+
+def test_known_trip(run_deck):
+    # six halvings of 160 mV leave a 2.5 mV interval, whose middle is printed
+    assert abs(clean_run(run_deck, "trip_search_ideal.spice")["offset_mv"] - 12) <= 1.25
+
+
+def test_negative_trip(run_deck):
+    below = lambda text: text.replace("> 0.012", "> -0.031")
+    assert abs(clean_run(run_deck, "trip_search_ideal.spice", below)["offset_mv"] + 31) <= 1.25
+
+
+def test_missing_decision_fails(run_deck):
+    elsewhere = lambda text: text.replace("decision_hv 0", "other 0")
+    code, output = run_deck("trip_search_ideal.spice", edit=elsewhere)
+    assert "Error" in output
+    assert "offset_mv" not in figures(output)
