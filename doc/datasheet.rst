@@ -160,7 +160,7 @@ Blocks
      - analog/cal_switches.spice
      - vin gnd vref vout fb out gate hold_hv hold_hv_b diode equalize_hv equalize_hv_b
    * - comparator
-     - analog/comparator.spice
+     - analog/comparator.spice, drawn by layout/comparator.tcl
      - vin gnd strobe_hv inp inn decision_hv
    * - level_up
      - analog/level_up.spice
@@ -1017,6 +1017,95 @@ of an N+ area outside a well within 20 um of a substrate tie) and the wide-line 
 TopMetal2. The core has its own configuration, signoff/ea_core.toml, with the trim step of the core alone, its area
 and a planted layout fault (a DAC unit's drain strapped to the diode side of the load), which LVS catches. The
 image is drawn by layout/render.py (`make layout-image`).
+
+.. image:: img/comparator_layout.png
+
+The comparator is drawn in the same way by layout/comparator.tcl. The input pair is four fingers placed A B B A
+between two dummies, with each side's drain stripes mirrored about the axis, and the latch, its reset devices and
+the output inverters are mirrored about the same axis. The strobe inverter and the SR latch sit beside them on the
+latch rows. Each pair of nets (x1 and x2, o1 and o2, inp and inn) has Metal5 spines mirrored about the axis, vin and
+gnd have spines on both sides, and the other nets have spines between the core and the SR latch. The latch
+resolves on the charge of x1 and x2, and in the first layout 1.2 fF more on x1 moved the trip point by 21 mV
+(Design failures, Systematic offset of the drawn comparator). The extraction now gives x1 and x2 9.4 and 9.6 fF of wiring, o1 and o2 14.3 fF each,
+and hold_b 14.2 fF, against the 5 fF wire load that the schematic carried on hold_b.
+
+The cell is 1,756 um2 (bounding box), with zero DRC errors and an LVS match. Its own configuration,
+signoff/comparator.toml, holds the trip point's sigma over 20 dies at each corner, from a deck with the comparator
+alone (benches/blocks/comparator_trip.spice, an ideal strobe at the VIN level and six halvings to 2.5 mV), and a
+planted layout fault, the input pair's gates exchanged, which LVS catches. `signoff run signoff/comparator.toml` on
+commit ca2709f gave SIGNOFF PASS. The figures below compare the comparator's schematic with its extracted layout.
+The schematic figures of the block bench come from commit 44b2b9c, with the wire loads, and the sigma from commit
+ca2709f, without them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - tt
+     - slow
+     - fast
+     - Source
+   * - Trip point sigma over 20 dies (mV)
+     - comparator_trip
+     - 5.16
+     - 5.22
+     - 6.24
+     - schematic
+   * -
+     -
+     - 5.98
+     - 5.53
+     - 7.19
+     - extracted layout
+   * - Trip point behind 4 MOhm, nominal die (mV)
+     - comparator, offset_mv
+     - 3.95
+     - 0.12
+     - 6.05
+     - schematic
+   * -
+     -
+     - 4.88
+     - 2.15
+     - 6.99
+     - extracted layout, commit 289152e
+   * - Delay with 5 mV overdrive (ns)
+     - comparator, delay_ns
+     - 2.39
+     - 2.62
+     - 2.23
+     - schematic
+   * -
+     -
+     - 3.40
+     - 3.82
+     - 3.24
+     - extracted layout, commit 289152e
+   * - Kickback at inp (mV)
+     - comparator, kick_mv
+     - 35.7
+     - 27.0
+     - 43.4
+     - schematic
+   * -
+     -
+     - 23.4
+     - 18.0
+     - 28.6
+     - extracted layout, commit 289152e
+   * - Input capacitance in reset (fF)
+     - comparator, cin_reset_ff
+     - 3.68
+     - 3.60
+     - 3.77
+     - schematic
+   * -
+     -
+     - 6.54
+     - 6.50
+     - 6.59
+     - extracted layout, commit 289152e
 
 Logic
 -----

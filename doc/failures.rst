@@ -412,3 +412,24 @@ Stretcher low over the corners
    latch is clear. Every whole-circuit deck then ran to the end at each corner and phase that CI runs it, and
    brownout, brownout_short, dip_in_search, wake and sleep at tt, and brownout_short and dip_in_search at slow and
    fast, gave the codes and errors of commit 5375fe9.
+
+Systematic offset of the drawn comparator
+   The figures of this entry come from the comparator block bench at tt on the extracted layout. The first layout of
+   the comparator (commit 8160b43, run on cb42934) tripped at -17.5 mV behind the amplifier's source impedance,
+   against 3.9 mV for the schematic with its wire loads (commit 44b2b9c). The latch resolves on the charge of x1 and
+   x2, so their capacitance must match far closer than the wiring estimate assumed. The extraction gave x1 1.2 fF
+   more than x2, because x1 held the outer stripes of the input row, its spine ran over the substrate while that of
+   x2 ran over the well, and each row put x1 on the track next to the tie. In an earlier cut, with every spine the
+   full height of the cell, the inputs also coupled 7.9 fF each to o1 and o2. The input pair is now four fingers
+   placed A B B A with each drain stripe mirrored about the axis, the lines of each pair are mirror images, vin and
+   gnd have spines and well on both sides, two rows take the pairs' tracks in the other order, and each spine ends
+   at its last row. x1 and x2 then extract within 0.14 fF and o1 and o2 within 0.01 fF, and the trip point is 4.9 mV
+   (commit 289152e).
+
+set_b above VIN in the drawn comparator
+   With the first two layouts of the comparator (commits cb42934 and f97a64f), the typical bench at tt lifted the
+   extracted comparator's set_b 264 mV above VIN. That is within the project's 300 mV, but the same bench on the
+   schematic comparator peaked at 123 mV, at level_up. set_b and reset_b had adjacent spines and tracks, with
+   8.8 fF between them in the second layout, and only a rising reset_b can push set_b up. A gnd spine now runs
+   between the two spines and set_b takes the last track of each row, which leaves 0.2 fF between them. The typical
+   bench then peaked at 124 mV at tt, at level_up again (commit 289152e).

@@ -77,14 +77,14 @@ stands in signoff/pending, which lists every figure not yet met and every part n
 
 | Command | What it does |
 |---|---|
-| `make test` | `make layout`, the project's own tests and the logic bench, then `signoff run` on both configurations in signoff/, then prints signoff/pending |
+| `make test` | `make layout`, the project's own tests and the logic bench, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make typical` | builds the logic image and runs the typical bench at tt: VIN ramp, enable, calibration and load steps |
 | `make corners`, `make blocks` | the whole-circuit and loop benches, or the block benches, at tt, slow and fast |
 | `make mc` | the model and temperature_drift benches over the 20 fixed mismatch seeds at each corner |
 | `make model` | the model bench over the 20 seeds at tt |
 | `make yield` | the model's yield at the slow corner over the supply range |
 | `make crossings` | every block, whole-circuit and loop bench once, outside CI, at five crossings of the specification's ranges |
-| `make layout`, `make layout-image` | draws, checks and extracts the core, and draws its image |
+| `make layout`, `make layout-image` | draws, checks and extracts the core and the comparator, and draws their images |
 | `make plots`, `make datasheet-plots` | the datasheet's plots, drawn into doc/img |
 | `make pytest`, `make logic-test`, `make flow` | the project's own tests, the logic bench, the logic flow |
 
@@ -156,6 +156,13 @@ devices, with the DAC's 13 by 10 units in a ring of dummies and the input pair a
 the wide-line spacing with tools/layout_rules.py. The extracted netlist, build/extracted/ea_core.spice, is simulated
 by every loop and whole-circuit bench. The image is drawn by layout/render.py. The datasheet, section Layout,
 gives the placement and the checks in full.
+
+![comparator layout](doc/img/comparator_layout.png)
+
+The comparator is drawn the same way by layout/comparator.tcl, with its input pair as four fingers placed A B B A
+between dummies, its latch mirrored about the same axis and the SR latch beside it. It is 1,756 um2 and has its own
+configuration, signoff/comparator.toml, whose run on commit ca2709f gave SIGNOFF PASS with a trip point sigma of
+7.19 mV at fast over 20 dies (extracted layout), and every bench simulates build/extracted/comparator.spice.
 
 ## Model
 
