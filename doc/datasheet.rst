@@ -1027,7 +1027,8 @@ latch rows. Each pair of nets (x1 and x2, o1 and o2, inp and inn) has Metal5 spi
 gnd have spines on both sides, and the other nets have spines between the core and the SR latch. The latch
 resolves on the charge of x1 and x2, and in the first layout 1.2 fF more on x1 moved the trip point by 21 mV
 (Design failures, Systematic offset of the drawn comparator). The extraction now gives x1 and x2 9.4 and 9.6 fF of wiring, o1 and o2 14.3 fF each,
-and hold_b 14.2 fF, against the 5 fF wire load that the schematic carried on hold_b.
+and hold_b 14.2 fF, against the 5 fF wire load that the schematic carried on hold_b. With it, all 20 seeds of the
+calibration bench at slow ran to the end (`signoff sim`, commit 947c3de), seed 5 among them.
 
 The cell is 1,756 um2 (bounding box), with zero DRC errors and an LVS match. Its own configuration,
 signoff/comparator.toml, holds the trip point's sigma over 20 dies at each corner, from a deck with the comparator
