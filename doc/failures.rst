@@ -452,3 +452,24 @@ Clamp node kicked above VIN in the first pass stage layout
    two places: the gate vias of the 0.45 um devices came within 0.2 um of their stripes (M2.b), and the top plates
    of the two MIM capacitors, with their bottom plates abutted, were 1.6 um apart (TM1.b). The gate vias now sit
    0.35 um above their pads, and the bottom plates are 0.3 um apart, joined by Metal5.
+
+Systematic offset of the drawn comparator
+   The figures of this entry come from the comparator block bench at tt on the extracted layout. The first layout of
+   the comparator (commit 8160b43, run on cb42934) tripped at -17.5 mV behind the amplifier's source impedance,
+   against 3.9 mV for the schematic with its wire loads (commit 44b2b9c). The latch resolves on the charge of x1 and
+   x2, so their capacitance must match far closer than the wiring estimate assumed. The extraction gave x1 1.2 fF
+   more than x2, because x1 held the outer stripes of the input row, its spine ran over the substrate while that of
+   x2 ran over the well, and each row put x1 on the track next to the tie. In an earlier cut, with every spine the
+   full height of the cell, the inputs also coupled 7.9 fF each to o1 and o2. The input pair is now four fingers
+   placed A B B A with each drain stripe mirrored about the axis, the lines of each pair are mirror images, vin and
+   gnd have spines and well on both sides, two rows take the pairs' tracks in the other order, and each spine ends
+   at its last row. x1 and x2 then extract within 0.14 fF and o1 and o2 within 0.01 fF, and the trip point is 4.9 mV
+   (commit 289152e).
+
+set_b above VIN in the drawn comparator
+   With the first two layouts of the comparator (commits cb42934 and f97a64f), the typical bench at tt lifted the
+   extracted comparator's set_b 264 mV above VIN. That is within the project's 300 mV, but the same bench on the
+   schematic comparator peaked at 123 mV, at level_up. set_b and reset_b had adjacent spines and tracks, with
+   8.8 fF between them in the second layout, and only a rising reset_b can push set_b up. A gnd spine now runs
+   between the two spines and set_b takes the last track of each row, which leaves 0.2 fF between them. The typical
+   bench then peaked at 124 mV at tt, at level_up again (commit 289152e).
