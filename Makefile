@@ -23,7 +23,7 @@ build/generated/trim_dac.spice: tools/gen_trim_dac.py
 	python3 tools/gen_trim_dac.py $@
 
 # the drawn core: Magic writes the GDS, EXTBlock is added over the rppd bodies
-build/gds/ea_core.gds: layout/ea_core.tcl layout/add_extblock.py
+build/gds/ea_core.gds: layout/ea_core.tcl layout/draw.tcl layout/add_extblock.py
 	@mkdir -p $(@D)
 	@rm -f build/gds/ea_core.raw.gds
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ea_core.tcl </dev/null > build/gds/magic.log 2>&1
@@ -36,7 +36,7 @@ build/extracted/ea_core.spice: build/gds/ea_core.gds
 DRAWN := ea_core pass_stage comparator
 EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
 
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null > build/gds/$*.log 2>&1
