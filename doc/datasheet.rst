@@ -1020,6 +1020,27 @@ TopMetal2. The core has its own configuration, signoff/ea_core.toml, with the tr
 and a planted layout fault (a DAC unit's drain strapped to the diode side of the load), which LVS catches. The
 image is drawn by layout/render.py (`make layout-image`).
 
+.. image:: img/pass_stage_layout.png
+
+The pass stage is drawn by layout/pass_stage.tcl. The pass device is six groups of ten 10 um fingers in one well.
+Each group has its own VIN and VOUT comb bars of 4.2 um of Metal3, carrying 1.7 mA each, and the groups join VIN and
+VOUT straps of 6 um of Metal3. The load leaves on a separate 6 um strap of Metal4, joined to the drain strap by 49
+vias. The straps follow the kit's maximum current density of 2 mA per um of width on Metal2 to Metal5 at 105 C
+(SG13G2 Process Specification, section Maximum Current Densities), so the 6 um straps carry 12 mA. The vout port,
+which the feedback switch reads, is labelled on the drain strap just above the point where the load strap leaves
+it, so that the feedback is taken at the device and carries none of the load current. LVS sees one net. Both
+compensation capacitors, the common-gate buffer and its mirror sit beside the gate, and the buffer's sink and its
+diode are one row of eight fingers placed with the diode's pair at the centre between dummies. The output switch is
+wired straight to the load strap.
+
+The cell is 10,837 um2 (bounding box), about half of it the 4.2 pF capacitor, with zero DRC errors, an LVS match
+and 395 fF of extracted wiring. Its own configuration, signoff/pass_stage.toml, holds the pass device's dropout at
+10 mA with its gate at 1.0 V (benches/blocks/pass_stage.spice) against the 1.3 V that VIN of 2.5 V leaves above the
+1.2 V output, and reports the area. `signoff run signoff/pass_stage.toml` on commit 3ab8a63 gave SIGNOFF PASS with a
+dropout of 138.7, 362.0 and 123.7 mV at tt, slow and fast (extracted layout). The extracted gate and VOUT carry less
+capacitance than the 100 fF and 200 fF wire loads that the schematic had, and the loop's margins and PSRR rose a
+little with the layout (section Loop).
+
 .. image:: img/comparator_layout.png
 
 The comparator is drawn in the same way by layout/comparator.tcl. The input pair is four fingers placed A B B A

@@ -84,7 +84,7 @@ stands in signoff/pending, which lists every figure not yet met and every part n
 | `make model` | the model bench over the 20 seeds at tt |
 | `make yield` | the model's yield at the slow corner over the supply range |
 | `make crossings` | every block, whole-circuit and loop bench once, outside CI, at five crossings of the specification's ranges |
-| `make layout`, `make layout-image` | draws, checks and extracts the core and the comparator, and draws their images |
+| `make layout`, `make layout-image` | draws, checks and extracts the core, the pass stage and the comparator, and draws their images |
 | `make plots`, `make datasheet-plots` | the datasheet's plots, drawn into doc/img |
 | `make pytest`, `make logic-test`, `make flow` | the project's own tests, the logic bench, the logic flow |
 
@@ -156,6 +156,14 @@ devices, with the DAC's 13 by 10 units in a ring of dummies and the input pair a
 the wide-line spacing with tools/layout_rules.py. The extracted netlist, build/extracted/ea_core.spice, is simulated
 by every loop and whole-circuit bench. The image is drawn by layout/render.py. The datasheet, section Layout,
 gives the placement and the checks in full.
+
+![pass_stage layout](doc/img/pass_stage_layout.png)
+
+The pass stage is drawn by layout/pass_stage.tcl: the pass device as six groups of ten fingers, VIN and VOUT straps
+of 6 um of Metal3 for 12 mA at the kit's 2 mA per um at 105 C, a separate load strap with the feedback tapped at
+the device, and the compensation network and the output switch beside it. It is 10,837 um2 and has its own
+configuration, signoff/pass_stage.toml, with the dropout at 10 mA, whose run on commit 3ab8a63 gave SIGNOFF PASS
+(362.0 mV at slow, extracted layout).
 
 ![comparator layout](doc/img/comparator_layout.png)
 
