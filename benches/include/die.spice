@@ -8,8 +8,9 @@ vin vin 0 dc {vdd} pwl(0 0 1u {vdd})
 vdvdd dvdd_src 0 dc {dvdd} pwl(0 0 0.2u {dvdd})
 rdvdd dvdd_src dvdd 0.5
 * the rail's decoupling: with none, the release of hold stopped the transient with a too small timestep at dvdd
-* on several dies (tt seeds 1, 2 and 7, ff seeds 10 and 18 with the cascode compensation)
-cdvdd dvdd 0 2p
+* on several dies (tt seeds 1, 2 and 7 and ff seeds 10 and 18 with the cascode compensation), and 2 pF was not
+* enough at ff, -40 C and 3.6 V
+cdvdd dvdd 0 50p
 vrefs vref_src 0 1.2
 rrefs vref_src vref 10k
 iiref vin iref 5u
