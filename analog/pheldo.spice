@@ -28,7 +28,9 @@ xupe vin dvdd gnd equalize equalize_hv equalize_hv_b level_up
 * trip and the logic, behind its synchroniser, asserts hold only two to three clock cycles later
 * the release is slow (1 to 6 us through the long pull-down into 1.35 pF), so that on a short dip the
 * logic's own hold arrives before the monitor lets go and the loop never runs while VIN is still rising
-xlowp vin_low_rc vin_ok_hv vin vin sg13_hv_pmos w=1u l=0.45u ng=1
+* the set pmos is long so that the capacitor charges over tens of ns: with l = 0.45 um the step at the monitor's
+* trip stopped brownout, brownout_short and a dip_in_search phase with a too small timestep at tt
+xlowp vin_low_rc vin_ok_hv vin vin sg13_hv_pmos w=1u l=2u ng=1
 xlown vin_low_rc vin_ok_hv gnd gnd sg13_hv_nmos w=0.3u l=120u ng=1
 xlowc vin_low_rc gnd cap_cmim w=30u l=30u
 xlowbp vin_low_n vin_low_rc vin vin sg13_hv_pmos w=1u l=0.45u ng=1
