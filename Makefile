@@ -36,6 +36,13 @@ build/extracted/ea_core.spice: build/gds/ea_core.gds
 DRAWN := ea_core pass_stage comparator
 EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
 
+# the netlist that the regulator's benches simulate: Magic's, except the pass stage's with its parallel fingers
+# merged, since its 60 pass fingers stopped whole-circuit decks with a too small timestep at the monitor's trip
+SIMULATED_NETLIST = $(if $(filter pass_stage,$(1)),build/extracted/pass_stage_merged.spice,build/extracted/$(1).spice)
+
+build/extracted/pass_stage_merged.spice: build/extracted/pass_stage.spice tools/merge_fingers.py
+	python3 tools/merge_fingers.py $< $@ --cell pass_stage
+
 build/gds/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
@@ -46,15 +53,16 @@ build/extracted/%.spice: build/gds/%.gds
 	signoff extract signoff/$*.toml $*
 
 # the hv bound of the whole-circuit decks, typed out with the extracted blocks in place of their schematics
-build/generated/max_hv.spice: tools/gen_max_hv.py $(wildcard analog/*.spice) benches/include/system.spice $(EXTRACTED)
+build/generated/max_hv.spice: tools/gen_max_hv.py $(wildcard analog/*.spice) benches/include/system.spice $(EXTRACTED) \
+  build/extracted/pass_stage_merged.spice
 	@mkdir -p $(@D)
-	python3 tools/gen_max_hv.py $@ $(foreach cell,$(DRAWN),--drawn $(cell)=build/extracted/$(cell).spice)
+	python3 tools/gen_max_hv.py $@ $(foreach cell,$(DRAWN),--drawn $(cell)=$(call SIMULATED_NETLIST,$(cell)))
 
 # the rail excursion of the same decks, typed out the same way
 build/generated/rails.spice: tools/gen_rails.py tools/gen_max_hv.py $(wildcard analog/*.spice) benches/include/system.spice \
-  $(EXTRACTED)
+  $(EXTRACTED) build/extracted/pass_stage_merged.spice
 	@mkdir -p $(@D)
-	python3 tools/gen_rails.py $@ $(foreach cell,$(DRAWN),--drawn $(cell)=build/extracted/$(cell).spice)
+	python3 tools/gen_rails.py $@ $(foreach cell,$(DRAWN),--drawn $(cell)=$(call SIMULATED_NETLIST,$(cell)))
 
 # what every bench of the regulator needs: the logic image and the drawn core
 SIMULATED := all build/generated/max_hv.spice build/generated/rails.spice

@@ -15,7 +15,9 @@ viload iload_ctl 0 1m
 
 .control
 set num_threads=1
-option method=gear reltol=1e-3 klu
+* rshunt puts 1 Tohm from every node to ground: once the pass stage was simulated from its layout, the steps at
+* start-up and at the monitor's trip stopped whole-circuit decks with a too small timestep at some corners
+option method=gear reltol=1e-3 klu rshunt=1e12
 save vout vref dvdd strobe done code5 code4 code3 code2 code1 code0
 tran 5n 25u 0 50n uic
 

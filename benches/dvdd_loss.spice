@@ -15,9 +15,11 @@ viload iload_ctl 0 1m
 
 .control
 set num_threads=1
+* rshunt puts 1 Tohm from every node to ground: once the pass stage was simulated from its layout, the steps at
+* start-up and at the monitor's trip stopped whole-circuit decks with a too small timestep at some corners
 * reltol 1e-4: at 1e-3 the run at tt stopped with a too small timestep at 18.9 us, after the stretcher's timer became
 * a resistor
-option method=gear reltol=1e-4 klu
+option method=gear reltol=1e-4 klu rshunt=1e12
 save vin vout vref dvdd done xdut.gate code5 code4 code3 code2 code1 code0
 tran 5n 34u 0 50n uic
 

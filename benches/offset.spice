@@ -9,13 +9,13 @@ option method=gear reltol=1e-4 klu
 
 * closed loop from the all-zero state through the code staircase of the fixture. operating points of the whole
 * circuit failed outright on some dies
-* hold is released at 3 us over 100 ns. the fixture's release at 4 us stopped the transient with a too small
-* timestep on some dies (tt seeds 12, 51 and 73), with no hold at all the slow release of the monitor's own hold
-* left the staircase unsettled at ss, 105 C and 2.5 V, and with the cascode compensation a 10 ns edge stopped
-* tt seed 14
+* hold is released at 3 us. the fixture's release at 4 us stopped the transient with a too small timestep on some
+* dies (tt seeds 12, 51 and 73), and with no hold at all the slow release of the monitor's own hold left the
+* staircase unsettled at ss, 105 C and 2.5 V. a 100 ns edge stopped more dies than this 10 ns one once the
+* fixture's dvdd was decoupled
 save vout vref
 let high = dvdd_volts
-alter vhold pwl = [ 0 $&high 3u $&high 3.1u 0 ]
+alter vhold pwl = [ 0 $&high 3u $&high 3.01u 0 ]
 tran 5n 16.4u 0 20n uic
 let difference = (v(vout) - v(vref))*1000
 meas tran early_0 avg difference from=7.4u to=7.6u

@@ -14,7 +14,9 @@ viload iload_ctl 0 pwl(0 1m 35u 1m 36u 0.1m 45u 0.1m 47u 10m 55u 10m 57u 0.1m 65
 
 .control
 set num_threads=1
-option method=gear reltol=1e-3 klu
+* rshunt puts 1 Tohm from every node to ground: once the pass stage was simulated from its layout, the steps at
+* start-up and at the monitor's trip stopped whole-circuit decks with a too small timestep at some corners
+option method=gear reltol=1e-3 klu rshunt=1e12
 save vin vout vref dvdd done strobe xdut.out xdut.diode xdut.gate code5 code4 code3 code2 code1 code0 i(vvin) i(vdvdd) i(vload)
 tran 5n 65u 0 50n uic
 

@@ -1038,8 +1038,12 @@ and 395 fF of extracted wiring. Its own configuration, signoff/pass_stage.toml, 
 10 mA with its gate at 1.0 V (benches/blocks/pass_stage.spice) against the 1.3 V that VIN of 2.5 V leaves above the
 1.2 V output, and reports the area. `signoff run signoff/pass_stage.toml` on commit 3ab8a63 gave SIGNOFF PASS with a
 dropout of 138.7, 362.0 and 123.7 mV at tt, slow and fast (extracted layout). The extracted gate and VOUT carry less
-capacitance than the 100 fF and 200 fF wire loads that the schematic had, and the loop's margins and PSRR rose a
-little with the layout (section Loop).
+capacitance than the 100 fF and 200 fF wire loads that the schematic had. Magic gives each of the 83 fingers its
+own device, and with them whole-circuit decks stopped with 'timestep too small' at the monitor's trip (Design
+failures, Timestep collapse at the monitor's trip with the drawn pass stage). The regulator's benches therefore
+simulate build/extracted/pass_stage_merged.spice, which tools/merge_fingers.py writes from Magic's netlist with the
+parallel fingers of each device merged into one device of the same total width and junction area, and every
+capacitance kept (the extracted key of the pass stage in signoff/pheldo.toml).
 
 .. image:: img/comparator_layout.png
 

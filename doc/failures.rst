@@ -329,6 +329,49 @@ Timestep collapse in the offset deck
    own hold delays the start. The deck now releases hold at 3 us. In scratch runs of the offset deck this ran tt seeds
    12, 51 and 73, three dies at that crossing (settled within 5.3 uV), and all 60 CI dies of commit dcaf058, whose
    error before trim moved by under 0.2 uV.
+   With the cascode compensation and the drawn pass stage and comparator, the CI run of commit 7d0cd87 stopped the
+   deck at node dvdd during the release (3.0 to 3.1 us) on seven dies at tt and ff, and a 10 ns edge had already
+   stopped tt seed 14 in a scratch run. A 100 ns edge brought seed 14 through but not the others. The die fixture
+   now decouples dvdd with 50 pF behind its 0.5 ohm. In scratch runs of those decks with the 100 ns edge, 2 pF
+   brought five of the seven through (tt seeds 1, 2 and 7, ff seeds 10 and 18) but not a die at ff, -40 C and
+   3.6 V, and 50 pF ran all of them. The next CI run (commit bdd7222), with 50 pF and the 100 ns edge, stopped five
+   other tt dies (seeds 1, 4, 9, 14 and 19) in the middle of the edge, and all five ran with the 10 ns edge, which
+   the deck now uses again. The nominal deck at ff, -40 C and 3.6 V still stopped at dvdd as its hold was
+   released, with either capacitance and either edge.
+
+Output low after the release of hold at slow
+   In the model bench's calibration decks at slow (commit 0e104ab, 18 dies) the error after trim read -2.9 to
+   -4.7 mV, against +0.07 to +0.47 mV from the same dies' offset decks, and the reading window drifted by 23 mV.
+   VOUT rose to 1.19 V within 0.2 us of the release and then fell to 1.12 V. The output's rise drives the buffer's
+   source up through the 4.2 pF capacitor and cuts the buffer off until its 8 uA sink has pulled that node back,
+   about 0.6 us at ss, 2.5 V and -40 C, and meanwhile the 8 uA return source lifts the pass gate. VOUT was within
+   1% of its final value 0.9 us after the release, and the window began 0.7 us after it. A diode from the buffer's
+   source to ground shortened the cut-off (error -0.05 mV, drift 42 uV with 10 by 1 um), but it leaked about
+   400 nA at ff and 105 C, where that node sits at 0.43 V, and moved VOUT by 4.3 mV. The reading window now opens
+   1.2 us after the release, after done, and the calibration decks run to 16 us. At slow three dies then read
+   +0.07, +0.46 and -0.02 mV with under 11 uV of drift (commit 2bb2cef).
+
+Timestep collapse at the monitor's trip with the drawn pass stage
+   With the pass stage simulated from its layout, brownout and brownout_short at tt stopped with 'timestep too
+   small' at 15.98 us and dip_in_search at its phase 0.33 at 9.69 us, each as the monitor tripped and the
+   VIN-domain hold's set pmos charged its 1.35 pF within about 12 ns (CI run of commit 7d0cd87). The same decks ran
+   with the schematic pass stage, with its 60 extracted fingers merged into one device, or with their junction
+   areas taken out, so the step itself, not a fault of the layout, is what the solver could not follow. The set
+   pmos was made 2 um long in place of 0.45 um, which charges the capacitor over tens of nanoseconds, and in scratch
+   runs at tt brownout then ran past the trip and brownout_short and the dip phase ran to the end. The next CI run
+   (commit bdd7222) then stopped brownout and brownout_short at slow and fast and wake at fast in the same way. Those
+   four decks ran to the end with the pass stage's parallel fingers merged into one device each (errors 0.157,
+   0.263, 0.156 and 0.263 mV, wake time 4.91 us). The benches of the regulator therefore simulate the pass stage
+   from a netlist that tools/merge_fingers.py writes from Magic's: the 83 fingers become 10 devices of the same
+   total width, with their junction areas summed and every capacitance kept. The longer set pmos stays. In the
+   loop benches the merged netlist gave 61.09 degrees of phase margin and 52.7 mV of undershoot at fast, against
+   64.19 degrees and 46.9 mV with Magic's fingers and 61.97 degrees and 52.2 mV with the schematic.
+   With the merged netlist, though, a sweep of the whole-circuit benches at their corners and phases (`signoff
+   sim`, 8 at once) stopped brownout, brownout_short and wake at fast at 3.19 us, during start-up, and wake_low_vin
+   at tt at 14 us. A merge that summed the junction areas without regard to the fingers' orientation had run the
+   same fast decks to the end, so these stops follow the solver's path rather than the circuit. Each of reltol
+   1e-4, a 10 ns step limit and a 1 Tohm shunt on every node (rshunt) took brownout at fast through the start. The
+   whole-circuit decks now set rshunt=1e12, which adds about 1 nA over all nodes at 3.6 V.
 
 Recalibration read on a glitch of done
    With RST_N falling together with DVDD in the dvdd_loss bench, done passed 0.6 V a second time while DVDD

@@ -41,7 +41,9 @@ xcl vout 0 load_capacitor
 
 .control
 set num_threads=1
-option method=gear reltol=1e-3 klu
+* rshunt puts 1 Tohm from every node to ground: once the pass stage was simulated from its layout, the steps at
+* start-up and at the monitor's trip stopped whole-circuit decks with a too small timestep at some corners
+option method=gear reltol=1e-3 klu rshunt=1e12
 save vin vout dvdd i(vvin) i(viref)
 tran 20n 40u 0 100n uic
 

@@ -9,6 +9,8 @@ viload iload_ctl 0 pwl(0 1m 15u 1m 16u 0 25u 0 26u 1m)
 
 .control
 set num_threads=1
-option method=gear reltol=1e-3 klu
+* rshunt puts 1 Tohm from every node to ground: once the pass stage was simulated from its layout, the steps at
+* start-up and at the monitor's trip stopped whole-circuit decks with a too small timestep at some corners
+option method=gear reltol=1e-3 klu rshunt=1e12
 save vin vout vref dvdd done code5 code4 code3 code2 code1 code0
 .endc

@@ -162,8 +162,9 @@ gives the placement and the checks in full.
 The pass stage is drawn by layout/pass_stage.tcl: the pass device as six groups of ten fingers, VIN and VOUT straps
 of 6 um of Metal3 for 12 mA at the kit's 2 mA per um at 105 C, a separate load strap with the feedback tapped at
 the device, and the compensation network and the output switch beside it. It is 10,837 um2 and has its own
-configuration, signoff/pass_stage.toml, with the dropout at 10 mA, whose run on commit 3ab8a63 gave SIGNOFF PASS
-(362.0 mV at slow, extracted layout).
+configuration, signoff/pass_stage.toml, with the dropout at 10 mA. The regulator's benches simulate its
+extraction with the parallel fingers of each device merged by tools/merge_fingers.py, because Magic's 83 separate
+fingers stopped whole-circuit decks with 'timestep too small'.
 
 ![comparator layout](doc/img/comparator_layout.png)
 
