@@ -10,9 +10,13 @@ degeneration nodes, by a successive-approximation search clocked at 2 MHz. The c
 
 Every figure below names the run that made it and its source. "Extracted core" means that the error amplifier
 with its trim DAC (ea_core) was simulated from its extracted layout, with capacitance only, and every other block
-from its schematic with estimated wire loads. "Model" means the Python model in model/. Unless a row says
-otherwise, the figures come from the clean-clone CI run of commit ea3f0be on 2026-12-26 (`signoff run
-signoff/pheldo.toml`, verdict SIGNOFF PASS, as for signoff/ea_core.toml), whose corners are:
+from its schematic with estimated wire loads. "Extracted blocks" means that ea_core, pass_stage (with its parallel
+fingers merged) and comparator were simulated from their extracted layouts, which every run since commit 05d9c4b
+does. "Model" means the Python model in model/. The specification table, the project rows, the loop figures and
+the layout figures come from the clean-clone CI run of commit a4defa6 on 2026-12-27 (`signoff run
+signoff/pheldo.toml`, verdict SIGNOFF OPEN with rail_below_ground and dip_code on the pending list, and SIGNOFF
+PASS for the three drawn blocks' own configurations). Unless a section says otherwise, its other figures come from
+the clean-clone CI run of commit ea3f0be on 2026-12-26 (verdict SIGNOFF PASS). The corners are:
 
 .. list-table::
    :header-rows: 1
@@ -220,8 +224,8 @@ a residual of 0 to 1 LSB on one side, and the systematic term (the pass gate at 
 diode node, divided by the amplifier's gain) adds about 2 LSB on the same side. While hold is asserted the DAC
 therefore sinks 1.5 more units from the output side (one unit and a pair in series, switched by centre). The code
 found is about 1.5 LSB lower than the balance, and once hold is released these units turn off, which leaves the
-residual centred on zero. The error after trim is -0.40 to +0.46 mV over the 60 dies of the model bench in the CI
-run of commit ea3f0be (20 seeds at tt, slow and fast, extracted core), against +0.22 to +1.14 mV without the
+residual centred on zero. The error after trim is -0.27 to +0.57 mV over the 60 dies of the model bench in the CI
+run of commit a4defa6 (20 seeds at tt, slow and fast, extracted blocks), against +0.22 to +1.14 mV without the
 centring units in the first landing's CI run.
 
 An output switch in pass_stage, driven by hold_hv, pulls VOUT to ground whenever the pass gate is held, so that the
@@ -230,7 +234,7 @@ pass device's leakage cannot charge the load while the regulator is off.
 Specification
 -------------
 
-Each row is the worst figure over the runs named, with its margin to the limit.
+Each row is the worst figure over the runs named, with its margin to the limit, from the CI run of commit a4defa6.
 
 .. list-table::
    :header-rows: 1
@@ -244,88 +248,88 @@ Each row is the worst figure over the runs named, with its margin to the limit.
      - Source
    * - Output error after calibration, 1 mA (output_error_trimmed)
      - ±4 mV
-     - +0.455 mV
-     - slow, seed 3
-     - 3.55 mV
+     - +0.573 mV
+     - slow, seed 7
+     - 3.43 mV
      - model (each die's calibration deck), 20 seeds at each corner
-     - extracted core
+     - extracted blocks
    * - Same, stretch goal
      - ±1.5 mV
-     - +0.455 mV
-     - slow, seed 3
-     - 1.05 mV
+     - +0.573 mV
+     - slow, seed 7
+     - 0.93 mV
      - model
-     - extracted core
+     - extracted blocks
    * - Output error before trim (reported)
      - none
-     - -2.19 to +3.57 mV
+     - -1.74 to +3.69 mV
      - 60 runs
      - none
      - model (each die's offset deck), 20 seeds at each corner
-     - extracted core
+     - extracted blocks
    * - Whole regulator at tt (regulation_typical)
      - ±4 mV
-     - +0.011 mV
+     - -0.146 mV
      - tt
-     - 3.99 mV
+     - 3.85 mV
      - typical
-     - extracted core
+     - extracted blocks
    * - Whole regulator at every corner (regulation)
      - ±4 mV
-     - +0.244 mV
-     - slow
-     - 3.76 mV
+     - +0.263 mV
+     - fast
+     - 3.74 mV
      - typical
-     - extracted core
+     - extracted blocks
    * - Calibration done and VOUT within 1%, from EN (ready_time)
      - 20 us
-     - 12.75 us
-     - every corner
-     - 7.25 us
+     - 13.25 us
+     - slow
+     - 6.75 us
      - typical
-     - extracted core
+     - extracted blocks
    * - Phase margin, 0.1 to 10 mA, -40 to 105 C (phase_margin)
      - 45 deg
-     - 55.5 deg
-     - fast, 0.1 mA, 105 C
-     - 10.5 deg
+     - 61.1 deg
+     - fast, 0.1 mA, 27 C
+     - 16.1 deg
      - stability, 27 points
-     - extracted core
+     - extracted blocks
    * - Undershoot, 0.1 to 10 mA in 2 us (undershoot)
      - 150 mV
-     - 91.5 mV
+     - 52.7 mV
      - fast
-     - 58.5 mV
+     - 97.3 mV
      - load_step
-     - extracted core
+     - extracted blocks
    * - PSRR at 100 kHz, 1 mA (psrr)
      - 25 dB
-     - 28.4 dB
+     - 39.3 dB
      - slow
-     - 3.4 dB
+     - 14.3 dB
      - psrr
-     - extracted core
+     - extracted blocks
    * - PSRR, stretch goal
      - 35 dB
-     - 28.4 dB
+     - 39.3 dB
      - slow
-     - missed by 6.6 dB
+     - 4.3 dB
      - psrr
-     - extracted core
+     - extracted blocks
    * - Quiescent current at tt (quiescent_current)
      - 120 uA
-     - 51.1 uA
+     - 64.1 uA
      - tt
-     - 68.9 uA
+     - 55.9 uA
      - typical
-     - extracted core
+     - extracted blocks
    * - Model against transistors (model_agreement)
      - 1 mV
-     - 0.557 mV
-     - tt, seed 3
-     - 0.443 mV
+     - 0.461 mV
+     - fast, seed 8
+     - 0.539 mV
      - model, 20 seeds at each corner
-     - model and extracted core
+     - model and extracted blocks
    * - Core area (core_area, reported)
      - none
      - 23,371 um2
@@ -356,8 +360,8 @@ gain margin, for two supply dips, for a dip during the search, for the trim held
 near code 16, for the trim step of the whole circuit, for the settling of the offset deck and of the calibration's
 reading window, for the noise estimate and its check, and for the power-down mode (sleep, wake, a wake at low VIN,
 DVDD lost and DVDD absent). The core's own configuration adds the trim step of the core alone and its area. The
-rows from code_match on were added later, and their figures come from the clean-clone CI run of commit dcaf058, the
-others' from that of commit ea3f0be.
+figures come from the clean-clone CI run of commit a4defa6 (extracted blocks), each as the range over the runs
+that the row names.
 
 .. list-table::
    :header-rows: 1
@@ -369,74 +373,74 @@ others' from that of commit ea3f0be.
      - Source
    * - dac_settle
      - within 1%
-     - 99.94 to 100.18% over 60 runs
+     - 100.00 to 100.3 % over 60 runs
      - model, 20 seeds at tt, slow and fast
-     - extracted core
+     - extracted blocks
    * - startup_en_high_error
      - within ±4 mV
-     - 0.245 mV at slow
+     - -0.146 to 0.263 mV over 3 runs
      - startup_en_high, tt, slow and fast
-     - extracted core
+     - extracted blocks
    * - startup_en_high_ready
      - at most 20 us from the end of the VIN ramp
-     - 10.25 us at slow
+     - 7.751 to 10.25 us over 3 runs
      - startup_en_high, tt, slow and fast
-     - extracted core
+     - extracted blocks
    * - gain_margin
      - at least 10 dB
-     - 12.4 dB at fast, 10 mA, -40 C
+     - 13.90 to 56.54 dB over 27 runs
      - stability, as phase_margin
-     - extracted core
+     - extracted blocks
    * - brownout_peak
      - at most 1.32 V
-     - 1.2002 V at slow
+     - 1.233 to 1.289 V over 3 runs
      - brownout, tt, slow and fast
-     - extracted core
+     - extracted blocks
    * - brownout_error
      - within ±4 mV
-     - 0.246 mV at slow
+     - -0.145 to 0.263 mV over 3 runs
      - brownout, tt, slow and fast
-     - extracted core
+     - extracted blocks
    * - brownout_short_peak
      - at most 1.32 V
-     - 1.2002 V at slow (the logic now always holds through the dip)
+     - 1.234 to 1.289 V over 3 runs
      - brownout_short, tt, slow and fast
-     - extracted core
+     - extracted blocks
    * - brownout_short_error
      - within ±4 mV
-     - 0.245 mV at slow
+     - -0.146 to 0.263 mV over 3 runs
      - brownout_short, tt, slow and fast
-     - extracted core
+     - extracted blocks
    * - trim_cold_to_hot
      - within ±4 mV
-     - 0.73 mV at fast
+     - 0.0401 to 1.385 mV over 60 runs
      - temperature_drift, 20 seeds at tt, slow and fast
-     - extracted core
+     - extracted blocks
    * - trim_hot_to_cold
      - within ±4 mV
-     - -0.96 mV at fast
+     - -0.704 to 0.55 mV over 60 runs
      - temperature_drift, 20 seeds at tt, slow and fast
-     - extracted core
+     - extracted blocks
    * - search_code16
      - code 16
-     - 16
+     - 16.00 at tt
      - calibration_code16, tt
-     - extracted core
+     - extracted blocks
    * - trim_lsb
      - 0.3 to 0.45 mV
-     - 0.421 mV
+     - 0.421 mV at tt
      - offset, tt
-     - extracted core
+     - extracted blocks
    * - offset_settled
      - at most 20 uV
-     - 5.97 uV at tt, seed 9
+     - 0.701 to 6.237 uV over 60 runs
      - model, 20 seeds at tt, slow and fast
-     - extracted core
+     - extracted blocks
    * - calibration_settled
      - at most 100 uV
-     - 64.2 uV at slow, seed 15 (at most 1.8 uV at tt and 1.9 uV at fast)
+     - 0.0228 to 14.13 uV over 60 runs
      - model, 20 seeds at tt, slow and fast
-     - extracted core
+     - extracted blocks
    * - output_noise (reported, an estimate from .noise)
      - none
      - 88.2 to 99.2 uV rms, 10 Hz to 100 MHz
@@ -454,14 +458,14 @@ others' from that of commit ea3f0be.
      - extracted core
    * - sleep_current_typical
      - at most 1 uA
-     - 0.135 uA
+     - 0.186 uA at tt
      - sleep, tt
-     - extracted core
+     - extracted blocks
    * - sleep_current
      - at most 5 uA
-     - 0.367 uA at fast (0.001 uA at slow)
+     - 0.00274 to 0.501 uA over 3 runs
      - sleep, tt, slow and fast
-     - extracted core
+     - extracted blocks
    * - sleep_iref (reported)
      - none
      - 5.14 to 5.27 uA
@@ -469,64 +473,64 @@ others' from that of commit ea3f0be.
      - extracted core
    * - sleep_vout
      - at most 50 mV
-     - 20 uV at fast
+     - 1.71e-07 to 0.0203 mV over 3 runs
      - sleep, tt, slow and fast
-     - extracted core
+     - extracted blocks
    * - dvdd_absent_vout
      - at most 50 mV
-     - 20 uV
+     - 0.0203 mV at fast
      - dvdd_absent, fast
-     - extracted core
+     - extracted blocks
    * - wake_time
      - at most 8 us from pd falling
-     - 4.97 us at slow
+     - 4.910 to 5.085 us over 3 runs
      - wake, tt, slow and fast
-     - extracted core
+     - extracted blocks
    * - wake_peak
      - at most 1.32 V
-     - 1.283 V at fast
+     - 1.234 to 1.289 V over 3 runs
      - wake, tt, slow and fast
-     - extracted core
+     - extracted blocks
    * - wake_error
      - within ±4 mV
-     - 0.245 mV at slow
+     - -0.144 to 0.263 mV over 3 runs
      - wake, tt, slow and fast
-     - extracted core
+     - extracted blocks
    * - wake_code_change
      - 0
-     - 0
+     - 0 in each of 3 runs
      - wake, tt, slow and fast
-     - extracted core
+     - extracted blocks
    * - wake_done_vout
      - at least 99%
-     - 99.94% at slow
+     - 100.0 to 100.0 % over 3 runs
      - wake, tt, slow and fast
-     - extracted core
+     - extracted blocks
    * - wake_low_vin_vout
      - at most 50 mV
-     - 18 uV at fast
+     - 0.6 to 0.729 mV over 3 runs
      - wake_low_vin, tt, slow and fast
-     - extracted core
+     - extracted blocks
    * - wake_low_vin_error
      - within ±4 mV
-     - 0.244 mV at slow
+     - -0.146 to 0.263 mV over 3 runs
      - wake_low_vin, tt, slow and fast
-     - extracted core
+     - extracted blocks
    * - dvdd_loss_gate
      - at most 2 us
-     - 0.95 us at slow, with RST_N falling with DVDD
+     - 0.532 to 0.951 us over 3 runs
      - dvdd_loss, tt, slow and fast
-     - extracted core
+     - extracted blocks
    * - dvdd_loss_peak
      - at most 1.32 V
-     - 1.2013 V at fast
+     - 1.238 to 1.295 V over 3 runs
      - dvdd_loss, tt, slow and fast
-     - extracted core
+     - extracted blocks
    * - dvdd_loss_error
      - within ±4 mV
-     - 0.245 mV at slow
+     - -0.145 to 0.263 mV over 3 runs
      - dvdd_loss, tt, slow and fast
-     - extracted core
+     - extracted blocks
    * - trim_step (signoff/ea_core.toml)
      - 0.3 to 0.45 mV
      - 0.404 to 0.435 mV
@@ -539,22 +543,22 @@ others' from that of commit ea3f0be.
      - layout
    * - code_match
      - mean at least 0.7
-     - 0.75 at tt, 0.80 at slow and fast
+     - 0.8 to 0.9 over 3 runs
      - model, 20 seeds at tt, slow and fast
-     - model and extracted core
+     - model and extracted blocks
    * - model_error_bias
      - mean within ±0.15 mV
-     - -0.075 mV at fast
+     - 0.0077 to 0.055 mV over 3 runs
      - model, 20 seeds at tt, slow and fast
-     - model and extracted core
+     - model and extracted blocks
    * - overshoot
      - at most 150 mV
-     - 90.3 mV at fast
+     - 35.07 to 45.54 mV over 3 runs
      - load_step, tt, slow and fast
-     - extracted core
+     - extracted blocks
    * - stretch_low
      - at least 1.2 us
-     - 1.69 us at fast
+     - 1.689 to 2.466 us over 3 runs
      - vin_ok_stretch block bench, tt, slow and fast
      - schematic
    * - rail_above_vin, startup_en_high_above_vin
@@ -569,14 +573,14 @@ others' from that of commit ea3f0be.
      - extracted core
    * - rail_below_ground
      - at most 300 mV with VIN on
-     - missed, 528 mV at slow (393 mV at tt, 308 mV at fast)
+     - 242.2 to 441.2 mV over 3 runs
      - typical, tt, slow and fast
-     - extracted core
+     - extracted blocks
    * - startup_en_high_below_ground
      - at most 300 mV with VIN on
-     - 267 mV at slow
+     - 172.7 to 255.1 mV over 3 runs
      - startup_en_high, tt, slow and fast
-     - extracted core
+     - extracted blocks
 
 Error before and after trim
 ---------------------------
@@ -667,16 +671,18 @@ model's tests plant three such slips in a copy of the model (the term doubled, o
 run a population of 20 dies of known code and error through it. The correct model matches all 20 and each slip
 fails code_match, with 0.55, 0 and 0.45, and the mean difference.
 
-In the clean-clone CI run of commit dcaf058 (extracted core) all 60 runs of the model bench ran to their figures.
-The nominal die gave a systematic term of 0.172, 0.416 and 0.276 mV, a gain of 488, 341 and 462 and a comparator
-offset of +5 mV (the search's resolution) at tt, slow and fast, the same to the last digit on all 20 seeds of each
-corner. The model ended on the transistors' code on 15, 16 and 16 of the 20 dies (code_match 0.75, 0.80 and 0.80).
-On 12 of the 13 others the model's code was one below the transistors', whose search kept codes whose closed-loop
-error lay up to 0.05 mV above the nominal die's balance, and on one it was one above. The mean of the model's error less
-the transistors' was -0.057, -0.071 and -0.075 mV (row model_error_bias), and the largest difference on one die
-0.556 mV (tt, seed 3), against the specification's 1 mV. The die's own balance during hold, which the model no
-longer reads, spreads by about 0.055 mV (sigma at tt in the CI run of commit ea3f0be), a seventh of the trim step,
-and that spread is what separates the codes.
+In the clean-clone CI run of commit a4defa6 (extracted blocks, cascode compensation) all 60 runs of the model bench
+ran to their figures. The nominal die gave a systematic term of 0.282, 0.494 and 0.490 mV, a gain of 442, 333 and
+397 and a comparator offset of +5 mV (the search's resolution) at tt, slow and fast, the same to the last digit on
+all 20 seeds of each corner. The model ended on the transistors' code on 18, 18 and 16 of the 20 dies (code_match
+0.9, 0.9 and 0.8). On six of the eight others the model's code was one above the transistors' and on two one below.
+The mean of the model's error less the transistors' was +0.055, +0.008 and +0.041 mV (row model_error_bias), and
+the largest difference on one die 0.461 mV (fast, seed 8), against the specification's 1 mV. In the CI run of
+commit dcaf058, with the Miller compensation, code_match was 0.75, 0.80 and 0.80. The die's own balance during hold,
+which the model no longer reads, spreads by tens of uV around the nominal die's. On four tt dies of a scratch model
+run on commit 0e104ab, operating points of that balance (the nominal deck run with the die's own header) gave the
+transistors' codes, the three that the model missed among them, so that spread, not the search's timing, is what
+separates the codes.
 
 `make yield` (model/supply_yield.py) runs the model bench over 20 seeds at the slow corner (ss, -40 C) with VIN at
 2.5 and 3.6 V, gathers the dies of its corner files into build/yield/slow_2.5.json and slow_3.6.json (with the mean
@@ -688,8 +694,8 @@ at each of 12 supplies from 2.5 to 3.6 V. The yield is the share of dies within 
 dies carry no spread of the systematic term, which the die's own balance would show, so the code_match row is where
 that spread is seen.
 
-`make yield` on commit 19f0522 gave the model's yield at the slow corner over VIN from 2.5 to 3.6 V. Of 100,000
-model dies (seed 1), each calibrated at 12 supplies across the range, all (100.000%) stayed within ±4 mV at every
+`make yield` on commit 19f0522, before the cascode compensation, gave the model's yield at the slow corner over VIN
+from 2.5 to 3.6 V. It has not been run since. Of 100,000 model dies (seed 1), each calibrated at 12 supplies across the range, all (100.000%) stayed within ±4 mV at every
 supply, and all within ±1.5 mV as well. The 20 seeds at each end gave an offset sigma before trim of 1.39 mV, a step
 of 0.400 and 0.420 mV, and a comparator sigma of 6.05 and 6.07 mV at its inputs. The nominal die gave a systematic
 term of 0.416 and 0.177 mV, a gain of 341 and 529, and a comparator offset of +5 and -5 mV (the search's
@@ -721,17 +727,37 @@ Loop
 
 .. image:: img/load_step.png
 
+The compensation capacitor of 4.2 pF returns from VOUT into the source of a common-gate nmos buffer (xcg in
+pass_stage, 100 um by 1 um at 8 uA), whose drain is on the amplifier output ahead of the transmission gate. The
+capacitor's current then reaches the pass gate without loading it, so that the gate follows VIN through the pass
+device's own gate-source capacitance and the amplifier's VIN-referred load. Above the buffer's zero the pass gate
+and VOUT would form two integrators in a loop, which rang near 25 MHz at 10 mA with the buffer alone, so 1.2 pF of
+the capacitance goes straight from the gate to VOUT. The buffer's sink is mirrored 1:2 from its own long diode on
+i_sink (4 uA from bias), its gate is set by a narrow diode on i_cascode (1 uA), which puts the source near 0.35 V
+at slow, and an 8 uA source in bias (i_balance) returns the buffer's current into the amplifier output. Because
+the buffer's drain is ahead of the transmission gate, the search sees any difference between the sink and its
+return, which was +66 nA on average with a sigma of 45 nA over 12 seeds at tt (scratch operating points, schematic
+pass stage). While the bias is off a switch ties the buffer's source to ground, because the output switch's pull on
+VOUT would otherwise drive it below ground through the capacitor. The buffer and its bias add 13 uA to the
+quiescent current. The design failures, section Cascode compensation, give the cuts that were tried.
+
+When hold is released, the output's rise drives the buffer's source up and cuts the buffer off for up to about
+0.6 us at slow, until its sink has pulled that node back. Meanwhile the return source lifts the pass gate, and
+VOUT sags after its first rise: at slow, seed 1, it reached 1.19 V 0.2 us after the release, fell to 1.12 V and was
+within 1% 0.9 us after the release (calibration deck, commit 0e104ab, extracted pass stage). done rises two clock
+edges, 1 us, after the release, and the calibration deck reads the error from 1.2 us after it.
+
 The loop gain is read by the Tian probe at the output. In the plot deck plot_loop_gain at tt (`make
-datasheet-plots`, extracted core) it crosses unity at 2.53 MHz with 61.6 deg of margin at 0.1 mA, and at 6.57 MHz
-with 110.8 deg at 10 mA. In the CI run the lowest margin over 3 loads, 3 temperatures and 3 corners is 55.5 deg
-(fast, 0.1 mA, 105 C), and the lowest gain margin 12.4 dB (stability bench). PSRR at 100 kHz and 1 mA is 28.9, 28.4
-and 29.0 dB at tt, slow and fast (psrr bench). The load step from 0.1 to 10 mA in 2 us undershoots by 91.5 mV at
-fast (load_step bench), and the plot deck at tt reads 74.4 mV down and 78.1 mV of overshoot on the way back. The
-three plots are drawn by tools/plot_datasheet.py (`make datasheet-plots`) from the plot decks plot_loop_gain,
-plot_psrr and plot_load_step: the loop gain at 0.1 and 10 mA and the load step at tt, and the PSRR at 1 mA at tt,
-slow and fast. The plot decks use the fixtures of the stability, psrr and load_step benches and have no row, so
-`signoff run` leaves them out. tools/plot_datasheet.py marks the phase margin, unity-gain frequency, PSRR at
-100 kHz and undershoot on the plots, read from the same waveforms.
+datasheet-plots`, commit a4defa6, extracted blocks) it crosses unity at 2.79 MHz with 66.5 deg of margin at 0.1 mA, and
+at 2.72 MHz with 97.1 deg and 17.3 dB of gain margin at 10 mA. In the CI run the lowest phase margin over 3 loads, 3
+temperatures and 3 corners is 61.1 deg (fast, 0.1 mA, 27 C) and the lowest gain margin 13.9 dB (fast, 1 mA, 27 C) (stability bench). PSRR at 100 kHz and 1 mA is
+39.7, 39.3 and 39.7 dB at tt, slow and fast (psrr bench), above the 35 dB stretch row. The load step from 0.1 to 10 mA in 2 us
+undershoots by 42.7, 37.6 and 52.7 mV at tt, slow and fast and overshoots by 38.9, 35.1 and 45.5 mV on the way back (load_step bench). The three
+plots are drawn by tools/plot_datasheet.py (`make datasheet-plots`) from the plot decks plot_loop_gain, plot_psrr
+and plot_load_step: the loop gain at 0.1 and 10 mA and the load step at tt, and the PSRR at 1 mA at tt, slow and
+fast. The plot decks use the fixtures of the stability, psrr and load_step benches and have no row, so `signoff
+run` leaves them out. tools/plot_datasheet.py marks the phase margin, unity-gain frequency, PSRR at 100 kHz and
+undershoot on the plots, read from the same waveforms.
 
 Typical run
 -----------

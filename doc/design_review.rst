@@ -542,9 +542,13 @@ with the extracted core, unless the row says otherwise.
      - At the release of hold VOUT rises faster than the buffer's current can follow, the buffer cuts off and the
        loop runs without compensation, which the reviewer's model put at a 1.37 V peak for a 10 uA buffer.
      - must
-     - The direct 1.2 pF stays across the pass device while the buffer is cut off. At tt the buffer's source rose
-       to 1.41 V at the release and VOUT peaked at 1.263 V in the wake bench and 1.270 V in wake_low_vin.
-     - brownout, wake, wake_low_vin and dvdd_loss benches (their peak rows)
+     - The direct 1.2 pF stays across the pass device while the buffer is cut off, and no peak came near 1.32 V:
+       at tt the buffer's source rose to 1.41 V at the release and VOUT peaked at 1.263 V in the wake bench and
+       1.270 V in wake_low_vin. The cut-off shows instead as a sag: at slow VOUT fell to 1.12 V after its first rise
+       and was within 1% 0.9 us after the release, so the calibration deck now reads from 1.2 us after the release
+       (doc/failures.rst, Output low after the release of hold at slow).
+     - brownout, wake, wake_low_vin and dvdd_loss benches (their peak rows); the model bench's calibration decks
+       (row calibration_settled)
    * - C7
      - The load step should stay within its budget.
      - should
@@ -578,8 +582,9 @@ with the extracted core, unless the row says otherwise.
    * - C12
      - Capacitance from the pass gate to ground works against the gate's following VIN.
      - should
-     - The gate's wiring comes from the drawn pass stage once it is extracted, and the psrr bench then runs on it.
-     - psrr bench on the extracted pass_stage
+     - The pass stage is drawn, and its extraction puts about 5 fF from the gate to ground, 59 fF to VIN and 25 fF
+       to VOUT. The psrr bench runs on it.
+     - psrr bench on the extracted pass_stage (rows psrr and psrr_stretch)
    * - C13
      - The buffer's sink and return source add noise at the amplifier output.
      - should

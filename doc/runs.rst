@@ -14,6 +14,25 @@ with 8 cores. Wall time and CPU time (user and system) were read with `/usr/bin/
      - Wall time
      - CPU time
      - Note
+   * - a4defa6
+     - 26 min 5 s
+     - 174 min
+     - Exit 0, SIGNOFF OPEN for signoff/pheldo.toml (rail_below_ground and dip_code, both on the pending list) and
+       SIGNOFF PASS for signoff/ea_core.toml, signoff/pass_stage.toml and signoff/comparator.toml. All 60 runs of
+       the model bench ran, and every planted fault was caught. Nothing else ran on the machine. The README's
+       results and CPU table and the datasheet's loop figures come from this run.
+   * - bdd7222
+     - 25 min 10 s
+     - 173 min
+     - Exit 2, SIGNOFF FAIL: the offset deck stopped at dvdd during its 100 ns release of hold on five tt dies, and
+       brownout and brownout_short at slow and fast and wake at fast stopped with 'timestep too small'. The three
+       drawn blocks passed DRC, LVS and extraction, and every other row ran. Nothing else ran on the machine.
+   * - 7d0cd87
+     - 37 min 45 s
+     - 192 min
+     - Exit 2, SIGNOFF FAIL: the offset deck stopped at dvdd on seven dies, and brownout, brownout_short and a
+       dip_in_search phase at tt stopped with 'timestep too small', which also left the planted fault
+       stretcher_bypassed uncaught. The crossings run (three benches at a time) shared the machine throughout.
    * - e350f81
      - 24 min 14 s
      - 140 min
@@ -62,7 +81,8 @@ wake_low_vin decks keep 1e-4 (the design failures, Solver options of the whole-c
 Planted faults
 --------------
 
-Each planted fault was caught in the CI runs of commits ea3f0be and dcaf058.
+Each planted fault was caught in the CI runs of commits ea3f0be and dcaf058, and again, with the comparator's
+layout fault, in that of commit a4defa6.
 
 .. list-table::
    :header-rows: 1
@@ -91,6 +111,9 @@ Each planted fault was caught in the CI runs of commits ea3f0be and dcaf058.
    * - sleep_code_mid_scale
      - the kept code returned to mid-scale on entering sleep
      - logic_bench
+   * - comparator_inputs_crossed
+     - the layout, the comparator's input pair with its gates exchanged
+     - LVS (signoff/comparator.toml)
 
 The logic bench, run on a scratch copy with each patch applied outside signoff, failed 1100 checks under
 vin_ok_one_stage and 2549 under sleep_code_mid_scale.
