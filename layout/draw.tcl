@@ -28,3 +28,23 @@ proc device {name generator params x y} {
 # stripe j of a device whose active area starts at x0 (drains on even j, sources on odd j), and its gate i
 proc stripe {x0 l j} { return [expr {$x0 + 0.15 + $j * ($l + 0.38)}] }
 proc gate {x0 l i} { return [expr {$x0 + 0.34 + $l / 2.0 + $i * ($l + 0.38)}] }
+
+# a row of devices with nf fingers each, from x0 and with their active areas at ay0, recorded in the caller's
+# array; returns the row's right end and the top of its tallest device
+proc place_row {devices ay0 entries_name} {
+    global left
+    upvar $entries_name entries
+    set x_end $left
+    set top 0
+    foreach entry $devices {
+        lassign $entry name generator w l nf x0 stripe_nets gate_nets
+        if {[string match *pmos $generator]} {set margin 0.62} else {set margin 0.0}
+        if {[string match *pmos $generator]} {set bottom 0.62} else {set bottom 0.18}
+        device $name $generator [list w $w l $l nf $nf topc 1 botc 0] [expr {$x0 - $margin}] [expr {$ay0 - $bottom}]
+        set x1 [expr {$x0 + $nf * ($l + 0.38) + 0.3}]
+        if {$x1 + $margin > $x_end} {set x_end [expr {$x1 + $margin}]}
+        if {$ay0 + $w > $top} {set top [expr {$ay0 + $w}]}
+        set entries($name) [list $w $l $nf $x0 $stripe_nets $gate_nets]
+    }
+    return [list [expr {$x_end + 0.5}] $top]
+}

@@ -73,19 +73,7 @@ proc device_row {y_base devices buses gate_buses tie_kind tie_net} {
         incr k
     }
     set ay0 [expr {$y_base + 1.2 + 0.6 * $k + 0.5}]
-    set x_end $left
-    set top 0
-    foreach entry $devices {
-        lassign $entry name generator w l nf x0 stripe_nets gate_nets
-        if {[string match *pmos $generator]} {set margin 0.62} else {set margin 0.0}
-        if {[string match *pmos $generator]} {set bottom 0.62} else {set bottom 0.18}
-        device $name $generator [list w $w l $l nf $nf topc 1 botc 0] [expr {$x0 - $margin}] [expr {$ay0 - $bottom}]
-        set x1 [expr {$x0 + $nf * ($l + 0.38) + 0.3}]
-        if {$x1 + $margin > $x_end} {set x_end [expr {$x1 + $margin}]}
-        if {$ay0 + $w > $top} {set top [expr {$ay0 + $w}]}
-        set entries($name) [list $w $l $nf $x0 $stripe_nets $gate_nets]
-    }
-    set x_end [expr {$x_end + 0.5}]
+    lassign [place_row $devices $ay0 entries] x_end top
     set k 0
     foreach net $gate_buses {
         set gate_y($net) [expr {$top + 1.2 + 0.5 * $k}]
