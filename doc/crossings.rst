@@ -4,12 +4,13 @@ Crossings
 The CI corners pair slow transistors with slow passives, 2.5 V and -40 C, and fast transistors with fast
 passives, 3.6 V and 105 C. The crossings below take the other combinations that the specification's
 ranges allow. Each block bench, each whole-circuit, loop and die bench, and the model bench are run
-once at each crossing with signoff sim, with the core (ea_core) extracted from its layout and every
-other block from its schematic with estimated wire loads. A deck with a mismatch row is run
+once at each crossing with signoff sim, with the core (ea_core), the pass stage (its fingers merged) and the
+comparator extracted from their layouts and every other block from its schematic with estimated wire loads.
+A deck with a mismatch row is run
 on 2 fixed seeds, the fewest that signoff sim judges, and the model bench on 10. DVDD is 1.08 V with VIN at 2.5 V and 1.32 V with VIN at 3.6 V,
 as at the CI corners.
 
-The figures below come from the run of ``python3 tools/crossings.py --jobs 4`` on commit dcaf058, started on 2026-12-26 19:16. It took 51.5 minutes of wall time and 135.6 CPU minutes, with 4 benches at a time.
+The figures below come from the run of ``python3 tools/crossings.py --jobs 6`` on commit a4defa6-dirty, started on 2026-12-27 00:31. It took 44.2 minutes of wall time and 173.6 CPU minutes, with 6 benches at a time.
 
 .. list-table::
    :header-rows: 1
@@ -54,22 +55,34 @@ The figures below come from the run of ``python3 tools/crossings.py --jobs 4`` o
 Misses
 ------
 
-The run has 12 misses:
+The run has 24 misses:
 
-- typical at fast_cold: did not run (typical fast_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.65341e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/typical.fast_c)
-- typical at slow_fast_passives: rail_below_ground 526.84 mV (at most 300) at slow_fast_passives
-- brownout at fast_cold: did not run (brownout fast_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.91867e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/brownout.fast)
-- brownout_short at fast_cold: did not run (brownout_short fast_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.6771e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/brownout)
-- dip_in_search at fast_cold: did not run (dip_in_search fast_cold phase=0.33: ngspice: doAnalyses: TRAN:  Timestep too small; time = 9.53536e-06, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossin)
-- dvdd_absent at slow_fast_passives: did not run (dvdd_absent slow_fast_passives: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57037e-07, timestep = 1.25e-19: trouble with node "dvdd", tran simulation(s) aborted and 1 more; see build/cros)
-- wake at slow_fast_passives: did not run (wake slow_fast_passives: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.54486e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/wake.slo)
-- model at slow_hot: model_agreement 1.834 mV (at most 1) at slow_hot sample 4
-- model at slow_hot: offset_settled 76343 uV (at most 20) at slow_hot sample 8
-- model at slow_hot: code_match 0.1  (at least 0.7) at slow_hot, mean of 10 samples
-- model at slow_hot: model_error_bias -0.50992 mV (at least -0.15, at most 0.15) at slow_hot, mean of 10 samples
-- model at fast_cold: did not run (model fast_cold mismatch: 10 of 10 runs failed: the command of bench model exited with 1: model bench: /work/wt_cross/build/crossings/model.fast_cold/spec/model/fast_cold_sample_1/nominal/run.log: doA)
+- typical at fast_cold: did not run (typical fast_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.67063e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/typical.fast_c)
+- typical at fast_slow_passives: rail_below_ground 312.75 mV (at most 300) at fast_slow_passives
+- brownout at fast_cold: did not run (brownout fast_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.92214e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/brownout.fast)
+- brownout at fast_slow_passives: did not run (brownout fast_slow_passives: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.92263e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/brow)
+- brownout_short at fast_cold: did not run (brownout_short fast_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.71537e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/brownou)
+- dip_in_search at fast_cold: did not run (dip_in_search fast_cold phase=0: ngspice: doAnalyses: TRAN:  Timestep too small; time = 8.63382e-06, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/)
+- dip_in_search at fast_slow_passives: did not run (dip_in_search fast_slow_passives phase=0: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.75214e-06, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/c)
+- model at fast_cold: did not run (model fast_cold mismatch: 2 of 10 runs failed: the command of bench model exited with 1: model bench: /work/main/build/crossings/model.fast_cold/spec/model/fast_cold_sample_7/offset/run.log: doAnalyse)
+- model at fast_hot_low: output_error_trimmed -473.93 mV (at least -4, at most 4) at fast_hot_low sample 1
+- model at fast_hot_low: model_agreement 474.11 mV (at most 1) at fast_hot_low sample 1
+- model at fast_hot_low: dac_settle 101.74 % (at least 99, at most 101) at fast_hot_low sample 3
+- model at fast_hot_low: model_error_bias 145.24 mV (at least -0.15, at most 0.15) at fast_hot_low, mean of 10 samples
+- model at fast_hot_low: calibration_settled 1.1565e+06 uV (at most 100) at fast_hot_low sample 10
+- model at fast_slow_passives: did not run (model fast_slow_passives mismatch: 1 of 10 runs failed: the command of bench model exited with 1: model bench: /work/main/build/crossings/model.fast_slow_passives/spec/model/fast_slow_passives_sample_)
+- comparator_trip at slow_hot: did not run (the deck has no [[bench]] in the configuration)
+- comparator_trip at fast_cold: did not run (the deck has no [[bench]] in the configuration)
+- comparator_trip at fast_hot_low: did not run (the deck has no [[bench]] in the configuration)
+- comparator_trip at slow_fast_passives: did not run (the deck has no [[bench]] in the configuration)
+- comparator_trip at fast_slow_passives: did not run (the deck has no [[bench]] in the configuration)
+- pass_stage at slow_hot: did not run (the deck has no [[bench]] in the configuration)
+- pass_stage at fast_cold: did not run (the deck has no [[bench]] in the configuration)
+- pass_stage at fast_hot_low: did not run (the deck has no [[bench]] in the configuration)
+- pass_stage at slow_fast_passives: did not run (the deck has no [[bench]] in the configuration)
+- pass_stage at fast_slow_passives: did not run (the deck has no [[bench]] in the configuration)
 
-Stretch rows, which gate nothing, were missed by psrr at fast_cold, psrr at fast_hot_low, psrr at fast_slow_passives, psrr at slow_fast_passives, psrr at slow_hot.
+Stretch rows, which gate nothing, were missed by model at fast_hot_low.
 
 Not run: logic (a command bench, the controller is a zero-delay Icarus model, so no corner bears on it); flow (a command bench, the flow times its own slow and fast corners from the kit's Liberty, so no simulation corner bears on it); plot_loop_gain (a plot deck for the datasheet, with no row); plot_psrr (a plot deck for the datasheet, with no row); plot_load_step (a plot deck for the datasheet, with no row).
 
@@ -93,49 +106,49 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - typical
      - slow_hot
      - error_mv
-     - 0.296 mV
+     - 0.164 mV
      - at least -4, at most 4, regulation (specification)
      - met
    * - typical
      - slow_hot
      - t_ready_us
-     - 12.75 us
+     - 13.25 us
      - at most 20, ready_time (specification)
      - met
    * - typical
      - slow_hot
      - above_vin_on_mv
-     - 83.98 mV
+     - 84.81 mV
      - at most 300, rail_above_vin (project)
      - met
    * - typical
      - slow_hot
      - above_dvdd_on_mv
-     - 96.57 mV
+     - 90.24 mV
      - at most 300, rail_above_dvdd (project)
      - met
    * - typical
      - slow_hot
      - below_ground_on_mv
-     - 224.1 mV
+     - 213 mV
      - at most 300, rail_below_ground (project)
      - met
    * - typical
      - slow_hot
      - error_mv
-     - 0.296 mV
+     - 0.164 mV
      - regulation_typical (specification)
      - not judged, the row holds at tt alone
    * - typical
      - slow_hot
      - iq_ua
-     - 49.5 uA
+     - 62.27 uA
      - quiescent_current (specification)
      - not judged, the row holds at tt alone
    * - typical
      - slow_hot
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.775e-05, i_vin -0.0001495, i_dvdd -2.626e-09, i_load 0.0001, vout_light 1.201, vout_min 1.1, undershoot_mv 101.2, code 30, max_hv_volts 2.722, above_dvdd_mv 96.57, above_dvdd_ns 0, above_vin_mv 600.8, above_vin_ns 4246, below_ground_mv 224.1, below_ground_ns 793.7, above_dvdd_on_ns 0, above_vin_on_ns 0, below_ground_on_ns 793.7
+     - vout_final 1.2, vref_final 1.2, t_done 2.825e-05, i_vin -0.0001623, i_dvdd -2.693e-09, i_load 0.0001, vout_light 1.201, vout_min 1.145, undershoot_mv 56.54, code 31, max_hv_volts 2.71, above_dvdd_mv 90.24, above_dvdd_ns 0, above_vin_mv 597.2, above_vin_ns 4246, below_ground_mv 213, below_ground_ns 48.25, above_dvdd_on_ns 0, above_vin_on_ns 0, below_ground_on_ns 48.25
      - no row
      - reported
    * - typical
@@ -143,185 +156,185 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - 
      - 
      - 
-     - MISSED: did not run (typical fast_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.65341e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/typical.fast_c)
+     - MISSED: did not run (typical fast_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.67063e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/typical.fast_c)
    * - typical
      - fast_hot_low
      - error_mv
-     - 0.143 mV
+     - 0.122 mV
      - at least -4, at most 4, regulation (specification)
      - met
    * - typical
      - fast_hot_low
      - t_ready_us
-     - 12.75 us
+     - 13.75 us
      - at most 20, ready_time (specification)
      - met
    * - typical
      - fast_hot_low
      - above_vin_on_mv
-     - 90.81 mV
+     - 87.02 mV
      - at most 300, rail_above_vin (project)
      - met
    * - typical
      - fast_hot_low
      - above_dvdd_on_mv
-     - 89.17 mV
+     - 84.52 mV
      - at most 300, rail_above_dvdd (project)
      - met
    * - typical
      - fast_hot_low
      - below_ground_on_mv
-     - 268.8 mV
+     - 199.4 mV
      - at most 300, rail_below_ground (project)
      - met
    * - typical
      - fast_hot_low
      - error_mv
-     - 0.143 mV
+     - 0.122 mV
      - regulation_typical (specification)
      - not judged, the row holds at tt alone
    * - typical
      - fast_hot_low
      - iq_ua
-     - 50.97 uA
+     - 63.79 uA
      - quiescent_current (specification)
      - not judged, the row holds at tt alone
    * - typical
      - fast_hot_low
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.775e-05, i_vin -0.0001509, i_dvdd -1.139e-07, i_load 0.0001, vout_light 1.201, vout_min 1.11, undershoot_mv 91.72, code 29, max_hv_volts 2.758, above_dvdd_mv 89.17, above_dvdd_ns 0, above_vin_mv 560.8, above_vin_ns 4121, below_ground_mv 268.8, below_ground_ns 111, above_dvdd_on_ns 0, above_vin_on_ns 0, below_ground_on_ns 111
+     - vout_final 1.2, vref_final 1.2, t_done 2.875e-05, i_vin -0.0001637, i_dvdd -1.142e-07, i_load 0.0001, vout_light 1.202, vout_min 1.147, undershoot_mv 54.37, code 30, max_hv_volts 2.699, above_dvdd_mv 84.52, above_dvdd_ns 0, above_vin_mv 555.1, above_vin_ns 4121, below_ground_mv 199.4, below_ground_ns 56.26, above_dvdd_on_ns 0, above_vin_on_ns 0, below_ground_on_ns 56.26
      - no row
      - reported
    * - typical
      - slow_fast_passives
      - error_mv
-     - 0.058 mV
+     - -0.057 mV
      - at least -4, at most 4, regulation (specification)
      - met
    * - typical
      - slow_fast_passives
      - t_ready_us
-     - 12.75 us
+     - 13.25 us
      - at most 20, ready_time (specification)
      - met
    * - typical
      - slow_fast_passives
      - above_vin_on_mv
-     - 80.13 mV
+     - 115.9 mV
      - at most 300, rail_above_vin (project)
      - met
    * - typical
      - slow_fast_passives
      - above_dvdd_on_mv
-     - 113.2 mV
+     - 121.7 mV
      - at most 300, rail_above_dvdd (project)
      - met
    * - typical
      - slow_fast_passives
      - below_ground_on_mv
-     - 526.8 mV
+     - 190.4 mV
+     - at most 300, rail_below_ground (project)
+     - met
+   * - typical
+     - slow_fast_passives
+     - error_mv
+     - -0.057 mV
+     - regulation_typical (specification)
+     - not judged, the row holds at tt alone
+   * - typical
+     - slow_fast_passives
+     - iq_ua
+     - 61.23 uA
+     - quiescent_current (specification)
+     - not judged, the row holds at tt alone
+   * - typical
+     - slow_fast_passives
+     - others
+     - vout_final 1.2, vref_final 1.2, t_done 2.825e-05, i_vin -0.0001612, i_dvdd -2.307e-10, i_load 0.0001, vout_light 1.2, vout_min 1.163, undershoot_mv 37.76, code 32, max_hv_volts 2.765, above_dvdd_mv 121.7, above_dvdd_ns 0.1341, above_vin_mv 665.1, above_vin_ns 5372, below_ground_mv 190.4, below_ground_ns 281, above_dvdd_on_ns 0.1341, above_vin_on_ns 0.05113, below_ground_on_ns 281
+     - no row
+     - reported
+   * - typical
+     - fast_slow_passives
+     - error_mv
+     - 0.449 mV
+     - at least -4, at most 4, regulation (specification)
+     - met
+   * - typical
+     - fast_slow_passives
+     - t_ready_us
+     - 12.75 us
+     - at most 20, ready_time (specification)
+     - met
+   * - typical
+     - fast_slow_passives
+     - above_vin_on_mv
+     - 154.1 mV
+     - at most 300, rail_above_vin (project)
+     - met
+   * - typical
+     - fast_slow_passives
+     - above_dvdd_on_mv
+     - 81.79 mV
+     - at most 300, rail_above_dvdd (project)
+     - met
+   * - typical
+     - fast_slow_passives
+     - below_ground_on_mv
+     - 312.8 mV
      - at most 300, rail_below_ground (project)
      - MISSED
    * - typical
-     - slow_fast_passives
-     - error_mv
-     - 0.058 mV
-     - regulation_typical (specification)
-     - not judged, the row holds at tt alone
-   * - typical
-     - slow_fast_passives
-     - iq_ua
-     - 48.47 uA
-     - quiescent_current (specification)
-     - not judged, the row holds at tt alone
-   * - typical
-     - slow_fast_passives
-     - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.775e-05, i_vin -0.0001485, i_dvdd -1.048e-10, i_load 0.0001, vout_light 1.2, vout_min 1.136, undershoot_mv 64.98, code 30, max_hv_volts 2.94, above_dvdd_mv 113.2, above_dvdd_ns 0.1362, above_vin_mv 670.7, above_vin_ns 5373, below_ground_mv 526.8, below_ground_ns 781.8, above_dvdd_on_ns 0.1362, above_vin_on_ns 0, below_ground_on_ns 781.8
-     - no row
-     - reported
-   * - typical
      - fast_slow_passives
      - error_mv
-     - 0.181 mV
-     - at least -4, at most 4, regulation (specification)
-     - met
-   * - typical
-     - fast_slow_passives
-     - t_ready_us
-     - 12.75 us
-     - at most 20, ready_time (specification)
-     - met
-   * - typical
-     - fast_slow_passives
-     - above_vin_on_mv
-     - 153.8 mV
-     - at most 300, rail_above_vin (project)
-     - met
-   * - typical
-     - fast_slow_passives
-     - above_dvdd_on_mv
-     - 94.97 mV
-     - at most 300, rail_above_dvdd (project)
-     - met
-   * - typical
-     - fast_slow_passives
-     - below_ground_on_mv
-     - 230.8 mV
-     - at most 300, rail_below_ground (project)
-     - met
-   * - typical
-     - fast_slow_passives
-     - error_mv
-     - 0.181 mV
+     - 0.449 mV
      - regulation_typical (specification)
      - not judged, the row holds at tt alone
    * - typical
      - fast_slow_passives
      - iq_ua
-     - 52.88 uA
+     - 66.05 uA
      - quiescent_current (specification)
      - not judged, the row holds at tt alone
    * - typical
      - fast_slow_passives
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.775e-05, i_vin -0.0001527, i_dvdd -1.418e-07, i_load 0.0001, vout_light 1.204, vout_min 1.109, undershoot_mv 95.84, code 29, max_hv_volts 3.831, above_dvdd_mv 94.97, above_dvdd_ns 0, above_vin_mv 555, above_vin_ns 3770, below_ground_mv 230.8, below_ground_ns 73.5, above_dvdd_on_ns 0, above_vin_on_ns 9.608, below_ground_on_ns 73.5
+     - vout_final 1.2, vref_final 1.2, t_done 2.775e-05, i_vin -0.0001659, i_dvdd -1.424e-07, i_load 0.0001, vout_light 1.205, vout_min 1.151, undershoot_mv 54.42, code 30, max_hv_volts 3.831, above_dvdd_mv 81.79, above_dvdd_ns 0, above_vin_mv 550.2, above_vin_ns 3769, below_ground_mv 312.8, below_ground_ns 12.69, above_dvdd_on_ns 0, above_vin_on_ns 9.555, below_ground_on_ns 12.69
      - no row
      - reported
    * - calibration
      - slow_hot
      - others
-     - vout_end 1.2, vref_end 1.2, window_start 0.0002408, window_end 0.0002981, t_strobe4 9.001e-06, unit_strobe4 4.673e-08, unit_end 4.667e-08, error_mv 0.287, drift_uv 57.26, dac_settle_pct 100.1, code 30
+     - vout_end 1.2, vref_end 1.2, window_start 0.0001946, window_end 0.0001652, t_strobe4 9.501e-06, unit_strobe4 4.672e-08, unit_end 4.665e-08, error_mv 0.172, drift_uv 29.37, dac_settle_pct 100.2, code 31
      - no row
      - reported
    * - calibration
      - fast_cold
      - others
-     - vout_end 1.2, vref_end 1.2, window_start 6.479e-06, window_end 5.381e-06, t_strobe4 9.001e-06, unit_strobe4 4.93e-08, unit_end 4.921e-08, error_mv 0.006, drift_uv 1.097, dac_settle_pct 100.2, code 30
+     - vout_end 1.2, vref_end 1.2, window_start 0.0002499, window_end 0.0002492, t_strobe4 9.001e-06, unit_strobe4 4.936e-08, unit_end 4.921e-08, error_mv 0.25, drift_uv 0.7531, dac_settle_pct 100.3, code 32
      - no row
      - reported
    * - calibration
      - fast_hot_low
      - others
-     - vout_end 1.2, vref_end 1.2, window_start 0.0001446, window_end 0.0001434, t_strobe4 9.001e-06, unit_strobe4 4.7e-08, unit_end 4.695e-08, error_mv 0.144, drift_uv 1.26, dac_settle_pct 100.1, code 29
+     - vout_end 1.2, vref_end 1.2, window_start 0.0001217, window_end 0.0001216, t_strobe4 9.001e-06, unit_strobe4 4.7e-08, unit_end 4.695e-08, error_mv 0.122, drift_uv 0.0998, dac_settle_pct 100.1, code 30
      - no row
      - reported
    * - calibration
      - slow_fast_passives
      - others
-     - vout_end 1.2, vref_end 1.2, window_start 6.091e-05, window_end 5.952e-05, t_strobe4 9.001e-06, unit_strobe4 4.757e-08, unit_end 4.753e-08, error_mv 0.06, drift_uv 1.386, dac_settle_pct 100.1, code 30
+     - vout_end 1.2, vref_end 1.2, window_start -5.355e-05, window_end -5.518e-05, t_strobe4 9.501e-06, unit_strobe4 4.756e-08, unit_end 4.753e-08, error_mv -0.055, drift_uv 1.638, dac_settle_pct 100.1, code 32
      - no row
      - reported
    * - calibration
      - fast_slow_passives
      - others
-     - vout_end 1.2, vref_end 1.2, window_start 0.0001649, window_end 0.0001808, t_strobe4 9.001e-06, unit_strobe4 4.821e-08, unit_end 4.813e-08, error_mv 0.177, drift_uv 15.93, dac_settle_pct 100.2, code 29
+     - vout_end 1.2, vref_end 1.2, window_start 0.0004499, window_end 0.0004497, t_strobe4 9e-06, unit_strobe4 4.823e-08, unit_end 4.814e-08, error_mv 0.45, drift_uv 0.2677, dac_settle_pct 100.2, code 30
      - no row
      - reported
    * - startup_en_high
      - slow_hot
      - error_mv
-     - 0.297 mV
+     - 0.165 mV
      - at least -4, at most 4, startup_en_high_error (project)
      - met
    * - startup_en_high
@@ -333,31 +346,31 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - startup_en_high
      - slow_hot
      - above_vin_on_mv
-     - 71.56 mV
+     - 74.12 mV
      - at most 300, startup_en_high_above_vin (project)
      - met
    * - startup_en_high
      - slow_hot
      - above_dvdd_on_mv
-     - 94.21 mV
+     - 90.37 mV
      - at most 300, startup_en_high_above_dvdd (project)
      - met
    * - startup_en_high
      - slow_hot
      - below_ground_on_mv
-     - 213.6 mV
+     - 144 mV
      - at most 300, startup_en_high_below_ground (project)
      - met
    * - startup_en_high
      - slow_hot
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.375e-05, code 30, max_hv_volts 2.71, above_dvdd_mv 94.21, above_dvdd_ns 0, above_vin_mv 598.8, above_vin_ns 4246, below_ground_mv 213.6, below_ground_ns 798.4, above_dvdd_on_ns 0, above_vin_on_ns 0, below_ground_on_ns 761.4
+     - vout_final 1.2, vref_final 1.2, t_done 2.375e-05, code 31, max_hv_volts 2.644, above_dvdd_mv 90.37, above_dvdd_ns 0, above_vin_mv 595.2, above_vin_ns 4246, below_ground_mv 210.2, below_ground_ns 50.28, above_dvdd_on_ns 0, above_vin_on_ns 0, below_ground_on_ns 13.95
      - no row
      - reported
    * - startup_en_high
      - fast_cold
      - error_mv
-     - 0.004 mV
+     - 0.248 mV
      - at least -4, at most 4, startup_en_high_error (project)
      - met
    * - startup_en_high
@@ -369,31 +382,31 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - startup_en_high
      - fast_cold
      - above_vin_on_mv
-     - 147.5 mV
+     - 147.4 mV
      - at most 300, startup_en_high_above_vin (project)
      - met
    * - startup_en_high
      - fast_cold
      - above_dvdd_on_mv
-     - 101.5 mV
+     - 93.27 mV
      - at most 300, startup_en_high_above_dvdd (project)
      - met
    * - startup_en_high
      - fast_cold
      - below_ground_on_mv
-     - 232.5 mV
+     - 232.1 mV
      - at most 300, startup_en_high_below_ground (project)
      - met
    * - startup_en_high
      - fast_cold
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.075e-05, code 30, max_hv_volts 3.832, above_dvdd_mv 117, above_dvdd_ns 0.032, above_vin_mv 619, above_vin_ns 4242, below_ground_mv 232.5, below_ground_ns 1652, above_dvdd_on_ns 0.007113, above_vin_on_ns 4.531, below_ground_on_ns 753.7
+     - vout_final 1.2, vref_final 1.2, t_done 2.075e-05, code 32, max_hv_volts 3.832, above_dvdd_mv 93.27, above_dvdd_ns 0, above_vin_mv 615, above_vin_ns 4242, below_ground_mv 379.9, below_ground_ns 903.4, above_dvdd_on_ns 0, above_vin_on_ns 4.525, below_ground_on_ns 6.689
      - no row
      - reported
    * - startup_en_high
      - fast_hot_low
      - error_mv
-     - 0.143 mV
+     - 0.122 mV
      - at least -4, at most 4, startup_en_high_error (project)
      - met
    * - startup_en_high
@@ -405,31 +418,31 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - startup_en_high
      - fast_hot_low
      - above_vin_on_mv
-     - 90.82 mV
+     - 87.59 mV
      - at most 300, startup_en_high_above_vin (project)
      - met
    * - startup_en_high
      - fast_hot_low
      - above_dvdd_on_mv
-     - 89.78 mV
+     - 59.63 mV
      - at most 300, startup_en_high_above_dvdd (project)
      - met
    * - startup_en_high
      - fast_hot_low
      - below_ground_on_mv
-     - 198.8 mV
+     - 197.8 mV
      - at most 300, startup_en_high_below_ground (project)
      - met
    * - startup_en_high
      - fast_hot_low
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.375e-05, code 29, max_hv_volts 2.699, above_dvdd_mv 89.78, above_dvdd_ns 0, above_vin_mv 560.3, above_vin_ns 4121, below_ground_mv 198.8, below_ground_ns 234, above_dvdd_on_ns 0, above_vin_on_ns 0, below_ground_on_ns 64.64
+     - vout_final 1.2, vref_final 1.2, t_done 2.375e-05, code 30, max_hv_volts 2.698, above_dvdd_mv 59.63, above_dvdd_ns 0, above_vin_mv 556.2, above_vin_ns 4121, below_ground_mv 197.8, below_ground_ns 180.6, above_dvdd_on_ns 0, above_vin_on_ns 0, below_ground_on_ns 11.37
      - no row
      - reported
    * - startup_en_high
      - slow_fast_passives
      - error_mv
-     - 0.059 mV
+     - -0.056 mV
      - at least -4, at most 4, startup_en_high_error (project)
      - met
    * - startup_en_high
@@ -441,31 +454,31 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - startup_en_high
      - slow_fast_passives
      - above_vin_on_mv
-     - 81.17 mV
+     - 116.4 mV
      - at most 300, startup_en_high_above_vin (project)
      - met
    * - startup_en_high
      - slow_fast_passives
      - above_dvdd_on_mv
-     - 112.4 mV
+     - 121.7 mV
      - at most 300, startup_en_high_above_dvdd (project)
      - met
    * - startup_en_high
      - slow_fast_passives
      - below_ground_on_mv
-     - 227 mV
+     - 184 mV
      - at most 300, startup_en_high_below_ground (project)
      - met
    * - startup_en_high
      - slow_fast_passives
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.375e-05, code 30, max_hv_volts 2.832, above_dvdd_mv 112.4, above_dvdd_ns 0.159, above_vin_mv 673.9, above_vin_ns 5373, below_ground_mv 227, below_ground_ns 762.7, above_dvdd_on_ns 0.159, above_vin_on_ns 0, below_ground_on_ns 758
+     - vout_final 1.2, vref_final 1.2, t_done 2.375e-05, code 32, max_hv_volts 2.869, above_dvdd_mv 121.7, above_dvdd_ns 0.1198, above_vin_mv 667.2, above_vin_ns 5373, below_ground_mv 272.6, below_ground_ns 282.8, above_dvdd_on_ns 0.1198, above_vin_on_ns 0.05233, below_ground_on_ns 259.7
      - no row
      - reported
    * - startup_en_high
      - fast_slow_passives
      - error_mv
-     - 0.181 mV
+     - 0.45 mV
      - at least -4, at most 4, startup_en_high_error (project)
      - met
    * - startup_en_high
@@ -477,25 +490,25 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - startup_en_high
      - fast_slow_passives
      - above_vin_on_mv
-     - 153.8 mV
+     - 154.1 mV
      - at most 300, startup_en_high_above_vin (project)
      - met
    * - startup_en_high
      - fast_slow_passives
      - above_dvdd_on_mv
-     - 94.97 mV
+     - 81.78 mV
      - at most 300, startup_en_high_above_dvdd (project)
      - met
    * - startup_en_high
      - fast_slow_passives
      - below_ground_on_mv
-     - 230.3 mV
+     - 231.4 mV
      - at most 300, startup_en_high_below_ground (project)
      - met
    * - startup_en_high
      - fast_slow_passives
      - others
-     - vout_final 1.2, vref_final 1.2, t_done 2.075e-05, code 29, max_hv_volts 3.83, above_dvdd_mv 94.97, above_dvdd_ns 0, above_vin_mv 554.5, above_vin_ns 3769, below_ground_mv 295.3, below_ground_ns 346.4, above_dvdd_on_ns 0, above_vin_on_ns 8.882, below_ground_on_ns 72.39
+     - vout_final 1.2, vref_final 1.2, t_done 2.075e-05, code 30, max_hv_volts 3.831, above_dvdd_mv 81.78, above_dvdd_ns 0, above_vin_mv 550.1, above_vin_ns 3769, below_ground_mv 295.3, below_ground_ns 283.6, above_dvdd_on_ns 0, above_vin_on_ns 8.81, below_ground_on_ns 9.591
      - no row
      - reported
    * - calibration_code16
@@ -507,19 +520,19 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - calibration_code16
      - slow_hot
      - others
-     - vout_end 1.2, vref_end 1.2, window_start 0.0002532, window_end 0.0003092, t_strobe4 9.001e-06, unit_strobe4 4.673e-08, unit_end 4.667e-08, error_mv 0.299, drift_uv 56.01, dac_settle_pct 100.1
+     - vout_end 1.2, vref_end 1.2, window_start 0.0002072, window_end 0.0001774, t_strobe4 9.501e-06, unit_strobe4 4.671e-08, unit_end 4.664e-08, error_mv 0.184, drift_uv 29.85, dac_settle_pct 100.2
      - no row
      - reported
    * - calibration_code16
      - fast_cold
      - code
-     - 16
+     - 17
      - search_code16 (project)
      - not judged, the row holds at tt alone
    * - calibration_code16
      - fast_cold
      - others
-     - vout_end 1.2, vref_end 1.2, window_start 1.148e-05, window_end 1.007e-05, t_strobe4 9.001e-06, unit_strobe4 4.929e-08, unit_end 4.921e-08, error_mv 0.011, drift_uv 1.408, dac_settle_pct 100.2
+     - vout_end 1.2, vref_end 1.2, window_start 0.0002544, window_end 0.0002538, t_strobe4 9e-06, unit_strobe4 4.928e-08, unit_end 4.921e-08, error_mv 0.254, drift_uv 0.6164, dac_settle_pct 100.1
      - no row
      - reported
    * - calibration_code16
@@ -531,19 +544,19 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - calibration_code16
      - fast_hot_low
      - others
-     - vout_end 1.2, vref_end 1.2, window_start 0.0002921, window_end 0.0002905, t_strobe4 9.001e-06, unit_strobe4 4.699e-08, unit_end 4.695e-08, error_mv 0.291, drift_uv 1.573, dac_settle_pct 100.1
+     - vout_end 1.2, vref_end 1.2, window_start 0.0002791, window_end 0.0002792, t_strobe4 9.001e-06, unit_strobe4 4.699e-08, unit_end 4.695e-08, error_mv 0.279, drift_uv 0.0314, dac_settle_pct 100.1
      - no row
      - reported
    * - calibration_code16
      - slow_fast_passives
      - code
-     - 16
+     - 17
      - search_code16 (project)
      - not judged, the row holds at tt alone
    * - calibration_code16
      - slow_fast_passives
      - others
-     - vout_end 1.2, vref_end 1.2, window_start 6.768e-05, window_end 6.59e-05, t_strobe4 9.001e-06, unit_strobe4 4.757e-08, unit_end 4.753e-08, error_mv 0.067, drift_uv 1.774, dac_settle_pct 100.1
+     - vout_end 1.2, vref_end 1.2, window_start -4.721e-05, window_end -4.91e-05, t_strobe4 9.501e-06, unit_strobe4 4.756e-08, unit_end 4.753e-08, error_mv -0.048, drift_uv 1.888, dac_settle_pct 100.1
      - no row
      - reported
    * - calibration_code16
@@ -555,25 +568,25 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - calibration_code16
      - fast_slow_passives
      - others
-     - vout_end 1.2, vref_end 1.2, window_start 0.0003178, window_end 0.0003335, t_strobe4 9e-06, unit_strobe4 4.82e-08, unit_end 4.813e-08, error_mv 0.33, drift_uv 15.69, dac_settle_pct 100.1
+     - vout_end 1.201, vref_end 1.2, window_start 0.0006133, window_end 0.0006133, t_strobe4 9.001e-06, unit_strobe4 4.819e-08, unit_end 4.814e-08, error_mv 0.613, drift_uv 0.0011, dac_settle_pct 100.1
      - no row
      - reported
    * - brownout
      - slow_hot
      - vout_peak_v
-     - 1.2 V
+     - 1.244 V
      - at most 1.32, brownout_peak (project)
      - met
    * - brownout
      - slow_hot
      - error_mv
-     - 0.298 mV
+     - 0.165 mV
      - at least -4, at most 4, brownout_error (project)
      - met
    * - brownout
      - slow_hot
      - others
-     - vout_end 1.2, vref_end 1.2, code 30, t_redone 3.075e-05, recal_us 10.75
+     - vout_end 1.2, vref_end 1.2, code 31, t_redone 3.075e-05, recal_us 10.75
      - no row
      - reported
    * - brownout
@@ -581,77 +594,65 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - 
      - 
      - 
-     - MISSED: did not run (brownout fast_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.91867e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/brownout.fast)
+     - MISSED: did not run (brownout fast_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.92214e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/brownout.fast)
    * - brownout
      - fast_hot_low
      - vout_peak_v
-     - 1.2 V
+     - 1.292 V
      - at most 1.32, brownout_peak (project)
      - met
    * - brownout
      - fast_hot_low
      - error_mv
-     - 0.143 mV
+     - 0.122 mV
      - at least -4, at most 4, brownout_error (project)
      - met
    * - brownout
      - fast_hot_low
-     - others
-     - vout_end 1.2, vref_end 1.2, code 29, t_redone 3.075e-05, recal_us 10.75
-     - no row
-     - reported
-   * - brownout
-     - slow_fast_passives
-     - vout_peak_v
-     - 1.2 V
-     - at most 1.32, brownout_peak (project)
-     - met
-   * - brownout
-     - slow_fast_passives
-     - error_mv
-     - 0.059 mV
-     - at least -4, at most 4, brownout_error (project)
-     - met
-   * - brownout
-     - slow_fast_passives
      - others
      - vout_end 1.2, vref_end 1.2, code 30, t_redone 3.075e-05, recal_us 10.75
      - no row
      - reported
    * - brownout
-     - fast_slow_passives
+     - slow_fast_passives
      - vout_peak_v
-     - 1.2 V
+     - 1.26 V
      - at most 1.32, brownout_peak (project)
      - met
    * - brownout
-     - fast_slow_passives
+     - slow_fast_passives
      - error_mv
-     - 0.181 mV
+     - -0.056 mV
      - at least -4, at most 4, brownout_error (project)
      - met
    * - brownout
-     - fast_slow_passives
+     - slow_fast_passives
      - others
-     - vout_end 1.2, vref_end 1.2, code 29, t_redone 3.025e-05, recal_us 10.25
+     - vout_end 1.2, vref_end 1.2, code 32, t_redone 3.075e-05, recal_us 10.75
      - no row
      - reported
+   * - brownout
+     - fast_slow_passives
+     - 
+     - 
+     - 
+     - MISSED: did not run (brownout fast_slow_passives: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.92263e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/brow)
    * - brownout_short
      - slow_hot
      - vout_peak_v
-     - 1.2 V
+     - 1.243 V
      - at most 1.32, brownout_short_peak (project)
      - met
    * - brownout_short
      - slow_hot
      - error_mv
-     - 0.297 mV
+     - 0.164 mV
      - at least -4, at most 4, brownout_short_error (project)
      - met
    * - brownout_short
      - slow_hot
      - others
-     - vout_end 1.2, vref_end 1.2, code 30
+     - vout_end 1.2, vref_end 1.2, code 31
      - no row
      - reported
    * - brownout_short
@@ -659,65 +660,65 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - 
      - 
      - 
-     - MISSED: did not run (brownout_short fast_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.6771e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/brownout)
+     - MISSED: did not run (brownout_short fast_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.71537e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/brownou)
    * - brownout_short
      - fast_hot_low
      - vout_peak_v
-     - 1.2 V
+     - 1.292 V
      - at most 1.32, brownout_short_peak (project)
      - met
    * - brownout_short
      - fast_hot_low
      - error_mv
-     - 0.143 mV
+     - 0.122 mV
      - at least -4, at most 4, brownout_short_error (project)
      - met
    * - brownout_short
      - fast_hot_low
-     - others
-     - vout_end 1.2, vref_end 1.2, code 29
-     - no row
-     - reported
-   * - brownout_short
-     - slow_fast_passives
-     - vout_peak_v
-     - 1.2 V
-     - at most 1.32, brownout_short_peak (project)
-     - met
-   * - brownout_short
-     - slow_fast_passives
-     - error_mv
-     - 0.058 mV
-     - at least -4, at most 4, brownout_short_error (project)
-     - met
-   * - brownout_short
-     - slow_fast_passives
      - others
      - vout_end 1.2, vref_end 1.2, code 30
      - no row
      - reported
    * - brownout_short
+     - slow_fast_passives
+     - vout_peak_v
+     - 1.26 V
+     - at most 1.32, brownout_short_peak (project)
+     - met
+   * - brownout_short
+     - slow_fast_passives
+     - error_mv
+     - -0.057 mV
+     - at least -4, at most 4, brownout_short_error (project)
+     - met
+   * - brownout_short
+     - slow_fast_passives
+     - others
+     - vout_end 1.2, vref_end 1.2, code 32
+     - no row
+     - reported
+   * - brownout_short
      - fast_slow_passives
      - vout_peak_v
-     - 1.2 V
+     - 1.3 V
      - at most 1.32, brownout_short_peak (project)
      - met
    * - brownout_short
      - fast_slow_passives
      - error_mv
-     - 0.181 mV
+     - 0.45 mV
      - at least -4, at most 4, brownout_short_error (project)
      - met
    * - brownout_short
      - fast_slow_passives
      - others
-     - vout_end 1.2, vref_end 1.2, code 29
+     - vout_end 1.2, vref_end 1.2, code 30
      - no row
      - reported
    * - dip_in_search
      - slow_hot
      - error_mv
-     - 0.308 mV
+     - 0.176 mV
      - dip_error (project)
      - not judged, the row holds at tt alone
    * - dip_in_search
@@ -743,11 +744,11 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - 
      - 
      - 
-     - MISSED: did not run (dip_in_search fast_cold phase=0.33: ngspice: doAnalyses: TRAN:  Timestep too small; time = 9.53536e-06, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossin)
+     - MISSED: did not run (dip_in_search fast_cold phase=0: ngspice: doAnalyses: TRAN:  Timestep too small; time = 8.63382e-06, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/)
    * - dip_in_search
      - fast_hot_low
      - error_mv
-     - 0.291 mV
+     - 0.279 mV
      - dip_error (project)
      - not judged, the row holds at tt alone
    * - dip_in_search
@@ -759,7 +760,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - dip_in_search
      - fast_hot_low
      - strobes
-     - 8
+     - 7
      - dip_restarted (project)
      - not judged, the row holds at tt alone
    * - dip_in_search
@@ -771,13 +772,13 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - dip_in_search
      - slow_fast_passives
      - error_mv
-     - 0.064 to 0.065 mV
+     - -0.051 to -0.05 mV
      - dip_error (project)
      - not judged, the row holds at tt alone
    * - dip_in_search
      - slow_fast_passives
      - code
-     - 16
+     - 17
      - dip_code (project)
      - not judged, the row holds at tt alone
    * - dip_in_search
@@ -794,32 +795,14 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - reported
    * - dip_in_search
      - fast_slow_passives
-     - error_mv
-     - 0.333 mV
-     - dip_error (project)
-     - not judged, the row holds at tt alone
-   * - dip_in_search
-     - fast_slow_passives
-     - code
-     - 15
-     - dip_code (project)
-     - not judged, the row holds at tt alone
-   * - dip_in_search
-     - fast_slow_passives
-     - strobes
-     - 8 to 9
-     - dip_restarted (project)
-     - not judged, the row holds at tt alone
-   * - dip_in_search
-     - fast_slow_passives
-     - others
-     - vout_end 1.2, vref_end 1.2, t_done 2.075e-05 to 2.125e-05, t_done_us 20.75 to 21.25
-     - no row
-     - reported
+     - 
+     - 
+     - 
+     - MISSED: did not run (dip_in_search fast_slow_passives phase=0: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.75214e-06, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/c)
    * - sleep
      - slow_hot
      - i_vin_ua
-     - 0.01865 uA
+     - 0.05636 uA
      - at most 5, sleep_current (project)
      - met
    * - sleep
@@ -837,19 +820,19 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - sleep
      - slow_hot
      - i_vin_ua
-     - 0.01865 uA
+     - 0.05636 uA
      - sleep_current_typical (project)
      - not judged, the row holds at tt alone
    * - sleep
      - slow_hot
      - others
-     - i_vin 1.865e-08, i_ref 5.145e-06, vout_up 2.938e-06, vout_ramp 0.0765, vout_ramp_mv 76.5
+     - i_vin 5.636e-08, i_ref 5.145e-06, vout_up 2.938e-06, vout_ramp 0.01907, vout_ramp_mv 19.07
      - no row
      - reported
    * - sleep
      - fast_cold
      - i_vin_ua
-     - 0.3002 uA
+     - 0.3532 uA
      - at most 5, sleep_current (project)
      - met
    * - sleep
@@ -861,25 +844,25 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - sleep
      - fast_cold
      - vout_mv
-     - 0.0005456 mV
+     - 0.0005441 mV
      - at most 50, sleep_vout (project)
      - met
    * - sleep
      - fast_cold
      - i_vin_ua
-     - 0.3002 uA
+     - 0.3532 uA
      - sleep_current_typical (project)
      - not judged, the row holds at tt alone
    * - sleep
      - fast_cold
      - others
-     - i_vin 3.002e-07, i_ref 5.263e-06, vout_up 5.456e-07, vout_ramp 0.03615, vout_ramp_mv 36.15
+     - i_vin 3.532e-07, i_ref 5.263e-06, vout_up 5.441e-07, vout_ramp 0.01133, vout_ramp_mv 11.33
      - no row
      - reported
    * - sleep
      - fast_hot_low
      - i_vin_ua
-     - 0.0579 uA
+     - 0.147 uA
      - at most 5, sleep_current (project)
      - met
    * - sleep
@@ -891,25 +874,25 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - sleep
      - fast_hot_low
      - vout_mv
-     - 0.01701 mV
+     - 0.01699 mV
      - at most 50, sleep_vout (project)
      - met
    * - sleep
      - fast_hot_low
      - i_vin_ua
-     - 0.0579 uA
+     - 0.147 uA
      - sleep_current_typical (project)
      - not judged, the row holds at tt alone
    * - sleep
      - fast_hot_low
      - others
-     - i_vin 5.79e-08, i_ref 5.157e-06, vout_up 1.701e-05, vout_ramp 0.05659, vout_ramp_mv 56.59
+     - i_vin 1.47e-07, i_ref 5.157e-06, vout_up 1.699e-05, vout_ramp 0.01312, vout_ramp_mv 13.12
      - no row
      - reported
    * - sleep
      - slow_fast_passives
      - i_vin_ua
-     - 0.001159 uA
+     - 0.002714 uA
      - at most 5, sleep_current (project)
      - met
    * - sleep
@@ -921,25 +904,25 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - sleep
      - slow_fast_passives
      - vout_mv
-     - 7.193e-09 mV
+     - 1.267e-07 mV
      - at most 50, sleep_vout (project)
      - met
    * - sleep
      - slow_fast_passives
      - i_vin_ua
-     - 0.001159 uA
+     - 0.002714 uA
      - sleep_current_typical (project)
      - not judged, the row holds at tt alone
    * - sleep
      - slow_fast_passives
      - others
-     - i_vin 1.159e-09, i_ref 5.142e-06, vout_up 7.193e-12, vout_ramp 0.03938, vout_ramp_mv 39.38
+     - i_vin 2.714e-09, i_ref 5.142e-06, vout_up 1.267e-10, vout_ramp 0.0124, vout_ramp_mv 12.4
      - no row
      - reported
    * - sleep
      - fast_slow_passives
      - i_vin_ua
-     - 0.3669 uA
+     - 0.5017 uA
      - at most 5, sleep_current (project)
      - met
    * - sleep
@@ -951,43 +934,43 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - sleep
      - fast_slow_passives
      - vout_mv
-     - 0.02033 mV
+     - 0.02032 mV
      - at most 50, sleep_vout (project)
      - met
    * - sleep
      - fast_slow_passives
      - i_vin_ua
-     - 0.3669 uA
+     - 0.5017 uA
      - sleep_current_typical (project)
      - not judged, the row holds at tt alone
    * - sleep
      - fast_slow_passives
      - others
-     - i_vin 3.669e-07, i_ref 5.266e-06, vout_up 2.033e-05, vout_ramp 0.06471, vout_ramp_mv 64.71
+     - i_vin 5.017e-07, i_ref 5.266e-06, vout_up 2.032e-05, vout_ramp 0.01792, vout_ramp_mv 17.92
      - no row
      - reported
    * - dvdd_absent
      - slow_hot
      - vout_mv
-     - 0.002938 mV
+     - 0.002942 mV
      - at most 50, dvdd_absent_vout (project)
      - met
    * - dvdd_absent
      - slow_hot
      - others
-     - i_vin 1.278e-06, i_ref 5.145e-06, vout_up 2.938e-06, vout_ramp 0.08063, i_vin_ua 1.278, iref_ua 5.145, vout_ramp_mv 80.63
+     - i_vin 1.281e-06, i_ref 5.145e-06, vout_up 2.942e-06, vout_ramp 0.0194, i_vin_ua 1.281, iref_ua 5.145, vout_ramp_mv 19.41
      - no row
      - reported
    * - dvdd_absent
      - fast_cold
      - vout_mv
-     - 0.0005456 mV
+     - 0.0005465 mV
      - at most 50, dvdd_absent_vout (project)
      - met
    * - dvdd_absent
      - fast_cold
      - others
-     - i_vin 2.3e-06, i_ref 5.263e-06, vout_up 5.456e-07, vout_ramp 0.04425, i_vin_ua 2.3, iref_ua 5.263, vout_ramp_mv 44.25
+     - i_vin 2.303e-06, i_ref 5.263e-06, vout_up 5.465e-07, vout_ramp 0.01169, i_vin_ua 2.303, iref_ua 5.263, vout_ramp_mv 11.69
      - no row
      - reported
    * - dvdd_absent
@@ -999,15 +982,21 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - dvdd_absent
      - fast_hot_low
      - others
-     - i_vin 1.582e-06, i_ref 5.157e-06, vout_up 1.701e-05, vout_ramp 0.05805, i_vin_ua 1.582, iref_ua 5.157, vout_ramp_mv 58.05
+     - i_vin 1.588e-06, i_ref 5.157e-06, vout_up 1.701e-05, vout_ramp 0.01314, i_vin_ua 1.588, iref_ua 5.157, vout_ramp_mv 13.14
      - no row
      - reported
    * - dvdd_absent
      - slow_fast_passives
-     - 
-     - 
-     - 
-     - MISSED: did not run (dvdd_absent slow_fast_passives: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.57037e-07, timestep = 1.25e-19: trouble with node "dvdd", tran simulation(s) aborted and 1 more; see build/cros)
+     - vout_mv
+     - 1.964e-07 mV
+     - at most 50, dvdd_absent_vout (project)
+     - met
+   * - dvdd_absent
+     - slow_fast_passives
+     - others
+     - i_vin 1.593e-06, i_ref 5.142e-06, vout_up 1.964e-10, vout_ramp 0.01281, i_vin_ua 1.593, iref_ua 5.142, vout_ramp_mv 12.81
+     - no row
+     - reported
    * - dvdd_absent
      - fast_slow_passives
      - vout_mv
@@ -1017,25 +1006,25 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - dvdd_absent
      - fast_slow_passives
      - others
-     - i_vin 1.873e-06, i_ref 5.266e-06, vout_up 2.033e-05, vout_ramp 0.0663, i_vin_ua 1.873, iref_ua 5.266, vout_ramp_mv 66.3
+     - i_vin 1.882e-06, i_ref 5.266e-06, vout_up 2.033e-05, vout_ramp 0.01834, i_vin_ua 1.882, iref_ua 5.266, vout_ramp_mv 18.34
      - no row
      - reported
    * - wake
      - slow_hot
      - t_wake_us
-     - 4.946 us
+     - 5.131 us
      - at most 8, wake_time (project)
      - met
    * - wake
      - slow_hot
      - vout_peak_v
-     - 1.222 V
+     - 1.243 V
      - at most 1.32, wake_peak (project)
      - met
    * - wake
      - slow_hot
      - error_mv
-     - 0.299 mV
+     - 0.166 mV
      - at least -4, at most 4, wake_error (project)
      - met
    * - wake
@@ -1047,31 +1036,31 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - wake
      - slow_hot
      - vout_done_pct
-     - 99.92 %
+     - 99.83 %
      - at least 99, wake_done_vout (project)
      - met
    * - wake
      - slow_hot
      - others
-     - code 30, c5 2.677e-07, c4 1.08, c3 1.08, c2 1.08, c1 1.08, c0 2.554e-07, vout_final 1.2, vref_final 1.2, t_done_wake 3.025e-05, vout_done 1.199, code_before 30
+     - code 31, c5 4.751e-07, c4 1.08, c3 1.08, c2 1.08, c1 1.08, c0 1.08, vout_final 1.2, vref_final 1.2, t_done_wake 3.025e-05, vout_done 1.198, code_before 31
      - no row
      - reported
    * - wake
      - fast_cold
      - t_wake_us
-     - 4.75 us
+     - 4.924 us
      - at most 8, wake_time (project)
      - met
    * - wake
      - fast_cold
      - vout_peak_v
-     - 1.247 V
+     - 1.272 V
      - at most 1.32, wake_peak (project)
      - met
    * - wake
      - fast_cold
      - error_mv
-     - 0.005 mV
+     - 0.249 mV
      - at least -4, at most 4, wake_error (project)
      - met
    * - wake
@@ -1082,74 +1071,104 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - met
    * - wake
      - fast_cold
-     - vout_done_pct
-     - 100 %
-     - at least 99, wake_done_vout (project)
-     - met
-   * - wake
-     - fast_cold
-     - others
-     - code 30, c5 8.841e-08, c4 1.32, c3 1.32, c2 1.32, c1 1.32, c0 5.865e-08, vout_final 1.2, vref_final 1.2, t_done_wake 3.025e-05, vout_done 1.2, code_before 30
-     - no row
-     - reported
-   * - wake
-     - fast_hot_low
-     - t_wake_us
-     - 4.759 us
-     - at most 8, wake_time (project)
-     - met
-   * - wake
-     - fast_hot_low
-     - vout_peak_v
-     - 1.214 V
-     - at most 1.32, wake_peak (project)
-     - met
-   * - wake
-     - fast_hot_low
-     - error_mv
-     - 0.143 mV
-     - at least -4, at most 4, wake_error (project)
-     - met
-   * - wake
-     - fast_hot_low
-     - code_change
-     - 0
-     - at least 0, at most 0, wake_code_change (project)
-     - met
-   * - wake
-     - fast_hot_low
      - vout_done_pct
      - 100 %
      - at least 99, wake_done_vout (project)
      - met
    * - wake
+     - fast_cold
+     - others
+     - code 32, c5 1.32, c4 7.414e-08, c3 6.63e-08, c2 6.19e-08, c1 6.059e-08, c0 5.861e-08, vout_final 1.2, vref_final 1.2, t_done_wake 3.025e-05, vout_done 1.2, code_before 32
+     - no row
+     - reported
+   * - wake
+     - fast_hot_low
+     - t_wake_us
+     - 4.936 us
+     - at most 8, wake_time (project)
+     - met
+   * - wake
+     - fast_hot_low
+     - vout_peak_v
+     - 1.292 V
+     - at most 1.32, wake_peak (project)
+     - met
+   * - wake
+     - fast_hot_low
+     - error_mv
+     - 0.122 mV
+     - at least -4, at most 4, wake_error (project)
+     - met
+   * - wake
+     - fast_hot_low
+     - code_change
+     - 0
+     - at least 0, at most 0, wake_code_change (project)
+     - met
+   * - wake
+     - fast_hot_low
+     - vout_done_pct
+     - 100 %
+     - at least 99, wake_done_vout (project)
+     - met
+   * - wake
      - fast_hot_low
      - others
-     - code 29, c5 9.446e-06, c4 1.08, c3 1.08, c2 1.08, c1 9.446e-06, c0 1.08, vout_final 1.2, vref_final 1.2, t_done_wake 3.025e-05, vout_done 1.2, code_before 29
+     - code 30, c5 -3.377e-05, c4 1.08, c3 1.08, c2 1.08, c1 1.08, c0 1.151e-06, vout_final 1.2, vref_final 1.2, t_done_wake 3.025e-05, vout_done 1.2, code_before 30
      - no row
      - reported
    * - wake
      - slow_fast_passives
-     - 
-     - 
-     - 
-     - MISSED: did not run (wake slow_fast_passives: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.54486e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/wake.slo)
+     - t_wake_us
+     - 4.937 us
+     - at most 8, wake_time (project)
+     - met
+   * - wake
+     - slow_fast_passives
+     - vout_peak_v
+     - 1.261 V
+     - at most 1.32, wake_peak (project)
+     - met
+   * - wake
+     - slow_fast_passives
+     - error_mv
+     - -0.056 mV
+     - at least -4, at most 4, wake_error (project)
+     - met
+   * - wake
+     - slow_fast_passives
+     - code_change
+     - 0
+     - at least 0, at most 0, wake_code_change (project)
+     - met
+   * - wake
+     - slow_fast_passives
+     - vout_done_pct
+     - 100 %
+     - at least 99, wake_done_vout (project)
+     - met
+   * - wake
+     - slow_fast_passives
+     - others
+     - code 32, c5 1.08, c4 4.383e-08, c3 3.135e-08, c2 2.367e-08, c1 1.669e-08, c0 1.656e-08, vout_final 1.2, vref_final 1.2, t_done_wake 3.025e-05, vout_done 1.2, code_before 32
+     - no row
+     - reported
    * - wake
      - fast_slow_passives
      - t_wake_us
-     - 4.895 us
+     - 5.077 us
      - at most 8, wake_time (project)
      - met
    * - wake
      - fast_slow_passives
      - vout_peak_v
-     - 1.311 V
+     - 1.27 V
      - at most 1.32, wake_peak (project)
      - met
    * - wake
      - fast_slow_passives
      - error_mv
-     - 0.181 mV
+     - 0.45 mV
      - at least -4, at most 4, wake_error (project)
      - met
    * - wake
@@ -1161,271 +1180,271 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - wake
      - fast_slow_passives
      - vout_done_pct
-     - 99.97 %
+     - 99.99 %
      - at least 99, wake_done_vout (project)
      - met
    * - wake
      - fast_slow_passives
      - others
-     - code 29, c5 9.04e-06, c4 1.32, c3 1.32, c2 1.32, c1 9.039e-06, c0 1.32, vout_final 1.2, vref_final 1.2, t_done_wake 3.025e-05, vout_done 1.2, code_before 29
+     - code 30, c5 9.042e-06, c4 1.32, c3 1.32, c2 1.32, c1 1.32, c0 9.04e-06, vout_final 1.2, vref_final 1.2, t_done_wake 3.025e-05, vout_done 1.2, code_before 30
      - no row
      - reported
    * - wake_low_vin
      - slow_hot
      - vout_low_mv
-     - 0.003305 mV
+     - 0.7236 mV
      - at most 50, wake_low_vin_vout (project)
      - met
    * - wake_low_vin
      - slow_hot
      - error_mv
-     - 0.297 mV
+     - 0.165 mV
      - at least -4, at most 4, wake_low_vin_error (project)
      - met
    * - wake_low_vin
      - slow_hot
      - others
-     - vout_low 3.305e-06, code 30, c5 2.682e-07, c4 1.08, c3 1.08, c2 1.08, c1 1.08, c0 2.555e-07, vout_final 1.2, vref_final 1.2, t_done_wake 3.775e-05, vout_done 1.199, vout_peak_v 1.222, code_before 30, code_change 0, t_wake_us 12.46, vout_done_pct 99.91
+     - vout_low 0.0007236, code 31, c5 4.475e-07, c4 1.08, c3 1.08, c2 1.08, c1 1.08, c0 1.08, vout_final 1.2, vref_final 1.2, t_done_wake 3.775e-05, vout_done 1.198, vout_peak_v 1.248, code_before 31, code_change 0, t_wake_us 12.63, vout_done_pct 99.81
      - no row
      - reported
    * - wake_low_vin
      - fast_cold
      - vout_low_mv
-     - 2.478e-05 mV
+     - 0.6171 mV
      - at most 50, wake_low_vin_vout (project)
      - met
    * - wake_low_vin
      - fast_cold
      - error_mv
-     - 0.004 mV
+     - 0.248 mV
      - at least -4, at most 4, wake_low_vin_error (project)
      - met
    * - wake_low_vin
      - fast_cold
      - others
-     - vout_low 2.478e-08, code 30, c5 8.875e-08, c4 1.32, c3 1.32, c2 1.32, c1 1.32, c0 5.869e-08, vout_final 1.2, vref_final 1.2, t_done_wake 3.725e-05, vout_done 1.2, vout_peak_v 1.248, code_before 30, code_change 0, t_wake_us 11.76, vout_done_pct 100
+     - vout_low 0.0006171, code 32, c5 1.32, c4 7.419e-08, c3 6.634e-08, c2 6.193e-08, c1 6.063e-08, c0 5.865e-08, vout_final 1.2, vref_final 1.2, t_done_wake 3.725e-05, vout_done 1.2, vout_peak_v 1.277, code_before 32, code_change 0, t_wake_us 11.91, vout_done_pct 100
      - no row
      - reported
    * - wake_low_vin
      - fast_hot_low
      - vout_low_mv
-     - 0.01832 mV
+     - 0.5734 mV
      - at most 50, wake_low_vin_vout (project)
      - met
    * - wake_low_vin
      - fast_hot_low
      - error_mv
-     - 0.143 mV
+     - 0.122 mV
      - at least -4, at most 4, wake_low_vin_error (project)
      - met
    * - wake_low_vin
      - fast_hot_low
      - others
-     - vout_low 1.832e-05, code 29, c5 9.446e-06, c4 1.08, c3 1.08, c2 1.08, c1 9.446e-06, c0 1.08, vout_final 1.2, vref_final 1.2, t_done_wake 3.775e-05, vout_done 1.2, vout_peak_v 1.214, code_before 29, code_change 0, t_wake_us 12.27, vout_done_pct 100
+     - vout_low 0.0005734, code 30, c5 9.447e-06, c4 1.08, c3 1.08, c2 1.08, c1 1.08, c0 9.446e-06, vout_final 1.2, vref_final 1.2, t_done_wake 3.775e-05, vout_done 1.2, vout_peak_v 1.296, code_before 30, code_change 0, t_wake_us 12.45, vout_done_pct 100
      - no row
      - reported
    * - wake_low_vin
      - slow_fast_passives
      - vout_low_mv
-     - 1.061e-05 mV
+     - 0.6118 mV
      - at most 50, wake_low_vin_vout (project)
      - met
    * - wake_low_vin
      - slow_fast_passives
      - error_mv
-     - 0.058 mV
+     - -0.057 mV
      - at least -4, at most 4, wake_low_vin_error (project)
      - met
    * - wake_low_vin
      - slow_fast_passives
      - others
-     - vout_low 1.061e-08, code 30, c5 6.199e-08, c4 1.08, c3 1.08, c2 1.08, c1 1.08, c0 9.371e-09, vout_final 1.2, vref_final 1.2, t_done_wake 3.775e-05, vout_done 1.2, vout_peak_v 1.21, code_before 30, code_change 0, t_wake_us 12.32, vout_done_pct 100
+     - vout_low 0.0006118, code 32, c5 1.08, c4 4.328e-08, c3 3.071e-08, c2 2.311e-08, c1 1.672e-08, c0 1.638e-08, vout_final 1.2, vref_final 1.2, t_done_wake 3.775e-05, vout_done 1.2, vout_peak_v 1.266, code_before 32, code_change 0, t_wake_us 12.45, vout_done_pct 100
      - no row
      - reported
    * - wake_low_vin
      - fast_slow_passives
      - vout_low_mv
-     - 0.01833 mV
+     - 0.7181 mV
      - at most 50, wake_low_vin_vout (project)
      - met
    * - wake_low_vin
      - fast_slow_passives
      - error_mv
-     - 0.181 mV
+     - 0.45 mV
      - at least -4, at most 4, wake_low_vin_error (project)
      - met
    * - wake_low_vin
      - fast_slow_passives
      - others
-     - vout_low 1.833e-05, code 29, c5 9.04e-06, c4 1.32, c3 1.32, c2 1.32, c1 9.039e-06, c0 1.32, vout_final 1.2, vref_final 1.2, t_done_wake 3.725e-05, vout_done 1.2, vout_peak_v 1.31, code_before 29, code_change 0, t_wake_us 11.87, vout_done_pct 99.97
+     - vout_low 0.0007181, code 30, c5 9.042e-06, c4 1.32, c3 1.32, c2 1.32, c1 1.32, c0 9.039e-06, vout_final 1.2, vref_final 1.2, t_done_wake 3.725e-05, vout_done 1.2, vout_peak_v 1.269, code_before 30, code_change 0, t_wake_us 12.1, vout_done_pct 99.97
      - no row
      - reported
    * - dvdd_loss
      - slow_hot
      - gate_held_us
-     - 0.8302 us
+     - 0.8314 us
      - at most 2, dvdd_loss_gate (project)
      - met
    * - dvdd_loss
      - slow_hot
      - vout_peak_v
-     - 1.202 V
+     - 1.249 V
      - at most 1.32, dvdd_loss_peak (project)
      - met
    * - dvdd_loss
      - slow_hot
      - error_mv
-     - 0.298 mV
+     - 0.165 mV
      - at least -4, at most 4, dvdd_loss_error (project)
      - met
    * - dvdd_loss
      - slow_hot
      - others
-     - t_held 9.83e-06, vout_end 1.2, vref_end 1.2, t_recal 3.175e-05, recal_us 15.75, code 30
+     - t_held 9.831e-06, vout_end 1.2, vref_end 1.2, t_recal 3.175e-05, recal_us 15.75, code 31
      - no row
      - reported
    * - dvdd_loss
      - fast_cold
      - gate_held_us
-     - 0.4829 us
+     - 0.4835 us
      - at most 2, dvdd_loss_gate (project)
      - met
    * - dvdd_loss
      - fast_cold
      - vout_peak_v
-     - 1.201 V
+     - 1.277 V
      - at most 1.32, dvdd_loss_peak (project)
      - met
    * - dvdd_loss
      - fast_cold
      - error_mv
-     - 0.005 mV
+     - 0.248 mV
      - at least -4, at most 4, dvdd_loss_error (project)
      - met
    * - dvdd_loss
      - fast_cold
      - others
-     - t_held 9.483e-06, vout_end 1.2, vref_end 1.2, t_recal 3.025e-05, recal_us 14.25, code 30
+     - t_held 9.484e-06, vout_end 1.2, vref_end 1.2, t_recal 3.025e-05, recal_us 14.25, code 32
      - no row
      - reported
    * - dvdd_loss
      - fast_hot_low
      - gate_held_us
-     - 0.696 us
+     - 0.6968 us
      - at most 2, dvdd_loss_gate (project)
      - met
    * - dvdd_loss
      - fast_hot_low
      - vout_peak_v
-     - 1.202 V
+     - 1.296 V
      - at most 1.32, dvdd_loss_peak (project)
      - met
    * - dvdd_loss
      - fast_hot_low
      - error_mv
-     - 0.143 mV
+     - 0.122 mV
      - at least -4, at most 4, dvdd_loss_error (project)
      - met
    * - dvdd_loss
      - fast_hot_low
      - others
-     - t_held 9.696e-06, vout_end 1.2, vref_end 1.2, t_recal 3.025e-05, recal_us 14.25, code 29
+     - t_held 9.697e-06, vout_end 1.2, vref_end 1.2, t_recal 3.025e-05, recal_us 14.25, code 30
      - no row
      - reported
    * - dvdd_loss
      - slow_fast_passives
      - gate_held_us
-     - 0.9183 us
+     - 0.9187 us
      - at most 2, dvdd_loss_gate (project)
      - met
    * - dvdd_loss
      - slow_fast_passives
      - vout_peak_v
-     - 1.201 V
+     - 1.266 V
      - at most 1.32, dvdd_loss_peak (project)
      - met
    * - dvdd_loss
      - slow_fast_passives
      - error_mv
-     - 0.059 mV
+     - -0.056 mV
      - at least -4, at most 4, dvdd_loss_error (project)
      - met
    * - dvdd_loss
      - slow_fast_passives
      - others
-     - t_held 9.918e-06, vout_end 1.2, vref_end 1.2, t_recal 3.025e-05, recal_us 14.25, code 30
+     - t_held 9.919e-06, vout_end 1.2, vref_end 1.2, t_recal 3.025e-05, recal_us 14.25, code 32
      - no row
      - reported
    * - dvdd_loss
      - fast_slow_passives
      - gate_held_us
-     - 0.5748 us
+     - 0.5755 us
      - at most 2, dvdd_loss_gate (project)
      - met
    * - dvdd_loss
      - fast_slow_passives
      - vout_peak_v
-     - 1.203 V
+     - 1.259 V
      - at most 1.32, dvdd_loss_peak (project)
      - met
    * - dvdd_loss
      - fast_slow_passives
      - error_mv
-     - 0.181 mV
+     - 0.45 mV
      - at least -4, at most 4, dvdd_loss_error (project)
      - met
    * - dvdd_loss
      - fast_slow_passives
      - others
-     - t_held 9.575e-06, vout_end 1.2, vref_end 1.2, t_recal 3.125e-05, recal_us 15.25, code 29
+     - t_held 9.575e-06, vout_end 1.2, vref_end 1.2, t_recal 3.125e-05, recal_us 15.25, code 30
      - no row
      - reported
    * - offset
      - slow_hot
      - lsb_mv
-     - 0.4854 mV
+     - 0.4727 mV
      - trim_lsb (project)
      - not judged, the row holds at tt alone
    * - offset
      - slow_hot
      - others
-     - early_0 -47.89, early_32 1.258, settled_0 -14.7, settled_1 -13.44, settled_2 -12.96, settled_4 -12.01, settled_8 -10.11, settled_16 -6.322, settled_32 1.252, settled_63 15.88, settle_uv 3.319e+04, untrimmed_mv 1.252, range_low_mv -15.95, range_high_mv 14.62, bit0_mv 1.265, bit1_mv 1.74, bit2_mv 2.688, bit3_mv 4.586, bit4_mv 8.378, bit5_mv 15.95
+     - early_0 -14.51, early_32 0.6566, settled_0 -14.51, settled_1 -14.04, settled_2 -13.56, settled_4 -12.62, settled_8 -10.72, settled_16 -6.926, settled_32 0.6471, settled_63 15.27, settle_uv 9.499, untrimmed_mv 0.6471, range_low_mv -15.16, range_high_mv 14.62, bit0_mv 0.4738, bit1_mv 0.9485, bit2_mv 1.897, bit3_mv 3.794, bit4_mv 7.586, bit5_mv 15.16
      - no row
      - reported
    * - offset
      - fast_cold
      - lsb_mv
-     - 0.3882 mV
+     - 0.3881 mV
      - trim_lsb (project)
      - not judged, the row holds at tt alone
    * - offset
      - fast_cold
      - others
-     - early_0 -11.67, early_32 0.7905, settled_0 -11.67, settled_1 -11.28, settled_2 -10.89, settled_4 -10.11, settled_8 -8.547, settled_16 -5.432, settled_32 0.7863, settled_63 12.79, settle_uv 4.219, untrimmed_mv 0.7863, range_low_mv -12.45, range_high_mv 12, bit0_mv 0.3897, bit1_mv 0.7796, bit2_mv 1.559, bit3_mv 3.118, bit4_mv 6.233, bit5_mv 12.45
+     - early_0 -12.2, early_32 0.2585, settled_0 -12.2, settled_1 -11.81, settled_2 -11.42, settled_4 -10.64, settled_8 -9.078, settled_16 -5.964, settled_32 0.2543, settled_63 12.25, settle_uv 4.199, untrimmed_mv 0.2543, range_low_mv -12.45, range_high_mv 12, bit0_mv 0.3896, bit1_mv 0.7794, bit2_mv 1.559, bit3_mv 3.118, bit4_mv 6.232, bit5_mv 12.45
      - no row
      - reported
    * - offset
      - fast_hot_low
      - lsb_mv
-     - 0.4177 mV
+     - 0.4176 mV
      - trim_lsb (project)
      - not judged, the row holds at tt alone
    * - offset
      - fast_hot_low
      - others
-     - early_0 -11.98, early_32 1.396, settled_0 -11.98, settled_1 -11.56, settled_2 -11.15, settled_4 -10.31, settled_8 -8.635, settled_16 -5.289, settled_32 1.396, settled_63 14.33, settle_uv 0.528, untrimmed_mv 1.396, range_low_mv -13.38, range_high_mv 12.94, bit0_mv 0.4186, bit1_mv 0.8374, bit2_mv 1.674, bit3_mv 3.348, bit4_mv 6.694, bit5_mv 13.38
+     - early_0 -12.42, early_32 0.956, settled_0 -12.42, settled_1 -12, settled_2 -11.58, settled_4 -10.75, settled_8 -9.073, settled_16 -5.728, settled_32 0.9566, settled_63 13.89, settle_uv 0.623, untrimmed_mv 0.9566, range_low_mv -13.38, range_high_mv 12.93, bit0_mv 0.4186, bit1_mv 0.8373, bit2_mv 1.674, bit3_mv 3.348, bit4_mv 6.694, bit5_mv 13.38
      - no row
      - reported
    * - offset
      - slow_fast_passives
      - lsb_mv
-     - 0.3921 mV
+     - 0.392 mV
      - trim_lsb (project)
      - not judged, the row holds at tt alone
    * - offset
      - slow_fast_passives
      - others
-     - early_0 -11.72, early_32 0.8535, settled_0 -11.72, settled_1 -11.33, settled_2 -10.94, settled_4 -10.15, settled_8 -8.576, settled_16 -5.432, settled_32 0.8487, settled_63 12.98, settle_uv 4.893, untrimmed_mv 0.8487, range_low_mv -12.57, range_high_mv 12.13, bit0_mv 0.3931, bit1_mv 0.7865, bit2_mv 1.573, bit3_mv 3.147, bit4_mv 6.291, bit5_mv 12.57
+     - early_0 -12.62, early_32 -0.04552, settled_0 -12.62, settled_1 -12.23, settled_2 -11.83, settled_4 -11.05, settled_8 -9.473, settled_16 -6.33, settled_32 -0.05037, settled_63 12.07, settle_uv 4.846, untrimmed_mv -0.05037, range_low_mv -12.57, range_high_mv 12.13, bit0_mv 0.393, bit1_mv 0.7863, bit2_mv 1.573, bit3_mv 3.146, bit4_mv 6.29, bit5_mv 12.57
      - no row
      - reported
    * - offset
@@ -1437,373 +1456,373 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - offset
      - fast_slow_passives
      - others
-     - early_0 -12.97, early_32 1.535, settled_0 -12.97, settled_1 -12.52, settled_2 -12.06, settled_4 -11.16, settled_8 -9.339, settled_16 -5.709, settled_32 1.539, settled_63 15.55, settle_uv 3.36, untrimmed_mv 1.539, range_low_mv -14.51, range_high_mv 14.01, bit0_mv 0.4543, bit1_mv 0.9092, bit2_mv 1.817, bit3_mv 3.634, bit4_mv 7.264, bit5_mv 14.51
+     - early_0 -13.16, early_32 1.354, settled_0 -13.16, settled_1 -12.7, settled_2 -12.25, settled_4 -11.34, settled_8 -9.522, settled_16 -5.892, settled_32 1.355, settled_63 15.36, settle_uv 0.857, untrimmed_mv 1.355, range_low_mv -14.51, range_high_mv 14.01, bit0_mv 0.4544, bit1_mv 0.9091, bit2_mv 1.817, bit3_mv 3.634, bit4_mv 7.264, bit5_mv 14.51
      - no row
      - reported
    * - stability
      - slow_hot
      - pm_deg
-     - 64.34 to 116 deg
+     - 70.22 to 97.82 deg
      - at least 45, phase_margin (specification)
      - met
    * - stability
      - slow_hot
      - gain_margin_db
-     - 12.84 to 52.93 dB
+     - 15.19 to 53.73 dB
      - at least 10, gain_margin (project)
      - met
    * - stability
      - slow_hot
      - others
-     - ugf_hz 1.958e+06 to 8.341e+06, phase_ugf -115.7 to -63.99
+     - ugf_hz 2.078e+06 to 2.645e+06, phase_ugf -109.8 to -82.18
      - no row
      - reported
    * - stability
      - fast_cold
      - pm_deg
-     - 55.54 to 111 deg
+     - 61.09 to 98.17 deg
      - at least 45, phase_margin (specification)
      - met
    * - stability
      - fast_cold
      - gain_margin_db
-     - 12.42 to 55.51 dB
+     - 13.9 to 48 dB
      - at least 10, gain_margin (project)
      - met
    * - stability
      - fast_cold
      - others
-     - ugf_hz 2.162e+06 to 8.66e+06, phase_ugf -124.5 to -69.02
+     - ugf_hz 2.641e+06 to 3.491e+06, phase_ugf -118.9 to -81.83
      - no row
      - reported
    * - stability
      - fast_hot_low
      - pm_deg
-     - 55.22 to 110.2 deg
+     - 60.55 to 97.85 deg
      - at least 45, phase_margin (specification)
      - met
    * - stability
      - fast_hot_low
      - gain_margin_db
-     - 12.33 to 55.68 dB
+     - 13.77 to 47.24 dB
      - at least 10, gain_margin (project)
      - met
    * - stability
      - fast_hot_low
      - others
-     - ugf_hz 2.151e+06 to 7.818e+06, phase_ugf -124.8 to -69.83
+     - ugf_hz 2.656e+06 to 3.448e+06, phase_ugf -119.5 to -82.15
      - no row
      - reported
    * - stability
      - slow_fast_passives
      - pm_deg
-     - 55.19 to 111 deg
+     - 61.33 to 97.04 deg
      - at least 45, phase_margin (specification)
      - met
    * - stability
      - slow_fast_passives
      - gain_margin_db
-     - 12.7 to 55.26 dB
+     - 14.2 to 16.53 dB
      - at least 10, gain_margin (project)
      - met
    * - stability
      - slow_fast_passives
      - others
-     - ugf_hz 2.059e+06 to 5.986e+06, phase_ugf -124.8 to -68.98
+     - ugf_hz 2.541e+06 to 3.174e+06, phase_ugf -118.7 to -82.96
      - no row
      - reported
    * - stability
      - fast_slow_passives
      - pm_deg
-     - 64.69 to 111.7 deg
+     - 69.96 to 98.88 deg
      - at least 45, phase_margin (specification)
      - met
    * - stability
      - fast_slow_passives
      - gain_margin_db
-     - 12.56 to 53.76 dB
+     - 17.76 to 55.86 dB
      - at least 10, gain_margin (project)
      - met
    * - stability
      - fast_slow_passives
      - others
-     - ugf_hz 1.839e+06 to 1.146e+07, phase_ugf -115.3 to -68.33
+     - ugf_hz 1.933e+06 to 2.892e+06, phase_ugf -110 to -81.12
      - no row
      - reported
    * - load_step
      - slow_hot
      - undershoot_mv
-     - 99.8 mV
+     - 57.63 mV
      - at most 150, undershoot (specification)
      - met
    * - load_step
      - slow_hot
      - overshoot_mv
-     - 107.8 mV
+     - 52.98 mV
      - at most 150, overshoot (project)
      - met
    * - load_step
      - slow_hot
      - others
-     - vbefore 1.202, vmin 1.102, vmax 1.31, vafter 1.202
+     - vbefore 1.202, vmin 1.144, vmax 1.255, vafter 1.202
      - no row
      - reported
    * - load_step
      - fast_cold
      - undershoot_mv
-     - 58.32 mV
+     - 33.97 mV
      - at most 150, undershoot (specification)
      - met
    * - load_step
      - fast_cold
      - overshoot_mv
-     - 59.35 mV
+     - 29.96 mV
      - at most 150, overshoot (project)
      - met
    * - load_step
      - fast_cold
      - others
-     - vbefore 1.201, vmin 1.143, vmax 1.261, vafter 1.201
+     - vbefore 1.201, vmin 1.167, vmax 1.231, vafter 1.201
      - no row
      - reported
    * - load_step
      - fast_hot_low
      - undershoot_mv
-     - 92.75 mV
+     - 54.36 mV
      - at most 150, undershoot (specification)
      - met
    * - load_step
      - fast_hot_low
      - overshoot_mv
-     - 91.44 mV
+     - 46.76 mV
      - at most 150, overshoot (project)
      - met
    * - load_step
      - fast_hot_low
      - others
-     - vbefore 1.203, vmin 1.11, vmax 1.294, vafter 1.203
+     - vbefore 1.202, vmin 1.148, vmax 1.249, vafter 1.202
      - no row
      - reported
    * - load_step
      - slow_fast_passives
      - undershoot_mv
-     - 63.98 mV
+     - 37.12 mV
      - at most 150, undershoot (specification)
      - met
    * - load_step
      - slow_fast_passives
      - overshoot_mv
-     - 65.91 mV
+     - 33.18 mV
      - at most 150, overshoot (project)
      - met
    * - load_step
      - slow_fast_passives
      - others
-     - vbefore 1.201, vmin 1.137, vmax 1.267, vafter 1.201
+     - vbefore 1.2, vmin 1.163, vmax 1.234, vafter 1.2
      - no row
      - reported
    * - load_step
      - fast_slow_passives
      - undershoot_mv
-     - 95.14 mV
+     - 56.04 mV
      - at most 150, undershoot (specification)
      - met
    * - load_step
      - fast_slow_passives
      - overshoot_mv
-     - 102.4 mV
+     - 48.13 mV
      - at most 150, overshoot (project)
      - met
    * - load_step
      - fast_slow_passives
      - others
-     - vbefore 1.206, vmin 1.111, vmax 1.308, vafter 1.206
+     - vbefore 1.206, vmin 1.15, vmax 1.254, vafter 1.206
      - no row
      - reported
    * - psrr
      - slow_hot
      - psrr_db
-     - 26.57 dB
+     - 37.44 dB
      - at least 25, psrr (specification)
      - met
    * - psrr
      - slow_hot
      - psrr_db
-     - 26.57 dB
+     - 37.44 dB
      - at least 35, psrr_stretch (specification)
-     - missed, stretch row
+     - met, stretch row
    * - psrr
      - slow_hot
      - others
-     - psrr_1k_db 62.96, psrr_1meg_db 8.314
+     - psrr_1k_db 68.55, psrr_1meg_db 17.62
      - no row
      - reported
    * - psrr
      - fast_cold
      - psrr_db
-     - 30.94 dB
+     - 41.58 dB
      - at least 25, psrr (specification)
      - met
    * - psrr
      - fast_cold
      - psrr_db
-     - 30.94 dB
+     - 41.58 dB
      - at least 35, psrr_stretch (specification)
-     - missed, stretch row
+     - met, stretch row
    * - psrr
      - fast_cold
      - others
-     - psrr_1k_db 68.26, psrr_1meg_db 11.66
+     - psrr_1k_db 62.49, psrr_1meg_db 21.5
      - no row
      - reported
    * - psrr
      - fast_hot_low
      - psrr_db
-     - 28.87 dB
+     - 39.47 dB
      - at least 25, psrr (specification)
      - met
    * - psrr
      - fast_hot_low
      - psrr_db
-     - 28.87 dB
+     - 39.47 dB
      - at least 35, psrr_stretch (specification)
-     - missed, stretch row
+     - met, stretch row
    * - psrr
      - fast_hot_low
      - others
-     - psrr_1k_db 65.04, psrr_1meg_db 9.729
+     - psrr_1k_db 70.87, psrr_1meg_db 19.35
      - no row
      - reported
    * - psrr
      - slow_fast_passives
      - psrr_db
-     - 30.11 dB
+     - 40.76 dB
      - at least 25, psrr (specification)
      - met
    * - psrr
      - slow_fast_passives
      - psrr_db
-     - 30.11 dB
+     - 40.76 dB
      - at least 35, psrr_stretch (specification)
-     - missed, stretch row
+     - met, stretch row
    * - psrr
      - slow_fast_passives
      - others
-     - psrr_1k_db 66.09, psrr_1meg_db 10.89
+     - psrr_1k_db 72.2, psrr_1meg_db 20.64
      - no row
      - reported
    * - psrr
      - fast_slow_passives
      - psrr_db
-     - 27.34 dB
+     - 38.21 dB
      - at least 25, psrr (specification)
      - met
    * - psrr
      - fast_slow_passives
      - psrr_db
-     - 27.34 dB
+     - 38.21 dB
      - at least 35, psrr_stretch (specification)
-     - missed, stretch row
+     - met, stretch row
    * - psrr
      - fast_slow_passives
      - others
-     - psrr_1k_db 64.96, psrr_1meg_db 8.968
+     - psrr_1k_db 60.31, psrr_1meg_db 18.37
      - no row
      - reported
    * - temperature_drift
      - slow_hot
      - cold_to_hot_mv
-     - 0.1302 to 0.5998 mV
+     - 0.4659 to 0.909 mV
      - at least -4, at most 4, trim_cold_to_hot (project)
      - met
    * - temperature_drift
      - slow_hot
      - hot_to_cold_mv
-     - -0.005133 to 0.1771 mV
+     - -0.1969 to 0.0003269 mV
      - at least -4, at most 4, trim_hot_to_cold (project)
      - met
    * - temperature_drift
      - slow_hot
      - others
-     - cold_code 34 to 35, hot_code 34
+     - cold_code 33 to 35, hot_code 32 to 34
      - no row
      - reported
    * - temperature_drift
      - fast_cold
      - cold_to_hot_mv
-     - 0.1661 to 0.652 mV
+     - 0.5615 to 0.9522 mV
      - at least -4, at most 4, trim_cold_to_hot (project)
      - met
    * - temperature_drift
      - fast_cold
      - hot_to_cold_mv
-     - -0.2671 to -0.1432 mV
+     - -0.6909 to -0.5018 mV
      - at least -4, at most 4, trim_hot_to_cold (project)
      - met
    * - temperature_drift
      - fast_cold
      - others
-     - cold_code 34 to 35, hot_code 34
+     - cold_code 32 to 34, hot_code 31 to 32
      - no row
      - reported
    * - temperature_drift
      - fast_hot_low
      - cold_to_hot_mv
-     - 0.6439 to 0.6911 mV
+     - 0.8138 to 1.18 mV
      - at least -4, at most 4, trim_cold_to_hot (project)
      - met
    * - temperature_drift
      - fast_hot_low
      - hot_to_cold_mv
-     - -0.1639 to -0.04016 mV
+     - -0.3787 to -0.1252 mV
      - at least -4, at most 4, trim_hot_to_cold (project)
      - met
    * - temperature_drift
      - fast_hot_low
      - others
-     - cold_code 35, hot_code 34
+     - cold_code 33 to 35, hot_code 32 to 33
      - no row
      - reported
    * - temperature_drift
      - slow_fast_passives
      - cold_to_hot_mv
-     - -0.2035 to 0.3599 mV
+     - 0.2056 to 0.6612 mV
      - at least -4, at most 4, trim_cold_to_hot (project)
      - met
    * - temperature_drift
      - slow_fast_passives
      - hot_to_cold_mv
-     - -0.1854 to 0.2829 mV
+     - -0.1997 to -0.008554 mV
      - at least -4, at most 4, trim_hot_to_cold (project)
      - met
    * - temperature_drift
      - slow_fast_passives
      - others
-     - cold_code 34 to 35, hot_code 34 to 35
+     - cold_code 33 to 35, hot_code 33 to 34
      - no row
      - reported
    * - temperature_drift
      - fast_slow_passives
      - cold_to_hot_mv
-     - 0.4679 to 0.8613 mV
+     - 0.7738 to 1.15 mV
      - at least -4, at most 4, trim_cold_to_hot (project)
      - met
    * - temperature_drift
      - fast_slow_passives
      - hot_to_cold_mv
-     - -0.1511 to 0.07501 mV
+     - -0.3608 to -0.16 mV
      - at least -4, at most 4, trim_hot_to_cold (project)
      - met
    * - temperature_drift
      - fast_slow_passives
      - others
-     - cold_code 34 to 35, hot_code 34
+     - cold_code 32 to 34, hot_code 31 to 33
      - no row
      - reported
    * - noise
      - slow_hot
      - noise_uvrms
-     - 102.7 uV
+     - 154.4 uV
      - no limit, output_noise (project)
      - reported
    * - noise
@@ -1821,13 +1840,13 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - noise
      - slow_hot
      - others
-     - reference_uvrms 37.48, rppd_count 7, rppd_shorted 2
+     - reference_uvrms 32.21, rppd_count 6, rppd_shorted 2
      - no row
      - reported
    * - noise
      - fast_cold
      - noise_uvrms
-     - 85.51 uV
+     - 126.6 uV
      - no limit, output_noise (project)
      - reported
    * - noise
@@ -1845,13 +1864,13 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - noise
      - fast_cold
      - others
-     - reference_uvrms 37.22, rppd_count 7, rppd_shorted 2
+     - reference_uvrms 31.7, rppd_count 6, rppd_shorted 2
      - no row
      - reported
    * - noise
      - fast_hot_low
      - noise_uvrms
-     - 100.2 uV
+     - 154.7 uV
      - no limit, output_noise (project)
      - reported
    * - noise
@@ -1869,13 +1888,13 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - noise
      - fast_hot_low
      - others
-     - reference_uvrms 38.85, rppd_count 7, rppd_shorted 2
+     - reference_uvrms 36.77, rppd_count 6, rppd_shorted 2
      - no row
      - reported
    * - noise
      - slow_fast_passives
      - noise_uvrms
-     - 84.72 uV
+     - 128.1 uV
      - no limit, output_noise (project)
      - reported
    * - noise
@@ -1893,13 +1912,13 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - noise
      - slow_fast_passives
      - others
-     - reference_uvrms 34.67, rppd_count 7, rppd_shorted 2
+     - reference_uvrms 30.16, rppd_count 6, rppd_shorted 2
      - no row
      - reported
    * - noise
      - fast_slow_passives
      - noise_uvrms
-     - 102.7 uV
+     - 151.7 uV
      - no limit, output_noise (project)
      - reported
    * - noise
@@ -1917,283 +1936,229 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - noise
      - fast_slow_passives
      - others
-     - reference_uvrms 39.99, rppd_count 7, rppd_shorted 2
+     - reference_uvrms 33.79, rppd_count 6, rppd_shorted 2
      - no row
      - reported
    * - model
      - slow_hot
      - error_mv
-     - -0.035 to 0.447 mV
+     - -0.054 to 0.629 mV
      - at least -4, at most 4, output_error_trimmed (specification)
      - met
    * - model
      - slow_hot
      - error_mv
-     - -0.035 to 0.447 mV
+     - -0.054 to 0.629 mV
      - at least -1.5, at most 1.5, output_error_trimmed_stretch (specification)
      - met, stretch row
    * - model
      - slow_hot
      - untrimmed_mv
-     - -1.578 to 1.596 mV
+     - -0.9353 to 3.275 mV
      - no limit, output_error_untrimmed (specification)
      - reported
    * - model
      - slow_hot
      - agreement_mv
-     - 0.01321 to 1.834 mV
-     - at most 1, model_agreement (specification)
-     - MISSED
-   * - model
-     - slow_hot
-     - dac_settle_pct
-     - 99.94 to 100.1 %
-     - at least 99, at most 101, dac_settle (project)
-     - met
-   * - model
-     - slow_hot
-     - settle_uv
-     - 9481 to 7.634e+04 uV
-     - at most 20, offset_settled (project)
-     - MISSED
-   * - model
-     - slow_hot
-     - code_match
-     - 0 to 1
-     - at least 0.7, code_match (project)
-     - MISSED
-   * - model
-     - slow_hot
-     - error_difference_mv
-     - -1.834 to 0.2984 mV
-     - at least -0.15, at most 0.15, model_error_bias (project)
-     - MISSED
-   * - model
-     - slow_hot
-     - drift_uv
-     - 51.29 to 71.73 uV
-     - at most 100, calibration_settled (project)
-     - met
-   * - model
-     - slow_hot
-     - others
-     - lsb_mv 0.4728 to 0.5073, range_low_mv -17.17 to -15.31, range_high_mv 14.17 to 14.79, bit0_mv 0.6754 to 2.319, bit1_mv 1.172 to 2.774, bit2_mv 2.018 to 3.734, bit3_mv 3.918 to 5.761, bit4_mv 7.729 to 9.376, bit5_mv 15.31 to 17.17, comparator_mv -5 to 15, noise_uvrms 102.3 to 103.4, nominal_cal_code 30, nominal_systematic_mv 0.4424, nominal_gain 327.1, nominal_comparator_mv 5, nominal_settle_uv 42.26, code 29 to 36, model_code 24 to 33, model_error_mv -1.387 to 0.319
-     - no row
-     - reported
-   * - model
-     - fast_cold
-     - 
-     - 
-     - 
-     - MISSED: did not run (model fast_cold mismatch: 10 of 10 runs failed: the command of bench model exited with 1: model bench: /work/wt_cross/build/crossings/model.fast_cold/spec/model/fast_cold_sample_1/nominal/run.log: doA)
-   * - model
-     - fast_hot_low
-     - error_mv
-     - 0.036 to 0.452 mV
-     - at least -4, at most 4, output_error_trimmed (specification)
-     - met
-   * - model
-     - fast_hot_low
-     - error_mv
-     - 0.036 to 0.452 mV
-     - at least -1.5, at most 1.5, output_error_trimmed_stretch (specification)
-     - met, stretch row
-   * - model
-     - fast_hot_low
-     - untrimmed_mv
-     - -1.414 to 1.754 mV
-     - no limit, output_error_untrimmed (specification)
-     - reported
-   * - model
-     - fast_hot_low
-     - agreement_mv
-     - 0.000149 to 0.4398 mV
+     - 0.001954 to 0.5691 mV
      - at most 1, model_agreement (specification)
      - met
    * - model
-     - fast_hot_low
-     - dac_settle_pct
-     - 99.99 to 100.1 %
-     - at least 99, at most 101, dac_settle (project)
-     - met
-   * - model
-     - fast_hot_low
-     - settle_uv
-     - 0.4138 to 0.565 uV
-     - at most 20, offset_settled (project)
-     - met
-   * - model
-     - fast_hot_low
-     - code_match
-     - 0 to 1
-     - at least 0.7, code_match (project)
-     - met
-   * - model
-     - fast_hot_low
-     - error_difference_mv
-     - -0.4398 to 0.01138 mV
-     - at least -0.15, at most 0.15, model_error_bias (project)
-     - met
-   * - model
-     - fast_hot_low
-     - drift_uv
-     - 0.0618 to 1.444 uV
-     - at most 100, calibration_settled (project)
-     - met
-   * - model
-     - fast_hot_low
-     - others
-     - lsb_mv 0.4031 to 0.4225, range_low_mv -13.55 to -12.88, range_high_mv 12.52 to 13.07, bit0_mv 0.3975 to 0.4447, bit1_mv 0.7967 to 0.8856, bit2_mv 1.589 to 1.707, bit3_mv 3.22 to 3.481, bit4_mv 6.45 to 6.768, bit5_mv 12.88 to 13.55, comparator_mv -5 to 15, noise_uvrms 99.88 to 100.8, nominal_cal_code 29, nominal_systematic_mv 0.3932, nominal_gain 348, nominal_comparator_mv 5, nominal_settle_uv 0.8406, code 28 to 36, model_code 28 to 36, model_error_mv 0.01223 to 0.3706
-     - no row
-     - reported
-   * - model
-     - slow_fast_passives
-     - error_mv
-     - -0.174 to 0.339 mV
-     - at least -4, at most 4, output_error_trimmed (specification)
-     - met
-   * - model
-     - slow_fast_passives
-     - error_mv
-     - -0.174 to 0.339 mV
-     - at least -1.5, at most 1.5, output_error_trimmed_stretch (specification)
-     - met, stretch row
-   * - model
-     - slow_fast_passives
-     - untrimmed_mv
-     - -1.879 to 1.104 mV
-     - no limit, output_error_untrimmed (specification)
-     - reported
-   * - model
-     - slow_fast_passives
-     - agreement_mv
-     - 0.004068 to 0.4138 mV
-     - at most 1, model_agreement (specification)
-     - met
-   * - model
-     - slow_fast_passives
-     - dac_settle_pct
-     - 99.94 to 100.1 %
-     - at least 99, at most 101, dac_settle (project)
-     - met
-   * - model
-     - slow_fast_passives
-     - settle_uv
-     - 4.697 to 4.964 uV
-     - at most 20, offset_settled (project)
-     - met
-   * - model
-     - slow_fast_passives
-     - code_match
-     - 0 to 1
-     - at least 0.7, code_match (project)
-     - met
-   * - model
-     - slow_fast_passives
-     - error_difference_mv
-     - -0.4138 to 0.01663 mV
-     - at least -0.15, at most 0.15, model_error_bias (project)
-     - met
-   * - model
-     - slow_fast_passives
-     - drift_uv
-     - 0.9829 to 1.492 uV
-     - at most 100, calibration_settled (project)
-     - met
-   * - model
-     - slow_fast_passives
-     - others
-     - lsb_mv 0.3742 to 0.3981, range_low_mv -12.77 to -11.96, range_high_mv 11.61 to 12.31, bit0_mv 0.3668 to 0.4231, bit1_mv 0.7346 to 0.8406, bit2_mv 1.46 to 1.618, bit3_mv 3.001 to 3.309, bit4_mv 6 to 6.397, bit5_mv 11.96 to 12.77, comparator_mv -5 to 5, noise_uvrms 84.22 to 85.32, nominal_cal_code 30, nominal_systematic_mv 0.2237, nominal_gain 355.1, nominal_comparator_mv 5, nominal_settle_uv 0.674, code 29 to 38, model_code 29 to 37, model_error_mv -0.1605 to 0.2051
-     - no row
-     - reported
-   * - model
-     - fast_slow_passives
-     - error_mv
-     - 0.007 to 0.546 mV
-     - at least -4, at most 4, output_error_trimmed (specification)
-     - met
-   * - model
-     - fast_slow_passives
-     - error_mv
-     - 0.007 to 0.546 mV
-     - at least -1.5, at most 1.5, output_error_trimmed_stretch (specification)
-     - met, stretch row
-   * - model
-     - fast_slow_passives
-     - untrimmed_mv
-     - -1.27 to 1.874 mV
-     - no limit, output_error_untrimmed (specification)
-     - reported
-   * - model
-     - fast_slow_passives
-     - agreement_mv
-     - 0.005622 to 0.4418 mV
-     - at most 1, model_agreement (specification)
-     - met
-   * - model
-     - fast_slow_passives
+     - slow_hot
      - dac_settle_pct
      - 100.1 to 100.2 %
      - at least 99, at most 101, dac_settle (project)
      - met
    * - model
-     - fast_slow_passives
+     - slow_hot
      - settle_uv
-     - 2.858 to 4.024 uV
+     - 9.238 to 10.13 uV
      - at most 20, offset_settled (project)
      - met
    * - model
-     - fast_slow_passives
+     - slow_hot
      - code_match
      - 0 to 1
      - at least 0.7, code_match (project)
      - met
    * - model
-     - fast_slow_passives
+     - slow_hot
      - error_difference_mv
-     - -0.4418 to 0.02506 mV
+     - -0.4607 to 0.5691 mV
      - at least -0.15, at most 0.15, model_error_bias (project)
      - met
    * - model
-     - fast_slow_passives
+     - slow_hot
      - drift_uv
-     - 14.85 to 22.07 uV
+     - 15.51 to 47.09 uV
      - at most 100, calibration_settled (project)
      - met
    * - model
-     - fast_slow_passives
+     - slow_hot
      - others
-     - lsb_mv 0.4366 to 0.4578, range_low_mv -14.69 to -13.95, range_high_mv 13.55 to 14.15, bit0_mv 0.4318 to 0.4822, bit1_mv 0.8647 to 0.9602, bit2_mv 1.723 to 1.853, bit3_mv 3.495 to 3.776, bit4_mv 6.993 to 7.344, bit5_mv 13.95 to 14.69, comparator_mv -5 to 15, noise_uvrms 102.2 to 103.4, nominal_cal_code 29, nominal_systematic_mv 0.4574, nominal_gain 483.7, nominal_comparator_mv 5, nominal_settle_uv 12.71, code 28 to 36, model_code 28 to 35, model_error_mv 0.02532 to 0.4261
+     - lsb_mv 0.4516 to 0.487, range_low_mv -15.61 to -14.41, range_high_mv 14.04 to 15.07, bit0_mv 0.4563 to 0.5091, bit1_mv 0.9011 to 1.04, bit2_mv 1.821 to 2.003, bit3_mv 3.649 to 3.952, bit4_mv 7.27 to 7.806, bit5_mv 14.41 to 15.61, comparator_mv -15 to 15, noise_uvrms 154.4 to 155, nominal_cal_code 31, nominal_systematic_mv 0.5745, nominal_gain 304.4, nominal_comparator_mv 5, nominal_settle_uv 11.16, code 26 to 35, model_code 26 to 35, model_error_mv 0.1248 to 0.5151
      - no row
      - reported
+   * - model
+     - fast_cold
+     - 
+     - 
+     - 
+     - MISSED: did not run (model fast_cold mismatch: 2 of 10 runs failed: the command of bench model exited with 1: model bench: /work/main/build/crossings/model.fast_cold/spec/model/fast_cold_sample_7/offset/run.log: doAnalyse)
+   * - model
+     - fast_hot_low
+     - error_mv
+     - -473.9 to 0.52 mV
+     - at least -4, at most 4, output_error_trimmed (specification)
+     - MISSED
+   * - model
+     - fast_hot_low
+     - error_mv
+     - -473.9 to 0.52 mV
+     - at least -1.5, at most 1.5, output_error_trimmed_stretch (specification)
+     - missed, stretch row
+   * - model
+     - fast_hot_low
+     - untrimmed_mv
+     - -0.636 to 3.523 mV
+     - no limit, output_error_untrimmed (specification)
+     - reported
+   * - model
+     - fast_hot_low
+     - agreement_mv
+     - 0.002052 to 474.1 mV
+     - at most 1, model_agreement (specification)
+     - MISSED
+   * - model
+     - fast_hot_low
+     - dac_settle_pct
+     - 100 to 101.7 %
+     - at least 99, at most 101, dac_settle (project)
+     - MISSED
+   * - model
+     - fast_hot_low
+     - settle_uv
+     - 0.441 to 0.651 uV
+     - at most 20, offset_settled (project)
+     - met
+   * - model
+     - fast_hot_low
+     - code_match
+     - 0 to 1
+     - at least 0.7, code_match (project)
+     - met
+   * - model
+     - fast_hot_low
+     - error_difference_mv
+     - -0.4263 to 474.1 mV
+     - at least -0.15, at most 0.15, model_error_bias (project)
+     - MISSED
+   * - model
+     - fast_hot_low
+     - drift_uv
+     - 0.1019 to 1.156e+06 uV
+     - at most 100, calibration_settled (project)
+     - MISSED
+   * - model
+     - fast_hot_low
+     - others
+     - lsb_mv 0.398 to 0.4303, range_low_mv -13.78 to -12.68, range_high_mv 12.39 to 13.33, bit0_mv 0.3977 to 0.4518, bit1_mv 0.7921 to 0.9221, bit2_mv 1.608 to 1.773, bit3_mv 3.21 to 3.498, bit4_mv 6.402 to 6.894, bit5_mv 12.68 to 13.78, comparator_mv -5 to 15, noise_uvrms 154.8 to 155.3, nominal_cal_code 30, nominal_systematic_mv 0.507, nominal_gain 321.2, nominal_comparator_mv 5, nominal_settle_uv 2.058, code 25 to 34, model_code 24 to 34, model_error_mv 0.09371 to 0.4356
+     - no row
+     - reported
+   * - model
+     - slow_fast_passives
+     - error_mv
+     - -0.1 to 0.238 mV
+     - at least -4, at most 4, output_error_trimmed (specification)
+     - met
+   * - model
+     - slow_fast_passives
+     - error_mv
+     - -0.1 to 0.238 mV
+     - at least -1.5, at most 1.5, output_error_trimmed_stretch (specification)
+     - met, stretch row
+   * - model
+     - slow_fast_passives
+     - untrimmed_mv
+     - -1.595 to 2.48 mV
+     - no limit, output_error_untrimmed (specification)
+     - reported
+   * - model
+     - slow_fast_passives
+     - agreement_mv
+     - 0.003804 to 0.01655 mV
+     - at most 1, model_agreement (specification)
+     - met
+   * - model
+     - slow_fast_passives
+     - dac_settle_pct
+     - 99.98 to 100.1 %
+     - at least 99, at most 101, dac_settle (project)
+     - met
+   * - model
+     - slow_fast_passives
+     - settle_uv
+     - 4.422 to 5.032 uV
+     - at most 20, offset_settled (project)
+     - met
+   * - model
+     - slow_fast_passives
+     - code_match
+     - 1
+     - at least 0.7, code_match (project)
+     - met
+   * - model
+     - slow_fast_passives
+     - error_difference_mv
+     - 0.003804 to 0.01655 mV
+     - at least -0.15, at most 0.15, model_error_bias (project)
+     - met
+   * - model
+     - slow_fast_passives
+     - drift_uv
+     - 1.219 to 1.949 uV
+     - at most 100, calibration_settled (project)
+     - met
+   * - model
+     - slow_fast_passives
+     - others
+     - lsb_mv 0.3682 to 0.4086, range_low_mv -13.09 to -11.74, range_high_mv 11.46 to 12.65, bit0_mv 0.3734 to 0.433, bit1_mv 0.7312 to 0.8898, bit2_mv 1.487 to 1.69, bit3_mv 2.981 to 3.327, bit4_mv 5.932 to 6.543, bit5_mv 11.74 to 13.09, comparator_mv -15 to 5, noise_uvrms 128.1 to 128.6, nominal_cal_code 32, nominal_systematic_mv 0.2867, nominal_gain 343.6, nominal_comparator_mv 5, nominal_settle_uv 0.9185, code 26 to 36, model_code 26 to 36, model_error_mv -0.08546 to 0.242
+     - no row
+     - reported
+   * - model
+     - fast_slow_passives
+     - 
+     - 
+     - 
+     - MISSED: did not run (model fast_slow_passives mismatch: 1 of 10 runs failed: the command of bench model exited with 1: model bench: /work/main/build/crossings/model.fast_slow_passives/spec/model/fast_slow_passives_sample_)
    * - bias
      - slow_hot
      - others
-     - off_before 3.316e-11, off_after 4.32e-10, own_off_before 4.721e-12, own_off_after -3.827e-10, tail_on 4.916e-06, dac_on 1.441e-06, mon_on 4.917e-07, own_on 4.91e-06, iref_on 5.145e-06, tail_low 4.893e-06, iref_low 5.126e-06, t_enter 1.393e-06, i_tail_ua 4.916, i_dac_ua 1.441, i_mon_ua 0.4917, iq_ua 4.91, iref_ua 5.145, t_settle_us 0.3927, off_na 0.432, iq_off_ua 0.0003827, tail_vin_pct_per_v 2.393, ratio_vin_pct_per_v 0.4605
+     - off_before 9.471e-11, off_after 5.149e-10, own_off_before 4.721e-12, own_off_after -3.828e-10, tail_on 4.916e-06, dac_on 1.441e-06, mon_on 4.917e-07, balance_on 7.865e-06, sink_on 3.933e-06, own_on 4.91e-06, iref_on 5.145e-06, tail_low 4.893e-06, iref_low 5.126e-06, t_enter 1.85e-06, i_tail_ua 4.916, i_dac_ua 1.441, i_mon_ua 0.4917, i_balance_ua 7.865, i_sink_ua 3.933, iq_ua 4.91, iref_ua 5.145, t_settle_us 0.8502, off_na 0.5149, iq_off_ua 0.0003828, tail_vin_pct_per_v 2.393, ratio_vin_pct_per_v 0.4605
      - no row
      - reported
    * - bias
      - fast_cold
      - others
-     - off_before 2.597e-11, off_after 2.026e-10, own_off_before 1.636e-14, own_off_after -1.806e-10, tail_on 5.056e-06, dac_on 1.5e-06, mon_on 5.056e-07, own_on 5.043e-06, iref_on 5.263e-06, tail_low 5.032e-06, iref_low 5.243e-06, t_enter 1.317e-06, i_tail_ua 5.056, i_dac_ua 1.5, i_mon_ua 0.5056, iq_ua 5.043, iref_ua 5.263, t_settle_us 0.3174, off_na 0.2026, iq_off_ua 0.0001806, tail_vin_pct_per_v 2.389, ratio_vin_pct_per_v 0.4977
+     - off_before 7.333e-11, off_after 2.434e-10, own_off_before 1.656e-14, own_off_after -1.806e-10, tail_on 5.056e-06, dac_on 1.5e-06, mon_on 5.056e-07, balance_on 8.089e-06, sink_on 4.044e-06, own_on 5.043e-06, iref_on 5.263e-06, tail_low 5.032e-06, iref_low 5.243e-06, t_enter 1.687e-06, i_tail_ua 5.056, i_dac_ua 1.5, i_mon_ua 0.5056, i_balance_ua 8.089, i_sink_ua 4.044, iq_ua 5.043, iref_ua 5.263, t_settle_us 0.6874, off_na 0.2434, iq_off_ua 0.0001806, tail_vin_pct_per_v 2.389, ratio_vin_pct_per_v 0.4977
      - no row
      - reported
    * - bias
      - fast_hot_low
      - others
-     - off_before 1.043e-10, off_after 3.785e-10, own_off_before 9.534e-11, own_off_after -2.006e-10, tail_on 4.934e-06, dac_on 1.447e-06, mon_on 4.934e-07, own_on 4.926e-06, iref_on 5.157e-06, tail_low 4.91e-06, iref_low 5.137e-06, t_enter 1.377e-06, i_tail_ua 4.934, i_dac_ua 1.447, i_mon_ua 0.4934, iq_ua 4.926, iref_ua 5.157, t_settle_us 0.3772, off_na 0.3785, iq_off_ua 0.0002006, tail_vin_pct_per_v 2.362, ratio_vin_pct_per_v 0.434
+     - off_before 2.962e-10, off_after 5.441e-10, own_off_before 9.534e-11, own_off_after -2.007e-10, tail_on 4.934e-06, dac_on 1.447e-06, mon_on 4.934e-07, balance_on 7.893e-06, sink_on 3.947e-06, own_on 4.926e-06, iref_on 5.157e-06, tail_low 4.91e-06, iref_low 5.137e-06, t_enter 1.829e-06, i_tail_ua 4.934, i_dac_ua 1.447, i_mon_ua 0.4934, i_balance_ua 7.893, i_sink_ua 3.947, iq_ua 4.926, iref_ua 5.157, t_settle_us 0.8292, off_na 0.5441, iq_off_ua 0.0002007, tail_vin_pct_per_v 2.362, ratio_vin_pct_per_v 0.434
      - no row
      - reported
    * - bias
      - slow_fast_passives
      - others
-     - off_before 7.022e-15, off_after 1.966e-10, own_off_before 2.613e-15, own_off_after -1.876e-10, tail_on 4.909e-06, dac_on 1.456e-06, mon_on 4.909e-07, own_on 4.905e-06, iref_on 5.142e-06, tail_low 4.885e-06, iref_low 5.122e-06, t_enter 1.333e-06, i_tail_ua 4.909, i_dac_ua 1.456, i_mon_ua 0.4909, iq_ua 4.905, iref_ua 5.142, t_settle_us 0.3328, off_na 0.1966, iq_off_ua 0.0001876, tail_vin_pct_per_v 2.493, ratio_vin_pct_per_v 0.5579
+     - off_before 1.399e-14, off_after 2.13e-10, own_off_before 2.58e-15, own_off_after -1.876e-10, tail_on 4.909e-06, dac_on 1.456e-06, mon_on 4.909e-07, balance_on 7.854e-06, sink_on 3.927e-06, own_on 4.905e-06, iref_on 5.142e-06, tail_low 4.885e-06, iref_low 5.122e-06, t_enter 1.717e-06, i_tail_ua 4.909, i_dac_ua 1.456, i_mon_ua 0.4909, i_balance_ua 7.854, i_sink_ua 3.927, iq_ua 4.905, iref_ua 5.142, t_settle_us 0.7166, off_na 0.213, iq_off_ua 0.0001876, tail_vin_pct_per_v 2.493, ratio_vin_pct_per_v 0.5579
      - no row
      - reported
    * - bias
      - fast_slow_passives
      - others
-     - off_before 4.012e-10, off_after 6.177e-10, own_off_before 1.527e-10, own_off_after -1.631e-10, tail_on 5.058e-06, dac_on 1.483e-06, mon_on 5.058e-07, own_on 5.044e-06, iref_on 5.266e-06, tail_low 5.035e-06, iref_low 5.247e-06, t_enter 1.378e-06, i_tail_ua 5.058, i_dac_ua 1.483, i_mon_ua 0.5058, iq_ua 5.044, iref_ua 5.266, t_settle_us 0.3777, off_na 0.6177, iq_off_ua 0.0001631, tail_vin_pct_per_v 2.296, ratio_vin_pct_per_v 0.4078
+     - off_before 1.134e-09, off_after 1.2e-09, own_off_before 1.527e-10, own_off_after -1.631e-10, tail_on 5.058e-06, dac_on 1.483e-06, mon_on 5.058e-07, balance_on 8.092e-06, sink_on 4.046e-06, own_on 5.044e-06, iref_on 5.266e-06, tail_low 5.035e-06, iref_low 5.247e-06, t_enter 1.821e-06, i_tail_ua 5.058, i_dac_ua 1.483, i_mon_ua 0.5058, i_balance_ua 8.092, i_sink_ua 4.046, iq_ua 5.044, iref_ua 5.266, t_settle_us 0.8214, off_na 1.2, iq_off_ua 0.0001631, tail_vin_pct_per_v 2.296, ratio_vin_pct_per_v 0.4078
      - no row
      - reported
    * - vin_monitor
@@ -2319,31 +2284,31 @@ and greatest figures are given, and the verdict is signoff's over every point.
    * - comparator
      - slow_hot
      - others
-     - delay_rise 2.95e-09, delay_fall 3.073e-09, inp_before 1.296, inp_max 1.327, inp_min 1.289, idle -1.004e-09, offset_mv 2.93, offset_static_mv 9.336, delay_ns 3.073, kick_mv 31.3, iq_na 1.004, cin_reset_ff 3.663, cin_eval_ff 9.329, max_hv_volts 2.582
+     - delay_rise 4.235e-09, delay_fall 4.589e-09, inp_before 1.3, inp_max 1.321, inp_min 1.295, idle -2.214e-09, offset_mv 4.961, offset_static_mv 9.727, delay_ns 4.589, kick_mv 20.96, iq_na 2.214, cin_reset_ff 6.54, cin_eval_ff 10.7, max_hv_volts 2.623
      - no row
      - reported
    * - comparator
      - fast_cold
      - others
-     - delay_rise 1.82e-09, delay_fall 1.846e-09, inp_before 2.397, inp_max 2.436, inp_min 2.387, idle -5.855e-10, offset_mv 4.102, offset_static_mv 10.59, delay_ns 1.846, kick_mv 39.18, iq_na 0.5855, cin_reset_ff 3.706, cin_eval_ff 9.933, max_hv_volts 3.703
+     - delay_rise 2.442e-09, delay_fall 2.568e-09, inp_before 2.4, inp_max 2.426, inp_min 2.393, idle -1.359e-10, offset_mv 4.805, offset_static_mv 10.51, delay_ns 2.568, kick_mv 25.61, iq_na 0.1359, cin_reset_ff 6.545, cin_eval_ff 9.899, max_hv_volts 3.734
      - no row
      - reported
    * - comparator
      - fast_hot_low
      - others
-     - delay_rise 2.087e-09, delay_fall 2.171e-09, inp_before 1.297, inp_max 1.336, inp_min 1.288, idle -1.109e-09, offset_mv 5.586, offset_static_mv 10.74, delay_ns 2.171, kick_mv 38.62, iq_na 1.109, cin_reset_ff 3.774, cin_eval_ff 9.773, max_hv_volts 2.588
+     - delay_rise 3.088e-09, delay_fall 3.346e-09, inp_before 1.302, inp_max 1.328, inp_min 1.295, idle -2.649e-09, offset_mv 7.539, offset_static_mv 12.3, delay_ns 3.346, kick_mv 26.15, iq_na 2.649, cin_reset_ff 6.593, cin_eval_ff 11.26, max_hv_volts 2.593
      - no row
      - reported
    * - comparator
      - slow_fast_passives
      - others
-     - delay_rise 2.459e-09, delay_fall 2.511e-09, inp_before 1.296, inp_max 1.323, inp_min 1.289, idle -7.08e-10, offset_mv 0.2734, offset_static_mv 8.32, delay_ns 2.511, kick_mv 27.04, iq_na 0.708, cin_reset_ff 3.6, cin_eval_ff 9.141, max_hv_volts 2.573
+     - delay_rise 3.572e-09, delay_fall 3.805e-09, inp_before 1.299, inp_max 1.317, inp_min 1.294, idle -1.249e-10, offset_mv 2.148, offset_static_mv 7.773, delay_ns 3.805, kick_mv 17.96, iq_na 0.1249, cin_reset_ff 6.498, cin_eval_ff 10.81, max_hv_volts 2.631
      - no row
      - reported
    * - comparator
      - fast_slow_passives
      - others
-     - delay_rise 2.254e-09, delay_fall 2.311e-09, inp_before 2.396, inp_max 2.44, inp_min 2.386, idle -1.359e-09, offset_mv 5.898, offset_static_mv 12.15, delay_ns 2.311, kick_mv 43.43, iq_na 1.359, cin_reset_ff 3.768, cin_eval_ff 9.773, max_hv_volts 3.697
+     - delay_rise 3.058e-09, delay_fall 3.236e-09, inp_before 2.401, inp_max 2.429, inp_min 2.394, idle -2.723e-09, offset_mv 6.992, offset_static_mv 12.38, delay_ns 3.236, kick_mv 28.61, iq_na 2.723, cin_reset_ff 6.59, cin_eval_ff 11.26, max_hv_volts 3.727
      - no row
      - reported
    * - comparator_offset
@@ -2496,3 +2461,63 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - load_pf 99.91
      - no row
      - reported
+   * - comparator_trip
+     - slow_hot
+     - 
+     - 
+     - 
+     - MISSED: did not run (the deck has no [[bench]] in the configuration)
+   * - comparator_trip
+     - fast_cold
+     - 
+     - 
+     - 
+     - MISSED: did not run (the deck has no [[bench]] in the configuration)
+   * - comparator_trip
+     - fast_hot_low
+     - 
+     - 
+     - 
+     - MISSED: did not run (the deck has no [[bench]] in the configuration)
+   * - comparator_trip
+     - slow_fast_passives
+     - 
+     - 
+     - 
+     - MISSED: did not run (the deck has no [[bench]] in the configuration)
+   * - comparator_trip
+     - fast_slow_passives
+     - 
+     - 
+     - 
+     - MISSED: did not run (the deck has no [[bench]] in the configuration)
+   * - pass_stage
+     - slow_hot
+     - 
+     - 
+     - 
+     - MISSED: did not run (the deck has no [[bench]] in the configuration)
+   * - pass_stage
+     - fast_cold
+     - 
+     - 
+     - 
+     - MISSED: did not run (the deck has no [[bench]] in the configuration)
+   * - pass_stage
+     - fast_hot_low
+     - 
+     - 
+     - 
+     - MISSED: did not run (the deck has no [[bench]] in the configuration)
+   * - pass_stage
+     - slow_fast_passives
+     - 
+     - 
+     - 
+     - MISSED: did not run (the deck has no [[bench]] in the configuration)
+   * - pass_stage
+     - fast_slow_passives
+     - 
+     - 
+     - 
+     - MISSED: did not run (the deck has no [[bench]] in the configuration)

@@ -1303,9 +1303,12 @@ done. `make logic-test` runs the logic bench.
 Not built
 ---------
 
-The stretch PSRR of 35 dB is missed (28.4 dB at slow). The plan's budgets still missed are the 28 dB PSRR at two
-crossings of the specification's ranges, the core's trim step of 0.45 mV at two crossings and the CPU targets of the
-calibration, offset and model benches, each listed with its figures in signoff/pending. The offset deck still stops
-with 'timestep too small' on some dies outside the CI seeds, at the release of hold. The typical bench's row on the
-fall below ground is missed at every corner (section Device voltage, current and area), and the dvdd_loss row does
-not yet fail when the detector's path to the hold is broken, as doc/design_review.rst lists. The misses at the crossings of the specification's ranges are listed in doc/crossings.rst.
+The plan's budgets still missed are the core's trim step of 0.45 mV at two crossings of the specification's ranges
+and the CPU targets of the calibration, offset and model benches, each listed with its figures in signoff/pending.
+The stretch PSRR of 35 dB is met, with 39.3 dB at slow and 37.4 to 41.6 dB at the five crossings (doc/crossings.rst,
+run on commit a4defa6). The offset deck still stops with 'timestep too small' on some dies outside the CI seeds, at
+the release of hold. The typical bench's row on the fall below ground is missed at tt, and the search restarted by a
+VIN dip at tt lands one code low (dip_code). The dvdd_loss row does not yet fail when the detector's path to the
+hold is broken, as doc/design_review.rst lists. At ff, 105 C and 2.5 V the model bench's calibration deck read far
+from regulation on some dies in the crossings run, which is not yet traced. The misses at the crossings of the
+specification's ranges are listed in doc/crossings.rst.

@@ -14,6 +14,12 @@ with 8 cores. Wall time and CPU time (user and system) were read with `/usr/bin/
      - Wall time
      - CPU time
      - Note
+   * - 037ec86
+     - 39 min 50 s
+     - 171 min
+     - Exit 0, with the same verdicts as a4defa6. The block scripts share their drawing procedures here, with the
+       same extracted netlists, and the rest of the change is in the documents and the pending list. The crossings
+       run (six benches at a time) shared the machine for most of it, so its wall time is not that of CI alone.
    * - a4defa6
      - 26 min 5 s
      - 174 min

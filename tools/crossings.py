@@ -238,8 +238,9 @@ def render(records, skipped, command, design, started, wall, cpu, jobs=3):
            "The CI corners pair slow transistors with slow passives, 2.5 V and -40 C, and fast transistors with fast",
            "passives, 3.6 V and 105 C. The crossings below take the other combinations that the specification's",
            "ranges allow. Each block bench, each whole-circuit, loop and die bench, and the model bench are run",
-           "once at each crossing with signoff sim, with the core (ea_core) and the comparator extracted from their",
-           "layouts and every other block from its schematic with estimated wire loads. A deck with a mismatch row is run",
+           "once at each crossing with signoff sim, with the core (ea_core), the pass stage (its fingers merged) and the",
+           "comparator extracted from their layouts and every other block from its schematic with estimated wire loads.",
+           "A deck with a mismatch row is run",
            f"on {SAMPLES} fixed seeds, the fewest that signoff sim judges, and the model bench on {MODEL_SAMPLES}. "
            "DVDD is 1.08 V with VIN at 2.5 V and 1.32 V with VIN at 3.6 V,",
            "as at the CI corners.", "",
