@@ -64,13 +64,13 @@ The run has 24 misses:
 - brownout_short at fast_cold: did not run (brownout_short fast_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.71537e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/brownou)
 - dip_in_search at fast_cold: did not run (dip_in_search fast_cold phase=0: ngspice: doAnalyses: TRAN:  Timestep too small; time = 8.63382e-06, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/)
 - dip_in_search at fast_slow_passives: did not run (dip_in_search fast_slow_passives phase=0: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.75214e-06, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/c)
-- model at fast_cold: did not run (model fast_cold mismatch: 2 of 10 runs failed: the command of bench model exited with 1: model bench: /work/main/build/crossings/model.fast_cold/spec/model/fast_cold_sample_7/offset/run.log: doAnalyse)
+- model at fast_cold: did not run (model fast_cold mismatch: 2 of 10 runs failed: the command of bench model exited with 1: model bench: build/crossings/model.fast_cold/spec/model/fast_cold_sample_7/offset/run.log: doAnalyse)
 - model at fast_hot_low: output_error_trimmed -473.93 mV (at least -4, at most 4) at fast_hot_low sample 1
 - model at fast_hot_low: model_agreement 474.11 mV (at most 1) at fast_hot_low sample 1
 - model at fast_hot_low: dac_settle 101.74 % (at least 99, at most 101) at fast_hot_low sample 3
 - model at fast_hot_low: model_error_bias 145.24 mV (at least -0.15, at most 0.15) at fast_hot_low, mean of 10 samples
 - model at fast_hot_low: calibration_settled 1.1565e+06 uV (at most 100) at fast_hot_low sample 10
-- model at fast_slow_passives: did not run (model fast_slow_passives mismatch: 1 of 10 runs failed: the command of bench model exited with 1: model bench: /work/main/build/crossings/model.fast_slow_passives/spec/model/fast_slow_passives_sample_)
+- model at fast_slow_passives: did not run (model fast_slow_passives mismatch: 1 of 10 runs failed: the command of bench model exited with 1: model bench: build/crossings/model.fast_slow_passives/spec/model/fast_slow_passives_sample_)
 - comparator_trip at slow_hot: did not run (the deck has no [[bench]] in the configuration)
 - comparator_trip at fast_cold: did not run (the deck has no [[bench]] in the configuration)
 - comparator_trip at fast_hot_low: did not run (the deck has no [[bench]] in the configuration)
@@ -2004,7 +2004,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - 
      - 
      - 
-     - MISSED: did not run (model fast_cold mismatch: 2 of 10 runs failed: the command of bench model exited with 1: model bench: /work/main/build/crossings/model.fast_cold/spec/model/fast_cold_sample_7/offset/run.log: doAnalyse)
+     - MISSED: did not run (model fast_cold mismatch: 2 of 10 runs failed: the command of bench model exited with 1: model bench: build/crossings/model.fast_cold/spec/model/fast_cold_sample_7/offset/run.log: doAnalyse)
    * - model
      - fast_hot_low
      - error_mv
@@ -2130,7 +2130,7 @@ and greatest figures are given, and the verdict is signoff's over every point.
      - 
      - 
      - 
-     - MISSED: did not run (model fast_slow_passives mismatch: 1 of 10 runs failed: the command of bench model exited with 1: model bench: /work/main/build/crossings/model.fast_slow_passives/spec/model/fast_slow_passives_sample_)
+     - MISSED: did not run (model fast_slow_passives mismatch: 1 of 10 runs failed: the command of bench model exited with 1: model bench: build/crossings/model.fast_slow_passives/spec/model/fast_slow_passives_sample_)
    * - bias
      - slow_hot
      - others

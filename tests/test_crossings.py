@@ -74,6 +74,13 @@ def test_run_that_failed_is_a_miss(result):
     assert lines[-1]["result"].startswith("MISSED")
 
 
+def test_reason_names_paths_from_the_project_root():
+    output = f"model slow_hot: ngspice: failed; see {crossings.ROOT}/build/crossings/model.slow_hot/run.log\n"
+    lines, misses = crossings.collect(CASES / "psrr", "model", "slow_hot", {"code": 1, "output": output}, PSRR_ROWS, [])
+    assert misses == ["did not run (model slow_hot: ngspice: failed; see build/crossings/model.slow_hot/run.log)"]
+    assert str(crossings.ROOT) not in lines[-1]["result"]
+
+
 def test_missing_or_garbled_folder_is_a_miss(tmp_path):
     empty = tmp_path / "empty"
     empty.mkdir()

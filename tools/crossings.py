@@ -180,9 +180,11 @@ def collect(out, bench, crossing, result, judged, typical_only):
         misses.append(reason)
         lines.append({"figure": "", "value": "", "limit": "", "result": f"MISSED: {reason}"})
 
-    failed = failed_points(result["output"], bench)
+    # signoff's messages name absolute paths of this checkout, which the document gives from the project root
+    output = result["output"].replace(f"{ROOT}/", "")
+    failed = failed_points(output, bench)
     if result["code"] is None or failed:
-        reason = (failed or result["output"].strip().splitlines() or ["no output"])[0]
+        reason = (failed or output.strip().splitlines() or ["no output"])[0]
         miss(f"did not run ({reason[:200]})")
         return lines, misses
     try:
@@ -193,7 +195,7 @@ def collect(out, bench, crossing, result, judged, typical_only):
         miss(f"run not read ({error})")
         return lines, misses
     if result["code"] != 0 and "MISSED" not in statuses:
-        reason = (result["output"].strip().splitlines() or ["no output"])[0]
+        reason = (output.strip().splitlines() or ["no output"])[0]
         miss(f"signoff sim stopped with no row missed ({reason[:200]})")
         return lines, misses
 
