@@ -23,7 +23,8 @@ foreach net {vin set_b gnd reset_b tail strobe_b strobe_hv hold_b decision_hv} {
 }
 set latch_left $x
 
-# a horizontal line over a net's connections in a row and its spine, joined to the spine
+# a horizontal line over a net's connections in a row and its spine, joined to the spine; this bus and the tie
+# below take the place of those in layout/draw.tcl
 proc bus {layer net y points} {
     global spine spine_y
     lappend spine_y($net) $y

@@ -48,3 +48,27 @@ proc place_row {devices ay0 entries_name} {
     }
     return [list [expr {$x_end + 0.5}] $top]
 }
+
+# a horizontal metal3 or metal4 line from the spine at x = spine(net) to x_end, joined to its spine line; each
+# bus and tie records its height in spine_ends, so that a script can end its spine lines at their last branch
+proc bus {layer net y x_end} {
+    global spine spine_ends
+    lappend spine_ends($net) $y
+    rect $layer [expr {$spine($net) - 0.145}] [expr {$y - 0.1}] $x_end [expr {$y + 0.1}]
+    if {$layer eq "metal3"} {
+        via {via3 via4} $spine($net) $y
+    } else {
+        via via4 $spine($net) $y
+    }
+}
+
+# substrate or well tie strip from x = left + 0.5 to x_end, joined on metal1 to the gnd or vin spine line
+proc tie {kind net x_end y} {
+    global spine spine_ends left
+    lappend spine_ends($net) $y
+    if {$kind eq "p"} {set diff psubdiff; set contact psubdiffcont} else {set diff nsubdiff; set contact nsubdiffcont}
+    rect $diff [expr {$left + 0.5}] [expr {$y - 0.2}] $x_end [expr {$y + 0.2}]
+    rect $contact [expr {$left + 0.6}] [expr {$y - 0.15}] [expr {$x_end - 0.1}] [expr {$y + 0.15}]
+    rect metal1 [expr {$spine($net) - 0.145}] [expr {$y - 0.25}] $x_end [expr {$y + 0.25}]
+    via {via1 via2 via3 via4} $spine($net) $y
+}
