@@ -34,11 +34,11 @@ build/extracted/ea_core.spice: build/gds/ea_core.gds
 
 # every other drawn block: Magic writes the GDS, and signoff/CELL.toml extracts it
 DRAWN := ea_core pass_stage comparator
-EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
 
 # the netlist that the regulator's benches simulate: Magic's, except the pass stage's with its parallel fingers
 # merged, since its 60 pass fingers stopped whole-circuit decks with a too small timestep at the monitor's trip
 SIMULATED_NETLIST = $(if $(filter pass_stage,$(1)),build/extracted/pass_stage_merged.spice,build/extracted/$(1).spice)
+SIMULATED_NETLISTS := $(foreach cell,$(DRAWN),$(call SIMULATED_NETLIST,$(cell)))
 
 build/extracted/pass_stage_merged.spice: build/extracted/pass_stage.spice tools/merge_fingers.py
 	python3 tools/merge_fingers.py $< $@ --cell pass_stage
@@ -53,14 +53,14 @@ build/extracted/%.spice: build/gds/%.gds
 	signoff extract signoff/$*.toml $*
 
 # the hv bound of the whole-circuit decks, typed out with the extracted blocks in place of their schematics
-build/generated/max_hv.spice: tools/gen_max_hv.py $(wildcard analog/*.spice) benches/include/system.spice $(EXTRACTED) \
-  build/extracted/pass_stage_merged.spice
+build/generated/max_hv.spice: tools/gen_max_hv.py $(wildcard analog/*.spice) benches/include/system.spice \
+  $(SIMULATED_NETLISTS)
 	@mkdir -p $(@D)
 	python3 tools/gen_max_hv.py $@ $(foreach cell,$(DRAWN),--drawn $(cell)=$(call SIMULATED_NETLIST,$(cell)))
 
 # the rail excursion of the same decks, typed out the same way
 build/generated/rails.spice: tools/gen_rails.py tools/gen_max_hv.py $(wildcard analog/*.spice) benches/include/system.spice \
-  $(EXTRACTED) build/extracted/pass_stage_merged.spice
+  $(SIMULATED_NETLISTS)
 	@mkdir -p $(@D)
 	python3 tools/gen_rails.py $@ $(foreach cell,$(DRAWN),--drawn $(cell)=$(call SIMULATED_NETLIST,$(cell)))
 
