@@ -17,7 +17,7 @@ xcm gate vout cap_cmim w=28.3u l=28.3u
 xsink_diode i_sink i_sink gnd gnd sg13_hv_nmos w=8u l=8u ng=2
 xsink comp i_sink gnd gnd sg13_hv_nmos w=16u l=8u ng=4
 
-* buffer gate: a narrow diode one overdrive above the weakly inverted buffer, so that comp sits near 0.45 V
+* buffer gate: a narrow diode one overdrive above the weakly inverted buffer, so that comp sits at 0.35 to 0.43 V
 * and the buffer keeps its headroom under a gate at 1.1 V (10 mA, ss, 2.5 V, -40 C)
 xcascode_diode i_cascode i_cascode gnd gnd sg13_hv_nmos w=1u l=10u ng=1
 

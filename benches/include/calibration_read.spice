@@ -1,6 +1,7 @@
 * figures of a calibration read over the last microsecond of a run that ends at 16 us
-* the window opens 1.2 us after the release of hold: at ss, 2.5 V and -40 C the compensation buffer is cut off
-* by the output's rise for about 0.9 us after the release, and a window 0.5 us earlier read up to 4.7 mV low
+* the window opens 1.2 us after the release of hold: at ss, 2.5 V and -40 C the output's rise cuts the
+* compensation buffer off, the output is within 1% only 0.9 us after the release, and a window 0.5 us earlier read
+* up to 4.7 mV low
 .control
 meas tran vout_end avg v(vout) from=15u to=16u
 meas tran vref_end avg v(vref) from=15u to=16u
