@@ -582,8 +582,8 @@ that the row names.
      - startup_en_high, tt, slow and fast
      - extracted blocks
 
-Two project rows are missed and stand on the pending list. rail_below_ground reads 441 mV at tt, at the
-stretcher's clear_stack, against 300 mV. dip_code reads 15 at each phase: with the cascode compensation the search
+Two project rows are missed and stand on the pending list. rail_below_ground reads 441 and 332 mV at tt and
+fast, at the stretcher's clear_stack, against 300 mV. dip_code reads 15 at each phase: with the cascode compensation the search
 that a VIN dip restarts lands one code below the undisturbed search's 16 (error -0.561 against -0.137 mV). The
 planted offset puts the undisturbed balance just past the boundary between codes 15 and 16, where the DAC's major
 carry leaves code 16 narrow, and the restarted search sits about half an LSB lower. Its cause is not yet traced.

@@ -247,7 +247,7 @@ signoff/pending lists, one key a line, every row not yet built or met and every 
 
 | Key | Open item |
 |---|---|
-| pheldo:spec:rail_below_ground | a node of the stretcher 0.31 to 0.53 V below ground in the typical bench, over the project's 0.3 V |
+| pheldo:spec:rail_below_ground | a node of the stretcher 0.24 to 0.44 V below ground in the typical bench (CI run of commit a4defa6), over the project's 0.3 V at tt and fast |
 | pheldo:spec:dip_code | the search restarted by a VIN dip at tt lands on code 15, one below the undisturbed search |
 | trim_step_crossings | the core's trim step, over the plan's 0.45 mV at two crossings |
 | crossings_model | the model at the crossings: calibration decks far from regulation on some dies at ff, 105 C, 2.5 V, and offset decks stopping on 3 of 50 dies |
