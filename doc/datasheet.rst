@@ -352,6 +352,11 @@ Each row is the worst figure over the runs named, with its margin to the limit, 
      - flow
      - routed logic
 
+The output error after calibration is missed at ff, 105 C and 2.5 V, inside the operating conditions above: in the
+crossings run of commit a4defa6 (doc/crossings.rst, model bench on 10 seeds, extracted blocks) it read -473.9 mV on
+one of ten dies, and another drifted 1.16 V in the reading window, against ±4 mV; its cause is not yet traced
+(signoff/pending, crossings_model).
+
 Project rows
 ------------
 
@@ -833,67 +838,67 @@ the shifter's default still held the gate within 1.59 us, so that row alone does
      - tt
      - slow
      - fast
-     - Bench
+     - Bench and run
    * - VIN current in sleep, into pheldo's vin pin, IREF apart
      - 1 uA at tt, 5 uA at every corner
-     - 0.135 uA
-     - 0.001 uA
-     - 0.367 uA
-     - sleep
+     - 0.186 uA
+     - 0.00274 uA
+     - 0.501 uA
+     - sleep, CI run of commit a4defa6, extracted blocks
    * - IREF in sleep (reported)
      - none
      - 5.23 uA
      - 5.14 uA
      - 5.27 uA
-     - sleep
+     - sleep, CI run of commit ea3f0be, extracted core
    * - VOUT in sleep, 20 to 40 us after the hold, no load
      - 50 mV
      - below 1 uV
      - below 1 uV
      - 20 uV
-     - sleep
+     - sleep, CI run of commit ea3f0be, extracted core
    * - Wake: VOUT within 1% of final from pd falling, 1 mA
      - 8 us
      - 4.83 us
      - 4.97 us
      - 4.75 us
-     - wake
+     - wake, CI run of commit ea3f0be, extracted core
    * - Wake: VOUT peak over calibration, sleep and wake
      - 1.32 V
      - 1.264 V
      - 1.213 V
      - 1.283 V
-     - wake
+     - wake, CI run of commit ea3f0be, extracted core
    * - Wake: error at 1 mA, and code against the code before sleep
      - ±4 mV, same code
      - +0.012 mV, same code
      - +0.245 mV, same code
      - +0.010 mV, same code
-     - wake
+     - wake, CI run of commit ea3f0be, extracted core
    * - Wake at 2.1 V: VOUT while VIN is below the trip, and error once VIN returns
      - 50 mV, ±4 mV
      - below 1 uV, +0.010 mV
      - below 1 uV, +0.244 mV
      - 18 uV, +0.010 mV
-     - wake_low_vin
+     - wake_low_vin, CI run of commit ea3f0be, extracted core
    * - DVDD lost while regulating, RST_N falling with it: pass gate within 0.1 V of VIN, from the start of DVDD's fall
      - 2 us
      - 0.53 us
      - 0.95 us
      - 0.56 us
-     - dvdd_loss
+     - dvdd_loss, CI run of commit ea3f0be, extracted core
    * - DVDD lost: VOUT peak, and error after the calibration that follows DVDD's return
      - 1.32 V, ±4 mV
      - 1.2009 V, +0.011 mV
      - 1.2011 V, +0.245 mV
      - 1.2013 V, +0.010 mV
-     - dvdd_loss
+     - dvdd_loss, CI run of commit ea3f0be, extracted core
    * - VOUT with VIN up and DVDD absent, no load, 20 to 40 us after VIN rises
      - 50 mV
      - not run
      - not run
      - 20 uV
-     - dvdd_absent
+     - dvdd_absent, CI run of commit ea3f0be, extracted core
 
 The wake bench's peak of 1.283 V at fast comes at 16.18 us, as its load falls from 1 mA to zero between 15 and
 16 us, below the specification's 0.1 mA minimum, while the loop still regulates until the hold takes the pass gate
@@ -913,9 +918,10 @@ three corners, and done rises two clock edges after the release, when VOUT is at
 Device voltage, current and area
 --------------------------------
 
-The quiescent current at tt, excluding the load, is 51.1 uA (typical bench at 0.1 mA, with the bench reference current,
-bias, amplifier, DAC, monitor, comparator, level shifters and the DVDD current of the kit buffers). The logic itself
-is an Icarus model in these runs and draws no current there.
+The quiescent current at tt, excluding the load, is 64.1 uA (typical bench at 0.1 mA, clean-clone CI run of commit
+a4defa6, extracted blocks), drawn from VIN and DVDD together: the bench's reference current (5 uA plus 10 Mohm from
+VIN into IREF), the bias, amplifier, compensation buffer, DAC, monitor, comparator, level shifters and the DVDD
+current of the kit buffers. The logic itself is an Icarus model in these runs and draws no current there.
 
 The typical and startup_en_high benches print max_hv_volts, the largest voltage between two terminals of any
 sg13_hv device in pheldo, read terminal pair by terminal pair at every time point. tools/gen_max_hv.py types out the
@@ -1309,6 +1315,6 @@ The stretch PSRR of 35 dB is met, with 39.3 dB at slow and 37.4 to 41.6 dB at th
 run on commit a4defa6). The offset deck still stops with 'timestep too small' on some dies outside the CI seeds, at
 the release of hold. The typical bench's row on the fall below ground is missed at tt, and the search restarted by a
 VIN dip at tt lands one code low (dip_code). The dvdd_loss row does not yet fail when the detector's path to the
-hold is broken, as doc/design_review.rst lists. At ff, 105 C and 2.5 V the model bench's calibration deck read far
-from regulation on some dies in the crossings run, which is not yet traced. The misses at the crossings of the
-specification's ranges are listed in doc/crossings.rst.
+hold is broken, as doc/design_review.rst lists. The output error after calibration is missed at ff, 105 C and
+2.5 V in the crossings run, with its cause not yet traced (section Specification). The misses at the crossings of
+the specification's ranges are listed in doc/crossings.rst.

@@ -250,7 +250,7 @@ signoff/pending lists, one key a line, every row not yet built or met and every 
 | pheldo:spec:rail_below_ground | a node of the stretcher 0.24 to 0.44 V below ground in the typical bench (CI run of commit a4defa6), over the project's 0.3 V at tt and fast |
 | pheldo:spec:dip_code | the search restarted by a VIN dip at tt lands on code 15, one below the undisturbed search |
 | trim_step_crossings | the core's trim step, over the plan's 0.45 mV at two crossings |
-| crossings_model | the model at the crossings: calibration decks far from regulation on some dies at ff, 105 C, 2.5 V, and offset decks stopping on 3 of 50 dies |
+| crossings_model | the output error after calibration, missed at ff, 105 C and 2.5 V in the crossings run of commit a4defa6: -473.9 mV on one of ten dies, and 1.16 V of drift in the reading window on another, its cause not yet traced; and offset decks stopping on 3 of 50 dies at the crossings |
 | crossings_power_down | whole-circuit decks that stopped with 'timestep too small' at two crossings, and the drawn blocks' own benches not run there |
 | cpu_calibration, cpu_model, cpu_benches | the plan's CPU targets, missed by the calibration, offset, model, wake_low_vin and load_step decks |
 | offset_convergence | 'timestep too small' in the offset deck, not yet run over many seeds since its last change |
