@@ -35,7 +35,7 @@ ngspice's d_cosim on Icarus Verilog.
 Each figure is from the CI run of `signoff run` on a clean clone on 2026-12-27 (commit a4defa6). Its verdict for
 signoff/pheldo.toml was SIGNOFF OPEN, with two project rows on the pending list (rail_below_ground, the fall of a
 node below ground, and dip_code, the code of a search restarted by a VIN dip), and every row of the specification
-met. The three drawn blocks (ea_core, the error amplifier with its trim DAC, pass_stage and comparator) are
+met at the run's three corners. The three drawn blocks (ea_core, the error amplifier with its trim DAC, pass_stage and comparator) are
 simulated from their extracted layouts in every bench, with capacitance only, the pass stage with its parallel
 fingers merged, and the other blocks from their schematics with estimated wire loads. In the tables this source
 reads "extracted blocks". "Model" marks a figure of the Python model in model/. The corners are tt (3.3 V, 27 C),
