@@ -1310,7 +1310,8 @@ Not built
 ---------
 
 The plan's budgets still missed are the core's trim step of 0.45 mV at two crossings of the specification's ranges
-and the CPU targets of the calibration, offset and model benches, each listed with its figures in signoff/pending.
+and the CPU targets of the calibration, offset and model benches and of the whole CI run, each listed with its
+figures in signoff/pending.
 The stretch PSRR of 35 dB is met, with 39.3 dB at slow and 37.4 to 41.6 dB at the five crossings (doc/crossings.rst,
 run on commit a4defa6). The offset deck still stops with 'timestep too small' on some dies outside the CI seeds, at
 the release of hold. The typical bench's row on the fall below ground is missed at tt, and the search restarted by a

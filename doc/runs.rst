@@ -14,6 +14,16 @@ with 8 cores. Wall time and CPU time (user and system) were read with `/usr/bin/
      - Wall time
      - CPU time
      - Note
+   * - 523bde6
+     - 63 min 12 s
+     - 435 min
+     - Exit 0, with the same verdicts as a4defa6 and the same figures on the rows read (rail_below_ground 441.2 mV
+       at tt, dip_code 15), and every planted fault caught. Since a4defa6 the decks and netlists have changed in
+       comments only, and the layout scripts share their procedures with the same extracted netlists (037ec86).
+       Nothing else ran on the machine, an AMD EPYC (family 23, model 1) at 2.0 GHz under KVM with 8 cores, where
+       each bench of a minute or more took 2.0 to 3.1 times its share of the a4defa6 run, 2.5 times in sum (model
+       306.6 against 120.9 min), summed from the times of each run's deck and log. The run is over the plan's 180
+       CPU minutes and the 30-minute aim (signoff/pending, cpu_ci).
    * - 037ec86
      - 39 min 50 s
      - 171 min

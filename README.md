@@ -253,6 +253,7 @@ signoff/pending lists, one key a line, every row not yet built or met and every 
 | crossings_model | the output error after calibration, missed at ff, 105 C and 2.5 V in the crossings run of commit a4defa6: -473.9 mV on one of ten dies, and 1.16 V of drift in the reading window on another, its cause not yet traced; and offset decks stopping on 3 of 50 dies at the crossings |
 | crossings_power_down | whole-circuit decks that stopped with 'timestep too small' at two crossings, and the drawn blocks' own benches not run there |
 | cpu_calibration, cpu_model, cpu_benches | the plan's CPU targets, missed by the calibration, offset, model, wake_low_vin and load_step decks |
+| cpu_ci | the whole clean-clone CI run, 63 min and 435 CPU minutes on this session's machine (commit 523bde6), where the decks took 2.5 times the CPU of the a4defa6 run, against the plan's 180 CPU minutes and the 30-minute aim |
 | offset_convergence | 'timestep too small' in the offset deck, not yet run over many seeds since its last change |
 | dvdd_loss_detector | dvdd_loss_gate, which does not fail with the detector's path to the hold cut |
 
