@@ -353,8 +353,8 @@ Each row is the worst figure over the runs named, with its margin to the limit, 
      - routed logic
 
 The output error after calibration is missed at ff, 105 C and 2.5 V, inside the operating conditions above: in the
-crossings run of commit a4defa6 (doc/crossings.rst, model bench on 10 seeds, extracted blocks) it read -473.9 mV on
-one of ten dies, and another drifted 1.16 V in the reading window, against ±4 mV; its cause is not yet traced
+crossings run of commit a4defa6 (doc/crossings.rst, model bench on 10 seeds, extracted blocks) it read -473.9 mV
+against ±4 mV on one of ten dies, and another drifted 1.16 V in the reading window; its cause is not yet traced
 (signoff/pending, crossings_model).
 
 Project rows
